@@ -1,0 +1,61 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uxtri {
+
+struct Corner {
+    std::string name;       // tt_025C_1v80
+    std::string process;    // tt
+    double vdd = 0;
+    double temp = 0;
+};
+
+// One cell kind: which pins do what and how the arcs are sensed.
+struct Family {
+    std::string name;            // ebufn
+    std::string data_pin;        // A
+    std::string enable_pin;      // TE_B
+    std::string output_pin;      // Z
+    std::string function;        // "A" or "!A"
+    std::string three_state;     // "TE_B" or "!TE"
+    bool inverting = false;
+    bool enable_active_high = false;
+};
+
+const Family& family_named(const std::string& name);   // throws InputError
+
+struct CellSpec {
+    std::string name;                 // sky130_fd_sc_hd__ebufn_1
+    std::string family;               // ebufn
+    std::vector<double> slews;        // table index_1, seconds
+    std::vector<double> loads;        // table index_2 (total_output_net_capacitance), farads
+    double drive_resistance = 0;      // ohms, only sizes the transient windows
+};
+
+struct KitConfig {
+    std::string kit;                          // sky130hd
+    std::filesystem::path liberty_pattern;    // "{corner}" stands for the corner name
+    std::filesystem::path netlist;
+    std::filesystem::path lef;
+    std::filesystem::path models;             // model library, its section named by the corner's process
+    std::vector<std::string> spiceinit;       // lines of the run folder's .spiceinit
+    std::string supply_pin, ground_pin, pwell_pin, nwell_pin;
+    unsigned seed = 0;
+    std::vector<Corner> corners;              // from the locked limits file
+    std::vector<CellSpec> cells;
+
+    const Corner& corner(const std::string& name) const;      // throws InputError
+    const CellSpec& cell(const std::string& name) const;      // throws InputError
+    std::filesystem::path liberty_for(const std::string& corner) const;
+};
+
+// Reads cells/KIT.toml under root and the limits file it names; $PDK_ROOT is expanded.
+// An unknown kit (say "nokit") throws InputError naming the missing file.
+KitConfig load_kit_config(const std::filesystem::path& root, const std::string& kit);
+KitConfig parse_kit_config(const std::string& cells_toml, const std::string& limits_toml,
+                           const std::string& source);
+
+}  // namespace uxtri

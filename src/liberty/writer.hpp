@@ -1,0 +1,17 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "kit/liberty_header.hpp"
+#include "liberty/model.hpp"
+
+namespace uxtri {
+
+// Liberty text of a whole library, in the units and thresholds of the kit's header.
+std::string write_liberty(const Library& library, const LibertyHeader& header);
+
+// Writes to a temporary name beside path and renames it into place.
+void write_file_atomic(const std::filesystem::path& path, const std::string& text);
+
+}  // namespace uxtri

@@ -1,0 +1,28 @@
+#pragma once
+
+#include <optional>
+#include <string>
+
+namespace uxtri {
+
+// Minimum distance between a load index and the driver's own Z capacitance.
+constexpr double min_external_load = 0.5e-15;
+
+// The external capacitor simulated for a total_output_net_capacitance index.
+// Throws InputError when the index is below the Z capacitance plus min_external_load.
+double external_load(double index, double z_capacitance);
+
+// Start and end state of an enable measurement: Z must be within 10% of VDD of the
+// precharge rail when the enable ramp starts, and of the driven rail at the end of the
+// window. Returns the refusal message, or nothing when both hold.
+std::optional<std::string> check_enable_state(const std::string& cell, const std::string& arc,
+                                              bool output_rises, double vdd,
+                                              double z_at_start, double z_at_end);
+
+// The fixed text every refusal of check_enable_state contains.
+constexpr const char* enable_state_refusal = "enable start state not reached";
+
+// Two figures agree within pct percent or abs_tol (in the same unit), whichever is larger.
+bool within(double value, double reference, double pct, double abs_tol);
+
+}  // namespace uxtri
