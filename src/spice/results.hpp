@@ -43,4 +43,12 @@ struct LogReport {
 
 LogReport scan_log(std::string_view log);
 
+// The cells of a session that have every measurement they need. For each other cell the
+// message names the cell, arc, edge and point of its first missing or failed measurement,
+// and whether ngspice reported the measure as failed or it is simply absent from results.
+// required[i] lists the keys of cell i, names[i] its name.
+std::map<int, std::string> failed_cells(const Results& results, const LogReport& log,
+                                        const std::vector<std::vector<std::string>>& required,
+                                        const std::vector<std::string>& names);
+
 }  // namespace uxtri
