@@ -1,0 +1,26 @@
+kit = "sky130hd"
+limits = "signoff/kit_limits.toml"
+seed = 20261220
+liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+spiceinit = ["set ngbehavior=hsa", "set num_threads=1"]
+supply = "VPWR"
+ground = "VGND"
+nwell = "VPB"
+pwell = "VNB"
+
+[[cell]]
+name = "sky130_fd_sc_hd__ebufn_1"
+family = "ebufn"
+drive_kohm = 8.0
+slews_ns = [0.01, 0.03, 0.08, 0.16, 0.3, 0.42, 0.59, 0.83, 1.16, 1.5]
+loads_pf = [0.0027, 0.0045, 0.0075, 0.0125, 0.021, 0.035, 0.058]
+
+[[cell]]
+name = "sky130_fd_sc_hd__einvp_2"
+family = "einvp"
+drive_kohm = 4.0
+slews_ns = [0.01, 0.5, 1.5]
+loads_pf = [0.0027, 0.01, 0.1]

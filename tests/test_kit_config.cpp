@@ -1,0 +1,249 @@
+#include "error.hpp"
+#include "kit/kit_config.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <optional>
+#include <sstream>
+#include <string>
+#include <unistd.h>
+
+using namespace uxtri;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinRel;
+
+namespace {
+
+const std::filesystem::path cases = std::filesystem::path(UXTRI_ROOT) / "tests" / "cases";
+
+std::string slurp(const std::filesystem::path& path) {
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+const std::string& cells_text() {
+    static const std::string text = slurp(cases / "kit_cells.toml");
+    return text;
+}
+
+const std::string& limits_text() {
+    static const std::string text = slurp(cases / "kit_limits.toml");
+    return text;
+}
+
+std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
+    std::size_t at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+// Sets or clears an environment variable for one test and puts it back after.
+class ScopedEnv {
+public:
+    ScopedEnv(const char* name, const char* value) : name_(name) {
+        if (const char* old = std::getenv(name))
+            old_ = old;
+        if (value)
+            setenv(name, value, 1);
+        else
+            unsetenv(name);
+    }
+    ~ScopedEnv() {
+        if (old_)
+            setenv(name_.c_str(), old_->c_str(), 1);
+        else
+            unsetenv(name_.c_str());
+    }
+
+private:
+    std::string name_;
+    std::optional<std::string> old_;
+};
+
+// A fresh project root under the temporary folder, removed at the end.
+class TempRoot {
+public:
+    TempRoot() {
+        std::string pattern = (std::filesystem::temp_directory_path() / "uxtri_kit_XXXXXX").string();
+        REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        path = pattern;
+    }
+    ~TempRoot() {
+        std::error_code ignored;
+        std::filesystem::remove_all(path, ignored);
+    }
+
+    void write(const std::filesystem::path& relative, const std::string& text) const {
+        std::filesystem::create_directories((path / relative).parent_path());
+        std::ofstream file(path / relative);
+        file << text;
+    }
+
+    std::filesystem::path path;
+};
+
+KitConfig parse_cases(const std::string& cells, const std::string& limits = limits_text()) {
+    return parse_kit_config(cells, limits, "kit_cells.toml");
+}
+
+}  // namespace
+
+TEST_CASE("Kit config from a valid cells and limits pair", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto config = parse_cases(cells_text());
+
+    CHECK(config.kit == "sky130hd");
+    CHECK(config.seed == 20261220u);
+    CHECK(config.netlist == "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    CHECK(config.lef == "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+    CHECK(config.models == "/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+    CHECK(config.liberty_for("ss_100C_1v60") ==
+          "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
+    CHECK(config.spiceinit == std::vector<std::string>{"set ngbehavior=hsa", "set num_threads=1"});
+    CHECK(config.supply_pin == "VPWR");
+    CHECK(config.ground_pin == "VGND");
+    CHECK(config.nwell_pin == "VPB");
+    CHECK(config.pwell_pin == "VNB");
+
+    REQUIRE(config.corners.size() == 3);
+    const Corner& cold = config.corner("ff_n40C_1v95");
+    CHECK(cold.process == "ff");
+    CHECK(cold.vdd == 1.95);
+    CHECK(cold.temp == -40.0);
+
+    REQUIRE(config.cells.size() == 2);
+    const CellSpec& cell = config.cell("sky130_fd_sc_hd__ebufn_1");
+    CHECK(cell.family == "ebufn");
+    CHECK_THAT(cell.drive_resistance, WithinRel(8e3, 1e-12));
+    REQUIRE(cell.slews.size() == 10);
+    CHECK_THAT(cell.slews.front(), WithinRel(1e-11, 1e-12));
+    CHECK_THAT(cell.slews.back(), WithinRel(1.5e-9, 1e-12));
+    REQUIRE(cell.loads.size() == 7);
+    CHECK_THAT(cell.loads.front(), WithinRel(2.7e-15, 1e-12));
+    CHECK_THAT(cell.loads.back(), WithinRel(5.8e-14, 1e-12));
+}
+
+TEST_CASE("Kit config lookups name what exists", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto config = parse_cases(cells_text());
+
+    CHECK_THROWS_WITH(config.corner("tt_100C_1v80"),
+                      ContainsSubstring("tt_100C_1v80") && ContainsSubstring("tt_025C_1v80"));
+    CHECK_THROWS_WITH(config.cell("sky130_fd_sc_hd__einvn_4"),
+                      ContainsSubstring("sky130_fd_sc_hd__einvn_4") && ContainsSubstring("sky130_fd_sc_hd__einvp_2"));
+    CHECK_THROWS_AS(config.liberty_for("tt_100C_1v80"), InputError);
+}
+
+TEST_CASE("Kit config loaded from a project root", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    TempRoot root;
+    root.write("cells/sky130hd.toml", cells_text());
+    root.write("signoff/kit_limits.toml", limits_text());
+
+    auto config = load_kit_config(root.path, "sky130hd");
+    CHECK(config.corners.size() == 3);
+    CHECK(config.cells.size() == 2);
+}
+
+TEST_CASE("Kit config for a kit that does not exist", "[kit_config]") {
+    TempRoot root;
+    root.write("cells/sky130hd.toml", cells_text());
+
+    CHECK_THROWS_AS(load_kit_config(root.path, "nokit"), InputError);
+    CHECK_THROWS_WITH(load_kit_config(root.path, "nokit"),
+                      ContainsSubstring("unknown kit 'nokit'") && ContainsSubstring("cells/nokit.toml"));
+    CHECK_THROWS_WITH(load_kit_config(root.path, "../nokit"), ContainsSubstring("../nokit"));
+}
+
+TEST_CASE("Kit config whose kit differs from the limits", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto cells = replaced(cells_text(), "kit = \"sky130hd\"", "kit = \"nokit\"");
+    CHECK_THROWS_WITH(parse_cases(cells), ContainsSubstring("nokit") && ContainsSubstring("sky130hd"));
+}
+
+TEST_CASE("Kit config cell that is not in the limits", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto cells = replaced(cells_text(), "sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvp_8");
+    CHECK_THROWS_WITH(parse_cases(cells), ContainsSubstring("sky130_fd_sc_hd__einvp_8"));
+}
+
+TEST_CASE("Kit config slews and loads must increase", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "[0.01, 0.5, 1.5]", "[0.01, 0.5, 0.5]")),
+                      ContainsSubstring("slews_ns") && ContainsSubstring("increasing"));
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "[0.01, 0.5, 1.5]", "[0.5]")),
+                      ContainsSubstring("slews_ns"));
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "[0.0027, 0.01, 0.1]", "[0.0, 0.01, 0.1]")),
+                      ContainsSubstring("loads_pf"));
+}
+
+TEST_CASE("Kit config refuses a cell name that is no plain identifier", "[kit_config]") {
+    auto cells = replaced(cells_text(), "\"sky130_fd_sc_hd__einvp_2\"", "\"sky130_fd_sc_hd__einvp_2; rm -rf\"");
+
+    // The name is refused before the broken limits text is looked at.
+    CHECK_THROWS_WITH(parse_cases(cells, "[[[ not toml"), ContainsSubstring("sky130_fd_sc_hd__einvp_2; rm -rf"));
+}
+
+TEST_CASE("Kit config with a family that does not exist", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto cells = replaced(cells_text(), "family = \"einvp\"", "family = \"ebufp\"");
+    CHECK_THROWS_WITH(parse_cases(cells), ContainsSubstring("ebufp") && ContainsSubstring("sky130_fd_sc_hd__einvp_2"));
+}
+
+TEST_CASE("Kit config with an unknown key", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "seed =", "sead = 1\nseed =")), ContainsSubstring("sead"));
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "drive_kohm = 4.0", "drive_kohm = 4.0\nvt = \"hvt\"")),
+                      ContainsSubstring("'vt'") && ContainsSubstring("sky130_fd_sc_hd__einvp_2"));
+}
+
+TEST_CASE("Kit config that is not valid TOML", "[kit_config]") {
+    CHECK_THROWS_AS(parse_cases("kit = \n"), InputError);
+    CHECK_THROWS_WITH(parse_cases("kit = \n"), ContainsSubstring("kit_cells.toml"));
+}
+
+TEST_CASE("Kit config needs PDK_ROOT only when a path uses it", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", nullptr);
+    CHECK_THROWS_WITH(parse_cases(cells_text()), ContainsSubstring("PDK_ROOT"));
+
+    std::string cells = cells_text();
+    for (std::size_t at; (at = cells.find("$PDK_ROOT")) != std::string::npos;)
+        cells.replace(at, 9, "/opt/kits");
+    auto config = parse_cases(cells);
+    CHECK(config.liberty_for("tt_025C_1v80") ==
+          "/opt/kits/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST_CASE("Three-state families", "[kit_config]") {
+    const Family& ebufn = family_named("ebufn");
+    CHECK(ebufn.data_pin == "A");
+    CHECK(ebufn.enable_pin == "TE_B");
+    CHECK(ebufn.output_pin == "Z");
+    CHECK(ebufn.function == "A");
+    CHECK(ebufn.three_state == "TE_B");
+    CHECK_FALSE(ebufn.inverting);
+    CHECK_FALSE(ebufn.enable_active_high);
+
+    const Family& einvn = family_named("einvn");
+    CHECK(einvn.enable_pin == "TE_B");
+    CHECK(einvn.function == "!A");
+    CHECK(einvn.three_state == "TE_B");
+    CHECK(einvn.inverting);
+    CHECK_FALSE(einvn.enable_active_high);
+
+    const Family& einvp = family_named("einvp");
+    CHECK(einvp.enable_pin == "TE");
+    CHECK(einvp.function == "!A");
+    CHECK(einvp.three_state == "!TE");
+    CHECK(einvp.inverting);
+    CHECK(einvp.enable_active_high);
+
+    CHECK_THROWS_AS(family_named("ebufp"), InputError);
+}
