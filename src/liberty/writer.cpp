@@ -235,8 +235,11 @@ void LibertyText::pin(const Pin& pin, const Cell& cell) {
 
     const double scale = header_.capacitance_scale;
     attribute("capacitance", number(pin.capacitance / scale, "capacitance"));
-    attribute("rise_capacitance", number(pin.rise_capacitance / scale, "rise_capacitance"));
-    attribute("fall_capacitance", number(pin.fall_capacitance / scale, "fall_capacitance"));
+    // The Z capacitance is one figure, because the load index is taken net of it for both edges
+    if (pin.direction == "input") {
+        attribute("rise_capacitance", number(pin.rise_capacitance / scale, "rise_capacitance"));
+        attribute("fall_capacitance", number(pin.fall_capacitance / scale, "fall_capacitance"));
+    }
     if (!pin.function.empty()) attribute("function", in_quotes(pin.function));
     if (!pin.three_state.empty()) attribute("three_state", in_quotes(pin.three_state));
 

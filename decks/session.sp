@@ -1,0 +1,25 @@
+* Uxtri characterisation session for {kit} at {corner}
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+.param vdd={vdd}
+
+* enable levels
+.param en_low_on=0 en_low_off='vdd'
+.param en_high_on='vdd' en_high_off=0
+
+* edge times, set by each step
+.param ta0=100p tra0=10p ta1=1n tra1=10p
+.param te0=100p tre0=10p te1=1n tre1=10p
+.param tz0=100p trz0=10p tz1=1n trz1=10p
+.param pcon=0 tpo=50p
+
+.model uxtri_switch sw vt='vdd/2' vh=0 ron=10 roff=1e15
+vpc uxtri_pc 0 pwl(0 'pcon*vdd' 'tpo' 'pcon*vdd' 'tpo+1p' 0)
+
+{fixtures}
+.control
+set num_threads=1
+{steps}
+.endc
+.end

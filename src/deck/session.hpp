@@ -1,0 +1,64 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "kit/kit_config.hpp"
+#include "kit/liberty_header.hpp"
+#include "kit/netlist.hpp"
+
+namespace uxtri {
+
+enum class ArcSet { all, data, enable, disable };
+
+struct SessionCell {
+    CellSpec spec;
+    Family family;
+    Subckt subckt;
+};
+
+// What one session measures, and the keys each cell's tables are read from.
+struct SessionPlan {
+    std::string deck;                                   // the whole session.sp
+    std::vector<std::vector<std::string>> required;     // per cell
+    std::vector<double> vin_rise_threshold;             // unused slots stay empty
+};
+
+// Everything a session needs to know about the corner.
+struct SessionSetup {
+    std::string kit;
+    Corner corner;
+    LibertyHeader header;
+    std::filesystem::path models;
+    std::filesystem::path netlist;
+    std::vector<SessionCell> cells;
+    ArcSet arcs = ArcSet::all;
+    int ac_points = 11;
+};
+
+// Bias points of the AC cross-check of the Z capacitance.
+std::vector<double> zcap_bias_points(double vdd, int count);
+
+// Points of one edge's enable and data tables
+std::string table_key(int cell, const std::string& arc, const std::string& edge,
+                      const std::string& quantity, int slew, int load);
+
+// Renders decks/session.sp and decks/fixture.sp under root with the measurement steps.
+SessionPlan build_session(const std::filesystem::path& root, const SessionSetup& setup);
+
+// {name} placeholders; an unknown or unused name is an error.
+std::string render_template(const std::string& text, const std::map<std::string, std::string>& values,
+                            const std::string& source);
+
+// Stop time and largest step of a transient that starts its edge at start.
+struct Window {
+    double stop = 0;
+    double max_step = 0;
+};
+
+Window edge_window(double full_ramp, double settle);
+
+}  // namespace uxtri

@@ -1,0 +1,263 @@
+#include "liberty/assemble.hpp"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "spice/checks.hpp"
+
+namespace uxtri {
+
+namespace {
+
+constexpr double disable_check_pct = 5;
+constexpr double disable_check_s = 2e-12;
+constexpr double zcap_check_pct = 5;
+
+std::string data_sense(const Family& f) { return f.inverting ? "negative_unate" : "positive_unate"; }
+std::string enable_sense(const Family& f) { return f.enable_active_high ? "positive_unate" : "negative_unate"; }
+std::string disable_sense(const Family& f) { return f.enable_active_high ? "negative_unate" : "positive_unate"; }
+
+Table empty_table(const CellSpec& spec) {
+    Table t;
+    t.index_1 = spec.slews;
+    t.index_2 = spec.loads;
+    t.values.assign(spec.slews.size(), std::vector<double>(spec.loads.size(), 0.0));
+    return t;
+}
+
+Table scalar_zero() {
+    Table t;
+    t.scalar = true;
+    t.values = {{0.0}};
+    return t;
+}
+
+}  // namespace
+
+std::string leakage_when(const Family& family, int data, int enable_pin) {
+    return fmt::format("{}{}&{}{}", data ? "" : "!", family.data_pin, enable_pin ? "" : "!",
+                       family.enable_pin);
+}
+
+CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, double area) {
+    CellOutcome out;
+    const auto& sc = setup.cells[c];
+    const auto& spec = sc.spec;
+    const auto& fam = sc.family;
+    const auto& h = setup.header;
+    const double vdd = setup.corner.vdd;
+    const bool all = setup.arcs == ArcSet::all;
+    auto key = [&](const std::string& arc, const std::string& edge, const std::string& q, int s, int l) {
+        return table_key(c, arc, edge, q, s, l);
+    };
+
+    // Z capacitance, charge over swing
+    double zmean[2];
+    for (int s = 0; s < 2; ++s) {
+        const std::string edge = fmt::format("a{}", s);
+        const double rise = -r.at(key("zcap", edge, "qrise", 0, 0)) / vdd;
+        const double fall = r.at(key("zcap", edge, "qfall", 0, 0)) / vdd;
+        zmean[s] = 0.5 * (rise + fall);
+    }
+    const int zstate = zmean[1] > zmean[0] ? 1 : 0;
+    const double zcap = r.at(key("zcap", "used", "cap", 0, 0));
+    if (!within(zcap, zmean[zstate], 0.01, 1e-21))
+        throw Error(fmt::format("{}: Z capacitance used in the session ({:.4f} fF) is not the larger "
+                                "side state's ({:.4f} fF)", spec.name, zcap * 1e15, zmean[zstate] * 1e15));
+
+    // Z capacitance, AC over the swing in the same side state
+    double ac_sum = 0;
+    for (int k = 0; k < setup.ac_points; ++k) ac_sum += r.at(key("zac", fmt::format("a{}", zstate), "cap", k, 0));
+    const double ac_mean = ac_sum / setup.ac_points;
+    out.checks.push_back({spec.name, "Z capacitance, AC mean against charge over swing", ac_mean * 1e15,
+                          zcap * 1e15, "fF", within(ac_mean, zcap, zcap_check_pct, 0)});
+
+    // loads must clear the Z capacitance
+    for (double load : spec.loads) {
+        try {
+            external_load(load, zcap);
+        } catch (const Error& e) {
+            out.errors.push_back(fmt::format("{}: {}", spec.name, e.what()));
+        }
+    }
+
+    // input capacitance, larger side state
+    auto input_pin = [&](const std::string& name, char which, bool pin_rises_first) {
+        Pin pin;
+        pin.name = name;
+        pin.direction = "input";
+        double best_mean = -1;
+        for (int s = 0; s < 2; ++s) {
+            const std::string edge = fmt::format("{}{}", which, s);
+            const double first = std::abs(r.at(key("cap", edge, "qfirst", 0, 0))) / vdd;
+            const double second = std::abs(r.at(key("cap", edge, "qsecond", 0, 0))) / vdd;
+            // state 1 starts from the other level, so its first ramp is the other edge
+            const bool rises_first = (s == 0) == pin_rises_first;
+            const double rise = rises_first ? first : second;
+            const double fall = rises_first ? second : first;
+            if (0.5 * (rise + fall) > best_mean) {
+                best_mean = 0.5 * (rise + fall);
+                pin.rise_capacitance = rise;
+                pin.fall_capacitance = fall;
+            }
+        }
+        pin.capacitance = best_mean;
+        return pin;
+    };
+
+    Cell cell;
+    cell.name = spec.name;
+    cell.area = area;
+    cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
+                    {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+    cell.pins.push_back(input_pin(fam.data_pin, 'a', true));
+    cell.pins.push_back(input_pin(fam.enable_pin, 'e', fam.enable_active_high));
+
+    Pin z;
+    z.name = fam.output_pin;
+    z.direction = "output";
+    z.capacitance = zcap;
+    z.function = fam.function;
+    z.three_state = fam.three_state;
+
+    const std::size_t ns = spec.slews.size(), nl = spec.loads.size();
+
+    // data arc
+    if (all || setup.arcs == ArcSet::data) {
+        TimingArc arc;
+        arc.related_pin = fam.data_pin;
+        arc.timing_sense = data_sense(fam);
+        arc.timing_type = "combinational";
+        arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty_table(spec);
+        EnergyArc energy;
+        energy.related_pin = fam.data_pin;
+        energy.rise_power = energy.fall_power = empty_table(spec);
+        for (std::size_t i = 0; i < ns; ++i)
+            for (std::size_t j = 0; j < nl; ++j) {
+                const int si = static_cast<int>(i), lj = static_cast<int>(j);
+                arc.cell_rise.values[i][j] = r.at(key("data", "rise", "delay", si, lj));
+                arc.cell_fall.values[i][j] = r.at(key("data", "fall", "delay", si, lj));
+                arc.rise_transition.values[i][j] = table_transition(h, r.at(key("data", "rise", "slew", si, lj)));
+                arc.fall_transition.values[i][j] = table_transition(h, r.at(key("data", "fall", "slew", si, lj)));
+                // supply energy less the half CV^2 that Liberty books as switching power
+                const double half_cv2 = 0.5 * spec.loads[j] * vdd * vdd;
+                energy.rise_power.values[i][j] = -vdd * r.at(key("data", "rise", "energy", si, lj)) - half_cv2;
+                energy.fall_power.values[i][j] = -vdd * r.at(key("data", "fall", "energy", si, lj)) - half_cv2;
+            }
+        z.timing.push_back(arc);
+        z.internal_power.push_back(energy);
+    }
+
+    // enable arc
+    if (all || setup.arcs == ArcSet::enable) {
+        TimingArc arc;
+        arc.related_pin = fam.enable_pin;
+        arc.timing_sense = enable_sense(fam);
+        arc.timing_type = "three_state_enable";
+        arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = empty_table(spec);
+        EnergyArc rise_energy, fall_energy;
+        rise_energy.related_pin = fall_energy.related_pin = fam.enable_pin;
+        // the data level that drives Z to each edge's final rail
+        rise_energy.when = fam.inverting ? "!" + fam.data_pin : fam.data_pin;
+        fall_energy.when = fam.inverting ? fam.data_pin : "!" + fam.data_pin;
+        rise_energy.rise_power = fall_energy.fall_power = empty_table(spec);
+        const std::string arc_name = fmt::format("three_state_enable {}->{}", fam.enable_pin, fam.output_pin);
+        for (std::size_t i = 0; i < ns; ++i)
+            for (std::size_t j = 0; j < nl; ++j)
+                for (int out_rise = 0; out_rise < 2; ++out_rise) {
+                    const int si = static_cast<int>(i), lj = static_cast<int>(j);
+                    const std::string edge = out_rise ? "rise" : "fall";
+                    auto refusal = check_enable_state(spec.name, arc_name, out_rise, vdd,
+                                                      r.at(key("enable", edge, "zstart", si, lj)),
+                                                      r.at(key("enable", edge, "zend", si, lj)));
+                    if (refusal) {
+                        out.errors.push_back(fmt::format("{} (output {}, slew {}, load {})", *refusal, edge, si, lj));
+                        continue;
+                    }
+                    const double delay = r.at(key("enable", edge, "delay", si, lj));
+                    const double slew = table_transition(h, r.at(key("enable", edge, "slew", si, lj)));
+                    const double energy = -vdd * r.at(key("enable", edge, "energy", si, lj)) -
+                                          0.5 * spec.loads[j] * vdd * vdd;
+                    (out_rise ? arc.cell_rise : arc.cell_fall).values[i][j] = delay;
+                    (out_rise ? arc.rise_transition : arc.fall_transition).values[i][j] = slew;
+                    if (out_rise)
+                        rise_energy.rise_power.values[i][j] = energy;
+                    else
+                        fall_energy.fall_power.values[i][j] = energy;
+                }
+        z.timing.push_back(arc);
+        z.internal_power.push_back(rise_energy);
+        z.internal_power.push_back(fall_energy);
+    }
+
+    // disable arc: one load, so every column is the same
+    if (all || setup.arcs == ArcSet::disable) {
+        TimingArc arc;
+        arc.related_pin = fam.enable_pin;
+        arc.timing_sense = disable_sense(fam);
+        arc.timing_type = "three_state_disable";
+        arc.comment = "delay to the driver's current through Z, held at the output threshold, falling to 10% "
+                      "of its value before the edge; a released output makes no transition of its own";
+        arc.cell_rise = arc.cell_fall = empty_table(spec);
+        arc.rise_transition = arc.fall_transition = scalar_zero();
+        for (std::size_t i = 0; i < ns; ++i) {
+            const int si = static_cast<int>(i);
+            const double rise = r.at(key("disable", "rise", "delay", si, 0));
+            const double fall = r.at(key("disable", "fall", "delay", si, 0));
+            for (std::size_t j = 0; j < nl; ++j) {
+                arc.cell_rise.values[i][j] = rise;
+                arc.cell_fall.values[i][j] = fall;
+            }
+        }
+        z.timing.push_back(arc);
+
+        // second simulation: held through a resistor, the voltage across it
+        for (int out_rise = 0; out_rise < 2; ++out_rise) {
+            const std::string edge = out_rise ? "rise" : "fall";
+            const std::string name = fmt::format("disable {} to Z", out_rise ? 0 : 1);
+            const double direct = r.at(key("disable", edge, "delay", 0, 0));
+            const double resistor = r.at(key("dcheck", edge, "vrdelay", 0, 0));
+            const double rail = r.at(key("dcheck", edge, "raildelay", 0, 0));
+            out.checks.push_back({spec.name, name + ", held through a resistor", resistor * 1e12, direct * 1e12,
+                                  "ps", within(resistor, direct, disable_check_pct, disable_check_s)});
+            out.checks.push_back({spec.name, name + ", rail current (comparison only)", rail * 1e12,
+                                  direct * 1e12, "ps", true, false});
+
+            // a pull-down sinks the held current from VGND, a pull-up sources it from VPWR
+            const double across = r.at(key("dcheck", edge, "vrstart", 0, 0));
+            const double through = std::abs(across) / (0.03 * spec.drive_resistance);
+            const double named = std::abs(r.at(key("dcheck", edge, out_rise ? "ig" : "ip", 0, 0)));
+            const double other = std::abs(r.at(key("dcheck", edge, out_rise ? "ip" : "ig", 0, 0)));
+            const bool sense = out_rise ? across < 0 : across > 0;
+            out.checks.push_back({spec.name, name + fmt::format(", steady current from {}", out_rise ? "VGND" : "VPWR"),
+                                  named * 1e6, through * 1e6, "uA",
+                                  sense && within(named, through, 10, 0) && other < 0.1 * through});
+        }
+    }
+
+    cell.pins.push_back(z);
+
+    // leakage
+    if (all) {
+        double sum = 0;
+        for (int a = 0; a < 2; ++a)
+            for (int pin = 0; pin < 2; ++pin) {
+                const double power = r.at(key("leak", fmt::format("a{}e{}", a, pin), "power", 0, 0));
+                cell.leakage.push_back({leakage_when(fam, a, pin), power});
+                sum += power;
+            }
+        cell.cell_leakage_power = sum / 4;
+    }
+
+    for (const auto& check : out.checks)
+        if (check.gates && !check.passed)
+            out.errors.push_back(fmt::format("{}: {} is {:.3f} {}, the written figure {:.3f} {}",
+                                             check.cell, check.what, check.value, check.unit,
+                                             check.reference, check.unit));
+    if (out.errors.empty()) out.cell = cell;
+    return out;
+}
+
+}  // namespace uxtri

@@ -1,0 +1,36 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "deck/session.hpp"
+#include "liberty/model.hpp"
+#include "spice/results.hpp"
+
+namespace uxtri {
+
+// One cross-check figure and its bound, for the run's report.
+struct CheckFigure {
+    std::string cell;
+    std::string what;        // "disable 0 to Z", "Z capacitance"
+    double value = 0;        // second method
+    double reference = 0;    // the written figure
+    std::string unit;        // ps, fF
+    bool passed = false;
+    bool gates = true;       // false: reported for comparison only
+};
+
+struct CellOutcome {
+    std::optional<Cell> cell;              // empty when the cell is refused
+    std::vector<std::string> errors;       // why it is refused
+    std::vector<CheckFigure> checks;
+};
+
+// Turns one cell's measurements into its Liberty cell. area in um^2.
+CellOutcome assemble_cell(const SessionSetup& setup, int index, const Results& results, double area);
+
+// Enable and data pins of the four leakage states, as Liberty's when.
+std::string leakage_when(const Family& family, int data, int enable_pin);
+
+}  // namespace uxtri

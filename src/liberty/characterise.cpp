@@ -1,0 +1,170 @@
+#include "liberty/characterise.hpp"
+
+#include <atomic>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include <fmt/format.h>
+
+#include "error.hpp"
+#include "kit/kit_config.hpp"
+#include "liberty/assemble.hpp"
+#include "liberty/writer.hpp"
+#include "spice/results.hpp"
+#include "spice/run.hpp"
+
+namespace uxtri {
+
+namespace {
+
+std::mutex print_mutex;
+
+void say(const std::string& text) {
+    std::lock_guard<std::mutex> lock(print_mutex);
+    std::cout << text << std::flush;
+}
+
+std::string read_file(const std::filesystem::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(fmt::format("{} is missing", path.string()));
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+// One corner: session, results, tables, file. Returns true when every cell passed.
+bool run_corner(const CharacteriseOptions& options, const KitConfig& config, const std::string& corner_name) {
+    SessionSetup setup;
+    setup.kit = config.kit;
+    setup.corner = config.corner(corner_name);
+    setup.header = read_liberty_header(config.liberty_for(corner_name));
+    setup.models = config.models;
+    setup.netlist = config.netlist;
+    setup.arcs = options.arcs;
+
+    std::vector<std::string> names = options.cells;
+    if (names.empty())
+        for (const auto& c : config.cells) names.push_back(c.name);
+    std::vector<double> areas;
+    for (const auto& name : names) {
+        const CellSpec& spec = config.cell(name);
+        setup.cells.push_back({spec, family_named(spec.family), read_subckt(config.netlist, name)});
+        areas.push_back(read_lef_area(config.lef, name));
+    }
+
+    const auto folder = options.build / "runs" / config.kit / corner_name;
+    const SessionPlan plan = build_session(options.root, setup);
+    say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
+    const RunOutcome run = run_ngspice(folder, plan.deck, config.spiceinit);
+
+    const LogReport log = scan_log(run.log);
+    if (run.exit_code != 0)
+        throw Error(fmt::format("{} {}: ngspice exited with {} (run folder {})\n{}", config.kit, corner_name,
+                                run.exit_code, folder.string(), log_excerpt(run.log, "rror")));
+    if (!log.other_errors.empty())
+        throw Error(fmt::format("{} {}: ngspice reported an error no measurement explains (run folder {})\n{}",
+                                config.kit, corner_name, folder.string(),
+                                log_excerpt(run.log, log.other_errors.front())));
+
+    const Results results = parse_results(read_file(folder / "results.txt"), (folder / "results.txt").string());
+    const auto failed = failed_cells(results, log, plan.required, names);
+
+    bool all_passed = true;
+    Library library;
+    library.name = fmt::format("{}__{}", config.kit, corner_name);
+    library.generator = fmt::format("uxtri characterise --kit {} --corner {}", config.kit, corner_name);
+    library.corner = corner_name;
+    library.nom_voltage = setup.corner.vdd;
+    library.nom_temperature = setup.corner.temp;
+    library.nom_process = 1;
+    library.voltage_map = {{config.supply_pin, setup.corner.vdd}, {config.ground_pin, 0},
+                           {config.nwell_pin, setup.corner.vdd}, {config.pwell_pin, 0}};
+
+    std::ostringstream report;
+    report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);
+    for (int c = 0; c < static_cast<int>(names.size()); ++c) {
+        if (auto found = failed.find(c); found != failed.end()) {
+            say(fmt::format("refused: {}\n", found->second));
+            all_passed = false;
+            continue;
+        }
+        const CellOutcome outcome = assemble_cell(setup, c, results, areas[c]);
+        for (const auto& check : outcome.checks)
+            report << fmt::format("{} | {} | {:.3f} {} | written {:.3f} {} | {}\n", check.cell, check.what,
+                                  check.value, check.unit, check.reference, check.unit,
+                                  !check.gates ? "reported" : check.passed ? "pass" : "FAIL");
+        for (const auto& error : outcome.errors) say(fmt::format("refused: {}\n", error));
+        if (!outcome.cell) {
+            all_passed = false;
+            continue;
+        }
+        library.cells.push_back(*outcome.cell);
+    }
+    say(report.str());
+    {
+        std::ofstream out(folder / "checks.txt");
+        out << report.str();
+    }
+
+    if (options.arcs != ArcSet::all) {
+        say(fmt::format("{} {}: only some arcs were run, so no Liberty file is written\n", config.kit, corner_name));
+        return all_passed;
+    }
+    if (library.cells.empty()) {
+        say(fmt::format("{} {}: no cell passed, nothing written\n", config.kit, corner_name));
+        return false;
+    }
+    const auto path = options.build / "liberty" / config.kit / fmt::format("{}__{}.lib", config.kit, corner_name);
+    write_file_atomic(path, write_liberty(library, setup.header));
+    say(fmt::format("{} {}: wrote {} ({} cells)\n", config.kit, corner_name, path.string(), library.cells.size()));
+    return all_passed;
+}
+
+}  // namespace
+
+ArcSet parse_arc_set(const std::string& name) {
+    if (name == "all") return ArcSet::all;
+    if (name == "data") return ArcSet::data;
+    if (name == "enable") return ArcSet::enable;
+    if (name == "disable") return ArcSet::disable;
+    throw InputError(fmt::format("unknown arc set '{}' (all, data, enable, disable)", name));
+}
+
+int characterise(const CharacteriseOptions& options) {
+    const KitConfig config = load_kit_config(options.root, options.kit);
+    std::vector<std::string> corners = options.corners;
+    if (corners.empty())
+        for (const auto& c : config.corners) corners.push_back(c.name);
+    for (const auto& c : corners) config.corner(c);
+    for (const auto& c : options.cells) config.cell(c);
+
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> ok{true};
+    std::atomic<int> worst_code{0};
+    auto worker = [&] {
+        for (std::size_t i; (i = next++) < corners.size();) {
+            try {
+                if (!run_corner(options, config, corners[i])) ok = false;
+            } catch (const Error& e) {
+                say(fmt::format("error: {}\n", e.what()));
+                ok = false;
+                worst_code = std::max(worst_code.load(), e.code);
+            } catch (const std::exception& e) {
+                say(fmt::format("error: {}: {}\n", corners[i], e.what()));
+                ok = false;
+                worst_code = std::max(worst_code.load(), 1);
+            }
+        }
+    };
+    std::vector<std::thread> pool;
+    const int jobs = std::max(1, std::min<int>(options.jobs, corners.size()));
+    for (int j = 0; j < jobs; ++j) pool.emplace_back(worker);
+    for (auto& t : pool) t.join();
+    if (worst_code > 0) return worst_code;
+    return ok ? 0 : 1;
+}
+
+}  // namespace uxtri

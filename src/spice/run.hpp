@@ -1,0 +1,22 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uxtri {
+
+struct RunOutcome {
+    int exit_code = 0;
+    std::string log;
+};
+
+// Runs ngspice in batch mode on deck inside folder, one thread, and returns its log.
+// The folder is emptied of an earlier session's results first.
+RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& deck,
+                       const std::vector<std::string>& spiceinit);
+
+// The log lines around the first line that contains needle, for an error message.
+std::string log_excerpt(const std::string& log, const std::string& needle, int context = 4);
+
+}  // namespace uxtri
