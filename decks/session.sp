@@ -14,8 +14,9 @@
 .param tz0=100p trz0=10p tz1=1n trz1=10p
 .param pcon=0 tpo=50p
 
-.model uxtri_switch sw vt='vdd/2' vh=0 ron=10 roff=1e15
-vpc uxtri_pc 0 pwl(0 'pcon*vdd' 'tpo' 'pcon*vdd' 'tpo+1p' 0)
+* The precharge releases through a conductance that ramps to zero over 5 ps. An ideal
+* switch that opens while the cell drives against it stalls the time step.
+vpc uxtri_pc 0 pwl(0 'pcon' 'tpo' 'pcon' 'tpo+5p' 0)
 
 {fixtures}
 .control

@@ -5,6 +5,11 @@
 
 #include "error.hpp"
 #include "liberty/characterise.hpp"
+#include "recheck/pending.hpp"
+#include "recheck/recheck.hpp"
+
+#include <fstream>
+#include <sstream>
 
 int main(int argc, char** argv) {
     CLI::App app{"Uxtri: three-state cell characterisation with ngspice"};
@@ -22,12 +27,39 @@ int main(int argc, char** argv) {
     characterise->add_option("--build", options.build, "build folder");
     characterise->add_option("--root", options.root, "project root, where cells/, decks/ and signoff/ lie");
 
+    uxtri::RecheckOptions recheck_options;
+    recheck_options.jobs = options.jobs;
+    auto* recheck = app.add_subcommand("recheck", "simulate again the items that signoff's 'tool:' rows hold open");
+    recheck->add_option("--kit", recheck_options.kit, "kit")->required();
+    recheck->add_option("--report", recheck_options.report, "signoff's report.json");
+    recheck->add_option("--pending", recheck_options.pending, "pending list");
+    recheck->add_option("-j,--jobs", recheck_options.jobs, "parallel ngspice sessions");
+    recheck->add_option("--build", recheck_options.build, "build folder");
+
+    std::string pending_path;
+    auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");
+    pending->add_option("file", pending_path, "pending list")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (*characterise) {
             options.arcs = uxtri::parse_arc_set(arcs);
             return uxtri::characterise(options);
+        }
+        if (*recheck) return uxtri::recheck(recheck_options);
+        if (*pending) {
+            std::ifstream in(pending_path);
+            if (!in) throw uxtri::Error(pending_path + " is missing");
+            std::stringstream text;
+            text << in.rdbuf();
+            const auto rows = uxtri::parse_pending(text.str(), pending_path);
+            std::cout << "pending (" << rows.size() << " rows):\n" << text.str();
+            const auto held = uxtri::accuracy_rows(rows);
+            for (const auto& row : held)
+                std::cerr << "error: " << pending_path << ":" << row.line << ": accuracy gate " << row.key
+                          << " stands on the pending list\n";
+            return held.empty() ? 0 : 1;
         }
     } catch (const uxtri::Error& e) {
         std::cerr << "error: " << e.what() << "\n";

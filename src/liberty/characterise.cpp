@@ -35,42 +35,63 @@ std::string read_file(const std::filesystem::path& path) {
     return buffer.str();
 }
 
-// One corner: session, results, tables, file. Returns true when every cell passed.
-bool run_corner(const CharacteriseOptions& options, const KitConfig& config, const std::string& corner_name) {
-    SessionSetup setup;
+}  // namespace
+
+SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
+                       const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
+                       ArcSet arcs) {
+    SessionRun run;
+    SessionSetup& setup = run.setup;
     setup.kit = config.kit;
     setup.corner = config.corner(corner_name);
     setup.header = read_liberty_header(config.liberty_for(corner_name));
     setup.models = config.models;
     setup.netlist = config.netlist;
-    setup.arcs = options.arcs;
+    setup.arcs = arcs;
 
-    std::vector<std::string> names = options.cells;
-    if (names.empty())
-        for (const auto& c : config.cells) names.push_back(c.name);
-    std::vector<double> areas;
-    for (const auto& name : names) {
-        const CellSpec& spec = config.cell(name);
-        setup.cells.push_back({spec, family_named(spec.family), read_subckt(config.netlist, name)});
-        areas.push_back(read_lef_area(config.lef, name));
+    std::vector<std::string> names;
+    for (const auto& spec : cells) {
+        setup.cells.push_back({spec, family_named(spec.family), read_subckt(config.netlist, spec.name)});
+        run.areas.push_back(read_lef_area(config.lef, spec.name));
+        names.push_back(spec.name);
     }
 
-    const auto folder = options.build / "runs" / config.kit / corner_name;
-    const SessionPlan plan = build_session(options.root, setup);
+    const SessionPlan plan = build_session(root, setup);
     say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
-    const RunOutcome run = run_ngspice(folder, plan.deck, config.spiceinit);
+    const RunOutcome outcome = run_ngspice(folder, plan.deck, config.spiceinit);
 
-    const LogReport log = scan_log(run.log);
-    if (run.exit_code != 0)
+    const LogReport log = scan_log(outcome.log);
+    if (outcome.exit_code != 0)
         throw Error(fmt::format("{} {}: ngspice exited with {} (run folder {})\n{}", config.kit, corner_name,
-                                run.exit_code, folder.string(), log_excerpt(run.log, "rror")));
+                                outcome.exit_code, folder.string(), log_excerpt(outcome.log, "rror")));
     if (!log.other_errors.empty())
         throw Error(fmt::format("{} {}: ngspice reported an error no measurement explains (run folder {})\n{}",
                                 config.kit, corner_name, folder.string(),
-                                log_excerpt(run.log, log.other_errors.front())));
+                                log_excerpt(outcome.log, log.other_errors.front())));
 
-    const Results results = parse_results(read_file(folder / "results.txt"), (folder / "results.txt").string());
-    const auto failed = failed_cells(results, log, plan.required, names);
+    run.results = parse_results(read_file(folder / "results.txt"), (folder / "results.txt").string());
+    run.failed = failed_cells(run.results, log, plan.required, names);
+    return run;
+}
+
+namespace {
+
+// One corner: session, results, tables, file. Returns true when every cell passed.
+bool run_corner(const CharacteriseOptions& options, const KitConfig& config, const std::string& corner_name) {
+    std::vector<CellSpec> specs;
+    if (options.cells.empty())
+        specs = config.cells;
+    else
+        for (const auto& name : options.cells) specs.push_back(config.cell(name));
+    std::vector<std::string> names;
+    for (const auto& spec : specs) names.push_back(spec.name);
+
+    const auto folder = options.build / "runs" / config.kit / corner_name;
+    const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs);
+    const SessionSetup& setup = run.setup;
+    const Results& results = run.results;
+    const auto& failed = run.failed;
+    const auto& areas = run.areas;
 
     bool all_passed = true;
     Library library;

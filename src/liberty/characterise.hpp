@@ -4,7 +4,11 @@
 #include <string>
 #include <vector>
 
+#include <map>
+
 #include "deck/session.hpp"
+#include "kit/kit_config.hpp"
+#include "spice/results.hpp"
 
 namespace uxtri {
 
@@ -17,6 +21,20 @@ struct CharacteriseOptions {
     ArcSet arcs = ArcSet::all;
     int jobs = 1;
 };
+
+// One ngspice session and what it measured.
+struct SessionRun {
+    SessionSetup setup;
+    Results results;
+    std::map<int, std::string> failed;     // cells whose measurements are incomplete
+    std::vector<double> areas;
+};
+
+// Runs the cells (with the grids given) at one corner in folder. Throws Error when the
+// session itself fails.
+SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
+                       const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
+                       ArcSet arcs);
 
 // Runs one ngspice session per corner and writes build/liberty/KIT/KIT__CORNER.lib for each
 // corner when every arc was asked for. Returns 0 when every cell of every corner passed.
