@@ -93,6 +93,9 @@ private:
     std::ostringstream out_;
 };
 
+// pull resistor of the data-sheet disable figure, reported beside the definition
+constexpr double datasheet_pull = 10e3;
+
 std::string tran(const Window& w) {
     return fmt::format("tran {} {} 0 {}", number(w.max_step), number(w.stop), number(w.max_step));
 }
@@ -445,7 +448,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                 }
 
     // disable arcs: Z held at the output threshold, delay to 10% of the driver's current
-    auto disable_step = [&](const std::string& arc, int si, int out_rise, bool check) {
+    // check: held through a resistor; sheet: pulled to the other rail, as a data sheet tests it
+    auto disable_step = [&](const std::string& arc, int si, int out_rise, bool check, bool sheet = false) {
         const std::string edge = out_rise ? "rise" : "fall";
         const double t0 = 0.1e-9;
         const double ramp = ramp_full_time(h, slews[si], true);
@@ -465,8 +469,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
             s.a0 = s.a1 = (out_rise ? inv : !inv) ? 1 : 0;
             s.e0 = 1;
             s.e1 = 0;
-            s.h0 = s.h1 = vhold;
-            s.rh = check ? 0.03 * setup.cells[c].spec.drive_resistance : 0.01;
+            s.h0 = s.h1 = sheet ? (out_rise ? vdd : 0.0) : vhold;
+            s.rh = sheet ? datasheet_pull : check ? 0.03 * setup.cells[c].spec.drive_resistance : 0.01;
             s.idx = setup.cells[c].spec.loads.front();
             steps.fixture(c, s);
         }
@@ -495,6 +499,19 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                     need(c, k);
                 }
             };
+            if (sheet) {
+                const std::string start = table_key(c, arc, edge, "zstart", si, 0);
+                const std::string moved = table_key(c, arc, edge, "moved", si, 0);
+                const std::string delay = table_key(c, arc, edge, "delay", si, 0);
+                steps.line(fmt::format("meas tran {} find v({}_z) at={}", start, t, number(t0)));
+                steps.line(fmt::format("let {0}ws = v({0}_z) - {1}", t, start));
+                steps.line(fmt::format("meas tran {} when {}ws={} cross=1", moved, t,
+                                       number(out_rise ? 0.1 * vdd : -0.1 * vdd)));
+                steps.line(fmt::format("let {} = {} - {}", delay, moved, ten));
+                steps.print(delay);
+                need(c, delay);
+                continue;
+            }
             if (!check) {
                 release("", fmt::format("i(v{}h)", t));
                 continue;
@@ -516,6 +533,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
             for (int out_rise = 0; out_rise < 2; ++out_rise)
                 disable_step("disable", static_cast<int>(i), out_rise, false);
         for (int out_rise = 0; out_rise < 2; ++out_rise) disable_step("dcheck", 0, out_rise, true);
+        for (int out_rise = 0; out_rise < 2; ++out_rise) disable_step("dsheet", 0, out_rise, false, true);
     }
 
     // leakage in the four input states

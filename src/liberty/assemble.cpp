@@ -224,6 +224,9 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
                                   "ps", within(resistor, direct, disable_check_pct, disable_check_s)});
             out.checks.push_back({spec.name, name + ", rail current (comparison only)", rail * 1e12,
                                   direct * 1e12, "ps", true, false});
+            const double sheet = r.at(key("dsheet", edge, "delay", 0, 0));
+            out.checks.push_back({spec.name, name + ", 10 kohm pull and 10% of VDD (comparison only)",
+                                  sheet * 1e12, direct * 1e12, "ps", true, false});
 
             // a pull-down sinks the held current from VGND, a pull-up sources it from VPWR
             const double across = r.at(key("dcheck", edge, "vrstart", 0, 0));
@@ -253,7 +256,7 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
 
     for (const auto& check : out.checks)
         if (check.gates && !check.passed)
-            out.errors.push_back(fmt::format("{}: {} is {:.3f} {}, the written figure {:.3f} {}",
+            out.errors.push_back(fmt::format("{}: {} is {:.3f} {}, against {:.3f} {}",
                                              check.cell, check.what, check.value, check.unit,
                                              check.reference, check.unit));
     if (out.errors.empty()) out.cell = cell;

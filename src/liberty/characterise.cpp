@@ -114,7 +114,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
         }
         const CellOutcome outcome = assemble_cell(setup, c, results, areas[c]);
         for (const auto& check : outcome.checks)
-            report << fmt::format("{} | {} | {:.3f} {} | written {:.3f} {} | {}\n", check.cell, check.what,
+            report << fmt::format("{} | {} | {:.3f} {} | against {:.3f} {} | {}\n", check.cell, check.what,
                                   check.value, check.unit, check.reference, check.unit,
                                   !check.gates ? "reported" : check.passed ? "pass" : "FAIL");
         for (const auto& error : outcome.errors) say(fmt::format("refused: {}\n", error));

@@ -1,0 +1,34 @@
+# Uxtri
+
+Uxtri characterises the three-state cells of sky130_fd_sc_hd with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
+
+This release covers `sky130_fd_sc_hd__ebufn_1` and `sky130_fd_sc_hd__einvp_2` at `tt_025C_1v80`. What is not built yet (the other cells and corners, sg13g2_stdcell, the three hand-calculation methods and the study, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+
+## Commands
+
+On a fresh machine, each command installs what it needs (Debian packages, with `apt-get`) and builds first.
+
+| what | command |
+|---|---|
+| the main job: characterise the default kit and corner | `make characterise` |
+| the tests: unit tests, the rebuilt sample, signoff, the recheck stand-in and the pending list | `make check` |
+
+`make characterise` writes `build/liberty/sky130hd/sky130hd__tt_025C_1v80.lib`, and `make install-liberty` copies it to `liberty/sky130hd/`, where it is committed. Other kits and corners are picked with `KIT=` and `CORNER=`, and `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+
+## Tools the project needs
+
+ngspice, OpenSTA (`sta`), Yosys and the sky130 PDK under `$PDK_ROOT` come with the machine, and so does `signoff`, the project's sign-off. `make check` runs `signoff run signoff/sky130hd.toml` whole. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and while the list holds a row there is no release.
+
+Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs check puts the whole load index on Z as an external capacitor, while our index is `total_output_net_capacitance` (OpenSTA adds Z's own capacitance before the lookup), so its light-load items see a heavier net than the table means. `build/uxtri recheck` simulates exactly those items again with the index less the Z capacitance and holds them to the same 5% or 2 ps. `build/uxtri pending signoff/pending` prints the list and fails when an accuracy gate stands on it.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/` | C++ sources: `kit` (Liberty header, netlist, LEF, kit configuration), `deck` (session deck), `spice` (ngspice run, results, checks), `liberty` (tables and writer), `recheck` |
+| `decks/` | SPICE templates of the session and the per-cell fixture |
+| `cells/` | grids, seed and kit files of each kit |
+| `liberty/` | committed Liberty files |
+| `signoff/` | signoff configurations, locked limits, the pending list |
+| `tests/` | Catch2 tests, `cases/` (inputs written here), `faults/` (planted faults) |
+| `doc/` | the disable-arc definition and the design review table |
