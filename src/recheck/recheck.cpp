@@ -204,8 +204,7 @@ int recheck(const RecheckOptions& options) {
         if (item.kind == "energy") {
             const EnergyArc& energy = z.internal_power.front();
             value = energy.rise_power.values[i][j] + energy.fall_power.values[i][j];
-            const double low = std::min(value, item.table), high = std::max(value, item.table);
-            pass = low > 0 ? high <= energy_factor * low : std::abs(value - item.table) <= 1e-18;
+            pass = within_factor(value, item.table, energy_factor);
             unit = "fJ";
             scale = 1e15;
         } else {

@@ -48,4 +48,13 @@ bool within(double value, double reference, double pct, double abs_tol) {
     return std::abs(value - reference) <= allowed;
 }
 
+bool within_factor(double value, double reference, double factor) {
+    if (std::isnan(value) || std::isnan(reference)) return false;
+    if (value == 0 || reference == 0) return value == reference;
+    if ((value > 0) != (reference > 0)) return false;
+    const double low = std::min(std::abs(value), std::abs(reference));
+    const double high = std::max(std::abs(value), std::abs(reference));
+    return high <= factor * low;
+}
+
 }  // namespace uxtri

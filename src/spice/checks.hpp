@@ -25,4 +25,7 @@ constexpr const char* enable_state_refusal = "enable start state not reached";
 // Two figures agree within pct percent or abs_tol (in the same unit), whichever is larger.
 bool within(double value, double reference, double pct, double abs_tol);
 
+// Two figures of the same sign lie within a factor of each other (1.35 for energy, as signoff).
+bool within_factor(double value, double reference, double factor);
+
 }  // namespace uxtri
