@@ -14,6 +14,7 @@ namespace {
 constexpr double disable_check_pct = 5;
 constexpr double disable_check_s = 2e-12;
 constexpr double zcap_check_pct = 5;
+constexpr double energy_check_pct = 5;
 
 std::string data_sense(const Family& f) { return f.inverting ? "negative_unate" : "positive_unate"; }
 std::string enable_sense(const Family& f) { return f.enable_active_high ? "positive_unate" : "negative_unate"; }
@@ -148,6 +149,14 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
             }
         z.timing.push_back(arc);
         z.internal_power.push_back(energy);
+
+        // Hand calculation: at the heaviest load the rising edge alone draws the net's C V^2. A
+        // buffer's inner stage charges on the other edge, which moves it by a few percent.
+        const std::size_t heavy = nl - 1;
+        const double difference = energy.rise_power.values[0][heavy] - energy.fall_power.values[0][heavy];
+        const double cv2 = spec.loads[heavy] * vdd * vdd;
+        out.checks.push_back({spec.name, "data energy, rise less fall at the heaviest load, against index x VDD^2",
+                              difference * 1e15, cv2 * 1e15, "fJ", within(difference, cv2, energy_check_pct, 0)});
     }
 
     // enable arc
