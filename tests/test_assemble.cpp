@@ -1,0 +1,317 @@
+#include <algorithm>
+#include <string>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "deck/session.hpp"
+#include "error.hpp"
+#include "liberty/assemble.hpp"
+#include "spice/results.hpp"
+
+using namespace uxtri;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
+using Catch::Matchers::WithinRel;
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double fF = 1e-15;
+constexpr double uA = 1e-6;
+constexpr double vdd = 1.8;
+constexpr double drive = 20e3;
+constexpr double loads[2] = {10 * fF, 20 * fF};
+
+SessionSetup ebufn_setup() {
+    SessionSetup setup;
+    setup.kit = "sky130hd";
+    setup.corner = {"tt_025C_1v80", "tt", vdd, 25};
+    auto& h = setup.header;
+    h.input_threshold_pct_rise = h.input_threshold_pct_fall = 50;
+    h.output_threshold_pct_rise = h.output_threshold_pct_fall = 50;
+    h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
+    h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
+    h.slew_derate_from_library = 1;
+    setup.models = "/pdk/sky130.lib.spice";
+    setup.netlist = "/pdk/sky130_fd_sc_hd.spice";
+
+    SessionCell cell;
+    cell.spec = {"sky130_fd_sc_hd__ebufn_1", "ebufn", {0.08 * ns, 0.3 * ns}, {loads[0], loads[1]}, drive};
+    cell.family = family_named("ebufn");
+    cell.subckt.name = cell.spec.name;
+    cell.subckt.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    setup.cells = {cell};
+    return setup;
+}
+
+// A believable figure for one measurement, by its arc and quantity.
+double plausible(const MeasureKey& k) {
+    const bool rise = k.edge == "rise";
+    if (k.arc == "zcap") {
+        const double cap = k.edge == "a1" ? 1.6 * fF : 1.5 * fF;
+        if (k.quantity == "qrise") return -cap * vdd;
+        if (k.quantity == "qfall") return cap * vdd;
+        return 1.6 * fF;
+    }
+    if (k.arc == "zac") return 1.6 * fF;
+    if (k.arc == "cap") return (k.quantity == "qfirst" ? 1.7 : 1.8) * fF * vdd;
+    if (k.arc == "data" || k.arc == "enable") {
+        if (k.quantity == "delay") return (100 + 10 * k.slew + 20 * k.load) * ps;
+        if (k.quantity == "slew") return (60 + 30 * k.load) * ps;
+        // the rising edge also draws the load's charge from VPWR
+        if (k.quantity == "energy") return -20 * fF - (rise ? loads[k.load] * vdd : 0.0);
+        if (k.quantity == "zstart") return rise ? 0.0 : vdd;
+        if (k.quantity == "zend") return rise ? vdd : 0.0;
+    }
+    if (k.arc == "dsheet") return 45 * ps;
+    if (k.arc == "disable") return k.quantity == "delay" ? (30 + 10 * k.slew) * ps : 100 * uA;
+    if (k.arc == "dcheck") {
+        // Z held at 0.9 V through 600 ohm draws 100 uA from the rail that drove it
+        if (k.quantity == "vrdelay" || k.quantity == "raildelay") return 30 * ps;
+        if (k.quantity == "vrstart") return rise ? -0.06 : 0.06;
+        if (k.quantity == "ig") return rise ? 100 * uA : 1e-9;
+        if (k.quantity == "ip") return rise ? 1e-9 : 100 * uA;
+        return 100 * uA;
+    }
+    if (k.arc == "leak") return 1e-12;
+    FAIL("no plausible figure for " << k.str());
+    return 0;
+}
+
+struct Bench {
+    SessionSetup setup = ebufn_setup();
+    Results results;
+
+    Bench() {
+        const SessionPlan plan = build_session(UXTRI_ROOT, setup);
+        for (const auto& key : plan.required[0]) {
+            const auto parsed = parse_measure_key(key);
+            REQUIRE(parsed);
+            results.values[key] = plausible(*parsed);
+        }
+    }
+
+    void set(const std::string& arc, const std::string& edge, const std::string& quantity, int slew, int load,
+             double value) {
+        const std::string key = table_key(0, arc, edge, quantity, slew, load);
+        REQUIRE(results.has(key));
+        results.values[key] = value;
+    }
+
+    CellOutcome run() const { return assemble_cell(setup, 0, results, 11.26); }
+};
+
+const Pin& pin_named(const Cell& cell, const std::string& name) {
+    const auto pin = std::find_if(cell.pins.begin(), cell.pins.end(), [&](const Pin& p) { return p.name == name; });
+    REQUIRE(pin != cell.pins.end());
+    return *pin;
+}
+
+const TimingArc& arc_of(const Pin& pin, const std::string& type) {
+    const auto arc = std::find_if(pin.timing.begin(), pin.timing.end(),
+                                  [&](const TimingArc& a) { return a.timing_type == type; });
+    REQUIRE(arc != pin.timing.end());
+    return *arc;
+}
+
+const CheckFigure* check_named(const CellOutcome& outcome, const std::string& what) {
+    for (const auto& check : outcome.checks)
+        if (check.what == what) return &check;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST_CASE("plausible measurements give a cell", "[assemble]") {
+    const Bench bench;
+    const CellOutcome outcome = bench.run();
+    CHECK(outcome.errors.empty());
+    CHECK(outcome.cell);
+}
+
+// Z capacitance
+TEST_CASE("written Z capacitance is the figure the session used", "[assemble]") {
+    Bench bench;
+    // 1.6 fF is the larger mean; 1.6001 fF lies inside the 0.01% agreement
+    bench.set("zcap", "used", "cap", 0, 0, 1.6001 * fF);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+    CHECK(pin_named(*outcome.cell, "Z").capacitance == 1.6001 * fF);
+}
+
+TEST_CASE("Z capacitance used from the smaller side state is an error", "[assemble]") {
+    Bench bench;
+    bench.set("zcap", "used", "cap", 0, 0, 1.5 * fF);
+    CHECK_THROWS_AS(bench.run(), Error);
+}
+
+// input capacitance
+TEST_CASE("input pin takes the side state with the larger mean, state 0 larger", "[assemble]") {
+    Bench bench;
+    bench.set("cap", "a0", "qfirst", 0, 0, 1.7 * fF * vdd);
+    bench.set("cap", "a0", "qsecond", 0, 0, -1.9 * fF * vdd);
+    bench.set("cap", "a1", "qfirst", 0, 0, 1.5 * fF * vdd);
+    bench.set("cap", "a1", "qsecond", 0, 0, 1.6 * fF * vdd);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+
+    // A rises first in state 0
+    const Pin& a = pin_named(*outcome.cell, "A");
+    CHECK_THAT(a.capacitance, WithinRel(1.8 * fF, 1e-12));
+    CHECK_THAT(a.rise_capacitance, WithinRel(1.7 * fF, 1e-12));
+    CHECK_THAT(a.fall_capacitance, WithinRel(1.9 * fF, 1e-12));
+}
+
+TEST_CASE("input pin takes the side state with the larger mean, state 1 larger", "[assemble]") {
+    Bench bench;
+    bench.set("cap", "a0", "qfirst", 0, 0, 1.5 * fF * vdd);
+    bench.set("cap", "a0", "qsecond", 0, 0, 1.6 * fF * vdd);
+    bench.set("cap", "a1", "qfirst", 0, 0, 2.1 * fF * vdd);
+    bench.set("cap", "a1", "qsecond", 0, 0, 1.9 * fF * vdd);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+
+    // A falls first in state 1
+    const Pin& a = pin_named(*outcome.cell, "A");
+    CHECK_THAT(a.capacitance, WithinRel(2.0 * fF, 1e-12));
+    CHECK_THAT(a.rise_capacitance, WithinRel(1.9 * fF, 1e-12));
+    CHECK_THAT(a.fall_capacitance, WithinRel(2.1 * fF, 1e-12));
+}
+
+TEST_CASE("active-low enable pin falls first in state 0", "[assemble]") {
+    Bench bench;
+    bench.set("cap", "e0", "qfirst", 0, 0, 2.4 * fF * vdd);
+    bench.set("cap", "e0", "qsecond", 0, 0, 2.2 * fF * vdd);
+    bench.set("cap", "e1", "qfirst", 0, 0, 1.5 * fF * vdd);
+    bench.set("cap", "e1", "qsecond", 0, 0, 1.6 * fF * vdd);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+
+    const Pin& te = pin_named(*outcome.cell, "TE_B");
+    CHECK_THAT(te.capacitance, WithinRel(2.3 * fF, 1e-12));
+    CHECK_THAT(te.rise_capacitance, WithinRel(2.2 * fF, 1e-12));
+    CHECK_THAT(te.fall_capacitance, WithinRel(2.4 * fF, 1e-12));
+}
+
+// data energy
+TEST_CASE("data rise energy less the half CV^2 of the load", "[assemble]") {
+    // 1.8 V x 30 fC - 0.5 x 10 fF x 1.8 V^2 = 54 fJ - 16.2 fJ = 37.8 fJ
+    Bench bench;
+    bench.set("data", "rise", "energy", 0, 0, -30 * fF);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+    const Pin& z = pin_named(*outcome.cell, "Z");
+    const EnergyArc* data = nullptr;
+    for (const auto& energy : z.internal_power)
+        if (energy.related_pin == "A") data = &energy;
+    REQUIRE(data);
+    CHECK_THAT(data->rise_power.values[0][0], WithinAbs(37.8e-15, 1e-18));
+}
+
+// enable start state
+TEST_CASE("enable rise that starts just past 10% of VDD is refused", "[assemble]") {
+    Bench bench;
+    bench.set("enable", "rise", "zstart", 1, 0, 0.19);
+    const CellOutcome outcome = bench.run();
+    CHECK_FALSE(outcome.cell);
+    REQUIRE(outcome.errors.size() == 1);
+    CHECK_THAT(outcome.errors.front(), ContainsSubstring("enable start state not reached"));
+}
+
+TEST_CASE("enable rise that starts inside 10% of VDD is kept", "[assemble]") {
+    Bench bench;
+    bench.set("enable", "rise", "zstart", 1, 0, 0.17);
+    const CellOutcome outcome = bench.run();
+    CHECK(outcome.errors.empty());
+    CHECK(outcome.cell);
+}
+
+// disable arc
+TEST_CASE("disable table repeats the simulated delay over the loads", "[assemble]") {
+    Bench bench;
+    bench.set("disable", "rise", "delay", 0, 0, 31 * ps);
+    bench.set("disable", "rise", "delay", 1, 0, 42 * ps);
+    bench.set("disable", "fall", "delay", 0, 0, 25 * ps);
+    bench.set("disable", "fall", "delay", 1, 0, 36 * ps);
+    bench.set("dcheck", "rise", "vrdelay", 0, 0, 31 * ps);
+    bench.set("dcheck", "fall", "vrdelay", 0, 0, 25 * ps);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+
+    const TimingArc& arc = arc_of(pin_named(*outcome.cell, "Z"), "three_state_disable");
+    const double rise[2] = {31 * ps, 42 * ps};
+    const double fall[2] = {25 * ps, 36 * ps};
+    for (int i = 0; i < 2; ++i)
+        for (int j = 0; j < 2; ++j) {
+            CHECK(arc.cell_rise.values[i][j] == rise[i]);
+            CHECK(arc.cell_fall.values[i][j] == fall[i]);
+        }
+    for (const Table* t : {&arc.rise_transition, &arc.fall_transition}) {
+        CHECK(t->scalar);
+        CHECK(t->values == std::vector<std::vector<double>>{{0.0}});
+    }
+}
+
+TEST_CASE("resistor-held disable delay against the direct one", "[assemble]") {
+    const std::string what = "disable 0 to Z, held through a resistor";
+    auto outcome_for = [&](double direct, double resistor) {
+        Bench bench;
+        bench.set("disable", "rise", "delay", 0, 0, direct);
+        bench.set("dcheck", "rise", "vrdelay", 0, 0, resistor);
+        return bench.run();
+    };
+    auto passes = [&](double direct, double resistor) {
+        const CellOutcome outcome = outcome_for(direct, resistor);
+        const CheckFigure* check = check_named(outcome, what);
+        REQUIRE(check);
+        CHECK(check->passed == static_cast<bool>(outcome.cell));
+        return check->passed;
+    };
+
+    // 5% of 100 ps is the wider bound
+    CHECK(passes(100 * ps, 104.9 * ps));
+    CHECK_FALSE(passes(100 * ps, 105.1 * ps));
+    CHECK(passes(100 * ps, 95.1 * ps));
+    CHECK_FALSE(passes(100 * ps, 94.9 * ps));
+
+    // 2 ps is the wider bound at 20 ps
+    CHECK(passes(20 * ps, 21.9 * ps));
+    CHECK_FALSE(passes(20 * ps, 22.1 * ps));
+    CHECK(passes(20 * ps, 18.1 * ps));
+    CHECK_FALSE(passes(20 * ps, 17.9 * ps));
+}
+
+TEST_CASE("steady disable current from the wrong rail is refused", "[assemble]") {
+    Bench bench;
+    bench.set("dcheck", "rise", "ig", 0, 0, 1e-9);
+    bench.set("dcheck", "rise", "ip", 0, 0, 100 * uA);
+    const CellOutcome outcome = bench.run();
+    const CheckFigure* check = check_named(outcome, "disable 0 to Z, steady current from VGND");
+    REQUIRE(check);
+    CHECK_FALSE(check->passed);
+    CHECK_FALSE(outcome.cell);
+}
+
+// leakage
+TEST_CASE("leakage states are named by the data and enable pins", "[assemble]") {
+    CHECK(leakage_when(family_named("ebufn"), 0, 1) == "!A&TE_B");
+    CHECK(leakage_when(family_named("einvp"), 1, 0) == "A&!TE");
+}
+
+TEST_CASE("cell leakage is the mean of the four states", "[assemble]") {
+    Bench bench;
+    bench.set("leak", "a0e0", "power", 0, 0, 1e-12);
+    bench.set("leak", "a0e1", "power", 0, 0, 2e-12);
+    bench.set("leak", "a1e0", "power", 0, 0, 4e-12);
+    bench.set("leak", "a1e1", "power", 0, 0, 9e-12);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+    CHECK_THAT(outcome.cell->cell_leakage_power, WithinRel(4e-12, 1e-12));
+    REQUIRE(outcome.cell->leakage.size() == 4);
+    CHECK(outcome.cell->leakage[1].when == "!A&TE_B");
+    CHECK(outcome.cell->leakage[1].value == 2e-12);
+}

@@ -1,0 +1,180 @@
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "deck/session.hpp"
+#include "error.hpp"
+
+using namespace uxtri;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinRel;
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double fF = 1e-15;
+
+const std::filesystem::path root = UXTRI_ROOT;
+
+LibertyHeader plain_header(double derate = 1) {
+    LibertyHeader h;
+    h.source = "header.lib";
+    h.time_unit = "1ns";
+    h.voltage_unit = "1V";
+    h.current_unit = "1mA";
+    h.leakage_power_unit = "1nW";
+    h.pulling_resistance_unit = "1kohm";
+    h.capacitive_load_value = 1;
+    h.capacitive_load_name = "pf";
+    h.time_scale = 1e-9;
+    h.voltage_scale = 1;
+    h.current_scale = 1e-3;
+    h.leakage_power_scale = 1e-9;
+    h.resistance_scale = 1e3;
+    h.capacitance_scale = 1e-12;
+    h.input_threshold_pct_rise = h.input_threshold_pct_fall = 50;
+    h.output_threshold_pct_rise = h.output_threshold_pct_fall = 50;
+    h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
+    h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
+    h.slew_derate_from_library = derate;
+    return h;
+}
+
+SessionCell ebufn_cell() {
+    SessionCell cell;
+    cell.spec = {"sky130_fd_sc_hd__ebufn_1", "ebufn", {0.08 * ns, 0.17 * ns}, {2.8 * fF, 8.5 * fF}, 20e3};
+    cell.family = family_named("ebufn");
+    cell.subckt.name = cell.spec.name;
+    cell.subckt.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    return cell;
+}
+
+SessionCell einvp_cell() {
+    SessionCell cell;
+    cell.spec = {"sky130_fd_sc_hd__einvp_2", "einvp", {0.08 * ns, 0.17 * ns}, {3.7 * fF, 6.8 * fF}, 10e3};
+    cell.family = family_named("einvp");
+    cell.subckt.name = cell.spec.name;
+    cell.subckt.ports = {"A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    return cell;
+}
+
+SessionSetup two_cell_setup(double derate = 1) {
+    SessionSetup setup;
+    setup.kit = "sky130hd";
+    setup.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    setup.header = plain_header(derate);
+    setup.models = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+    setup.netlist = "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    setup.cells = {ebufn_cell(), einvp_cell()};
+    return setup;
+}
+
+bool has(const std::vector<std::string>& keys, const std::string& key) {
+    for (const auto& k : keys)
+        if (k == key) return true;
+    return false;
+}
+
+// Value of an alterparam line within the step whose title line is given.
+double step_param(const std::string& deck, const std::string& title, const std::string& name) {
+    const auto start = deck.find("\n* " + title + "\n");
+    REQUIRE(start != std::string::npos);
+    const auto end = deck.find("destroy all", start);
+    const std::string step = deck.substr(start, end - start);
+    const std::string prefix = "alterparam " + name + " = ";
+    const auto at = step.find(prefix);
+    REQUIRE(at != std::string::npos);
+    return std::stod(step.substr(at + prefix.size()));
+}
+
+}  // namespace
+
+// render_template
+TEST_CASE("template placeholders are all replaced", "[session]") {
+    const auto text = render_template("v{tag}p {tag}_vp 0 '{level}'\n", {{"tag", "c3"}, {"level", "vdd"}}, "t.sp");
+    CHECK(text == "vc3p c3_vp 0 'vdd'\n");
+}
+
+TEST_CASE("template with a placeholder that has no value", "[session]") {
+    CHECK_THROWS_AS(render_template("{tag} {load}", {{"tag", "c0"}}, "t.sp"), Error);
+    CHECK_THROWS_WITH(render_template("{tag} {load}", {{"tag", "c0"}}, "t.sp"),
+                      ContainsSubstring("{load}") && ContainsSubstring("t.sp"));
+}
+
+TEST_CASE("template value that no placeholder uses", "[session]") {
+    CHECK_THROWS_WITH(render_template("{tag}", {{"tag", "c0"}, {"spare", "1"}}, "t.sp"),
+                      ContainsSubstring("{spare}"));
+}
+
+// build_session with the real decks
+TEST_CASE("session deck holds the models, both fixtures and no placeholder", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+
+    CHECK_THAT(plan.deck, ContainsSubstring(".lib \"/pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("xc0 c0_a c0_en c0_vg c0_vg c0_vp c0_vp c0_z sky130_fd_sc_hd__ebufn_1\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("xc1 c1_a c1_en c1_vg c1_vg c1_vp c1_vp c1_z sky130_fd_sc_hd__einvp_2\n"));
+    CHECK(plan.deck.find('{') == std::string::npos);
+    CHECK(plan.required.size() == 2);
+}
+
+TEST_CASE("einvp data rise delay runs from A falling to Z rising", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    for (int s = 0; s < 2; ++s)
+        for (int l = 0; l < 2; ++l) {
+            const std::string line = "meas tran " + table_key(1, "data", "rise", "delay", s, l) +
+                                     " trig v(c1_a) val=0.9 fall=1 targ v(c1_z) val=0.9 rise=1\n";
+            CHECK_THAT(plan.deck, ContainsSubstring(line));
+        }
+}
+
+TEST_CASE("session requires every grid point of the data, enable and disable arcs", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    for (int c = 0; c < 2; ++c) {
+        const auto& keys = plan.required[c];
+        for (int s = 0; s < 2; ++s) {
+            for (const char* edge : {"rise", "fall"}) {
+                for (int l = 0; l < 2; ++l) {
+                    for (const char* q : {"delay", "slew", "energy"})
+                        CHECK(has(keys, table_key(c, "data", edge, q, s, l)));
+                    for (const char* q : {"zstart", "zend", "delay", "slew", "energy"})
+                        CHECK(has(keys, table_key(c, "enable", edge, q, s, l)));
+                }
+                CHECK(has(keys, table_key(c, "disable", edge, "delay", s, 0)));
+                CHECK(has(keys, table_key(c, "disable", edge, "start", s, 0)));
+            }
+        }
+    }
+}
+
+TEST_CASE("data ramp of a derated slew", "[session]") {
+    // 0.75 x 0.08 ns between 20% and 80% is 60 ps, so the full ramp is 60 ps / 0.6 = 100 ps.
+    // The second slew gives 0.75 x 0.17 ns / 0.6 = 212.5 ps.
+    const SessionPlan plan = build_session(root, two_cell_setup(0.75));
+    CHECK_THAT(step_param(plan.deck, "data arcs, slew 0 load 0", "tra0"), WithinRel(100 * ps, 1e-9));
+    CHECK_THAT(step_param(plan.deck, "data arcs, slew 1 load 1", "tra0"), WithinRel(212.5 * ps, 1e-9));
+}
+
+TEST_CASE("session refuses cells with different slew grids", "[session]") {
+    SessionSetup setup = two_cell_setup();
+    setup.cells[1].spec.slews = {0.08 * ns, 0.3 * ns};
+    CHECK_THROWS_AS(build_session(root, setup), InputError);
+    CHECK_THROWS_WITH(build_session(root, setup), ContainsSubstring("sky130_fd_sc_hd__einvp_2"));
+}
+
+// edge_window
+TEST_CASE("edge window step follows the ramp between its limits", "[session]") {
+    const Window middle = edge_window(100 * ps, 300 * ps);
+    CHECK_THAT(middle.stop, WithinRel(400 * ps, 1e-12));
+    CHECK_THAT(middle.max_step, WithinRel(2 * ps, 1e-12));
+
+    CHECK_THAT(edge_window(5 * ps, 0).max_step, WithinRel(0.1 * ps, 1e-12));
+    CHECK_THAT(edge_window(4.9 * ps, 0).max_step, WithinRel(0.1 * ps, 1e-12));
+
+    CHECK_THAT(edge_window(250 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
+    CHECK_THAT(edge_window(260 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
+}
