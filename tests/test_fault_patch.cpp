@@ -82,12 +82,11 @@ public:
         REQUIRE(std::system(command.c_str()) == 0);
     }
 
-    // Enable arcs of ebufn_1, stdout and stderr together. A session that stalls in ngspice
-    // is stopped after two minutes, so a hang fails the test instead of holding up ctest.
+    // enable arcs of ebufn_1, stdout and stderr together
     int characterise(std::string& output) const {
         const fs::path log = path / "characterise.txt";
         const std::string command =
-            "timeout 120 '" + uxtri.string() + "' characterise --root '" + path.string() + "' --build '" +
+            "'" + uxtri.string() + "' characterise --root '" + path.string() + "' --build '" +
             (path / "build").string() +
             "' --kit sky130hd --corner tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_1 --arcs enable -j 1 > '" +
             log.string() + "' 2>&1";

@@ -9,18 +9,11 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "util/text.hpp"
 
 namespace uxtri {
 
 namespace {
-
-std::string read_text(const std::filesystem::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("cannot read deck template {}", path.string()));
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
 
 std::string number(double value) { return fmt::format("{:.9g}", value); }
 
@@ -199,6 +192,15 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
             }
         return saves;
     };
+    // output transition between the slew thresholds
+    auto measure_slew = [&](const std::string& key, const std::string& t, bool out_rise) {
+        if (out_rise)
+            steps.line(fmt::format("meas tran {} trig v({}_z) val={} rise=1 targ v({}_z) val={} rise=1", key, t,
+                                   number(lv.low_rise), t, number(lv.high_rise)));
+        else
+            steps.line(fmt::format("meas tran {} trig v({}_z) val={} fall=1 targ v({}_z) val={} fall=1", key, t,
+                                   number(lv.high_fall), t, number(lv.low_fall)));
+    };
     auto no_precharge = [&] { steps.global("pcon", 0); steps.global("tpo", 50e-12); };
 
     // Z capacitance by charge over swing, driver off, both data levels
@@ -370,12 +372,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                             "meas tran {} trig v({}_a) val={} {}=1 targ v({}_z) val={} {}=1", delay, t,
                             number(a_rises ? lv.in_rise : lv.in_fall), a_rises ? "rise" : "fall", t,
                             number(out_rise ? lv.out_rise : lv.out_fall), edge));
-                        if (out_rise)
-                            steps.line(fmt::format("meas tran {} trig v({}_z) val={} rise=1 targ v({}_z) val={} rise=1",
-                                                   slew, t, number(lv.low_rise), t, number(lv.high_rise)));
-                        else
-                            steps.line(fmt::format("meas tran {} trig v({}_z) val={} fall=1 targ v({}_z) val={} fall=1",
-                                                   slew, t, number(lv.high_fall), t, number(lv.low_fall)));
+                        measure_slew(slew, t, out_rise);
                         const bool first = a_rises;
                         steps.line(fmt::format("meas tran {} integ i(v{}p) from={} to={}", energy, t,
                                                number(first ? t0 : t1), number(first ? t1 : stop)));
@@ -431,12 +428,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                         steps.line(fmt::format("meas tran {} trig v({}_en) val={} cross=1 targ v({}_z) val={} {}=1",
                                                delay, t, number(vin), t,
                                                number(out_rise ? lv.out_rise : lv.out_fall), edge));
-                        if (out_rise)
-                            steps.line(fmt::format("meas tran {} trig v({}_z) val={} rise=1 targ v({}_z) val={} rise=1",
-                                                   slew, t, number(lv.low_rise), t, number(lv.high_rise)));
-                        else
-                            steps.line(fmt::format("meas tran {} trig v({}_z) val={} fall=1 targ v({}_z) val={} fall=1",
-                                                   slew, t, number(lv.high_fall), t, number(lv.low_fall)));
+                        measure_slew(slew, t, out_rise);
                         steps.line(fmt::format("meas tran {} integ i(v{}p) from={} to={}", energy, t,
                                                number(t0), number(stop)));
                         for (const auto& k : {zstart, zend, delay, slew, energy}) {

@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "util/text.hpp"
 #include "kit/kit_config.hpp"
 #include "liberty/assemble.hpp"
 #include "liberty/writer.hpp"
@@ -25,14 +26,6 @@ std::mutex print_mutex;
 void say(const std::string& text) {
     std::lock_guard<std::mutex> lock(print_mutex);
     std::cout << text << std::flush;
-}
-
-std::string read_file(const std::filesystem::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("{} is missing", path.string()));
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
 }
 
 }  // namespace
@@ -69,7 +62,7 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
                                 config.kit, corner_name, folder.string(),
                                 log_excerpt(outcome.log, log.other_errors.front())));
 
-    run.results = parse_results(read_file(folder / "results.txt"), (folder / "results.txt").string());
+    run.results = parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string());
     run.failed = failed_cells(run.results, log, plan.required, names);
     return run;
 }

@@ -14,6 +14,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "util/text.hpp"
 #include "kit/kit_config.hpp"
 #include "liberty/assemble.hpp"
 #include "liberty/characterise.hpp"
@@ -26,14 +27,6 @@ namespace {
 constexpr double arc_pct = 5;
 constexpr double arc_s = 2e-12;
 constexpr double energy_factor = 1.35;
-
-std::string read_text(const std::filesystem::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("{} is missing", path.string()));
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
 
 std::vector<std::string> split(const std::string& text, char by) {
     std::vector<std::string> parts;
