@@ -315,3 +315,20 @@ TEST_CASE("cell leakage is the mean of the four states", "[assemble]") {
     CHECK(outcome.cell->leakage[1].when == "!A&TE_B");
     CHECK(outcome.cell->leakage[1].value == 2e-12);
 }
+
+TEST_CASE("the tables' last slew and load are the pins' limits", "[assemble]") {
+    const Bench bench;
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+    CHECK(pin_named(*outcome.cell, "A").max_transition == 0.3 * ns);
+    CHECK(pin_named(*outcome.cell, "TE_B").max_transition == 0.3 * ns);
+    CHECK(pin_named(*outcome.cell, "Z").max_capacitance == loads[1]);
+}
+
+TEST_CASE("data energy that misses the load's C V^2 by a factor of 2 is refused", "[assemble]") {
+    Bench bench;
+    // the rising edge draws only half the heaviest load's charge
+    bench.set("data", "rise", "energy", 0, 1, -20 * fF - 0.5 * loads[1] * vdd);
+    const CellOutcome outcome = bench.run();
+    CHECK_FALSE(outcome.cell);
+}

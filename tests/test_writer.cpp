@@ -93,9 +93,9 @@ Library small_library() {
     energy.rise_power = grid({{6.16 * fF, 6.9 * fF}, {7.4 * fF, 8.05 * fF}}, loads);
     energy.fall_power = grid({{4.2 * fF, 5.1 * fF}, {5.6 * fF, 6.3 * fF}}, loads);
 
-    Pin a{"A", "input", 1.6 * fF, 1.55 * fF, 1.65 * fF, "", "", {}, {}};
-    Pin te_b{"TE_B", "input", 2.4 * fF, 2.3 * fF, 2.5 * fF, "", "", {}, {}};
-    Pin z{"Z", "output", 2.1 * fF, 2.1 * fF, 2.1 * fF, "A", "TE_B", {data, disable}, {energy}};
+    Pin a{"A", "input", 1.6 * fF, 1.55 * fF, 1.65 * fF, 1.5e-9, 0, "", "", {}, {}};
+    Pin te_b{"TE_B", "input", 2.4 * fF, 2.3 * fF, 2.5 * fF, 1.5e-9, 0, "", "", {}, {}};
+    Pin z{"Z", "output", 2.1 * fF, 2.1 * fF, 2.1 * fF, 0, 78.2 * fF, "A", "TE_B", {data, disable}, {energy}};
 
     Cell cell;
     cell.name = "sky130_fd_sc_hd__ebufn_1";
@@ -157,6 +157,9 @@ TEST_CASE("SI values are written in the header's units", "[writer]") {
     CHECK_THAT(text, ContainsSubstring("capacitance : 0.0016000000;"));
     CHECK_THAT(text, ContainsSubstring("values (\"0.0061600000, 0.0069000000\""));
     CHECK_THAT(text, ContainsSubstring("value : 0.0015000000;"));
+    // 78.2 fF in pF, 1.5 ns in ns
+    CHECK_THAT(text, ContainsSubstring("max_capacitance : 0.0782000000;"));
+    CHECK_THAT(text, ContainsSubstring("max_transition : 1.5000000000;"));
     CHECK_THAT(text, ContainsSubstring("\"-0.0015000000, 0.2019000000\""));
     CHECK_FALSE(std::regex_search(text, std::regex(R"(\d[eE][-+]?\d)")));
     CHECK(text.back() == '\n');

@@ -105,6 +105,7 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
             }
         }
         pin.capacitance = best_mean;
+        pin.max_transition = spec.slews.back();
         return pin;
     };
 
@@ -120,6 +121,8 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
     z.name = fam.output_pin;
     z.direction = "output";
     z.capacitance = zcap;
+    // the tables end here, so OpenSTA flags a larger net instead of extrapolating
+    z.max_capacitance = spec.loads.back();
     z.function = fam.function;
     z.three_state = fam.three_state;
 

@@ -110,7 +110,12 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
             report << fmt::format("{} | {} | {:.3f} {} | against {:.3f} {} | {}\n", check.cell, check.what,
                                   check.value, check.unit, check.reference, check.unit,
                                   !check.gates ? "reported" : check.passed ? "pass" : "FAIL");
-        for (const auto& error : outcome.errors) say(fmt::format("refused: {}\n", error));
+        // a wrong fixture refuses every point alike, so the first few tell the story
+        constexpr std::size_t shown = 6;
+        for (std::size_t e = 0; e < std::min(shown, outcome.errors.size()); ++e)
+            say(fmt::format("refused: {}\n", outcome.errors[e]));
+        if (outcome.errors.size() > shown)
+            say(fmt::format("refused: {}: {} more reasons not shown\n", names[c], outcome.errors.size() - shown));
         if (!outcome.cell) {
             all_passed = false;
             continue;

@@ -33,6 +33,8 @@ struct Pin {
     double capacitance = 0;        // F
     double rise_capacitance = 0;
     double fall_capacitance = 0;
+    double max_transition = 0;     // s, inputs; not written when 0
+    double max_capacitance = 0;    // F, outputs; not written when 0
     std::string function;          // outputs only
     std::string three_state;
     std::vector<TimingArc> timing;

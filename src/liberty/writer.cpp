@@ -240,6 +240,10 @@ void LibertyText::pin(const Pin& pin, const Cell& cell) {
         attribute("rise_capacitance", number(pin.rise_capacitance / scale, "rise_capacitance"));
         attribute("fall_capacitance", number(pin.fall_capacitance / scale, "fall_capacitance"));
     }
+    if (pin.max_transition > 0)
+        attribute("max_transition", number(pin.max_transition / header_.time_scale, "max_transition"));
+    if (pin.max_capacitance > 0)
+        attribute("max_capacitance", number(pin.max_capacitance / scale, "max_capacitance"));
     if (!pin.function.empty()) attribute("function", in_quotes(pin.function));
     if (!pin.three_state.empty()) attribute("three_state", in_quotes(pin.three_state));
 
