@@ -4,6 +4,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -110,12 +111,17 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
             report << fmt::format("{} | {} | {:.3f} {} | against {:.3f} {} | {}\n", check.cell, check.what,
                                   check.value, check.unit, check.reference, check.unit,
                                   !check.gates ? "reported" : check.passed ? "pass" : "FAIL");
-        // a wrong fixture refuses every point alike, so the first few tell the story
-        constexpr std::size_t shown = 6;
-        for (std::size_t e = 0; e < std::min(shown, outcome.errors.size()); ++e)
-            say(fmt::format("refused: {}\n", outcome.errors[e]));
-        if (outcome.errors.size() > shown)
-            say(fmt::format("refused: {}: {} more reasons not shown\n", names[c], outcome.errors.size() - shown));
+        // A wrong fixture refuses every point alike, so we print the first reason of each kind
+        // (the text before its first figure) and count the rest.
+        std::set<std::string> kinds;
+        std::size_t hidden = 0;
+        for (const auto& error : outcome.errors) {
+            if (kinds.insert(error.substr(0, error.find_first_of("0123456789", names[c].size()))).second)
+                say(fmt::format("refused: {}\n", error));
+            else
+                ++hidden;
+        }
+        if (hidden > 0) say(fmt::format("refused: {}: {} more reasons of the same kinds\n", names[c], hidden));
         if (!outcome.cell) {
             all_passed = false;
             continue;
