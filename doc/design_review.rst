@@ -60,6 +60,9 @@ Plan review
        from the project root. The fault patch changes only that template and needs no
        compile.
      - The signoff faults check caught ``enable_polarity`` (signoff run, 1 of 1, 55 s).
+       "enable polarity fault is refused at the enable start state" and "enable session
+       without the fault passes its start state check" in ``tests/test_fault_patch.cpp``
+       apply the patch to a copy of the templates.
    * - R4
      - serious
      - einvp_2 at ff_n40C_1v95, 1.5 ns and 0.5 fF leaves the precharge rail 50 ps before
@@ -107,8 +110,9 @@ Plan review
      - ``ramp_threshold_time`` multiplies the index by the derate and measured
        transitions are divided by it. CDL subckts are read. A ``.lib.gz`` is refused
        with a clear error until the hdll configuration is built.
-     - "Liberty header ramp times follow the slew derate" (a 0.75 header), "Liberty
-       file that is compressed or missing" and "Subckt in CDL form". The hdll
+     - "Liberty header ramp times follow the slew derate" (a 0.75 header), "data ramp
+       of a derated slew", "Liberty file that is compressed or missing" and "Subckt in
+       CDL form". The hdll
        configuration is not built yet (``uxtri:hdll``).
    * - R9
      - serious
@@ -141,7 +145,9 @@ Plan review
      - One session per corner with only measured nodes saved and ``destroy all`` after
        each step. Disable arcs use one load and both data edges share a transient.
      - Characterise run. Both cells took 236 transients, 22 AC analyses and 4
-       operating points in about 65 s wall time on one core.
+       operating points in about 65 s wall time on one core. At commit 25b9e2b, with
+       the data-sheet disable figure added, the session held 238 transients with one
+       model load and took 74.8 s wall time and 84 MB peak memory (GNU time).
    * - R13
      - minor
      - ``abc -liberty`` skips three-state cells and fails on a library of nothing else.
@@ -189,7 +195,9 @@ Findings from our runs
        (*The three_state_disable arc*, Cross-check).
      - ``checks.txt`` of the characterise run. ebufn_1 gives 33.2 ps against 31.6 ps
        and 25.9 ps against 24.1 ps, and einvp_2 72.6 ps against 71.6 ps and 11.6 ps
-       against 10.8 ps.
+       against 10.8 ps. "resistor-held disable delay against the direct one" and
+       "steady disable current from the wrong rail is refused" in
+       ``tests/test_assemble.cpp``.
    * - R16
      - serious
      - An ideal switch as the precharge stalled the time step when the cell drove
@@ -249,5 +257,11 @@ Second review
        energy from VPWR less half the index times VDD² is written per arc and edge,
        because Liberty books the other half as switching power. The data arc is related
        to A, and the enable arc to the enable pin with ``when`` set by the data level.
-     - Written by the characterise run. The signoff energy items stand under ``tool:``
-       rows for the reason given in R18.
+     - "data rise energy less the half CV^2 of the load" in ``tests/test_assemble.cpp``
+       checks the conversion against a hand calculation (37.8 fJ). Every run also checks
+       that rise less fall at the heaviest load and fastest slew lies within 5% of the
+       index times VDD², and refuses the cell otherwise ("data energy that misses the
+       load's C V^2 by a factor of 2 is refused"). At commit 25b9e2b that gave 243.4
+       against 253.4 fJ for ebufn_1, whose inner stage charges on the falling edge, and
+       449.9 against 446.8 fJ for einvp_2. The signoff energy items stand under
+       ``tool:`` rows for the reason given in R18.
