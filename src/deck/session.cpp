@@ -47,7 +47,6 @@ struct FixtureState {
 
 class Steps {
 public:
-    explicit Steps(int cells) : cells_(cells) {}
 
     void begin(const std::string& title) {
         out_ << "\n* " << title << "\n";
@@ -82,7 +81,6 @@ public:
     std::string str() const { return out_.str(); }
 
 private:
-    int cells_;
     std::ostringstream out_;
 };
 
@@ -179,7 +177,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                                     "decks/fixture.sp") + "\n";
     }
 
-    Steps steps(n);
+    Steps steps;
     steps.line("set numdgt=10");
     auto all_saves = [&](std::initializer_list<const char*> what) {
         std::vector<std::string> saves;

@@ -24,7 +24,6 @@ struct SessionCell {
 struct SessionPlan {
     std::string deck;                                   // the whole session.sp
     std::vector<std::vector<std::string>> required;     // per cell
-    std::vector<double> vin_rise_threshold;             // unused slots stay empty
 };
 
 // Everything a session needs to know about the corner.
@@ -42,7 +41,7 @@ struct SessionSetup {
 // Bias points of the AC cross-check of the Z capacitance.
 std::vector<double> zcap_bias_points(double vdd, int count);
 
-// Points of one edge's enable and data tables
+// Name of one measurement, c<cell>_<arc>_<edge>_<quantity>_s<slew>_l<load>
 std::string table_key(int cell, const std::string& arc, const std::string& edge,
                       const std::string& quantity, int slew, int load);
 
