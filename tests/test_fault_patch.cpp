@@ -9,7 +9,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "support.hpp"
+
 using Catch::Matchers::ContainsSubstring;
+using uxtri::testing::slurp;
 
 namespace fs = std::filesystem;
 
@@ -18,13 +21,6 @@ namespace {
 const fs::path root = UXTRI_ROOT;
 const fs::path uxtri = UXTRI_ROOT "/build/uxtri";
 constexpr const char* refusal = "enable start state not reached";
-
-std::string slurp(const fs::path& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // The repo's cells file cut down to ebufn_1 on a 2 x 2 grid. The kit config needs at
 // least two slews, so 0.17 ns joins 0.08 ns.

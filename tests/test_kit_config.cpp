@@ -1,5 +1,6 @@
 #include "error.hpp"
 #include "kit/kit_config.hpp"
+#include "support.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -14,19 +15,11 @@
 #include <unistd.h>
 
 using namespace uxtri;
+using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
 
 namespace {
-
-const std::filesystem::path cases = std::filesystem::path(UXTRI_ROOT) / "tests" / "cases";
-
-std::string slurp(const std::filesystem::path& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 const std::string& cells_text() {
     static const std::string text = slurp(cases / "kit_cells.toml");

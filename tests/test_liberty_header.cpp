@@ -1,5 +1,6 @@
 #include "error.hpp"
 #include "kit/liberty_header.hpp"
+#include "support.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -14,19 +15,11 @@
 #include <vector>
 
 using namespace uxtri;
+using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
 
 namespace {
-
-const std::filesystem::path cases = std::filesystem::path(UXTRI_ROOT) / "tests" / "cases";
-
-std::string slurp(const std::filesystem::path& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // Index of the line that sets the attribute, first one only.
 std::size_t line_of(const std::string& text, const std::string& attribute) {

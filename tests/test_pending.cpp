@@ -8,21 +8,15 @@
 
 #include "error.hpp"
 #include "recheck/pending.hpp"
+#include "support.hpp"
 
 using namespace uxtri;
+using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
 const std::filesystem::path root = UXTRI_ROOT;
-
-std::string slurp(const std::filesystem::path& path) {
-    std::ifstream file(path);
-    REQUIRE(file);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 }  // namespace
 

@@ -8,8 +8,10 @@
 
 #include "deck/session.hpp"
 #include "error.hpp"
+#include "support.hpp"
 
 using namespace uxtri;
+using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
 
@@ -20,30 +22,6 @@ constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
 const std::filesystem::path root = UXTRI_ROOT;
-
-LibertyHeader plain_header(double derate = 1) {
-    LibertyHeader h;
-    h.source = "header.lib";
-    h.time_unit = "1ns";
-    h.voltage_unit = "1V";
-    h.current_unit = "1mA";
-    h.leakage_power_unit = "1nW";
-    h.pulling_resistance_unit = "1kohm";
-    h.capacitive_load_value = 1;
-    h.capacitive_load_name = "pf";
-    h.time_scale = 1e-9;
-    h.voltage_scale = 1;
-    h.current_scale = 1e-3;
-    h.leakage_power_scale = 1e-9;
-    h.resistance_scale = 1e3;
-    h.capacitance_scale = 1e-12;
-    h.input_threshold_pct_rise = h.input_threshold_pct_fall = 50;
-    h.output_threshold_pct_rise = h.output_threshold_pct_fall = 50;
-    h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
-    h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
-    h.slew_derate_from_library = derate;
-    return h;
-}
 
 SessionCell ebufn_cell() {
     SessionCell cell;

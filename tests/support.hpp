@@ -1,0 +1,40 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "kit/liberty_header.hpp"
+#include "util/text.hpp"
+
+namespace uxtri::testing {
+
+inline const std::filesystem::path cases = std::filesystem::path(UXTRI_ROOT) / "tests" / "cases";
+
+inline std::string slurp(const std::filesystem::path& path) { return read_text(path); }
+
+// The sky130_fd_sc_hd units and thresholds: 1 ns, 1 pF, 1 V, 1 mA, 1 nW, 1 kohm, 50% and 20/80%.
+inline LibertyHeader plain_header(double derate = 1) {
+    LibertyHeader h;
+    h.source = "test header";
+    h.time_unit = "1ns";
+    h.voltage_unit = "1V";
+    h.current_unit = "1mA";
+    h.leakage_power_unit = "1nW";
+    h.pulling_resistance_unit = "1kohm";
+    h.capacitive_load_value = 1;
+    h.capacitive_load_name = "pf";
+    h.time_scale = 1e-9;
+    h.voltage_scale = 1;
+    h.current_scale = 1e-3;
+    h.leakage_power_scale = 1e-9;
+    h.resistance_scale = 1e3;
+    h.capacitance_scale = 1e-12;
+    h.input_threshold_pct_rise = h.input_threshold_pct_fall = 50;
+    h.output_threshold_pct_rise = h.output_threshold_pct_fall = 50;
+    h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
+    h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
+    h.slew_derate_from_library = derate;
+    return h;
+}
+
+}  // namespace uxtri::testing
