@@ -332,3 +332,14 @@ TEST_CASE("data energy that misses the load's C V^2 by a factor of 2 is refused"
     const CellOutcome outcome = bench.run();
     CHECK_FALSE(outcome.cell);
 }
+
+TEST_CASE("a session on chosen points reports a failed cross-check without refusing the cell", "[assemble]") {
+    Bench bench;
+    bench.set("data", "rise", "energy", 0, 1, -20 * fF - 0.5 * loads[1] * vdd);
+    bench.setup.gate_checks = false;
+    const CellOutcome outcome = bench.run();
+    CHECK(outcome.cell);
+    const auto* energy = check_named(outcome, "data energy, rise less fall at the heaviest load, against index x VDD^2");
+    REQUIRE(energy);
+    CHECK_FALSE(energy->passed);
+}

@@ -36,6 +36,9 @@ struct SessionSetup {
     std::vector<SessionCell> cells;
     ArcSet arcs = ArcSet::all;
     int ac_points = 11;
+    // The cross-checks hold only on a cell's own grid (the energy one needs its heaviest
+    // load), so a session on a few chosen points reports them without refusing the cell.
+    bool gate_checks = true;
 };
 
 // Bias points of the AC cross-check of the Z capacitance.

@@ -267,7 +267,7 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
     }
 
     for (const auto& check : out.checks)
-        if (check.gates && !check.passed)
+        if (setup.gate_checks && check.gates && !check.passed)
             out.errors.push_back(fmt::format("{}: {} is {:.3f} {}, against {:.3f} {}",
                                              check.cell, check.what, check.value, check.unit,
                                              check.reference, check.unit));

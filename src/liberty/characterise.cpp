@@ -33,7 +33,7 @@ void say(const std::string& text) {
 
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
-                       ArcSet arcs) {
+                       ArcSet arcs, bool gate_checks) {
     SessionRun run;
     SessionSetup& setup = run.setup;
     setup.kit = config.kit;
@@ -42,6 +42,7 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
     setup.models = config.models;
     setup.netlist = config.netlist;
     setup.arcs = arcs;
+    setup.gate_checks = gate_checks;
 
     std::vector<std::string> names;
     for (const auto& spec : cells) {

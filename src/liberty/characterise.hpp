@@ -34,7 +34,7 @@ struct SessionRun {
 // session itself fails.
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
-                       ArcSet arcs);
+                       ArcSet arcs, bool gate_checks = true);
 
 // Runs one ngspice session per corner and writes build/liberty/KIT/KIT__CORNER.lib for each
 // corner when every arc was asked for. Returns 0 when every cell of every corner passed.

@@ -155,7 +155,8 @@ int recheck(const RecheckOptions& options) {
             const auto& [corner, cell] = jobs[i];
             try {
                 const auto folder = options.build / "recheck" / config.kit / corner / cell;
-                SessionRun run = run_session(options.root, folder, config, corner, {grids.at(jobs[i])}, ArcSet::all);
+                SessionRun run = run_session(options.root, folder, config, corner, {grids.at(jobs[i])}, ArcSet::all,
+                                             false);
                 std::lock_guard<std::mutex> guard(lock);
                 if (run.failed.count(0)) {
                     errors[jobs[i]] = run.failed.at(0);
