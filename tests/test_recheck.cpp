@@ -55,6 +55,7 @@ TEST_CASE("an enable item is read as the enable arc") {
 TEST_CASE("an energy item gives the rise plus fall sum, negative values too") {
     const RecheckItem item = parse_recheck_item(energy_item());
     CHECK(item.kind == "energy");
+    CHECK(item.related_pin == "A");
     CHECK(item.table == Catch::Approx(-3.703e-15));
     CHECK(item.slew == Catch::Approx(10e-12));
     CHECK(item.load == Catch::Approx(3.7e-15));

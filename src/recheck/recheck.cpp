@@ -76,6 +76,7 @@ RecheckItem parse_recheck_item(const nlohmann::json& item) {
             throw Error(fmt::format("arcs item {}: energy sum not found in '{}'", r.name, text));
         r.arc = "data";
         r.edge = "both";
+        r.related_pin = m[1];
         r.table = std::stod(m[2]) * 1e-15;
         return r;
     }
@@ -197,6 +198,9 @@ int recheck(const RecheckOptions& options) {
         double scale = 1e12;
         if (item.kind == "energy") {
             const EnergyArc& energy = z.internal_power.front();
+            if (energy.related_pin != item.related_pin)
+                throw Error(fmt::format("{}: energy from {} is not rechecked, only from {}", item.name,
+                                        item.related_pin, energy.related_pin));
             value = energy.rise_power.values[i][j] + energy.fall_power.values[i][j];
             pass = within_factor(value, item.table, energy_factor);
             unit = "fJ";

@@ -18,6 +18,7 @@ struct RecheckItem {
     std::string kind;          // delay, slew, energy
     std::string arc;           // data, enable
     std::string edge;          // rise, fall (energy: both)
+    std::string related_pin;   // energy items only
     double slew = 0;           // s
     double load = 0;           // F
     double table = 0;          // s, or J for energy
