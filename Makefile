@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all setup build characterise install-liberty unit signoff recheck pending check clean
+.PHONY: all setup build characterise between install-liberty unit signoff recheck pending check clean
 
 all: build
 
@@ -17,6 +17,9 @@ build: setup
 
 characterise: build
 	$(BUILD)/uxtri characterise --kit $(KIT) --corner $(CORNER) -j $(JOBS)
+
+between: build
+	$(BUILD)/uxtri between --kit $(KIT) -j $(JOBS)
 
 install-liberty:
 	mkdir -p liberty/$(KIT)
@@ -34,7 +37,7 @@ recheck:
 pending: build
 	$(BUILD)/uxtri pending signoff/pending
 
-check: unit characterise signoff recheck pending
+check: unit characterise between signoff recheck pending
 
 clean:
 	rm -rf $(BUILD)

@@ -9,8 +9,8 @@
 .param en_high_on='vdd' en_high_off=0
 
 * edge times, set by each step
-.param ta0=100p tra0=10p ta1=1n tra1=10p
-.param te0=100p tre0=10p te1=1n tre1=10p
+.param ta0=100p tra0=10p ta1=1n tra1=10p ta2=1 tra2=10p ta3=2 tra3=10p
+.param te0=100p te1=1n te2=1 te3=2
 .param tz0=100p trz0=10p tz1=1n trz1=10p
 .param pcon=0 tpo=50p
 

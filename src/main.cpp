@@ -5,6 +5,7 @@
 
 #include "error.hpp"
 #include "liberty/characterise.hpp"
+#include "recheck/between.hpp"
 #include "recheck/pending.hpp"
 #include "recheck/recheck.hpp"
 
@@ -29,12 +30,25 @@ int main(int argc, char** argv) {
 
     uxtri::RecheckOptions recheck_options;
     recheck_options.jobs = options.jobs;
-    auto* recheck = app.add_subcommand("recheck", "simulate again the items that signoff's 'tool:' rows hold open");
+    auto* recheck = app.add_subcommand(
+        "recheck", "hold signoff's own ngspice figures of the items under 'tool:' rows to the written tables");
     recheck->add_option("--kit", recheck_options.kit, "kit")->required();
     recheck->add_option("--report", recheck_options.report, "signoff's report.json");
     recheck->add_option("--pending", recheck_options.pending, "pending list");
-    recheck->add_option("-j,--jobs", recheck_options.jobs, "parallel ngspice sessions");
+    recheck->add_option("--lib-dir", recheck_options.lib_dir, "folder of the written libraries (default liberty/KIT)");
+    recheck->add_option("-j,--jobs", recheck_options.jobs, "parallel ngspice sessions of the own-deck column");
     recheck->add_option("--build", recheck_options.build, "build folder");
+
+    uxtri::BetweenOptions between_options;
+    between_options.jobs = options.jobs;
+    auto* between = app.add_subcommand("between", "simulate between grid points and compare with the written tables");
+    between->add_option("--kit", between_options.kit, "kit")->required();
+    between->add_option("--corner", between_options.corners,
+                        "corner (repeatable; default every corner with a library in the folder)");
+    between->add_option("--lib-dir", between_options.lib_dir, "folder of the written libraries (default BUILD/liberty/KIT)");
+    between->add_option("-j,--jobs", between_options.jobs, "parallel ngspice sessions");
+    between->add_option("--build", between_options.build, "build folder");
+    between->add_option("--root", between_options.root, "project root, where cells/, decks/ and signoff/ lie");
 
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");
@@ -48,6 +62,7 @@ int main(int argc, char** argv) {
             return uxtri::characterise(options);
         }
         if (*recheck) return uxtri::recheck(recheck_options);
+        if (*between) return uxtri::between(between_options);
         if (*pending) {
             std::ifstream in(pending_path);
             if (!in) throw uxtri::Error(pending_path + " is missing");

@@ -73,11 +73,17 @@ double plausible(const MeasureKey& k) {
         // Z held at 0.9 V through 600 ohm draws 100 uA from the rail that drove it
         if (k.quantity == "vrdelay" || k.quantity == "raildelay") return 30 * ps;
         if (k.quantity == "vrstart") return rise ? -0.06 : 0.06;
+        if (k.quantity == "rhold") return 600;
         if (k.quantity == "ig") return rise ? 100 * uA : 1e-9;
         if (k.quantity == "ip") return rise ? 1e-9 : 100 * uA;
         return 100 * uA;
     }
     if (k.arc == "leak") return 1e-12;
+    // the input pins' own energy: the falling edge charges an inner node from VPWR
+    if (k.arc.starts_with("pin")) {
+        if (k.quantity == "qp") return rise ? -0.5 * fF : -3 * fF;
+        if (k.quantity == "qg") return rise ? 3 * fF : 0.5 * fF;
+    }
     FAIL("no plausible figure for " << k.str());
     return 0;
 }
@@ -201,7 +207,7 @@ TEST_CASE("active-low enable pin falls first in state 0", "[assemble]") {
 TEST_CASE("data rise energy less the half CV^2 of the load", "[assemble]") {
     // 1.8 V x 30 fC - 0.5 x 10 fF x 1.8 V^2 = 54 fJ - 16.2 fJ = 37.8 fJ
     Bench bench;
-    bench.set("data", "rise", "energy", 0, 0, -30 * fF);
+    bench.set("data", "rise", "energy", 1, 0, -30 * fF);
     const CellOutcome outcome = bench.run();
     REQUIRE(outcome.cell);
     const Pin& z = pin_named(*outcome.cell, "Z");
@@ -209,7 +215,7 @@ TEST_CASE("data rise energy less the half CV^2 of the load", "[assemble]") {
     for (const auto& energy : z.internal_power)
         if (energy.related_pin == "A") data = &energy;
     REQUIRE(data);
-    CHECK_THAT(data->rise_power.values[0][0], WithinAbs(37.8e-15, 1e-18));
+    CHECK_THAT(data->rise_power.values[1][0], WithinAbs(37.8e-15, 1e-18));
 }
 
 // enable start state
@@ -304,10 +310,10 @@ TEST_CASE("leakage states are named by the data and enable pins", "[assemble]") 
 
 TEST_CASE("cell leakage is the mean of the four states", "[assemble]") {
     Bench bench;
-    bench.set("leak", "a0e0", "power", 0, 0, 1e-12);
-    bench.set("leak", "a0e1", "power", 0, 0, 2e-12);
-    bench.set("leak", "a1e0", "power", 0, 0, 4e-12);
-    bench.set("leak", "a1e1", "power", 0, 0, 9e-12);
+    const double states[4] = {1e-12, 2e-12, 4e-12, 9e-12};
+    const char* names[4] = {"a0e0", "a0e1", "a1e0", "a1e1"};
+    for (int k = 0; k < 4; ++k)
+        for (const char* quantity : {"power", "check"}) bench.set("leak", names[k], quantity, 0, 0, states[k]);
     const CellOutcome outcome = bench.run();
     REQUIRE(outcome.cell);
     CHECK_THAT(outcome.cell->cell_leakage_power, WithinRel(4e-12, 1e-12));
@@ -339,7 +345,185 @@ TEST_CASE("a session on chosen points reports a failed cross-check without refus
     bench.setup.gate_checks = false;
     const CellOutcome outcome = bench.run();
     CHECK(outcome.cell);
-    const auto* energy = check_named(outcome, "data energy, rise less fall at the heaviest load, against index x VDD^2");
+    const auto* energy = check_named(outcome, "data energy, rise less fall, heaviest less lightest load, against the index difference x VDD^2");
     REQUIRE(energy);
     CHECK_FALSE(energy->passed);
+}
+
+// settled windows
+TEST_CASE("a data window that ends just past 2% of VDD from the rail is refused", "[assemble]") {
+    Bench bench;
+    bench.set("data", "rise", "zend", 1, 1, vdd - 0.037);
+    const CellOutcome outcome = bench.run();
+    CHECK_FALSE(outcome.cell);
+    REQUIRE(outcome.errors.size() == 1);
+    CHECK_THAT(outcome.errors.front(), ContainsSubstring("window ends before Z settles"));
+    CHECK_THAT(outcome.errors.front(), ContainsSubstring("output rise, slew 1, load 1"));
+}
+
+TEST_CASE("a data window that ends just inside 2% of VDD is kept", "[assemble]") {
+    Bench bench;
+    bench.set("data", "fall", "zend", 1, 1, 0.035);
+    const CellOutcome outcome = bench.run();
+    CHECK(outcome.errors.empty());
+}
+
+TEST_CASE("an enable window that ends between 2% and 10% of VDD is refused as unsettled", "[assemble]") {
+    Bench bench;
+    bench.set("enable", "fall", "zend", 1, 0, 0.05);
+    const CellOutcome outcome = bench.run();
+    CHECK_FALSE(outcome.cell);
+    REQUIRE(outcome.errors.size() == 1);
+    CHECK_THAT(outcome.errors.front(), ContainsSubstring("window ends before Z settles"));
+}
+
+// enable energy
+namespace {
+
+const std::string enable_energy_check =
+    "enable energy, rise less fall, heaviest less lightest load, against the index difference x VDD^2";
+
+}  // namespace
+
+TEST_CASE("enable energy that misses the load's C V^2 by a factor of 2 is refused", "[assemble]") {
+    Bench bench;
+    bench.set("enable", "rise", "energy", 0, 1, -20 * fF - 2 * loads[1] * vdd);
+    const CellOutcome outcome = bench.run();
+    const CheckFigure* check = check_named(outcome, enable_energy_check);
+    REQUIRE(check);
+    CHECK_FALSE(check->passed);
+    CHECK_FALSE(outcome.cell);
+}
+
+TEST_CASE("swapped enable rise and fall energy is refused", "[assemble]") {
+    Bench bench;
+    bench.set("enable", "rise", "energy", 0, 1, -20 * fF);
+    bench.set("enable", "fall", "energy", 0, 1, -20 * fF - loads[1] * vdd);
+    const CellOutcome outcome = bench.run();
+    const CheckFigure* check = check_named(outcome, enable_energy_check);
+    REQUIRE(check);
+    CHECK(check->value < 0);
+    CHECK_FALSE(check->passed);
+}
+
+TEST_CASE("enable energy check by hand between the lightest and heaviest load", "[assemble]") {
+    // Each edge draws 20 fC for the inner stages and the rising one the net's charge too, less
+    // half the net's C V^2 each. Rise less fall is then C x 1.8 V^2 at each load: 32.4 fJ at
+    // 10 fF and 64.8 fJ at 20 fF, so the difference is 10 fF x 3.24 V^2 = 32.4 fJ.
+    const Bench bench;
+    const CellOutcome outcome = bench.run();
+    const CheckFigure* check = check_named(outcome, enable_energy_check);
+    REQUIRE(check);
+    CHECK_THAT(check->value, WithinAbs(32.4, 1e-9));
+    CHECK_THAT(check->reference, WithinAbs(32.4, 1e-9));
+    CHECK(check->passed);
+}
+
+TEST_CASE("inner stage energy that does not move with the load leaves the energy checks alone", "[assemble]") {
+    // 7 fC more on every rising edge of both arcs at both loads
+    Bench bench;
+    for (const char* arc : {"data", "enable"})
+        for (int load = 0; load < 2; ++load)
+            bench.set(arc, "rise", "energy", 0, load, -27 * fF - loads[load] * vdd);
+    const CellOutcome outcome = bench.run();
+    CHECK(outcome.cell);
+}
+
+// input pins' own energy
+namespace {
+
+const EnergyArc& own_energy(const Pin& pin, const std::string& when) {
+    const auto found = std::find_if(pin.internal_power.begin(), pin.internal_power.end(),
+                                    [&](const EnergyArc& e) { return e.when == when; });
+    REQUIRE(found != pin.internal_power.end());
+    return *found;
+}
+
+std::string pin_check(const std::string& label, bool rise) {
+    return label + (rise ? ", rising edge" : ", falling edge") + ", against the edges in the other order";
+}
+
+}  // namespace
+
+TEST_CASE("input pins carry their own energy by slew, by hand at one point", "[assemble]") {
+    // 3 fC from VPWR at 1.8 V is 5.4 fJ, 0.5 fC is 0.9 fJ
+    Bench bench;
+    bench.set("pina", "fall", "qp", 1, 0, -3 * fF);
+    bench.set("pine1", "rise", "qp", 1, 0, -1 * fF);
+    const CellOutcome outcome = bench.run();
+    REQUIRE(outcome.cell);
+
+    const EnergyArc& data = own_energy(pin_named(*outcome.cell, "A"), "TE_B");
+    CHECK(data.related_pin.empty());
+    CHECK(data.rise_power.index_2.empty());
+    CHECK(data.rise_power.index_1 == bench.setup.cells[0].spec.slews);
+    CHECK_THAT(data.fall_power.values[0][1], WithinAbs(5.4e-15, 1e-21));
+    CHECK_THAT(data.rise_power.values[0][1], WithinAbs(0.9e-15, 1e-21));
+
+    const Pin& enable = pin_named(*outcome.cell, "TE_B");
+    CHECK_THAT(own_energy(enable, "A").rise_power.values[0][1], WithinAbs(1.8e-15, 1e-21));
+    CHECK_THAT(own_energy(enable, "!A").rise_power.values[0][1], WithinAbs(0.9e-15, 1e-21));
+}
+
+TEST_CASE("an einvp data pin's own energy is kept while TE is low", "[assemble]") {
+    CHECK(family_named("einvp").enable_active_high);
+    SessionSetup setup = ebufn_setup();
+    setup.cells[0].family = family_named("einvp");
+    setup.cells[0].spec.family = "einvp";
+    setup.cells[0].subckt.ports = {"A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    Results results;
+    const SessionPlan plan = build_session(UXTRI_ROOT, setup);
+    for (const auto& key : plan.required[0]) results.values[key] = plausible(*parse_measure_key(key));
+    const CellOutcome outcome = assemble_cell(setup, 0, results, 11.26);
+    REQUIRE(outcome.cell);
+    own_energy(pin_named(*outcome.cell, "A"), "!TE");
+    own_energy(pin_named(*outcome.cell, "TE"), "A");
+}
+
+TEST_CASE("input pin energy against the edges in the other order", "[assemble]") {
+    const std::string label = "data pin energy, output disabled";
+    auto check_for = [&](const std::string& edge, double charge) {
+        Bench bench;
+        bench.set("pinb", edge, "qp", 0, 0, charge);
+        const CellOutcome outcome = bench.run();
+        const CheckFigure* check = check_named(outcome, pin_check(label, edge == "rise"));
+        REQUIRE(check);
+        CHECK(check->passed == static_cast<bool>(outcome.cell));
+        return check->passed;
+    };
+    // The bound is 5% of the other run's cycle, which moves with the edge, so the limits are
+    // solved for. A rise of x fC against 0.9 fJ: 1.8 x - 0.9 <= 0.09 (x + 3), so x <= 0.6842.
+    // A fall of y fC against 5.4 fJ: 1.8 y - 5.4 <= 0.09 (y + 0.5), so y <= 3.1842.
+    CHECK(check_for("rise", -0.68 * fF));
+    CHECK_FALSE(check_for("rise", -0.69 * fF));
+    CHECK(check_for("fall", -3.18 * fF));
+    CHECK_FALSE(check_for("fall", -3.19 * fF));
+}
+
+TEST_CASE("swapped input pin energy edges and a factor of 2 are refused", "[assemble]") {
+    {
+        Bench bench;
+        bench.set("pinb", "rise", "qp", 0, 0, -3 * fF);
+        bench.set("pinb", "fall", "qp", 0, 0, -0.5 * fF);
+        CHECK_FALSE(bench.run().cell);
+    }
+    {
+        Bench bench;
+        bench.set("pine0", "fall", "qp", 0, 0, -6 * fF);
+        CHECK_FALSE(bench.run().cell);
+    }
+}
+
+// leakage gmin check
+TEST_CASE("leakage that moves past 5% when gmin falls tenfold is refused", "[assemble]") {
+    auto passes = [](double power, double check) {
+        Bench bench;
+        bench.set("leak", "a1e0", "power", 0, 0, power);
+        bench.set("leak", "a1e0", "check", 0, 0, check);
+        return static_cast<bool>(bench.run().cell);
+    };
+    CHECK(passes(1.049e-12, 1e-12));
+    CHECK_FALSE(passes(1.051e-12, 1e-12));
+    CHECK(passes(0.951e-12, 1e-12));
+    CHECK_FALSE(passes(0.949e-12, 1e-12));
 }

@@ -71,3 +71,13 @@ TEST_CASE("within takes the larger of 5% and 2 ps", "[checks]") {
 
     CHECK_FALSE(within(std::nan(""), 10 * ps, 5, 2 * ps));
 }
+
+TEST_CASE("a window that ends just past 2% of VDD from the driven rail is refused", "[checks]") {
+    CHECK_FALSE(check_settled("c", "arc", true, 1.8, 1.8 - 0.035, 2));
+    CHECK(check_settled("c", "arc", true, 1.8, 1.8 - 0.037, 2));
+    CHECK_FALSE(check_settled("c", "arc", false, 1.8, 0.035, 2));
+    CHECK(check_settled("c", "arc", false, 1.8, 0.037, 2));
+    CHECK(check_settled("c", "arc", false, 1.8, std::nan(""), 2));
+    CHECK_THAT(*check_settled("cellname", "combinational A->Z", false, 1.8, 1.8, 2),
+               ContainsSubstring("cellname combinational A->Z: window ends before Z settles"));
+}

@@ -156,3 +156,69 @@ TEST_CASE("edge window step follows the ramp between its limits", "[session]") {
     CHECK_THAT(edge_window(250 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
     CHECK_THAT(edge_window(260 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
 }
+
+// enable ramps by the thresholds of each pin's own edge
+TEST_CASE("a falling TE_B is ramped with the fall thresholds and a rising TE with the rise ones", "[session]") {
+    // 0.08 ns between 20% and 80% on a rise is 133.3 ps rail to rail; between 30% and 70%
+    // on a fall it is 200 ps.
+    SessionSetup setup = two_cell_setup();
+    setup.header.slew_lower_threshold_pct_fall = 30;
+    setup.header.slew_upper_threshold_pct_fall = 70;
+    const SessionPlan plan = build_session(root, setup);
+
+    // turning on: TE_B falls (cell 0), TE rises (cell 1)
+    const std::string on = "enable arcs, output rise, slew 0 load 0";
+    CHECK_THAT(step_param(plan.deck, on, "c0_tre0"), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(step_param(plan.deck, on, "c1_tre0"), WithinRel(133.333333 * ps, 1e-6));
+
+    // turning off: TE_B rises, TE falls
+    const std::string off = "disable arcs, 0 to Z, slew 0";
+    CHECK_THAT(step_param(plan.deck, off, "c0_tre0"), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(step_param(plan.deck, off, "c1_tre0"), WithinRel(200 * ps, 1e-9));
+
+    // the enable pin's own energy runs a full cycle, turning on first
+    const std::string cycle = "enable pin energy, data pin at 0, slew 0";
+    CHECK_THAT(step_param(plan.deck, cycle, "c0_tre0"), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(step_param(plan.deck, cycle, "c0_tre1"), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(step_param(plan.deck, cycle, "c1_tre2"), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(step_param(plan.deck, cycle, "c1_tre3"), WithinRel(200 * ps, 1e-9));
+}
+
+TEST_CASE("leakage operating points run at gmin 1e-15 and again at 1e-16", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    auto step_text = [&](const std::string& title) {
+        const auto start = plan.deck.find("\n* " + title + "\n");
+        REQUIRE(start != std::string::npos);
+        return plan.deck.substr(start, plan.deck.find("destroy all", start) - start);
+    };
+    CHECK_THAT(step_text("leakage (power), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-15\n"));
+    CHECK_THAT(step_text("leakage (check), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-16\n"));
+    CHECK(has(plan.required[1], table_key(1, "leak", "a1e0", "check", 0, 0)));
+    // the transients keep ngspice's default
+    CHECK(plan.deck.find("gmin") == plan.deck.find("option gmin=1e-15") + 7);
+}
+
+TEST_CASE("the disable check holds Z through 3% of the resistance the ideal source saw", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    CHECK_THAT(plan.deck, ContainsSubstring("set c0ihrise = $&" + table_key(0, "disable", "rise", "start", 0, 0)));
+    CHECK_THAT(plan.deck, ContainsSubstring("let c0rhv = 0.03*0.9/abs($c0ihrise)\nset c0rh = $&c0rhv\n"
+                                            "alterparam c0_rh = $c0rh\n"));
+    CHECK(has(plan.required[0], table_key(0, "dcheck", "fall", "rhold", 0, 0)));
+}
+
+TEST_CASE("session requires the window ends and the input pins' own energy", "[session]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    for (int c = 0; c < 2; ++c) {
+        const auto& keys = plan.required[c];
+        for (const char* edge : {"rise", "fall"}) {
+            CHECK(has(keys, table_key(c, "data", edge, "zend", 1, 1)));
+            for (int s = 0; s < 2; ++s)
+                for (const char* arc : {"pina", "pine0", "pine1"})
+                    for (const char* q : {"qp", "qg"}) CHECK(has(keys, table_key(c, arc, edge, q, s, 0)));
+            for (const char* arc : {"pinb", "pinf0", "pinf1"}) {
+                CHECK(has(keys, table_key(c, arc, edge, "qp", 0, 0)));
+                CHECK_FALSE(has(keys, table_key(c, arc, edge, "qp", 1, 0)));
+            }
+        }
+    }
+}

@@ -67,7 +67,14 @@ Library small_library() {
     energy.rise_power = grid({{6.16 * fF, 6.9 * fF}, {7.4 * fF, 8.05 * fF}}, loads);
     energy.fall_power = grid({{4.2 * fF, 5.1 * fF}, {5.6 * fF, 6.3 * fF}}, loads);
 
-    Pin a{"A", "input", 1.6 * fF, 1.55 * fF, 1.65 * fF, 1.5e-9, 0, "", "", {}, {}};
+    // the data pin's own energy while the output is disabled, by slew only
+    EnergyArc own;
+    own.when = "TE_B";
+    own.rise_power.index_1 = own.fall_power.index_1 = {0.01 * ns, 1.5 * ns};
+    own.rise_power.values = {{0.55 * fF, 0.62 * fF}};
+    own.fall_power.values = {{6.1 * fF, 6.45 * fF}};
+
+    Pin a{"A", "input", 1.6 * fF, 1.55 * fF, 1.65 * fF, 1.5e-9, 0, "", "", {}, {own}};
     Pin te_b{"TE_B", "input", 2.4 * fF, 2.3 * fF, 2.5 * fF, 1.5e-9, 0, "", "", {}, {}};
     Pin z{"Z", "output", 2.1 * fF, 2.1 * fF, 2.1 * fF, 0, 78.2 * fF, "A", "TE_B", {data, disable}, {energy}};
 

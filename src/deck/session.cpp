@@ -43,6 +43,7 @@ struct FixtureState {
     double rh = 1e15;
     double pre = 0;
     double idx = 0;
+    double tre0 = 10e-12, tre1 = 10e-12, tre2 = 10e-12, tre3 = 10e-12;    // enable ramps, rail to rail
 };
 
 class Steps {
@@ -60,13 +61,17 @@ public:
         const std::string t = tag(cell);
         const std::pair<const char*, double> values[] = {
             {"a0", s.a0}, {"a1", s.a1}, {"e0", s.e0}, {"e1", s.e1}, {"h0", s.h0}, {"h1", s.h1},
-            {"hac", s.hac}, {"rh", s.rh}, {"pre", s.pre}, {"idx", s.idx}};
+            {"hac", s.hac}, {"rh", s.rh}, {"pre", s.pre}, {"idx", s.idx}, {"tre0", s.tre0},
+            {"tre1", s.tre1}, {"tre2", s.tre2}, {"tre3", s.tre3}};
         for (const auto& [name, value] : values)
             out_ << "alterparam " << t << "_" << name << " = " << number(value) << "\n";
     }
 
-    void run(const std::vector<std::string>& saves, const std::string& analysis) {
+    // reset clears options, so they follow it
+    void run(const std::vector<std::string>& saves, const std::string& analysis,
+             const std::string& options = "") {
         out_ << "reset\n";
+        if (!options.empty()) out_ << "option " << options << "\n";
         out_ << "save";
         for (const auto& s : saves) out_ << " " << s;
         out_ << "\n" << analysis << "\n";
@@ -86,6 +91,18 @@ private:
 
 // pull resistor of the data-sheet disable figure, reported beside the definition
 constexpr double datasheet_pull = 10e3;
+
+// holding resistor of the disable cross-check, as a share of the driver's own resistance
+constexpr double hold_resistor_share = 0.03;
+
+// fewest steps a window is allowed
+constexpr double steps_per_window = 2000;
+
+// Data and enable windows end this many drive time constants after the ramp, plus 0.3 ns.
+constexpr double settle_time_constants = 3;
+
+// Steps that move no output wait this long after the ramp for the inner nodes.
+constexpr double inner_settle = 0.5e-9;
 
 std::string tran(const Window& w) {
     return fmt::format("tran {} {} 0 {}", number(w.max_step), number(w.stop), number(w.max_step));
@@ -107,7 +124,9 @@ std::vector<double> zcap_bias_points(double vdd, int count) {
 Window edge_window(double full_ramp, double settle) {
     Window w;
     w.stop = full_ramp + settle;
-    w.max_step = std::clamp(full_ramp / 50, 0.1e-12, 5e-12);
+    // Once the ramp is over ngspice's own error control sets the step, so a long window is
+    // not walked at the ramp's pace. That made heavy loads at the fastest slew cost 15000 steps.
+    w.max_step = std::clamp(std::max(full_ramp / 50, w.stop / steps_per_window), 0.1e-12, 5e-12);
     return w;
 }
 
@@ -288,15 +307,14 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
         steps.global("ta1", 3.2e-9);
         steps.global("tra1", in_ramp);
         steps.global("te0", 6.2e-9);
-        steps.global("tre0", in_ramp);
         steps.global("te1", 9.2e-9);
-        steps.global("tre1", in_ramp);
         for (int c = 0; c < n; ++c) {
             FixtureState s;
             s.a0 = state;
             s.a1 = 1 - state;
             s.e0 = state;
             s.e1 = 1 - state;
+            s.tre0 = s.tre1 = in_ramp;
             s.idx = setup.cells[c].spec.loads.front();
             steps.fixture(c, s);
         }
@@ -325,8 +343,21 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     auto settle_for = [&](int load) {
         double settle = 0;
         for (const auto& c : setup.cells)
-            settle = std::max(settle, 3 * c.spec.drive_resistance * c.spec.loads[load]);
+            settle = std::max(settle, settle_time_constants * c.spec.drive_resistance * c.spec.loads[load]);
         return settle + 0.3e-9;
+    };
+
+    // A falling active-low enable is ramped with the fall thresholds, so each fixture has its own ramp.
+    auto enable_ramp = [&](int c, double slew, bool turning_on) {
+        return ramp_full_time(h, slew, turning_on == setup.cells[c].family.enable_active_high);
+    };
+    auto longest_enable_ramp = [&](double slew, bool turning_on) {
+        double longest = 0;
+        for (int c = 0; c < n; ++c) longest = std::max(longest, enable_ramp(c, slew, turning_on));
+        return longest;
+    };
+    auto measure_z_at = [&](const std::string& key, const std::string& t, double at) {
+        steps.line(fmt::format("meas tran {} find v({}_z) at={}", key, t, number(at)));
     };
 
     // data arcs, both edges in one transient
@@ -366,6 +397,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                         const std::string delay = table_key(c, "data", edge, "delay", si, lj);
                         const std::string slew = table_key(c, "data", edge, "slew", si, lj);
                         const std::string energy = table_key(c, "data", edge, "energy", si, lj);
+                        const std::string zend = table_key(c, "data", edge, "zend", si, lj);
                         steps.line(fmt::format(
                             "meas tran {} trig v({}_a) val={} {}=1 targ v({}_z) val={} {}=1", delay, t,
                             number(a_rises ? lv.in_rise : lv.in_fall), a_rises ? "rise" : "fall", t,
@@ -374,7 +406,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                         const bool first = a_rises;
                         steps.line(fmt::format("meas tran {} integ i(v{}p) from={} to={}", energy, t,
                                                number(first ? t0 : t1), number(first ? t1 : stop)));
-                        for (const auto& k : {delay, slew, energy}) {
+                        measure_z_at(zend, t, (first ? t1 : stop) - 1e-12);
+                        for (const auto& k : {delay, slew, energy, zend}) {
                             steps.print(k);
                             need(c, k);
                         }
@@ -391,22 +424,20 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                     const int si = static_cast<int>(i), lj = static_cast<int>(j);
                     const std::string edge = out_rise ? "rise" : "fall";
                     const double t0 = 0.1e-9;
-                    const double ramp = ramp_full_time(h, slews[i], true);
-                    const Window w = edge_window(ramp, settle_for(lj));
+                    const Window w = edge_window(longest_enable_ramp(slews[i], true), settle_for(lj));
                     const double stop = t0 + w.stop;
                     steps.begin(fmt::format("enable arcs, output {}, slew {} load {}", edge, si, lj));
                     steps.global("pcon", 1);
                     steps.global("tpo", t0 - 20e-12);
                     steps.global("te0", t0);
-                    steps.global("tre0", ramp);
                     steps.global("te1", stop + 1e-9);
-                    steps.global("tre1", 10e-12);
                     for (int c = 0; c < n; ++c) {
                         const bool inv = setup.cells[c].family.inverting;
                         FixtureState s;
                         s.a0 = s.a1 = (out_rise != inv) ? 1 : 0;
                         s.e0 = 0;
                         s.e1 = 1;
+                        s.tre0 = enable_ramp(c, slews[i], true);
                         s.pre = out_rise ? 0 : vdd;
                         s.idx = setup.cells[c].spec.loads[j];
                         steps.fixture(c, s);
@@ -421,8 +452,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                         const std::string delay = table_key(c, "enable", edge, "delay", si, lj);
                         const std::string slew = table_key(c, "enable", edge, "slew", si, lj);
                         const std::string energy = table_key(c, "enable", edge, "energy", si, lj);
-                        steps.line(fmt::format("meas tran {} find v({}_z) at={}", zstart, t, number(t0)));
-                        steps.line(fmt::format("meas tran {} find v({}_z) at={}", zend, t, number(stop - 1e-12)));
+                        measure_z_at(zstart, t, t0);
+                        measure_z_at(zend, t, stop - 1e-12);
                         steps.line(fmt::format("meas tran {} trig v({}_en) val={} cross=1 targ v({}_z) val={} {}=1",
                                                delay, t, number(vin), t,
                                                number(out_rise ? lv.out_rise : lv.out_fall), edge));
@@ -442,15 +473,12 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     auto disable_step = [&](const std::string& arc, int si, int out_rise, bool check, bool sheet = false) {
         const std::string edge = out_rise ? "rise" : "fall";
         const double t0 = 0.1e-9;
-        const double ramp = ramp_full_time(h, slews[si], true);
-        const Window w = edge_window(ramp, 1e-9);
+        const Window w = edge_window(longest_enable_ramp(slews[si], false), 1e-9);
         const double stop = t0 + w.stop;
         steps.begin(fmt::format("{} arcs, {} to Z, slew {}", arc, out_rise ? 0 : 1, si));
         no_precharge();
         steps.global("te0", t0);
-        steps.global("tre0", ramp);
         steps.global("te1", stop + 1e-9);
-        steps.global("tre1", 10e-12);
         const double vhold = out_rise ? lv.out_rise : lv.out_fall;
         for (int c = 0; c < n; ++c) {
             const bool inv = setup.cells[c].family.inverting;
@@ -459,10 +487,20 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
             s.a0 = s.a1 = (out_rise ? inv : !inv) ? 1 : 0;
             s.e0 = 1;
             s.e1 = 0;
+            s.tre0 = enable_ramp(c, slews[si], false);
             s.h0 = s.h1 = sheet ? (out_rise ? vdd : 0.0) : vhold;
-            s.rh = sheet ? datasheet_pull : check ? 0.03 * setup.cells[c].spec.drive_resistance : 0.01;
+            s.rh = sheet ? datasheet_pull : 0.01;
             s.idx = setup.cells[c].spec.loads.front();
             steps.fixture(c, s);
+            // The holding resistor is a few percent of the driver's resistance at the threshold,
+            // taken from the current the ideal source held at the fastest slew.
+            if (check) {
+                const std::string t = tag(c);
+                steps.line(fmt::format("let {0}rhv = {1}*{2}/abs(${0}ih{3})", t, number(hold_resistor_share),
+                                       number(vhold), edge));
+                steps.line(fmt::format("set {0}rh = $&{0}rhv", t));
+                steps.line(fmt::format("alterparam {0}_rh = ${0}rh", t));
+            }
         }
         steps.run(all_saves({"v(@_en)", "v(@_z)", "v(@_hn)", "i(v@h)", "i(v@p)", "i(v@g)"}),
                   tran({stop, w.max_step}));
@@ -504,9 +542,15 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
             }
             if (!check) {
                 release("", fmt::format("i(v{}h)", t));
+                if (si == 0)
+                    steps.line(fmt::format("set {}ih{} = $&{}", t, edge, table_key(c, arc, edge, "start", si, 0)));
                 continue;
             }
             // Z through a resistor: the voltage across it, and both rails for comparison
+            const std::string resistor = table_key(c, arc, edge, "rhold", si, 0);
+            steps.line(fmt::format("let {} = ${}rh", resistor, t));
+            steps.print(resistor);
+            need(c, resistor);
             release("vr", fmt::format("v({0}_z)-v({0}_hn)", t));
             release("rail", fmt::format("i(v{}{})", t, out_rise ? "g" : "p"));
             for (const char* rail : {"p", "g"}) {
@@ -526,29 +570,128 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
         for (int out_rise = 0; out_rise < 2; ++out_rise) disable_step("dsheet", 0, out_rise, false, true);
     }
 
-    // leakage in the four input states
+    // The input pins' own energy: A toggling while the output is disabled, and the enable pin
+    // toggling while the precharge holds Z at the level the driver gives it, so Z never moves
+    // and a driver that wrongly turns on fights the precharge and shows in the energy. Floating
+    // inner nodes remember earlier edges, so a full cycle runs before the two measured edges.
+    // At the fastest slew each runs again with its edges in the other order, as a check.
+    auto pin_energy = [&](int c, const std::string& arc, const std::string& edge, int si, double from, double to) {
+        for (const char* rail : {"p", "g"}) {
+            const std::string key = table_key(c, arc, edge, fmt::format("q{}", rail), si, 0);
+            steps.line(fmt::format("meas tran {} integ i(v{}{}) from={} to={}", key, tag(c), rail, number(from),
+                                   number(to)));
+            steps.print(key);
+            need(c, key);
+        }
+    };
+    auto edge_times = [&](const double (&ramps)[4], double (&starts)[4]) {
+        starts[0] = 0.1e-9;
+        for (int k = 1; k < 4; ++k) starts[k] = starts[k - 1] + ramps[k - 1] + inner_settle;
+        return starts[3] + ramps[3] + inner_settle;
+    };
     if (setup.arcs == ArcSet::all)
-        for (int a = 0; a < 2; ++a)
-            for (int pin = 0; pin < 2; ++pin) {
-                steps.begin(fmt::format("leakage, data pin {}, enable pin {}", a, pin));
-                no_precharge();
+        for (const bool reversed : {false, true})
+            for (std::size_t i = 0; i < (reversed ? 1 : slews.size()); ++i) {
+                const int si = static_cast<int>(i);
+                // A rises first, or falls first when reversed, and the last two edges are measured
+                const double up = ramp_full_time(h, slews[i], true);
+                const double down = ramp_full_time(h, slews[i], false);
+                const double ramps[4] = {reversed ? down : up, reversed ? up : down, reversed ? down : up,
+                                         reversed ? up : down};
+                double starts[4];
+                const double stop = edge_times(ramps, starts);
+                steps.begin(fmt::format("data pin energy, output disabled, slew {}{}", si, reversed ? ", fall first" : ""));
+                steps.global("pcon", 1);
+                steps.global("tpo", stop + 1e-9);
+                for (int k = 0; k < 4; ++k) {
+                    steps.global(fmt::format("ta{}", k), starts[k]);
+                    steps.global(fmt::format("tra{}", k), ramps[k]);
+                }
                 for (int c = 0; c < n; ++c) {
-                    const bool high = setup.cells[c].family.enable_active_high;
                     FixtureState s;
-                    s.a0 = s.a1 = a;
-                    s.e0 = s.e1 = (pin == 1) == high ? 1 : 0;
+                    s.a0 = reversed ? 1 : 0;
+                    s.a1 = reversed ? 0 : 1;
+                    s.e0 = s.e1 = 0;
                     s.idx = setup.cells[c].spec.loads.front();
                     steps.fixture(c, s);
                 }
-                steps.run(all_saves({"i(v@p)"}), "op");
+                steps.run(all_saves({"i(v@p)", "i(v@g)"}), tran({stop, edge_window(std::min(up, down), 0).max_step}));
                 for (int c = 0; c < n; ++c) {
-                    const std::string key = table_key(c, "leak", fmt::format("a{}e{}", a, pin), "power", 0, 0);
-                    steps.line(fmt::format("let {} = -i(v{}p)*{}", key, tag(c), number(vdd)));
-                    steps.print(key);
-                    need(c, key);
+                    const std::string arc = reversed ? "pinb" : "pina";
+                    pin_energy(c, arc, reversed ? "fall" : "rise", si, starts[2], starts[3]);
+                    pin_energy(c, arc, reversed ? "rise" : "fall", si, starts[3], stop);
                 }
                 steps.end();
             }
+    if (setup.arcs == ArcSet::all)
+        for (const bool reversed : {false, true})
+            for (int a = 0; a < 2; ++a)
+                for (std::size_t i = 0; i < (reversed ? 1 : slews.size()); ++i) {
+                    const int si = static_cast<int>(i);
+                    // the driver turns on first, or off first when reversed
+                    const bool turning_on[4] = {!reversed, reversed, !reversed, reversed};
+                    double ramps[4], starts[4];
+                    for (int k = 0; k < 4; ++k) ramps[k] = longest_enable_ramp(slews[i], turning_on[k]);
+                    const double stop = edge_times(ramps, starts);
+                    steps.begin(fmt::format("enable pin energy, data pin at {}, slew {}{}", a, si,
+                                            reversed ? ", turned off first" : ""));
+                    steps.global("pcon", 1);
+                    steps.global("tpo", stop + 1e-9);
+                    for (int k = 0; k < 4; ++k) steps.global(fmt::format("te{}", k), starts[k]);
+                    for (int c = 0; c < n; ++c) {
+                        const bool driven_high = (a == 1) != setup.cells[c].family.inverting;
+                        FixtureState s;
+                        s.a0 = s.a1 = a;
+                        s.e0 = reversed ? 1 : 0;
+                        s.e1 = reversed ? 0 : 1;
+                        s.tre0 = enable_ramp(c, slews[i], turning_on[0]);
+                        s.tre1 = enable_ramp(c, slews[i], turning_on[1]);
+                        s.tre2 = enable_ramp(c, slews[i], turning_on[2]);
+                        s.tre3 = enable_ramp(c, slews[i], turning_on[3]);
+                        s.pre = driven_high ? vdd : 0;
+                        s.idx = setup.cells[c].spec.loads.front();
+                        steps.fixture(c, s);
+                    }
+                    steps.run(all_saves({"i(v@p)", "i(v@g)"}),
+                              tran({stop, edge_window(*std::min_element(ramps, ramps + 4), 0).max_step}));
+                    for (int c = 0; c < n; ++c) {
+                        // turning on is a rising TE and a falling TE_B
+                        const bool high = setup.cells[c].family.enable_active_high;
+                        const std::string on = high ? "rise" : "fall", off = high ? "fall" : "rise";
+                        const std::string arc = fmt::format("{}{}", reversed ? "pinf" : "pine", a);
+                        pin_energy(c, arc, reversed ? off : on, si, starts[2], starts[3]);
+                        pin_energy(c, arc, reversed ? on : off, si, starts[3], stop);
+                    }
+                    steps.end();
+                }
+    for (const char* late : {"ta2", "te2"}) steps.global(late, 1);
+    for (const char* late : {"ta3", "te3"}) steps.global(late, 2);
+
+    // leakage in the four input states, at a gmin that no longer sets it, and again at a tenth of it
+    if (setup.arcs == ArcSet::all)
+        for (const auto& [quantity, gmin] : {std::pair{"power", leakage_gmin}, std::pair{"check", leakage_gmin / 10}})
+            for (int a = 0; a < 2; ++a)
+                for (int pin = 0; pin < 2; ++pin) {
+                    steps.begin(fmt::format("leakage ({}), data pin {}, enable pin {}", quantity, a, pin));
+                    no_precharge();
+                    for (int c = 0; c < n; ++c) {
+                        const bool high = setup.cells[c].family.enable_active_high;
+                        FixtureState s;
+                        s.a0 = s.a1 = a;
+                        s.e0 = s.e1 = (pin == 1) == high ? 1 : 0;
+                        s.idx = setup.cells[c].spec.loads.front();
+                        steps.fixture(c, s);
+                    }
+                    steps.run(all_saves({"i(v@p)"}), "op", fmt::format("gmin={}", number(gmin)));
+                    for (int c = 0; c < n; ++c) {
+                        const std::string key =
+                            table_key(c, "leak", fmt::format("a{}e{}", a, pin), quantity, 0, 0);
+                        steps.line(fmt::format("let {} = -i(v{}p)*{}", key, tag(c), number(vdd)));
+                        steps.print(key);
+                        need(c, key);
+                    }
+                    steps.end();
+                }
 
     std::string session_text = read_text(root / "decks/session.sp");
     plan.deck = render_template(session_text,

@@ -41,6 +41,10 @@ struct SessionSetup {
     bool gate_checks = true;
 };
 
+// ngspice's default gmin of 1e-12 S carries most of a cell's leakage, so the leakage
+// operating points run at this one, and again at a tenth of it as a check.
+constexpr double leakage_gmin = 1e-15;
+
 // Bias points of the AC cross-check of the Z capacitance.
 std::vector<double> zcap_bias_points(double vdd, int count);
 

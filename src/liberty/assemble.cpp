@@ -1,5 +1,6 @@
 #include "liberty/assemble.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include <fmt/format.h>
@@ -15,6 +16,9 @@ constexpr double disable_check_pct = 5;
 constexpr double disable_check_s = 2e-12;
 constexpr double zcap_check_pct = 5;
 constexpr double energy_check_pct = 5;
+constexpr double leakage_check_pct = 5;
+constexpr double settled_pct = 2;
+constexpr double pin_energy_floor = 0.2e-15;
 
 std::string data_sense(const Family& f) { return f.inverting ? "negative_unate" : "positive_unate"; }
 std::string enable_sense(const Family& f) { return f.enable_active_high ? "positive_unate" : "negative_unate"; }
@@ -28,11 +32,33 @@ Table empty_table(const CellSpec& spec) {
     return t;
 }
 
+Table slew_table(const CellSpec& spec) {
+    Table t;
+    t.index_1 = spec.slews;
+    t.values.assign(1, std::vector<double>(spec.slews.size(), 0.0));
+    return t;
+}
+
 Table scalar_zero() {
     Table t;
     t.scalar = true;
     t.values = {{0.0}};
     return t;
+}
+
+// Hand calculation at the fastest slew: from the lightest to the heaviest load, the rising
+// edge's energy less the falling edge's grows by the added net capacitance times VDD^2, because
+// only the rising output draws the net's charge from the supply. Taking the difference between
+// loads removes the inner stages' own energy, which does not depend on the load.
+CheckFigure load_energy_check(const CellSpec& spec, const std::string& arc, const Table& rise, const Table& fall,
+                              double vdd) {
+    const std::size_t heavy = spec.loads.size() - 1;
+    const double difference =
+        (rise.values[0][heavy] - fall.values[0][heavy]) - (rise.values[0][0] - fall.values[0][0]);
+    const double cv2 = (spec.loads[heavy] - spec.loads[0]) * vdd * vdd;
+    return {spec.name,
+            arc + " energy, rise less fall, heaviest less lightest load, against the index difference x VDD^2",
+            difference * 1e15, cv2 * 1e15, "fJ", within(difference, cv2, energy_check_pct, 0)};
 }
 
 }  // namespace
@@ -138,9 +164,16 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
         EnergyArc energy;
         energy.related_pin = fam.data_pin;
         energy.rise_power = energy.fall_power = empty_table(spec);
+        const std::string arc_name = fmt::format("combinational {}->{}", fam.data_pin, fam.output_pin);
         for (std::size_t i = 0; i < ns; ++i)
             for (std::size_t j = 0; j < nl; ++j) {
                 const int si = static_cast<int>(i), lj = static_cast<int>(j);
+                for (int out_rise = 0; out_rise < 2; ++out_rise) {
+                    const std::string edge = out_rise ? "rise" : "fall";
+                    auto refusal = check_settled(spec.name, arc_name, out_rise, vdd,
+                                                 r.at(key("data", edge, "zend", si, lj)), settled_pct);
+                    if (refusal) out.errors.push_back(fmt::format("{} (output {}, slew {}, load {})", *refusal, edge, si, lj));
+                }
                 arc.cell_rise.values[i][j] = r.at(key("data", "rise", "delay", si, lj));
                 arc.cell_fall.values[i][j] = r.at(key("data", "fall", "delay", si, lj));
                 arc.rise_transition.values[i][j] = table_transition(h, r.at(key("data", "rise", "slew", si, lj)));
@@ -153,13 +186,7 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
         z.timing.push_back(arc);
         z.internal_power.push_back(energy);
 
-        // Hand calculation: at the heaviest load the rising edge alone draws the net's C V^2. A
-        // buffer's inner stage charges on the other edge, which moves it by a few percent.
-        const std::size_t heavy = nl - 1;
-        const double difference = energy.rise_power.values[0][heavy] - energy.fall_power.values[0][heavy];
-        const double cv2 = spec.loads[heavy] * vdd * vdd;
-        out.checks.push_back({spec.name, "data energy, rise less fall at the heaviest load, against index x VDD^2",
-                              difference * 1e15, cv2 * 1e15, "fJ", within(difference, cv2, energy_check_pct, 0)});
+        out.checks.push_back(load_energy_check(spec, "data", energy.rise_power, energy.fall_power, vdd));
     }
 
     // enable arc
@@ -184,6 +211,9 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
                     auto refusal = check_enable_state(spec.name, arc_name, out_rise, vdd,
                                                       r.at(key("enable", edge, "zstart", si, lj)),
                                                       r.at(key("enable", edge, "zend", si, lj)));
+                    if (!refusal)
+                        refusal = check_settled(spec.name, arc_name, out_rise, vdd,
+                                                r.at(key("enable", edge, "zend", si, lj)), settled_pct);
                     if (refusal) {
                         out.errors.push_back(fmt::format("{} (output {}, slew {}, load {})", *refusal, edge, si, lj));
                         continue;
@@ -202,6 +232,8 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
         z.timing.push_back(arc);
         z.internal_power.push_back(rise_energy);
         z.internal_power.push_back(fall_energy);
+
+        out.checks.push_back(load_energy_check(spec, "enable", rise_energy.rise_power, fall_energy.fall_power, vdd));
     }
 
     // disable arc: one load, so every column is the same
@@ -242,7 +274,7 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
 
             // a pull-down sinks the held current from VGND, a pull-up sources it from VPWR
             const double across = r.at(key("dcheck", edge, "vrstart", 0, 0));
-            const double through = std::abs(across) / (0.03 * spec.drive_resistance);
+            const double through = std::abs(across) / r.at(key("dcheck", edge, "rhold", 0, 0));
             const double named = std::abs(r.at(key("dcheck", edge, out_rise ? "ig" : "ip", 0, 0)));
             const double other = std::abs(r.at(key("dcheck", edge, out_rise ? "ip" : "ig", 0, 0)));
             const bool sense = out_rise ? across < 0 : across > 0;
@@ -252,6 +284,46 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
         }
     }
 
+    // input pins' own energy, from steps in which Z does not move
+    if (all) {
+        const std::string disabled = fam.enable_active_high ? "!" + fam.enable_pin : fam.enable_pin;
+        auto pin_energy = [&](const std::string& arc, const std::string& again, const std::string& when,
+                              const std::string& label) {
+            EnergyArc energy;
+            energy.when = when;
+            energy.rise_power = energy.fall_power = slew_table(spec);
+            for (std::size_t i = 0; i < ns; ++i) {
+                const int si = static_cast<int>(i);
+                energy.rise_power.values[0][i] = -vdd * r.at(key(arc, "rise", "qp", si, 0));
+                energy.fall_power.values[0][i] = -vdd * r.at(key(arc, "fall", "qp", si, 0));
+            }
+
+            // Second simulation, the edges in the other order. Floating inner nodes keep some
+            // memory of how the run started (ebufn_8's rising edge by about 6%), and one edge can
+            // be a small difference of opposite charges, so the bound is a share of the whole
+            // cycle. That still catches swapped edges and a factor of 2.
+            double other[2], cycle = 0;
+            for (int rise = 0; rise < 2; ++rise) {
+                other[rise] = -vdd * r.at(key(again, rise ? "rise" : "fall", "qp", 0, 0));
+                cycle += std::abs(other[rise]);
+            }
+            for (int rise = 0; rise < 2; ++rise) {
+                const double written = (rise ? energy.rise_power : energy.fall_power).values[0][0];
+                const double allowed = std::max(energy_check_pct / 100 * cycle, pin_energy_floor);
+                out.checks.push_back({spec.name, fmt::format("{}, {} edge, against the edges in the other order", label,
+                                                             rise ? "rising" : "falling"),
+                                      written * 1e15, other[rise] * 1e15, "fJ",
+                                      std::abs(written - other[rise]) <= allowed});
+            }
+            return energy;
+        };
+        cell.pins[0].internal_power.push_back(pin_energy("pina", "pinb", disabled, "data pin energy, output disabled"));
+        for (int a = 0; a < 2; ++a)
+            cell.pins[1].internal_power.push_back(pin_energy(fmt::format("pine{}", a), fmt::format("pinf{}", a),
+                                                             a ? fam.data_pin : "!" + fam.data_pin,
+                                                             fmt::format("enable pin energy, data pin at {}", a)));
+    }
+
     cell.pins.push_back(z);
 
     // leakage
@@ -259,9 +331,15 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
         double sum = 0;
         for (int a = 0; a < 2; ++a)
             for (int pin = 0; pin < 2; ++pin) {
-                const double power = r.at(key("leak", fmt::format("a{}e{}", a, pin), "power", 0, 0));
+                const std::string state = fmt::format("a{}e{}", a, pin);
+                const double power = r.at(key("leak", state, "power", 0, 0));
+                const double check = r.at(key("leak", state, "check", 0, 0));
                 cell.leakage.push_back({leakage_when(fam, a, pin), power});
                 sum += power;
+                out.checks.push_back({spec.name,
+                                      fmt::format("leakage {} at gmin {:g} S against {:g} S",
+                                                  leakage_when(fam, a, pin), leakage_gmin, leakage_gmin / 10),
+                                      power * 1e12, check * 1e12, "pW", within(power, check, leakage_check_pct, 0)});
             }
         cell.cell_leakage_power = sum / 4;
     }

@@ -11,6 +11,7 @@ struct Table {
     std::vector<double> index_2;                 // total_output_net_capacitance, F
     std::vector<std::vector<double>> values;     // [index_1][index_2]
     bool scalar = false;                         // a single value, values[0][0]
+    // A table with no index_2 runs along index_1 in its one row, values[0][i].
 };
 
 struct TimingArc {
@@ -22,7 +23,7 @@ struct TimingArc {
 };
 
 struct EnergyArc {
-    std::string related_pin;
+    std::string related_pin;       // empty in an input pin's own group
     std::string when;              // empty for none
     Table rise_power, fall_power;  // J per transition
 };

@@ -21,9 +21,13 @@ bool is_empty(const Table& table) {
     return !table.scalar && table.index_1.empty() && table.index_2.empty() && table.values.empty();
 }
 
+bool is_one_axis(const Table& table) { return !table.scalar && table.index_2.empty(); }
+
 bool has_shape(const Table& table) {
     if (table.scalar) return table.values.size() == 1 && table.values[0].size() == 1;
-    if (table.index_1.empty() || table.index_2.empty()) return false;
+    if (is_one_axis(table))
+        return !table.index_1.empty() && table.values.size() == 1 && table.values[0].size() == table.index_1.size();
+    if (table.index_1.empty()) return false;
     if (table.values.size() != table.index_1.size()) return false;
     for (const auto& row : table.values)
         if (row.size() != table.index_2.size()) return false;
@@ -33,6 +37,7 @@ bool has_shape(const Table& table) {
 Shape shape_of(const Table& table) { return {table.index_1.size(), table.index_2.size()}; }
 
 std::string template_name(std::string_view kind, Shape shape) {
+    if (shape.second == 0) return fmt::format("{}_{}", kind, shape.first);
     return fmt::format("{}_{}x{}", kind, shape.first, shape.second);
 }
 
@@ -182,9 +187,9 @@ void LibertyText::templates(const Library& library) {
                                     std::string_view variable_1, Shape shape) {
         open(fmt::format("{} ({})", group, in_quotes(template_name(kind, shape))));
         attribute("variable_1", variable_1);
-        attribute("variable_2", "total_output_net_capacitance");
+        if (shape.second > 0) attribute("variable_2", "total_output_net_capacitance");
         line(fmt::format("index_1 (\"{}\");", counting(shape.first)));
-        line(fmt::format("index_2 (\"{}\");", counting(shape.second)));
+        if (shape.second > 0) line(fmt::format("index_2 (\"{}\");", counting(shape.second)));
         close();
     };
     for (const auto& shape : delay)
@@ -277,7 +282,7 @@ void LibertyText::timing(const TimingArc& arc) {
 
 void LibertyText::power(const EnergyArc& arc) {
     open("internal_power ()");
-    attribute("related_pin", in_quotes(arc.related_pin));
+    if (!arc.related_pin.empty()) attribute("related_pin", in_quotes(arc.related_pin));
     if (!arc.when.empty()) attribute("when", in_quotes(arc.when));
 
     // Liberty energy is the capacitive load unit times the voltage unit squared.
@@ -292,7 +297,8 @@ void LibertyText::table(std::string_view group, std::string_view kind, const Tab
                         double scale, std::string_view related_pin) {
     if (is_empty(table)) return;
 
-    const auto what = fmt::format("{} (related pin {})", group, related_pin);
+    const auto what = related_pin.empty() ? std::string(group)
+                                          : fmt::format("{} (related pin {})", group, related_pin);
     if (!has_shape(table))
         fail(fmt::format("{} has {} values for {} x {} indexes", what, table.values.size(),
                          table.index_1.size(), table.index_2.size()));
@@ -307,8 +313,9 @@ void LibertyText::table(std::string_view group, std::string_view kind, const Tab
     open(fmt::format("{} ({})", group, in_quotes(template_name(kind, shape_of(table)))));
     line(fmt::format("index_1 (\"{}\");", list(table.index_1, header_.time_scale,
                                               what + " index_1")));
-    line(fmt::format("index_2 (\"{}\");", list(table.index_2, header_.capacitance_scale,
-                                              what + " index_2")));
+    if (!is_one_axis(table))
+        line(fmt::format("index_2 (\"{}\");", list(table.index_2, header_.capacitance_scale,
+                                                  what + " index_2")));
 
     // one quoted row per index_1 entry, continued with a backslash
     const auto rows = table.values.size();

@@ -2,8 +2,8 @@
 
 #include <algorithm>
 #include <atomic>
+#include <charconv>
 #include <cmath>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <mutex>
@@ -14,11 +14,13 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
-#include "util/text.hpp"
 #include "kit/kit_config.hpp"
 #include "liberty/assemble.hpp"
 #include "liberty/characterise.hpp"
+#include "liberty/lookup.hpp"
+#include "liberty/reader.hpp"
 #include "spice/checks.hpp"
+#include "util/text.hpp"
 
 namespace uxtri {
 
@@ -35,6 +37,78 @@ std::vector<std::string> split(const std::string& text, char by) {
     return parts;
 }
 
+double number(const std::string& text, const std::string& what, const std::string& item) {
+    double value = 0;
+    const char* first = text.data();
+    const char* last = first + text.size();
+    const auto [end, error] = std::from_chars(first, last, value);
+    if (text.empty() || error != std::errc() || end != last || !std::isfinite(value))
+        throw Error(fmt::format("arcs item {}: {} '{}' is not a number", item, what, text));
+    return value;
+}
+
+std::string text_field(const nlohmann::json& item, const char* key) {
+    if (!item.is_object() || !item.contains(key) || !item.at(key).is_string())
+        throw Error(fmt::format("an arcs item without a {}", key));
+    return item.at(key).get<std::string>();
+}
+
+// The slowest side state, so the largest entry.
+double slowest(const nlohmann::json& figures, const std::string& name) {
+    if (figures.is_number()) return figures.get<double>();
+    if (!figures.is_array() || figures.empty())
+        throw Error(fmt::format("arcs item {}: ngspice_ps is not a list of figures", name));
+    double worst = 0;
+    for (std::size_t i = 0; i < figures.size(); ++i) {
+        if (!figures[i].is_number() || !std::isfinite(figures[i].get<double>()))
+            throw Error(fmt::format("arcs item {}: ngspice_ps entry {} is not a number", name, i));
+        worst = i == 0 ? figures[i].get<double>() : std::max(worst, figures[i].get<double>());
+    }
+    return worst;
+}
+
+const Pin& output_pin(const Cell& cell) {
+    const Pin* found = nullptr;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output") {
+            if (found) throw Error(fmt::format("{} has more than one output pin", cell.name));
+            found = &pin;
+        }
+    if (!found) throw Error(fmt::format("{} has no output pin", cell.name));
+    return *found;
+}
+
+const TimingArc& timing_arc(const Pin& z, const RecheckItem& item) {
+    const std::string type = item.arc == "data" ? "combinational" : "three_state_enable";
+    for (const auto& arc : z.timing)
+        if (arc.timing_type == type && arc.related_pin == item.from_pin) return arc;
+    throw Error(fmt::format("{}: no {} arc from {} to {}", item.cell, type, item.from_pin, z.name));
+}
+
+const Table& timing_table(const TimingArc& arc, const RecheckItem& item) {
+    if (item.kind == "delay") return item.edge == "rise" ? arc.cell_rise : arc.cell_fall;
+    return item.edge == "rise" ? arc.rise_transition : arc.fall_transition;
+}
+
+// The data pin's energy, written without a when.
+const EnergyArc& energy_arc(const Pin& z, const RecheckItem& item) {
+    const EnergyArc* found = nullptr;
+    for (const auto& arc : z.internal_power)
+        if (arc.related_pin == item.from_pin && arc.when.empty()) {
+            if (found) throw Error(fmt::format("{}: two internal_power groups from {} without a when", item.cell,
+                                               item.from_pin));
+            found = &arc;
+        }
+    if (!found) throw Error(fmt::format("{}: no internal_power from {} without a when", item.cell, item.from_pin));
+    return *found;
+}
+
+const Cell& cell_named(const Library& library, const std::string& name) {
+    for (const auto& cell : library.cells)
+        if (cell.name == name) return cell;
+    throw Error(fmt::format("{} is not in library {}", name, library.name));
+}
+
 // index of value in a sorted grid built from the same numbers
 std::size_t grid_index(const std::vector<double>& grid, double value) {
     for (std::size_t i = 0; i < grid.size(); ++i)
@@ -49,14 +123,32 @@ void add_unique(std::vector<double>& grid, double value) {
     std::sort(grid.begin(), grid.end());
 }
 
+// Our own deck at the item's point, with signoff's load taken as the index.
+double own_deck_figure(const Cell& cell, const CellSpec& spec, const RecheckItem& item) {
+    const std::size_t i = grid_index(spec.slews, item.slew), j = grid_index(spec.loads, item.load);
+    const Pin& z = output_pin(cell);
+    if (item.kind == "energy") {
+        const EnergyArc& arc = energy_arc(z, item);
+        return arc.rise_power.values.at(i).at(j) + arc.fall_power.values.at(i).at(j);
+    }
+    return timing_table(timing_arc(z, item), item).values.at(i).at(j);
+}
+
+double written_at(const Library& library, const RecheckItem& item, double load) {
+    const Pin& z = output_pin(cell_named(library, item.cell));
+    if (item.kind == "energy") {
+        const EnergyArc& arc = energy_arc(z, item);
+        return lookup(arc.rise_power, item.slew, load) + lookup(arc.fall_power, item.slew, load);
+    }
+    return lookup(timing_table(timing_arc(z, item), item), item.slew, load);
+}
+
 }  // namespace
 
 RecheckItem parse_recheck_item(const nlohmann::json& item) {
-    if (!item.is_object() || !item.contains("name") || !item.contains("text"))
-        throw Error("an arcs item without a name or text");
     RecheckItem r;
-    r.name = item.at("name").get<std::string>();
-    const std::string text = item.at("text").get<std::string>();
+    r.name = text_field(item, "name");
+    const std::string text = text_field(item, "text");
     const auto parts = split(r.name, '/');
     if (parts.size() < 4) throw Error(fmt::format("arcs item {}: name not understood", r.name));
     r.cell = parts[0];
@@ -67,46 +159,112 @@ RecheckItem parse_recheck_item(const nlohmann::json& item) {
     std::smatch m;
     if (!std::regex_search(text, m, point))
         throw Error(fmt::format("arcs item {}: no slew and load in '{}'", r.name, text));
-    r.slew = std::stod(m[1]) * 1e-12;
-    r.load = std::stod(m[2]) * 1e-15;
+    r.slew = number(m[1], "slew", r.name) * 1e-12;
+    r.load = number(m[2], "load", r.name) * 1e-15;
 
     if (r.kind == "energy") {
         static const std::regex sum(R"(rise_power plus fall_power from ([A-Za-z_0-9]+), when [01], is ([0-9.eE+-]+) fJ)");
+        static const std::regex supplies(R"(the supplies give ([0-9.eE+-]+) fJ beyond leakage and the load's CV2)");
         if (!std::regex_search(text, m, sum))
             throw Error(fmt::format("arcs item {}: energy sum not found in '{}'", r.name, text));
         r.arc = "data";
         r.edge = "both";
-        r.related_pin = m[1];
-        r.table = std::stod(m[2]) * 1e-15;
+        r.from_pin = m[1];
+        r.table = number(m[2], "energy sum", r.name) * 1e-15;
+        if (!std::regex_search(text, m, supplies))
+            throw Error(fmt::format("arcs item {}: supply energy not found in '{}'", r.name, text));
+        r.ngspice = number(m[1], "supply energy", r.name) * 1e-15;
         return r;
     }
     if (r.kind != "delay" && r.kind != "slew")
         throw Error(fmt::format("arcs item {}: kind {} is not rechecked", r.name, r.kind));
     if (parts.size() < 5) throw Error(fmt::format("arcs item {}: name not understood", r.name));
+
     const std::string& arc = parts[3];
+    const auto dash = arc.find('-');
+    if (dash == std::string::npos || dash == 0)
+        throw Error(fmt::format("arcs item {}: arc {} names no pin", r.name, arc));
+    r.from_pin = arc.substr(0, dash);
     r.arc = arc.find('~') == std::string::npos ? "data" : "enable";
     r.edge = parts[4];
     if (r.edge != "rise" && r.edge != "fall") throw Error(fmt::format("arcs item {}: edge {} unknown", r.name, r.edge));
-    if (!item.contains("table_ps") || !item.at("table_ps").is_number())
-        throw Error(fmt::format("arcs item {}: no table_ps", r.name));
-    r.table = item.at("table_ps").get<double>() * 1e-12;
+
+    if (!item.contains("ngspice_ps")) throw Error(fmt::format("arcs item {}: no ngspice_ps", r.name));
+    r.ngspice = slowest(item.at("ngspice_ps"), r.name) * 1e-12;
+    if (item.contains("table_ps")) {
+        if (!item.at("table_ps").is_number()) throw Error(fmt::format("arcs item {}: table_ps is not a number", r.name));
+        r.table = item.at("table_ps").get<double>() * 1e-12;
+    }
     return r;
 }
 
 std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, const std::vector<PendingRow>& rows,
                                               const std::string& kit) {
-    if (!report.contains("checks") || !report.at("checks").contains("arcs"))
+    if (!report.contains("checks") || !report.at("checks").contains("arcs") ||
+        !report.at("checks").at("arcs").contains("items") || !report.at("checks").at("arcs").at("items").is_array())
         throw Error("signoff's report has no arcs check");
-    const auto& items = report.at("checks").at("arcs").at("items");
+    const std::string prefix = kit + ":arcs:";
+    std::vector<const PendingRow*> tool_rows;
+    for (const auto& row : rows)
+        if (row.is_tool() && row.key.rfind(prefix, 0) == 0) tool_rows.push_back(&row);
+
     std::vector<RecheckItem> picked;
-    for (const auto& item : items) {
-        const std::string key = kit + ":arcs:" + item.at("name").get<std::string>();
-        const bool held = std::any_of(rows.begin(), rows.end(), [&](const PendingRow& row) {
-            return row.is_tool() && key_matches(row.key, key);
-        });
-        if (held) picked.push_back(parse_recheck_item(item));
+    std::vector<bool> row_used(tool_rows.size(), false);
+    for (const auto& item : report.at("checks").at("arcs").at("items")) {
+        if (!item.is_object() || !item.contains("name") || !item.at("name").is_string()) continue;
+        const std::string name = item.at("name").get<std::string>();
+        bool held = false;
+        for (std::size_t r = 0; r < tool_rows.size(); ++r)
+            if (key_matches(tool_rows[r]->key, prefix + name)) held = row_used[r] = true;
+        if (!held) continue;
+        try {
+            picked.push_back(parse_recheck_item(item));
+        } catch (const Error& e) {
+            RecheckItem failed;
+            failed.name = name;
+            failed.problem = e.what();
+            picked.push_back(failed);
+        }
     }
+
+    // A row that no item answers leaves its check unrun.
+    for (std::size_t r = 0; r < tool_rows.size(); ++r)
+        if (!row_used[r]) {
+            RecheckItem failed;
+            failed.name = tool_rows[r]->key;
+            failed.problem = fmt::format("pending line {} names no arcs item of signoff's report", tool_rows[r]->line);
+            picked.push_back(failed);
+        }
     return picked;
+}
+
+RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& library) {
+    if (!item.problem.empty()) throw Error(item.problem);
+    const Cell& cell = cell_named(library, item.cell);
+    const Pin& z = output_pin(cell);
+    if (!(z.capacitance > 0)) throw Error(fmt::format("{}: pin {} has no capacitance", cell.name, z.name));
+
+    RecheckJudgement out;
+    out.lookup_load = item.load + z.capacitance;
+    if (item.kind == "energy") {
+        const double vdd = library.nom_voltage;
+        if (!(vdd > 0)) throw Error(fmt::format("library {} has no nom_voltage", library.name));
+        const EnergyArc& arc = energy_arc(z, item);
+        // signoff took load x VDD^2 off; OpenSTA books the switching of load plus Z.
+        out.figure = item.ngspice - z.capacitance * vdd * vdd;
+        out.table = lookup(arc.rise_power, item.slew, out.lookup_load, z.capacitance) +
+                    lookup(arc.fall_power, item.slew, out.lookup_load, z.capacitance);
+        out.pass = within_factor(out.table, out.figure, energy_factor);
+    } else if (item.kind == "delay" || item.kind == "slew") {
+        const Table& table = timing_table(timing_arc(z, item), item);
+        out.figure = item.ngspice;
+        out.table = lookup(table, item.slew, out.lookup_load, z.capacitance);
+        out.pass = within(out.table, out.figure, arc_pct, arc_s);
+    } else {
+        throw Error(fmt::format("arcs item {}: kind {} is not rechecked", item.name, item.kind));
+    }
+    out.error_pct = 100 * (out.table - out.figure) / std::abs(out.figure);
+    return out;
 }
 
 int recheck(const RecheckOptions& options) {
@@ -122,24 +280,43 @@ int recheck(const RecheckOptions& options) {
         throw Error(fmt::format("{}: {}", report_path.string(), e.what()));
     }
     const auto items = select_recheck_items(report, rows, options.kit);
-    const bool any_tool_row = std::any_of(rows.begin(), rows.end(), [&](const PendingRow& row) {
-        return row.is_tool() && row.key.rfind(options.kit + ":arcs:", 0) == 0;
-    });
     if (items.empty()) {
-        if (any_tool_row) throw Error("the 'tool:' rows name no arcs item of signoff's report");
         std::cout << "recheck: no arcs item of " << options.kit << " stands under a 'tool:' row\n";
         return 0;
     }
 
-    // one session per cell and corner, on the grid of its items' points
-    std::map<std::pair<std::string, std::string>, CellSpec> grids;
+    // written libraries, one per corner
+    const auto lib_dir = options.lib_dir.empty() ? options.root / "liberty" / options.kit : options.lib_dir;
+    std::map<std::string, std::optional<Library>> libraries;
+    std::map<std::string, std::string> library_errors;
     for (const auto& item : items) {
+        if (!item.problem.empty() || libraries.count(item.corner)) continue;
+        const auto path = lib_dir / fmt::format("{}__{}.lib", options.kit, item.corner);
+        try {
+            libraries[item.corner] = read_liberty(path);
+        } catch (const Error& e) {
+            libraries[item.corner] = std::nullopt;
+            library_errors[item.corner] = e.what();
+        }
+    }
+
+    // Our own deck, one session per cell and corner on the grid of its items' points. It
+    // takes signoff's load as the index, so it repeats characterisation at grid points.
+    std::map<std::pair<std::string, std::string>, CellSpec> grids;
+    std::map<std::pair<std::string, std::string>, std::string> errors;
+    for (const auto& item : items) {
+        if (!item.problem.empty()) continue;
         auto key = std::make_pair(item.corner, item.cell);
         if (!grids.count(key)) {
-            CellSpec spec = config.cell(item.cell);
-            spec.slews.clear();
-            spec.loads.clear();
-            grids[key] = spec;
+            try {
+                CellSpec spec = config.cell(item.cell);
+                spec.slews.clear();
+                spec.loads.clear();
+                grids[key] = spec;
+            } catch (const Error& e) {
+                errors[key] = e.what();
+                continue;
+            }
         }
         add_unique(grids[key].slews, item.slew);
         add_unique(grids[key].loads, item.load);
@@ -147,8 +324,7 @@ int recheck(const RecheckOptions& options) {
 
     std::vector<std::pair<std::string, std::string>> jobs;
     for (const auto& [key, spec] : grids) jobs.push_back(key);
-    std::map<std::pair<std::string, std::string>, std::optional<Cell>> cells;
-    std::map<std::pair<std::string, std::string>, std::string> errors;
+    std::map<std::pair<std::string, std::string>, Cell> cells;
     std::mutex lock;
     std::atomic<std::size_t> next{0};
     auto worker = [&] {
@@ -168,7 +344,7 @@ int recheck(const RecheckOptions& options) {
                     errors[jobs[i]] = outcome.errors.empty() ? "refused" : outcome.errors.front();
                     continue;
                 }
-                cells[jobs[i]] = outcome.cell;
+                cells[jobs[i]] = *outcome.cell;
             } catch (const std::exception& e) {
                 std::lock_guard<std::mutex> guard(lock);
                 errors[jobs[i]] = e.what();
@@ -179,47 +355,47 @@ int recheck(const RecheckOptions& options) {
     for (int j = 0; j < std::max(1, std::min<int>(options.jobs, jobs.size())); ++j) pool.emplace_back(worker);
     for (auto& t : pool) t.join();
 
-    int failed = 0;
-    std::cout << fmt::format("{:<70} {:>12} {:>12} {:>8}  verdict\n", "item", "table", "recheck", "error");
+    // one line per item
+    std::size_t failed = 0;
+    std::cout << fmt::format("{:<68} {:>12} {:>12} {:>9} {:>8}  {:<7} {}\n", "item", "signoff", "table", "at load",
+                             "error", "verdict", "own deck (reported only)");
     for (const auto& item : items) {
-        const auto key = std::make_pair(item.corner, item.cell);
-        if (!cells.count(key)) {
-            std::cout << fmt::format("{:<70} session failed: {}\n", item.name, errors[key]);
+        const bool energy = item.kind == "energy";
+        const double scale = energy ? 1e15 : 1e12;
+        const char* unit = energy ? "fJ" : "ps";
+
+        RecheckJudgement judged;
+        std::string problem = item.problem;
+        if (problem.empty() && !libraries.at(item.corner)) problem = library_errors.at(item.corner);
+        if (problem.empty()) {
+            try {
+                judged = judge_recheck_item(item, *libraries.at(item.corner));
+            } catch (const std::exception& e) {
+                problem = e.what();
+            }
+        }
+        if (!problem.empty()) {
+            std::cout << fmt::format("{:<68} FAIL: {}\n", item.name, problem);
             ++failed;
             continue;
         }
-        const Cell& cell = *cells.at(key);
-        const CellSpec& spec = grids.at(key);
-        const std::size_t i = grid_index(spec.slews, item.slew), j = grid_index(spec.loads, item.load);
-        const Pin& z = cell.pins.back();
-        double value = 0;
-        bool pass = false;
-        std::string unit = "ps";
-        double scale = 1e12;
-        if (item.kind == "energy") {
-            const EnergyArc& energy = z.internal_power.front();
-            if (energy.related_pin != item.related_pin)
-                throw Error(fmt::format("{}: energy from {} is not rechecked, only from {}", item.name,
-                                        item.related_pin, energy.related_pin));
-            value = energy.rise_power.values[i][j] + energy.fall_power.values[i][j];
-            pass = within_factor(value, item.table, energy_factor);
-            unit = "fJ";
-            scale = 1e15;
-        } else {
-            const std::string type = item.arc == "data" ? "combinational" : "three_state_enable";
-            const auto arc = std::find_if(z.timing.begin(), z.timing.end(),
-                                          [&](const TimingArc& a) { return a.timing_type == type; });
-            if (arc == z.timing.end()) throw Error(fmt::format("{}: no {} arc", item.name, type));
-            const Table& table = item.kind == "delay" ? (item.edge == "rise" ? arc->cell_rise : arc->cell_fall)
-                                                      : (item.edge == "rise" ? arc->rise_transition
-                                                                             : arc->fall_transition);
-            value = table.values[i][j];
-            pass = within(value, item.table, arc_pct, arc_s);
+
+        std::string own;
+        const auto key = std::make_pair(item.corner, item.cell);
+        try {
+            if (!cells.count(key)) throw Error("session failed: " + errors[key]);
+            const double value = own_deck_figure(cells.at(key), grids.at(key), item);
+            const double written = written_at(*libraries.at(item.corner), item, item.load);
+            own = fmt::format("{:.2f} {} ({:+.2f}% against the table at {:.2f} fF)", value * scale, unit,
+                              100 * (value - written) / std::abs(written), item.load * 1e15);
+        } catch (const std::exception& e) {
+            own = fmt::format("not available: {}", e.what());
         }
-        const double error_pct = 100 * (item.table - value) / std::max(std::abs(value), 1e-30);
-        std::cout << fmt::format("{:<70} {:>9.2f} {} {:>9.2f} {} {:>7.1f}%  {}\n", item.name, item.table * scale, unit,
-                                 value * scale, unit, error_pct, pass ? "pass" : "FAIL");
-        if (!pass) ++failed;
+
+        std::cout << fmt::format("{:<68} {:>9.2f} {} {:>9.2f} {} {:>6.2f} fF {:>+7.2f}%  {:<7} {}\n", item.name,
+                                 judged.figure * scale, unit, judged.table * scale, unit, judged.lookup_load * 1e15,
+                                 judged.error_pct, judged.pass ? "pass" : "FAIL", own);
+        if (!judged.pass) ++failed;
     }
     std::cout << fmt::format("recheck: {} of {} items within bounds\n", items.size() - failed, items.size());
     return failed == 0 ? 0 : 1;

@@ -7,29 +7,45 @@
 
 #include <nlohmann/json.hpp>
 
+#include "liberty/model.hpp"
 #include "recheck/pending.hpp"
 
 namespace uxtri {
 
 // A failed arcs item of signoff's report that a 'tool:' row holds open.
 struct RecheckItem {
-    std::string name;          // CELL/CORNER/KIND/ARC/EDGE[/between]
+    std::string name;             // CELL/CORNER/KIND/ARC/EDGE[/between], or the row's key
     std::string cell, corner;
-    std::string kind;          // delay, slew, energy
-    std::string arc;           // data, enable
-    std::string edge;          // rise, fall (energy: both)
-    std::string related_pin;   // energy items only
-    double slew = 0;           // s
-    double load = 0;           // F
-    double table = 0;          // s, or J for energy
+    std::string kind;             // delay, slew, energy
+    std::string arc;              // data, enable
+    std::string from_pin;         // A, TE_B, TE (energy: the related pin)
+    std::string edge;             // rise, fall (energy: both)
+    double slew = 0;              // s
+    double load = 0;              // F, the capacitor signoff put on Z
+    double ngspice = 0;           // s, of the slowest side state; energy: J beyond leakage and load x VDD^2
+    std::optional<double> table;  // signoff's reading of the table at its own load, s or J
+    std::string problem;          // why the item cannot be judged; it then fails
 };
 
 // Reads one item of the arcs check. Throws Error for an item it cannot read.
 RecheckItem parse_recheck_item(const nlohmann::json& item);
 
-// The arcs items of report that a 'tool:' row of kit names.
+// The arcs items of report that a 'tool:' row of kit names. An item that does not parse, and
+// a row that names no item, come back with their problem set.
 std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, const std::vector<PendingRow>& rows,
                                               const std::string& kit);
+
+// signoff's figure against the written table at signoff's slew and its load plus Z.
+struct RecheckJudgement {
+    double figure = 0;       // signoff's figure as compared (energy: less Z's C VDD^2)
+    double table = 0;        // the written table looked up
+    double lookup_load = 0;  // F
+    double error_pct = 0;    // (table - figure) / |figure|
+    bool pass = false;
+};
+
+// Throws Error when the cell, arc or table is missing, or the point lies past the lookup limits.
+RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& library);
 
 struct RecheckOptions {
     std::filesystem::path root = ".";
@@ -37,11 +53,12 @@ struct RecheckOptions {
     std::string kit;
     std::filesystem::path report;     // default build/signoff/KIT/report.json
     std::filesystem::path pending = "signoff/pending";
+    std::filesystem::path lib_dir;    // default ROOT/liberty/KIT
     int jobs = 1;
 };
 
-// Simulates the items again with the external capacitor of this design and holds each to
-// 5% or 2 ps (energy: a factor of 1.35, as signoff). Returns 0 when every item passes.
+// Judges every item against the written table (5% or 2 ps, energy a factor of 1.35) and prints
+// a re-simulation in our own deck beside it, which gates nothing. Returns 0 when every item passes.
 int recheck(const RecheckOptions& options);
 
 }  // namespace uxtri

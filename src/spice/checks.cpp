@@ -43,6 +43,14 @@ std::optional<std::string> check_enable_state(const std::string& cell, const std
     return std::nullopt;
 }
 
+std::optional<std::string> check_settled(const std::string& cell, const std::string& arc, bool output_rises,
+                                         double vdd, double z_at_end, double pct) {
+    const double driven = output_rises ? vdd : 0.0;
+    if (std::abs(z_at_end - driven) <= pct / 100 * std::abs(vdd) * (1 + relative_slack)) return std::nullopt;
+    return fmt::format("{} {}: window ends before Z settles: Z at {:.4f} V, driven rail {:.4f} V", cell, arc,
+                       z_at_end, driven);
+}
+
 bool within(double value, double reference, double pct, double abs_tol) {
     const double allowed = std::max(pct / 100 * std::abs(reference), abs_tol);
     return std::abs(value - reference) <= allowed;

@@ -22,6 +22,11 @@ std::optional<std::string> check_enable_state(const std::string& cell, const std
 // The fixed text every refusal of check_enable_state contains.
 constexpr const char* enable_state_refusal = "enable start state not reached";
 
+// Z at the end of an edge's window: within pct percent of VDD of the rail it is driven to, or
+// the window cut the edge short and its energy integral with it. Returns the refusal message.
+std::optional<std::string> check_settled(const std::string& cell, const std::string& arc, bool output_rises,
+                                         double vdd, double z_at_end, double pct);
+
 // Two figures agree within pct percent or abs_tol (in the same unit), whichever is larger.
 bool within(double value, double reference, double pct, double abs_tol);
 
