@@ -7,7 +7,7 @@ Findings from our own runs and from a second review are added in the later secti
 R1 to R14 follow the findings table of *Design review of the architecture*. The figures
 in their failing cases come from the ngspice and OpenSTA probes of that review.
 
-All other figures come from three runs on sky130_fd_sc_hd at tt_025C_1v80. The
+Unless a section names other runs, the figures come from three runs on sky130_fd_sc_hd at tt_025C_1v80. The
 *characterise run* is ``build/uxtri characterise --kit sky130hd --corner tt_025C_1v80``
 at commit d1e7c1c, and its cross-checks are in ``checks.txt`` of its run folder. The
 *signoff run* is ``signoff run signoff/sky130hd.toml`` on that output, and the *recheck
@@ -39,7 +39,8 @@ Plan review
        is 132.2 ps in the table and 156.9 ps in the signoff ngspice. Each item stands in
        ``signoff/pending`` under a ``tool:`` row and passes ``uxtri recheck`` at the index
        less the Z capacitance (recheck run, 18 of 18). The worst is einvp_2 A to Z rise
-       slew between grid points, 43.11 ps against 41.16 ps.
+       slew between grid points, 43.11 ps against 41.16 ps. Since L1 the recheck holds
+       signoff's own figure against the table at signoff's load plus Z instead.
    * - R2
      - serious
      - ngspice logs a measurement that is out of interval and still exits 0. Failing
@@ -147,7 +148,8 @@ Plan review
      - Characterise run. Both cells took 236 transients, 22 AC analyses and 4
        operating points in about 65 s wall time on one core. At commit 25b9e2b, with
        the data-sheet disable figure added, the session held 238 transients with one
-       model load and took 74.8 s wall time and 84 MB peak memory (GNU time).
+       model load and took 74.8 s wall time and 84 MB peak memory (GNU time). Four cells
+       on ten loads take 361 transients (R19).
    * - R13
      - minor
      - ``abc -liberty`` skips three-state cells and fails on a library of nothing else.
@@ -185,8 +187,8 @@ Findings from our runs
        and for einvp_2 0 to Z the VGND current gave -3.5 ps against 10.8 ps. The
        rail-side device of the stack turns off first while the inner node keeps
        feeding Z until it drains, and the enable edge couples into the rail.
-     - A second simulation holds Z through a resistor of 3% of the cell's drive
-       resistance. Its delay is taken where the voltage across that resistor falls to
+     - A second simulation holds Z through a resistor of 3% of the driver's resistance
+       (since R21, the resistance the ideal source saw at the threshold). Its delay is taken where the voltage across that resistor falls to
        10% of its value at the edge, and must lie within 5% or 2 ps of the written
        delay. A swapped edge is caught on the steady current before the edge, where the
        rail named by the edge (VGND for 0 to Z, VPWR for 1 to Z) must carry the held
@@ -263,5 +265,207 @@ Second review
        index times VDD², and refuses the cell otherwise ("data energy that misses the
        load's C V^2 by a factor of 2 is refused"). At commit 25b9e2b that gave 243.4
        against 253.4 fJ for ebufn_1, whose inner stage charges on the falling edge, and
-       449.9 against 446.8 fJ for einvp_2. The signoff energy items stand under
+       449.9 against 446.8 fJ for einvp_2. The check now takes the difference between
+       the lightest and heaviest load (R20), which gave 244.00 against 244.30 fJ for
+       ebufn_1 in the four-cell characterise run. The signoff energy items stand under
        ``tool:`` rows for the reason given in R18.
+
+Review after the first landing
+------------------------------
+
+The landed slice was read and run again from a fresh clone, and the findings below follow
+the table of the same name in *Design review of the architecture*. L6 belongs to the
+sg13g2_stdcell configuration and L8 to the hand methods, so both are covered by parts that
+are not built yet.
+
+The figures of this section and of R19 to R22 come from runs at commit a25b845 on all four
+cells. The *four-cell characterise run* is ``build/uxtri characterise --kit sky130hd --corner
+tt_025C_1v80 -j 1`` (its cross-checks in ``checks.txt`` of the run folder), the *four-cell
+signoff run* is ``signoff run signoff/sky130hd.toml`` on the installed output, the *recheck
+run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between run* is
+``build/uxtri between --kit sky130hd``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - L1
+     - serious
+     - ``uxtri recheck`` simulated each item under a ``tool:`` row again in our own deck.
+       For the 12 on-grid items of 18 that repeated the characterisation run and agreed
+       at 0.0% by construction, so only 6 items were judged independently.
+     - recheck takes signoff's own ngspice figure of each item (the slowest side state
+       of ``ngspice_ps``) and holds it to 5% or 2 ps against the committed table, read
+       back from the Liberty file and looked up at signoff's load plus the written Z
+       capacitance by bilinear interpolation, as OpenSTA does. For an energy item,
+       signoff's supply energy less Z times VDD² must lie within a factor of 1.35 of
+       rise plus fall at the same point. Our own deck is still run and printed beside
+       it, and gates nothing.
+     - ``tests/test_recheck.cpp`` and ``tests/test_lookup.cpp``, including one real item
+       worked by hand. Recheck run: 47 of 47 items pass. The worst is ebufn_8 slew TE_B
+       to Z fall between grid points, 64.73 ps in the table at 44.92 fF against
+       66.50 ps from signoff (-2.7%).
+   * - L2
+     - serious
+     - Leakage was written at ngspice's default gmin of 1e-12 S, which carried most of
+       it (ebufn_1 ``!A&!TE_B`` 12.59 pW against 2.88 pW at 1e-15 S).
+     - The leakage operating points run at gmin 1e-15 S and again at 1e-16 S, and every
+       state must agree within 5%. The option is set after each ``reset``, because
+       ngspice's ``reset`` clears options given in the control block (a probe kept
+       7.0 pA with the option set before the reset and gave 1.6 pA after it).
+     - "leakage operating points run at gmin 1e-15 and again at 1e-16" in
+       ``tests/test_session.cpp`` and "leakage that moves past 5% when gmin falls
+       tenfold is refused" in ``tests/test_assemble.cpp``. Four-cell characterise run:
+       ebufn_1 ``!A&!TE_B`` is written as 2.879 pW (2.870 pW at 1e-16 S). The closest
+       of the 16 states is einvp_2 ``!A&!TE``, 0.192 pW against 0.185 pW (3.8%). The
+       signoff leakage items pass against signoff's own figure at 1e-15 S.
+   * - L3
+     - minor
+     - One enable ramp served every fixture of a step, timed by the rise slew
+       thresholds, so a falling TE_B was ramped wrongly wherever the fall thresholds
+       differ.
+     - Each fixture carries its own enable ramp times (``c<N>_tre0`` to ``c<N>_tre3``),
+       from the thresholds of its own pin's edge.
+     - "a falling TE_B is ramped with the fall thresholds and a rising TE with the rise
+       ones" in ``tests/test_session.cpp``, on a header with 20/80 rise and 30/70 fall
+       thresholds, for the enable, disable and pin energy steps.
+   * - L4
+     - serious
+     - The enable-arc energy was checked by nothing, and the input pins had no
+       ``internal_power`` of their own.
+     - The enable energy has the same hand calculation as the data energy, both taken
+       between the lightest and the heaviest load (R20). The data pin's own energy (A
+       toggling while the output is disabled, ``when`` the enable pin is off) and the
+       enable pin's own energy (``when`` A and ``when`` !A) are written as tables over
+       the slew grid. They come from steps in which the precharge holds Z at the level
+       the driver gives it, so Z never moves. Each is checked against a second
+       simulation with its edges in the other order (R22).
+     - ``tests/test_assemble.cpp``: a factor of 2 and swapped rise and fall refused for
+       the enable energy, a hand calculation (32.4 fJ), the pin energies by hand at one
+       point, and the other-order check just inside and just past its bound. Four-cell
+       characterise run: enable energy of ebufn_8, 1223.78 fJ against 1223.75 fJ. The
+       signoff energy items of the A pins pass, for example ebufn_8 40.94 fJ against
+       39.71 fJ. signoff does not simulate the enable pins' own energy (its note says
+       no allowed input sequence shows it), so the other-order check is the only one.
+   * - L5
+     - serious
+     - Seven geometric loads were too coarse where the inverting cells bend at slow
+       slews: einvp_2 ``cell_fall`` at 1.3 ns and 9.58 fF interpolated to 74.4 ps
+       against 79.6 ps direct.
+     - Ten loads per cell, at most a ratio of 1.4 apart below 15 fF
+       (``cells/sky130hd.toml``). ``uxtri between`` simulates the three slowest slews at
+       the midpoints of the two lowest load intervals of every cell and holds each delay
+       and slew of the data and enable arcs to 5% or 2 ps of the written table. It is
+       part of ``make check`` and fails CI when a point misses.
+     - Between run: 192 of 192 points pass. The worst is ebufn_8 TE_B to Z rise delay
+       at 1.5 ns and 22.2 fF, 311.97 ps against 315.19 ps (-3.2 ps, -1.0%). On the
+       seven-load grid of commit 1ad750a the same run gave 87 of 96, with every miss in
+       einvp_2 ``cell_fall`` (worst TE to Z at 1.5 ns and 9.65 fF, 59.50 ps against
+       65.33 ps).
+   * - L6
+     - serious (plan only)
+     - The plan took the IHP index for the external capacitor, where sg13g2_stdcell's
+       tables start at 1 fF plus the Z capacitance of each edge.
+     - The sg13g2_stdcell grids will start at the larger first index of the kit's rise
+       and fall tables.
+     - The sg13g2_stdcell configuration, not built yet (``uxtri:sg13g2``).
+   * - L7
+     - minor
+     - signoff's top load of einvp_2 (137.9 fF) is looked up at 141.0 fF, past the last
+       index.
+     - The lookup extrapolates linearly from the last interval by at most the written
+       Z capacitance and refuses a point further out.
+     - The extrapolation tests of ``tests/test_lookup.cpp`` (just inside and just past
+       the limit) and "signoff's heaviest point is looked up Z past the last index" in
+       ``tests/test_recheck.cpp``. In the recheck run ebufn_8 A to Z rise at 181 fF is
+       looked up at 193.3 fF, inside the last interval.
+   * - L8
+     - minor
+     - The device sweep was specified at a drain voltage and gate range that give no
+       current in the pull-up stack.
+     - \|Vds\| = VDD across the stack, with the fit over \|Vgs\| from VDD/2 to VDD.
+     - The hand methods, not built yet (``uxtri:methods``).
+
+Findings from the four-cell runs
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - R19
+     - minor
+     - Every step of a transient was capped at a fiftieth of the input ramp over the
+       whole window, so a 5 ns window at the fastest slew took 15000 steps. The first
+       four-cell session had run 13.5 minutes when it was stopped, less than half way.
+     - The largest step is at least a two-thousandth of the window. On a 2 by 2 grid of
+       all four cells no delay moved by more than 0.1 ps (0.02%). Every data and
+       enable window must also end with Z within 2% of VDD of its rail, so that no
+       window cuts an edge or its energy.
+     - "edge window step follows the ramp between its limits" in
+       ``tests/test_session.cpp`` and the window tests in ``tests/test_checks.cpp`` and
+       ``tests/test_assemble.cpp``. Four-cell characterise run: 361 transients, 22 AC
+       analyses and 8 operating points in 5 min 56 s on one core, 93 MB peak memory
+       (GNU time). The largest distance from the rail at the end of a window was
+       2.6 mV, on ebufn_1 at its heaviest load.
+   * - R20
+     - serious
+     - The energy hand check compared rise less fall at the heaviest load with that
+       load times VDD², which also holds the inner stages' own energy. On the planted
+       fault's clean twin (loads 2.8 and 8.5 fF) the new enable check refused a correct
+       ebufn_1 at 22.46 fJ against 27.54 fJ.
+     - Both energy checks take rise less fall at the heaviest load less the same at the
+       lightest load, against the difference of the two indexes times VDD², which drops
+       the part that does not depend on the load.
+     - "inner stage energy that does not move with the load leaves the energy checks
+       alone" and "enable energy check by hand between the lightest and heaviest load"
+       in ``tests/test_assemble.cpp``, and the clean twin in
+       ``tests/test_fault_patch.cpp``.
+   * - R21
+     - minor
+     - The disable cross-check held Z through 3% of ``drive_kohm``, which is the slower
+       edge's resistance. With the measured 22 kohm of ebufn_1, 0 to Z came to
+       26.15 ps against 24.08 ps (past 2 ps), because 660 ohm is 8.6% of the
+       pull-down's own resistance.
+     - The holding resistor is 3% of the resistance the ideal source saw at the
+       threshold, per cell and edge (the threshold voltage over the held current at the
+       fastest slew), set inside the session and printed with the results.
+     - "the disable check holds Z through 3% of the resistance the ideal source saw" in
+       ``tests/test_session.cpp``. Four-cell characterise run: all eight cases within
+       1.4 ps (*The three_state_disable arc*, Figures).
+   * - R22
+     - minor
+     - The input pins' own energy depends on where floating inner nodes were left. The
+       first edge after the operating point differed from later ones (einvp_2 A fall
+       2.56 fJ against 3.76 fJ), and ebufn_8's A rise after a start with A low still
+       moved over several cycles (4.24 and then 4.16 fC, against 3.99 fC from a start
+       with A high).
+     - A full cycle runs before the two measured edges. The check compares each
+       written edge at the fastest slew with the same edge from a run with the edges in
+       the other order, within 5% of that run's whole-cycle energy or 0.2 fJ. One edge
+       can be a small difference of opposite charges, and the bound still catches
+       swapped edges and a factor of 2.
+     - "input pin energy against the edges in the other order" and "swapped input pin
+       energy edges and a factor of 2 are refused" in ``tests/test_assemble.cpp``.
+       Left as it is: ebufn_8's written A rise energy at 10 ps is 7.65 fJ, 6% above the
+       7.20 fJ of the other order.
+
+Also measured in the four-cell signoff run, and left as it is: the median error of our
+tables against the kit's is 14.1% over all 3200 entries at tt_025C_1v80, within the 25%
+bound. By cell it is 6.7% for ebufn_1, 10.8% for einvp_2, 13.8% for einvn_4 and 30.5% for
+ebufn_8, computed from signoff's ``models/reference.tt_025C_1v80.csv``. Our ebufn_8 is
+faster than the kit's tables throughout (medians of -15% to -27% on the delays and about
+-36% on the transitions), while signoff's own simulation of the same netlist agrees with
+our tables to within 2.7% (recheck run). Its cause is not known. The kit's netlist
+carries no wiring, and how the kit's tables were made was not looked into here. The
+extracted netlists (``uxtri:extracted``) will show how much of the gap the layout explains.

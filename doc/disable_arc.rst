@@ -34,8 +34,8 @@ Why not a voltage criterion
 
 Data sheets give tPLZ and tPHZ with a pull resistor to the other rail and a
 capacitor, and time the output moving by 10% of VDD. That figure is mostly the
-RC of the test load. With a 10 kohm pull it came out 20 to 46 ps for the cells
-below, against 24 to 72 ps for the current criterion, and it would change with
+RC of the test load. With a 10 kohm pull it came out 10 to 59 ps for the cells
+below, against 11 to 72 ps for the current criterion, and it would change with
 every choice of resistor. We report it beside the definition for comparison, and
 it gates nothing.
 
@@ -44,8 +44,10 @@ Cross-check
 
 The same quantity is simulated a second way at the fastest slew, for both edges
 of every cell. Z is held at the output threshold through a resistor of 3% of the
-cell's drive resistance, and the delay is taken from the voltage across that
-resistor falling to 10% of its value at the edge. It must agree with the written
+resistance the driver showed to the ideal source, that is the threshold voltage over
+the current held at the fastest slew, for that cell and edge. The session works it
+out from the first run and sets it before the second. The delay is taken from the
+voltage across that resistor falling to 10% of its value at the edge. It must agree with the written
 delay within 5% or 2 ps, or the cell is not written.
 
 A swapped edge is caught before the edge. The rail named by the edge (VGND for 0
@@ -62,21 +64,32 @@ Figures
 -------
 
 From ``build/uxtri characterise --kit sky130hd --corner tt_025C_1v80`` at
-commit 5359c40 (``build/runs/sky130hd/tt_025C_1v80/checks.txt``), fastest slew
-(10 ps), in ps.
+commit a25b845 (``build/runs/sky130hd/tt_025C_1v80/checks.txt``), fastest slew
+(10 ps), in ps. The holding resistor of the cross-check is given in ohms.
 
-======================  ======  ===========  ==============  ============  ===============
-cell                    case    written      through         rail          10 kohm pull,
-                                (current)    resistor        current       10% of VDD
-======================  ======  ===========  ==============  ============  ===============
-ebufn_1                 0 to Z  24.08        25.92           24.07         20.67
-ebufn_1                 1 to Z  31.56        33.25           21.61         20.18
-einvp_2                 0 to Z  10.80        11.61           -3.48         9.61
-einvp_2                 1 to Z  71.63        72.57           71.76         45.55
-======================  ======  ===========  ==============  ============  ===============
+======================  ======  ===========  ==============  ========  ============  ===============
+cell                    case    written      through         resistor  rail          10 kohm pull,
+                                (current)    resistor                  current       10% of VDD
+======================  ======  ===========  ==============  ========  ============  ===============
+ebufn_1                 0 to Z  24.08        24.53           169.6     23.95         20.67
+ebufn_1                 1 to Z  31.56        32.91           488.9     22.33         20.18
+ebufn_8                 0 to Z  43.63        43.92           21.2      41.53         59.49
+ebufn_8                 1 to Z  32.44        33.26           63.2      17.32         44.36
+einvp_2                 0 to Z  10.82        11.02           84.8      -3.40         9.61
+einvp_2                 1 to Z  71.62        72.42           252.7     71.71         45.55
+einvn_4                 0 to Z  32.33        32.53           42.4      33.26         37.43
+einvn_4                 1 to Z  32.87        33.58           126.4     27.46         26.89
+======================  ======  ===========  ==============  ========  ============  ===============
 
-Every case passes the 5% or 2 ps bound against the resistor-held figure. The
-steady currents before the edge were 156.3 and 54.7 uA for ebufn_1 (0 and 1 to
-Z) and 312.6 and 106.0 uA for einvp_2, each carried by the rail the edge names.
-signoff does not simulate three_state_disable arcs (its arcs check says so), so
-this cross-check is the only simulation that judges them.
+Every case passes the 5% or 2 ps bound against the resistor-held figure, the
+largest gap being 1.35 ps (ebufn_1, 1 to Z). The steady currents before the edge
+(0 and 1 to Z) were 158.5 and 54.8 uA for ebufn_1, 1267.6 and 424.4 uA for
+ebufn_8, 316.9 and 106.1 uA for einvp_2 and 633.8 and 212.2 uA for einvn_4, each
+carried by the rail the edge names. signoff does not simulate three_state_disable
+arcs (its arcs check says so), so this cross-check is the only simulation that
+judges them.
+
+Before the resistor followed the held current it was 3% of the cell's
+``drive_kohm``, the slower edge's resistance, which is about three times the
+pull-down's. With ebufn_1 at its measured 22 kohm, 0 to Z came to 26.15 ps against
+24.08 ps and missed the 2 ps bound.
