@@ -307,7 +307,7 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
        rise plus fall at the same point. Our own deck is still run and printed beside
        it, and gates nothing.
      - ``tests/test_recheck.cpp`` and ``tests/test_lookup.cpp``, including one real item
-       worked by hand. Recheck run: 47 of 47 items pass. The worst is ebufn_8 slew TE_B
+       against a hand calculation. Recheck run: 47 of 47 items pass. The worst is ebufn_8 slew TE_B
        to Z fall between grid points, 64.73 ps in the table at 44.92 fF against
        66.50 ps from signoff (-2.7%).
    * - L2
@@ -323,7 +323,8 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
        tenfold is refused" in ``tests/test_assemble.cpp``. Four-cell characterise run:
        ebufn_1 ``!A&!TE_B`` is written as 2.879 pW (2.870 pW at 1e-16 S). The closest
        of the 16 states is einvp_2 ``!A&!TE``, 0.192 pW against 0.185 pW (3.8%). The
-       signoff leakage items pass against signoff's own figure at 1e-15 S.
+       signoff leakage items pass, and signoff's own figure at 1e-15 S for ebufn_1
+       ``!A&!TE_B`` is 2.879 pW as well.
    * - L3
      - minor
      - One enable ramp served every fixture of a step, timed by the rise slew
@@ -346,8 +347,8 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
        the driver gives it, so Z never moves. Each is checked against a second
        simulation with its edges in the other order (R22).
      - ``tests/test_assemble.cpp``: a factor of 2 and swapped rise and fall refused for
-       the enable energy, a hand calculation (32.4 fJ), the pin energies by hand at one
-       point, and the other-order check just inside and just past its bound. Four-cell
+       the enable energy, a hand calculation (32.4 fJ), the pin energies against a hand
+       calculation at one point, and the other-order check just inside and just past its bound. Four-cell
        characterise run: enable energy of ebufn_8, 1223.78 fJ against 1223.75 fJ. The
        signoff energy items of the A pins pass, for example ebufn_8 40.94 fJ against
        39.71 fJ. signoff does not simulate the enable pins' own energy (its note says

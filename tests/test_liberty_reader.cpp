@@ -60,8 +60,8 @@ Library round_trip_library() {
     const std::vector<double> loads = {2.8 * fF, 8.5 * fF, 44.9 * fF};
 
     Library library;
-    library.name = "roundtrip__tt_025C_1v80";
-    library.generator = "uxtri characterise --kit roundtrip --corner tt_025C_1v80";
+    library.name = "nokit__tt_025C_1v80";
+    library.generator = "uxtri characterise --kit nokit --corner tt_025C_1v80";
     library.corner = "tt_025C_1v80";
     library.nom_voltage = 1.8;
     library.nom_temperature = 25;
