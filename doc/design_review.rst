@@ -278,8 +278,11 @@ the table of the same name in *Design review of the architecture*. L6 belongs to
 sg13g2_stdcell configuration and L8 to the hand methods, so both are covered by parts that
 are not built yet.
 
-The figures of this section and of R19 to R22 come from runs at commit a25b845 on all four
-cells. The *four-cell characterise run* is ``build/uxtri characterise --kit sky130hd --corner
+The figures of this section and the last column of R19 to R22 come from runs at commit
+a25b845 on all four cells. The failing cases of R19 to R22 come from probes made while the
+change was written, each named in its row. Most ran ``build/uxtri characterise`` with
+``--root`` on a copy of the project whose grid was cut to 10 ps and 1.5 ns and the first and
+last load of each cell (the *2 by 2 probe*), on the code of that moment. The *four-cell characterise run* is ``build/uxtri characterise --kit sky130hd --corner
 tt_025C_1v80 -j 1`` (its cross-checks in ``checks.txt`` of the run folder), the *four-cell
 signoff run* is ``signoff run signoff/sky130hd.toml`` on the installed output, the *recheck
 run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between run* is
@@ -407,10 +410,11 @@ Findings from the four-cell runs
    * - R19
      - minor
      - Every step of a transient was capped at a fiftieth of the input ramp over the
-       whole window, so a 5 ns window at the fastest slew took 15000 steps. The first
-       four-cell session had run 13.5 minutes when it was stopped, less than half way.
-     - The largest step is at least a two-thousandth of the window. On a 2 by 2 grid of
-       all four cells no delay moved by more than 0.1 ps (0.02%). Every data and
+       whole window, so a 5 ns window at the fastest slew took 15000 steps. A four-cell
+       session on the full grid, one commit before a25b845, had run 13.5 minutes when it
+       was stopped, less than half way.
+     - The largest step is at least a two-thousandth of the window. In the 2 by 2 probe,
+       run with both steps, no delay moved by more than 0.1 ps (0.02%). Every data and
        enable window must also end with Z within 2% of VDD of its rail, so that no
        window cuts an edge or its energy.
      - "edge window step follows the ramp between its limits" in
@@ -422,9 +426,9 @@ Findings from the four-cell runs
    * - R20
      - serious
      - The energy hand check compared rise less fall at the heaviest load with that
-       load times VDD², which also holds the inner stages' own energy. On the planted
-       fault's clean twin (loads 2.8 and 8.5 fF) the new enable check refused a correct
-       ebufn_1 at 22.46 fJ against 27.54 fJ.
+       load times VDD², which also holds the inner stages' own energy. In the unit test
+       of the planted fault's clean twin (loads 2.8 and 8.5 fF), the first form of the
+       enable check refused a correct ebufn_1 at 22.46 fJ against 27.54 fJ.
      - Both energy checks take rise less fall at the heaviest load less the same at the
        lightest load, against the difference of the two indexes times VDD², which drops
        the part that does not depend on the load.
@@ -435,8 +439,8 @@ Findings from the four-cell runs
    * - R21
      - minor
      - The disable cross-check held Z through 3% of ``drive_kohm``, which is the slower
-       edge's resistance. With the measured 22 kohm of ebufn_1, 0 to Z came to
-       26.15 ps against 24.08 ps (past 2 ps), because 660 ohm is 8.6% of the
+       edge's resistance. In the 2 by 2 probe with the measured 22 kohm of ebufn_1, 0 to Z
+       came to 26.15 ps against 24.08 ps (past 2 ps), because 660 ohm is 8.6% of the
        pull-down's own resistance.
      - The holding resistor is 3% of the resistance the ideal source saw at the
        threshold, per cell and edge (the threshold voltage over the held current at the
@@ -446,11 +450,12 @@ Findings from the four-cell runs
        1.4 ps (*The three_state_disable arc*, Figures).
    * - R22
      - minor
-     - The input pins' own energy depends on where floating inner nodes were left. The
-       first edge after the operating point differed from later ones (einvp_2 A fall
-       2.56 fJ against 3.76 fJ), and ebufn_8's A rise after a start with A low still
-       moved over several cycles (4.24 and then 4.16 fC, against 3.99 fC from a start
-       with A high).
+     - The input pins' own energy depends on where floating inner nodes were left. In
+       the 2 by 2 probe the first edge after the operating point differed from later ones
+       (einvp_2 A fall 2.56 fJ against 3.76 fJ). A separate ngspice deck of ebufn_8 alone,
+       A toggling six times with Z held low, showed its A rise after a start with A low
+       still moving over several cycles (6.24, 4.24 and 4.16 fC from VPWR), against
+       3.99 fC every cycle from a start with A high.
      - A full cycle runs before the two measured edges. The check compares each
        written edge at the fastest slew with the same edge from a run with the edges in
        the other order, within 5% of that run's whole-cycle energy or 0.2 fJ. One edge

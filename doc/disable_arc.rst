@@ -91,5 +91,6 @@ judges them.
 
 Before the resistor followed the held current it was 3% of the cell's
 ``drive_kohm``, the slower edge's resistance, which is about three times the
-pull-down's. With ebufn_1 at its measured 22 kohm, 0 to Z came to 26.15 ps against
-24.08 ps and missed the 2 ps bound.
+pull-down's. In a probe on a grid cut to 10 ps and 1.5 ns and two loads, with
+ebufn_1 at its measured 22 kohm, 0 to Z came to 26.15 ps against 24.08 ps and missed
+the 2 ps bound.

@@ -131,3 +131,34 @@ TEST_CASE("an empty or misshapen table throws", "[lookup]") {
 
     CHECK_THROWS_AS(lookup(made_up(), 30 * ps, 3 * fF, -1 * fF), Error);
 }
+
+TEST_CASE("a cell's output pin, arc and table are found by name", "[lookup]") {
+    Cell cell;
+    cell.name = "made_up_cell";
+    Pin a;
+    a.name = "A";
+    a.direction = "input";
+    Pin z;
+    z.name = "Z";
+    z.direction = "output";
+    TimingArc arc;
+    arc.timing_type = "three_state_enable";
+    arc.cell_rise.values = {{1}};
+    arc.cell_fall.values = {{2}};
+    arc.rise_transition.values = {{3}};
+    arc.fall_transition.values = {{4}};
+    z.timing = {arc};
+
+    CHECK_THROWS_AS(output_pin(cell), Error);
+    cell.pins = {a, z};
+    CHECK(output_pin(cell).name == "Z");
+    cell.pins.push_back(z);
+    CHECK_THROWS_WITH(output_pin(cell), ContainsSubstring("more than one output pin"));
+
+    CHECK_THROWS_AS(arc_of_type(z, "combinational", cell.name), Error);
+    const TimingArc& found = arc_of_type(z, "three_state_enable", cell.name);
+    CHECK(timing_table(found, "delay", "rise").values[0][0] == 1);
+    CHECK(timing_table(found, "delay", "fall").values[0][0] == 2);
+    CHECK(timing_table(found, "slew", "rise").values[0][0] == 3);
+    CHECK(timing_table(found, "slew", "fall").values[0][0] == 4);
+}

@@ -96,4 +96,26 @@ double lookup(const Table& table, double slew, double load, double load_allowanc
            (1 - dx) * dy * v[i][j_up];
 }
 
+const Pin& output_pin(const Cell& cell) {
+    const Pin* found = nullptr;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output") {
+            if (found) throw Error(fmt::format("{} has more than one output pin", cell.name));
+            found = &pin;
+        }
+    if (!found) throw Error(fmt::format("{} has no output pin", cell.name));
+    return *found;
+}
+
+const TimingArc& arc_of_type(const Pin& pin, const std::string& type, const std::string& cell) {
+    for (const auto& arc : pin.timing)
+        if (arc.timing_type == type) return arc;
+    throw Error(fmt::format("{}: no {} arc to {}", cell, type, pin.name));
+}
+
+const Table& timing_table(const TimingArc& arc, const std::string& quantity, const std::string& edge) {
+    if (quantity == "delay") return edge == "rise" ? arc.cell_rise : arc.cell_fall;
+    return edge == "rise" ? arc.rise_transition : arc.fall_transition;
+}
+
 }  // namespace uxtri

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <string>
+
 #include "liberty/model.hpp"
 
 namespace uxtri {
@@ -11,5 +13,14 @@ namespace uxtri {
 // table is looked up in slew only. Throws Error for a point past these limits and for an
 // empty or misshapen table.
 double lookup(const Table& table, double slew, double load, double load_allowance = 0);
+
+// The cell's one output pin. Throws Error when it has none or more than one.
+const Pin& output_pin(const Cell& cell);
+
+// The pin's timing arc of a type (combinational, three_state_enable). Throws Error when missing.
+const TimingArc& arc_of_type(const Pin& pin, const std::string& type, const std::string& cell);
+
+// cell_rise, cell_fall, rise_transition or fall_transition, by quantity (delay, slew) and edge.
+const Table& timing_table(const TimingArc& arc, const std::string& quantity, const std::string& edge);
 
 }  // namespace uxtri

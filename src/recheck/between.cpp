@@ -51,23 +51,6 @@ bool same_grid(const std::vector<double>& written, const std::vector<double>& gr
     return true;
 }
 
-const Pin& output_pin(const Cell& cell) {
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output") return pin;
-    throw Error(fmt::format("{} has no output pin", cell.name));
-}
-
-const TimingArc& arc_of_type(const Pin& z, const std::string& type, const std::string& cell) {
-    for (const auto& arc : z.timing)
-        if (arc.timing_type == type) return arc;
-    throw Error(fmt::format("{}: no {} arc to {}", cell, type, z.name));
-}
-
-const Table& table_of(const TimingArc& arc, const std::string& quantity, const std::string& edge) {
-    if (quantity == "delay") return edge == "rise" ? arc.cell_rise : arc.cell_fall;
-    return edge == "rise" ? arc.rise_transition : arc.fall_transition;
-}
-
 // Every delay and slew of the data and enable arcs at the session's points.
 void compare_cell(const Cell& direct, const Cell& written, const CellSpec& points, CornerResult& out) {
     const Pin& direct_z = output_pin(direct);
@@ -99,8 +82,8 @@ void compare_cell(const Cell& direct, const Cell& written, const CellSpec& point
                         ++out.points;
                         try {
                             if (missing) throw Error(*missing);
-                            row.direct = table_of(direct_arc, quantity, edge).values.at(i).at(j);
-                            row.table = lookup(table_of(*written_arc, quantity, edge), row.slew, row.load);
+                            row.direct = timing_table(direct_arc, quantity, edge).values.at(i).at(j);
+                            row.table = lookup(timing_table(*written_arc, quantity, edge), row.slew, row.load);
                             row.pass = within(row.table, row.direct, bound_pct, bound_s);
                         } catch (const std::exception& e) {
                             row.problem = e.what();

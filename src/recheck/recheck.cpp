@@ -67,27 +67,11 @@ double slowest(const nlohmann::json& figures, const std::string& name) {
     return worst;
 }
 
-const Pin& output_pin(const Cell& cell) {
-    const Pin* found = nullptr;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output") {
-            if (found) throw Error(fmt::format("{} has more than one output pin", cell.name));
-            found = &pin;
-        }
-    if (!found) throw Error(fmt::format("{} has no output pin", cell.name));
-    return *found;
-}
-
 const TimingArc& timing_arc(const Pin& z, const RecheckItem& item) {
     const std::string type = item.arc == "data" ? "combinational" : "three_state_enable";
     for (const auto& arc : z.timing)
         if (arc.timing_type == type && arc.related_pin == item.from_pin) return arc;
     throw Error(fmt::format("{}: no {} arc from {} to {}", item.cell, type, item.from_pin, z.name));
-}
-
-const Table& timing_table(const TimingArc& arc, const RecheckItem& item) {
-    if (item.kind == "delay") return item.edge == "rise" ? arc.cell_rise : arc.cell_fall;
-    return item.edge == "rise" ? arc.rise_transition : arc.fall_transition;
 }
 
 // The data pin's energy, written without a when.
@@ -131,7 +115,7 @@ double own_deck_figure(const Cell& cell, const CellSpec& spec, const RecheckItem
         const EnergyArc& arc = energy_arc(z, item);
         return arc.rise_power.values.at(i).at(j) + arc.fall_power.values.at(i).at(j);
     }
-    return timing_table(timing_arc(z, item), item).values.at(i).at(j);
+    return timing_table(timing_arc(z, item), item.kind, item.edge).values.at(i).at(j);
 }
 
 double written_at(const Library& library, const RecheckItem& item, double load) {
@@ -140,7 +124,7 @@ double written_at(const Library& library, const RecheckItem& item, double load) 
         const EnergyArc& arc = energy_arc(z, item);
         return lookup(arc.rise_power, item.slew, load) + lookup(arc.fall_power, item.slew, load);
     }
-    return lookup(timing_table(timing_arc(z, item), item), item.slew, load);
+    return lookup(timing_table(timing_arc(z, item), item.kind, item.edge), item.slew, load);
 }
 
 }  // namespace
@@ -256,7 +240,7 @@ RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& libr
                     lookup(arc.fall_power, item.slew, out.lookup_load, z.capacitance);
         out.pass = within_factor(out.table, out.figure, energy_factor);
     } else if (item.kind == "delay" || item.kind == "slew") {
-        const Table& table = timing_table(timing_arc(z, item), item);
+        const Table& table = timing_table(timing_arc(z, item), item.kind, item.edge);
         out.figure = item.ngspice;
         out.table = lookup(table, item.slew, out.lookup_load, z.capacitance);
         out.pass = within(out.table, out.figure, arc_pct, arc_s);
