@@ -1,10 +1,15 @@
 # Uxtri: build, characterise, sign off. The steps themselves live in build/uxtri and signoff.
+# One kit alone: make check-kit KIT=sg13g2 (or characterise, between, signoff, recheck with KIT=).
+KITS := sky130hd sg13g2
 KIT ?= sky130hd
-CORNER ?= tt_025C_1v80
+CORNER_sky130hd := tt_025C_1v80
+CORNER_sg13g2 := typ_1p20V_25C
+CORNER ?= $(CORNER_$(KIT))
 JOBS ?= $(shell nproc)
 BUILD := build
+UXTRI := $(BUILD)/uxtri
 
-.PHONY: all setup build characterise between install-liberty unit signoff recheck pending check clean
+.PHONY: all setup build characterise between install-liberty unit signoff recheck pending check check-kit clean
 
 all: build
 
@@ -16,10 +21,10 @@ build: setup
 	cmake --build $(BUILD)
 
 characterise: build
-	$(BUILD)/uxtri characterise --kit $(KIT) --corner $(CORNER) -j $(JOBS)
+	$(UXTRI) characterise --kit $(KIT) --corner $(CORNER) -j $(JOBS)
 
 between: build
-	$(BUILD)/uxtri between --kit $(KIT) -j $(JOBS)
+	$(UXTRI) between --kit $(KIT) -j $(JOBS)
 
 install-liberty:
 	mkdir -p liberty/$(KIT)
@@ -31,13 +36,28 @@ unit: build
 signoff:
 	signoff run signoff/$(KIT).toml
 
-recheck:
-	$(BUILD)/uxtri recheck --kit $(KIT) -j $(JOBS)
+recheck: build
+	$(UXTRI) recheck --kit $(KIT) -j $(JOBS)
 
 pending: build
-	$(BUILD)/uxtri pending signoff/pending
+	$(UXTRI) pending signoff/pending
 
-check: unit characterise between signoff recheck pending
+check-kit: unit characterise between signoff recheck pending
+
+# Every kit: each kit's session and between-points run on a core of its own, then signoff one
+# kit at a time, because its fault runs copy the whole build folder.
+check: unit
+	$(MAKE) -j $(words $(KITS)) --output-sync=target $(addprefix .session-,$(KITS))
+	status=0; for kit in $(KITS); do signoff run signoff/$$kit.toml || status=1; done; exit $$status
+	$(MAKE) -j $(words $(KITS)) --output-sync=target $(addprefix .recheck-,$(KITS))
+	$(UXTRI) pending signoff/pending
+
+.session-%:
+	$(UXTRI) characterise --kit $* --corner $(CORNER_$*) -j 1
+	$(UXTRI) between --kit $* -j 1
+
+.recheck-%:
+	$(UXTRI) recheck --kit $* -j 1
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 * Uxtri characterisation session for {kit} at {corner}
-.lib "{models}" {process}
+{models}
 .include "{netlist}"
 .temp {temp}
 .param vdd={vdd}

@@ -275,8 +275,8 @@ Review after the first landing
 
 The landed slice was read and run again from a fresh clone, and the findings below follow
 the table of the same name in *Design review of the architecture*. L6 belongs to the
-sg13g2_stdcell configuration and L8 to the hand methods, so both are covered by parts that
-are not built yet.
+sg13g2_stdcell configuration, built later (see the last section), and L8 to the hand
+methods, which are not built yet.
 
 The figures of this section and the last column of R19 to R22 come from runs at commit
 a25b845 on all four cells. The failing cases of R19 to R22 come from probes made while the
@@ -375,9 +375,12 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
      - serious (plan only)
      - The plan took the IHP index for the external capacitor, where sg13g2_stdcell's
        tables start at 1 fF plus the Z capacitance of each edge.
-     - The sg13g2_stdcell grids will start at the larger first index of the kit's rise
-       and fall tables.
-     - The sg13g2_stdcell configuration, not built yet (``uxtri:sg13g2``).
+     - The sg13g2_stdcell grids start at the larger first index of the kit's rise and
+       fall tables (8.40 fF for ebufn_2, 15.53 fF for einvn_4), so both edges lie
+       inside the kit's range.
+     - ``cells/sg13g2.toml`` and "the committed kit configurations load" in
+       ``tests/test_kit_config.cpp``. The sg13g2 signoff run compares all 2002 entries
+       inside the kit's range (section *The sg13g2_stdcell configuration*).
    * - L7
      - minor
      - signoff's top load of einvp_2 (137.9 fF) is looked up at 141.0 fF, past the last
@@ -475,3 +478,82 @@ faster than the kit's tables throughout (medians of -15% to -27% on the delays a
 our tables to within 2.7% (recheck run). Its cause is not known. The kit's netlist
 carries no wiring, and how the kit's tables were made was not looked into here. The
 extracted netlists (``uxtri:extracted``) will show how much of the gap the layout explains.
+
+The sg13g2_stdcell configuration
+--------------------------------
+
+The IHP kit runs through the same characteriser, with its own ngspice session for
+typ_1p20V_25C. The models load as signoff loads them for ihp-sg13g2 (every corner
+file at its typical or process section, the bond pad, and the four OSDI modules in
+``.spiceinit``), and the supply, ground and well names come from ``cells/KIT.toml``.
+The figures below come from these runs on the working tree committed with the
+configuration: the *sg13g2 characterise run* (``build/uxtri characterise --kit sg13g2
+--corner typ_1p20V_25C -j 1`` under GNU time), the *sg13g2 signoff run* (``signoff run
+signoff/sg13g2.toml`` on the installed output), the *sg13g2 recheck run* and the
+*sg13g2 between run*.
+
+The session ran 495 transients, 22 AC analyses and 8 operating points in 2 min 47 s on
+one core, with 34 MB peak memory. Loading the models, the kit netlist and one operating
+point takes 0.35 s, against about 10 s for sky130. signoff's reference median is 5.2%
+(2002 entries), and the offsets against the kit's tables are in *Our tables against the
+kits' own*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - R23
+     - minor
+     - The planted fault (enable levels swapped) was refused on the IHP ebufn_2 for a
+       measurement that failed (enable fall delay at slew 0, load 9), so the cause never
+       showed and signoff's fault item, which waits for "enable start state not
+       reached", failed.
+     - A cell whose measurements failed is first checked for the enable start and end
+       states at every point that was measured, and the first miss is printed with a
+       count before the failed measurement. On the patched deck 269 of the 286 enable
+       points missed their state.
+     - "a cell with failed measurements is told its enable state misses first" in
+       ``tests/test_assemble.cpp``. The fault item of the sg13g2 signoff run passes.
+   * - R24
+     - minor
+     - Loads a ratio of 1.4 apart over the first intervals, as for sky130_fd_sc_hd,
+       missed the between-points bound in 5 of 96 points. All were enable rise delays at
+       1.5 to 2.5 ns, where the delay crosses zero (worst ebufn_2 at 2.5 ns and
+       14.1 fF, 28.81 ps against 32.15 ps).
+     - The IHP loads lie at most a ratio of 1.2 apart over the first four intervals,
+       with thirteen loads a cell.
+     - sg13g2 between run: 96 of 96 points pass, the worst being ebufn_2 TE_B to Z
+       rise delay at 2.5 ns and 9.25 fF, -91.18 ps against -90.19 ps (-1.00 ps).
+   * - R25
+     - minor
+     - The locked limits file names the kit as signoff does (``ihp-sg13g2``), where the
+       project's kit and file names are ``sg13g2``.
+     - ``limits_kit`` in the cells file names the limits file's kit, and the two must
+       still agree.
+     - "Kit config whose kit differs from the limits" in ``tests/test_kit_config.cpp``.
+   * - R26
+     - serious
+     - signoff's item for einvn_4's enable rise delay at 1.5 ns and 22.4 fF missed our
+       table by 5.78% even at its load plus Z (141.58 ps against 149.76 ps). A probe on
+       signoff's own deck showed why: it lets Z float at the operating point and pulls
+       it low only until 1.3 ns before the edge, so the node between the enable and data
+       pull-ups starts at 0.374 V. A cell held disabled with Z at 0 V has it at 0.189 V,
+       and the same deck with Z held from the operating point gave 150.0 ps.
+     - Our enable arcs start from the operating point with Z held at its start rail.
+       The node then sits at its equilibrium, and with Z at 0 V it can only relax toward
+       that level from above (no path pulls it below Z), so this is the slowest start,
+       which is what a delay table should hold. This was reasoned from the circuit, and
+       only the two starts above were simulated. The item stands under a ``tool:`` row whose reason starts with "tool:
+       signoff's enable stimulus", and ``uxtri recheck`` judges it on a second
+       simulation (``decks/held_start.sp``, written apart from the session's fixture)
+       from a cell held disabled, at signoff's load plus Z, to the same 5% or 2 ps.
+     - ``tests/test_held_start.cpp`` (one case runs the real einvn_4 edge: 149.98 ps)
+       and the held-start cases of ``tests/test_recheck.cpp``. sg13g2 recheck run: 21 of
+       21 items pass, the held-start item at -0.15%. Left as it is: at slow enable
+       slews the delay depends on where the cell's inner nodes were left, by 6% here,
+       and one table can hold only one start.

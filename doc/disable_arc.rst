@@ -10,7 +10,7 @@ the disable arc by what matters on a shared bus: the moment the cell stops
 driving.
 
 In the disable fixture, Z is held by an ideal source at the output threshold
-voltage (0.9 V at tt_025C_1v80). That keeps the output stage conducting at mid
+voltage (0.9 V at tt_025C_1v80, 0.6 V at typ_1p20V_25C). That keeps the output stage conducting at mid
 rail, as it would be when another driver takes the bus. The delay runs from the
 enable pin crossing its input threshold to the moment the current into Z falls to
 10% of its value before the edge.
@@ -18,8 +18,8 @@ enable pin crossing its input threshold to the moment the current into Z falls t
 ========================  =====================================  ===================
 Liberty table             case                                   held current
 ========================  =====================================  ===================
-``cell_rise``             0 to Z, the pull-down lets go          sunk through VGND
-``cell_fall``             1 to Z, the pull-up lets go            sourced from VPWR
+``cell_rise``             0 to Z, the pull-down lets go          sunk through ground
+``cell_fall``             1 to Z, the pull-up lets go            sourced from the supply
 ========================  =====================================  ===================
 
 The value does not depend on the load, because Z is held, so the arc is
@@ -50,8 +50,8 @@ out from the first run and sets it before the second. The delay is taken from th
 voltage across that resistor falling to 10% of its value at the edge. It must agree with the written
 delay within 5% or 2 ps, or the cell is not written.
 
-A swapped edge is caught before the edge. The rail named by the edge (VGND for 0
-to Z, VPWR for 1 to Z) must carry the held current within 10%, the other rail
+A swapped edge is caught before the edge. The rail named by the edge (ground, VGND or
+VSS, for 0 to Z, and the supply, VPWR or VDD, for 1 to Z) must carry the held current within 10%, the other rail
 must carry under 10% of it, and the current must flow in the edge's direction.
 
 The plan first took the cross-check delay from the rail current itself. That
@@ -94,3 +94,35 @@ Before the resistor followed the held current it was 3% of the cell's
 pull-down's. In a probe on a grid cut to 10 ps and 1.5 ns and two loads, with
 ebufn_1 at its measured 22 kohm, 0 to Z came to 26.15 ps against 24.08 ps and missed
 the 2 ps bound.
+
+sg13g2_stdcell
+--------------
+
+The IHP cells run through the same fixture and the same checks. From
+``build/uxtri characterise --kit sg13g2 --corner typ_1p20V_25C`` on the working tree
+that became the sg13g2 commit (``build/runs/sg13g2/typ_1p20V_25C/checks.txt``), fastest
+slew (18.6 ps), in ps:
+
+======================  ======  ===========  ==============  ========  ============  ===============
+cell                    case    written      through         resistor  rail          10 kohm pull,
+                                (current)    resistor                  current       10% of VDD
+======================  ======  ===========  ==============  ========  ============  ===============
+ebufn_2                 0 to Z  39.18        39.70           64.4      38.51         38.55
+ebufn_2                 1 to Z  25.53        26.39           93.1      29.04         21.87
+einvn_4                 0 to Z  42.09        42.52           32.2      43.31         56.06
+einvn_4                 1 to Z  25.12        25.70           46.5      20.20         41.25
+======================  ======  ===========  ==============  ========  ============  ===============
+
+Every case passes the 5% or 2 ps bound, the largest gap being 0.86 ps (ebufn_2, 1 to
+Z). The steady currents before the edge (0 and 1 to Z) were 277.9 and 191.7 uA for
+ebufn_2 and 555.8 and 383.4 uA for einvn_4, each carried by the rail the edge names.
+
+The output stacks are built as in sky130_fd_sc_hd, with the data device next to Z and
+the enable device at the rail. In ebufn_2 the pull-up's enable device is driven by
+TE_B itself and the pull-down's by an inner inverter, and einvn_4 does the same through
+its inner net ``TE``. One figure behaves differently. In ebufn_2's 1 to Z case the supply
+current falls to 10% 3.5 ps after the current into Z does, where sky130_fd_sc_hd's
+ebufn_1 has the rail 9.2 ps ahead of Z (22.33 against 31.56 ps in the first table). The held current of ebufn_2 is small (192 uA),
+so any current the enable inverter draws from VDD while TE_B ramps is a large share of
+it at the rail. The two currents were not separated here, and the rail figure gates
+nothing.

@@ -36,7 +36,8 @@ SessionSetup ebufn_setup() {
     h.slew_lower_threshold_pct_rise = h.slew_lower_threshold_pct_fall = 20;
     h.slew_upper_threshold_pct_rise = h.slew_upper_threshold_pct_fall = 80;
     h.slew_derate_from_library = 1;
-    setup.models = "/pdk/sky130.lib.spice";
+    setup.models = {{"/pdk/sky130.lib.spice", "{process}"}};
+    setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
     setup.netlist = "/pdk/sky130_fd_sc_hd.spice";
 
     SessionCell cell;
@@ -526,4 +527,23 @@ TEST_CASE("leakage that moves past 5% when gmin falls tenfold is refused", "[ass
     CHECK_FALSE(passes(1.051e-12, 1e-12));
     CHECK(passes(0.951e-12, 1e-12));
     CHECK_FALSE(passes(0.949e-12, 1e-12));
+}
+
+TEST_CASE("a cell with failed measurements is told its enable state misses first", "[assemble]") {
+    Bench bench;
+    CHECK(enable_state_refusals(bench.setup, 0, bench.results).empty());
+
+    // Z starts at the driven rail at one point, and another point lost both its state figures
+    bench.set("enable", "fall", "zstart", 1, 0, 0.05);
+    bench.results.values.erase(table_key(0, "enable", "rise", "zstart", 0, 1));
+    bench.results.values.erase(table_key(0, "enable", "rise", "zend", 0, 1));
+    bench.results.values.erase(table_key(0, "enable", "rise", "delay", 0, 1));
+    const auto refusals = enable_state_refusals(bench.setup, 0, bench.results);
+    REQUIRE(refusals.size() == 1);
+    CHECK_THAT(refusals[0], ContainsSubstring("enable start state not reached") &&
+                                ContainsSubstring("output fall, slew 1, load 0"));
+
+    // the end state is judged too, on the rising edge
+    bench.set("enable", "rise", "zend", 1, 1, 0.6);
+    CHECK(enable_state_refusals(bench.setup, 0, bench.results).size() == 2);
 }

@@ -96,14 +96,17 @@ TEST_CASE("Kit config from a valid cells and limits pair", "[kit_config]") {
     CHECK(config.seed == 20261220u);
     CHECK(config.netlist == "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     CHECK(config.lef == "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
-    CHECK(config.models == "/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+    REQUIRE(config.models.size() == 1);
+    CHECK(config.models[0].file == "/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+    CHECK(config.models[0].section == "{process}");
+    CHECK(config.model_includes.empty());
     CHECK(config.liberty_for("ss_100C_1v60") ==
           "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
     CHECK(config.spiceinit == std::vector<std::string>{"set ngbehavior=hsa", "set num_threads=1"});
-    CHECK(config.supply_pin == "VPWR");
-    CHECK(config.ground_pin == "VGND");
-    CHECK(config.nwell_pin == "VPB");
-    CHECK(config.pwell_pin == "VNB");
+    CHECK(config.pins.supply == "VPWR");
+    CHECK(config.pins.ground == "VGND");
+    CHECK(config.pins.nwell == "VPB");
+    CHECK(config.pins.pwell == "VNB");
 
     REQUIRE(config.corners.size() == 3);
     const Corner& cold = config.corner("ff_n40C_1v95");
@@ -159,6 +162,12 @@ TEST_CASE("Kit config whose kit differs from the limits", "[kit_config]") {
     ScopedEnv pdk("PDK_ROOT", "/pdk");
     auto cells = replaced(cells_text(), "kit = \"sky130hd\"", "kit = \"nokit\"");
     CHECK_THROWS_WITH(parse_cases(cells), ContainsSubstring("nokit") && ContainsSubstring("sky130hd"));
+
+    // the limits may name the kit as signoff does
+    auto named = replaced(cells, "kit = \"nokit\"", "kit = \"nokit\"\nlimits_kit = \"sky130hd\"");
+    CHECK(parse_cases(named).kit == "nokit");
+    CHECK_THROWS_WITH(parse_cases(replaced(named, "limits_kit = \"sky130hd\"", "limits_kit = \"sky130hdll\"")),
+                      ContainsSubstring("sky130hdll"));
 }
 
 TEST_CASE("Kit config cell that is not in the limits", "[kit_config]") {
@@ -212,6 +221,72 @@ TEST_CASE("Kit config needs PDK_ROOT only when a path uses it", "[kit_config]") 
     auto config = parse_cases(cells);
     CHECK(config.liberty_for("tt_025C_1v80") ==
           "/opt/kits/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST_CASE("Kit config loads each model section at the corner's process", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto cells = replaced(cells_text(), "[[model]]",
+                          "model_include = [\"$PDK_ROOT/pad.lib\"]\n\n"
+                          "[[model]]\nlib = \"$PDK_ROOT/mos.lib\"\nsection = \"mos_{process}\"\n\n"
+                          "[[model]]\nlib = \"$PDK_ROOT/res.lib\"\nsection = \"res_typ\"\n\n[[model]]");
+    auto config = parse_cases(cells);
+    REQUIRE(config.models.size() == 3);
+    CHECK(model_lines(config.models, config.model_includes, "ss") ==
+          std::vector<std::string>{".lib \"/pdk/mos.lib\" mos_ss", ".lib \"/pdk/res.lib\" res_typ",
+                                   ".lib \"/pdk/sky130A/libs.tech/combined/sky130.lib.spice\" ss",
+                                   ".include \"/pdk/pad.lib\""});
+
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "section = \"{process}\"", "section = \"tt ss\"")),
+                      ContainsSubstring("tt ss"));
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "section = \"{process}\"", "section = \"{process}\"\nmodel = 1")),
+                      ContainsSubstring("'model'"));
+    auto bare = replaced(cells_text(), "[[model]]\nlib = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
+                                       "section = \"{process}\"\n", "");
+    CHECK_THROWS_WITH(parse_cases(bare), ContainsSubstring("[[model]]"));
+}
+
+TEST_CASE("Kit config spiceinit lines take PDK_ROOT", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto config = parse_cases(replaced(cells_text(), "\"set num_threads=1\"", "\"osdi $PDK_ROOT/psp103.osdi\""));
+    CHECK(config.spiceinit == std::vector<std::string>{"set ngbehavior=hsa", "osdi /pdk/psp103.osdi"});
+}
+
+TEST_CASE("Kit config without well pins", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    auto config = parse_cases(replaced(cells_text(), "nwell = \"VPB\"\npwell = \"VNB\"\n", ""));
+    CHECK(config.pins.supply == "VPWR");
+    CHECK(config.pins.nwell.empty());
+    CHECK(config.pins.pwell.empty());
+
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "nwell = \"VPB\"\n", "")),
+                      ContainsSubstring("nwell") && ContainsSubstring("pwell"));
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "nwell = \"VPB\"", "nwell = \"VPWR\"")),
+                      ContainsSubstring("VPWR") && ContainsSubstring("twice"));
+}
+
+TEST_CASE("The committed kit configurations load", "[kit_config]") {
+    REQUIRE(std::getenv("PDK_ROOT"));
+    const std::filesystem::path root = UXTRI_ROOT;
+
+    auto sky130 = load_kit_config(root, "sky130hd");
+    CHECK(sky130.pins.nwell == "VPB");
+    CHECK(sky130.models.size() == 1);
+
+    auto ihp = load_kit_config(root, "sg13g2");
+    CHECK(ihp.pins.supply == "VDD");
+    CHECK(ihp.pins.ground == "VSS");
+    CHECK(ihp.pins.nwell.empty());
+    REQUIRE(ihp.cells.size() == 2);
+    CHECK(ihp.corner("typ_1p20V_25C").vdd == 1.20);
+    auto lines = model_lines(ihp.models, ihp.model_includes, "tt");
+    REQUIRE(lines.size() == 7);
+    CHECK_THAT(lines[0], ContainsSubstring("cornerMOSlv.lib\" mos_tt"));
+    CHECK_THAT(lines[5], ContainsSubstring("cornerDIO.lib\" dio_tt"));
+    CHECK_THAT(lines[6], ContainsSubstring(".include") && ContainsSubstring("sg13g2_bondpad.lib"));
+    for (const CellSpec& cell : ihp.cells) {
+        CHECK(cell.slews == ihp.cells.front().slews);
+        CHECK(cell.loads.size() == ihp.cells.front().loads.size());
+    }
 }
 
 TEST_CASE("Three-state families", "[kit_config]") {

@@ -93,6 +93,21 @@ TEST_CASE("Liberty header with bare values and ff loads", "[liberty_header]") {
     CHECK(header.slew_upper_threshold_pct_fall == 90.0);
 }
 
+TEST_CASE("Liberty header of the sg13g2_stdcell kind", "[liberty_header]") {
+    auto header = read_liberty_header(cases / "kit_header_ihp.lib");
+
+    CHECK(header.current_unit == "1uA");
+    CHECK(header.current_scale == 1e-6);
+    CHECK(header.leakage_power_unit == "1pW");
+    CHECK(header.leakage_power_scale == 1e-12);
+    CHECK(header.capacitance_scale == 1e-12);
+    CHECK(header.time_scale == 1e-9);
+    CHECK(header.slew_lower_threshold_pct_fall == 20.0);
+    CHECK(header.slew_upper_threshold_pct_rise == 80.0);
+    // a 0.3 ns table slew is a 0.5 ns ramp between the rails
+    CHECK_THAT(ramp_full_time(header, 0.3e-9, true), WithinRel(0.5e-9, 1e-12));
+}
+
 TEST_CASE("Liberty header missing any required attribute", "[liberty_header]") {
     const std::vector<std::string> required = {
         "input_threshold_pct_rise",      "input_threshold_pct_fall",      "output_threshold_pct_rise",

@@ -47,6 +47,21 @@ TEST_CASE("Subckt with continuation lines", "[netlist]") {
     CHECK(cell.devices[3].name == "X5");
 }
 
+TEST_CASE("Subckt of the IHP kind, with an inner net named like a pin", "[netlist]") {
+    auto cell = read_subckt(cases / "kit_cell_ihp.spice", "sg13g2_einvn_2");
+
+    CHECK(cell.ports == Names{"Z", "A", "TE_B", "VDD", "VSS"});
+    REQUIRE(cell.devices.size() == 6);
+    const Device& enable = cell.devices[0];
+    CHECK(enable.name == "XN2");
+    CHECK(enable.gate == "TE");
+    CHECK(enable.model == "sg13_lv_nmos");
+    CHECK(enable.params.at("ng") == "2");
+    CHECK(enable.params.at("w") == "1.48u");
+    CHECK(cell.devices[5].drain == "Z");
+    CHECK(cell.devices[5].bulk == "VDD");
+}
+
 TEST_CASE("Subckt that is not in the netlist", "[netlist]") {
     auto path = cases / "kit_cell.spice";
     CHECK_THROWS_AS(read_subckt(path, "sky130_fd_sc_hd__ebufn_4"), InputError);

@@ -237,6 +237,106 @@ TEST_CASE("a report without an arcs check fails", "[recheck]") {
     CHECK_THROWS_AS(select_recheck_items(json{{"checks", json::object()}}, rows, "sky130hd"), Error);
 }
 
+// held start
+namespace {
+
+const std::string held_row_reason = std::string(held_start_reason) + " lets Z float before the ramp";
+
+json report_of(const std::vector<json>& entries) {
+    return json{{"checks", {{"arcs", {{"items", entries}}}}}};
+}
+
+RecheckItem held_enable_item(double signoff_ps = 141.58) {
+    RecheckItem r = parse_recheck_item(item("TE_B-Z~neg", "delay", "rise", 30, 4, {signoff_ps}));
+    r.held_start = true;
+    return r;
+}
+
+}  // namespace
+
+TEST_CASE("a held-start row flags its enable item and leaves other rows' items alone", "[recheck]") {
+    const json report = report_of({item("TE_B-Z~neg", "delay", "rise", 30, 4, {141.58}),
+                                   item("TE_B-Z~neg", "slew", "rise", 30, 4, {60}),
+                                   item("A-Z", "delay", "rise", 30, 4, {100})});
+    const auto rows = parse_pending("sky130hd:arcs:made_up_ebufn/tt/delay/TE_B-Z~neg/rise   " + held_row_reason +
+                                        "\nsky130hd:arcs:made_up_ebufn/tt/*/A-Z/*   tool: the whole index on Z\n"
+                                        "sky130hd:arcs:made_up_ebufn/tt/slew/*   tool: the whole index on Z\n",
+                                    "rows");
+    const auto picked = select_recheck_items(report, rows, "sky130hd");
+    REQUIRE(picked.size() == 3);
+    CHECK(picked[0].problem.empty());
+    CHECK(picked[0].held_start);
+    CHECK(picked[1].problem.empty());
+    CHECK_FALSE(picked[1].held_start);
+    CHECK(picked[2].problem.empty());
+    CHECK_FALSE(picked[2].held_start);
+
+    // the phrase must open the reason
+    const auto later = parse_pending("sky130hd:arcs:made_up_ebufn/tt/delay/*   tool: see " + held_row_reason + "\n",
+                                     "rows");
+    CHECK_FALSE(select_recheck_items(report, later, "sky130hd").at(0).held_start);
+}
+
+TEST_CASE("a held-start row on a data arc or an energy item fails that item", "[recheck]") {
+    const json report = report_of({item("A-Z", "delay", "rise", 30, 4, {100}), energy_at(12.2),
+                                   item("TE_B-Z~neg", "delay", "rise", 30, 4, {141.58})});
+    const auto rows = parse_pending("sky130hd:arcs:made_up_ebufn/tt/delay/A-Z/rise   " + held_row_reason +
+                                        "\nsky130hd:arcs:made_up_ebufn/tt/energy/Z   " + held_row_reason +
+                                        "\nsky130hd:arcs:made_up_ebufn/tt/delay/TE_B-Z~neg/*   " + held_row_reason +
+                                        "\n",
+                                    "rows");
+    const auto picked = select_recheck_items(report, rows, "sky130hd");
+    REQUIRE(picked.size() == 3);
+    CHECK_THAT(picked[0].problem, ContainsSubstring("pending line 1") && ContainsSubstring("only an enable arc"));
+    CHECK_THAT(picked[1].problem, ContainsSubstring("pending line 2") && ContainsSubstring("only an enable arc"));
+    CHECK(picked[2].problem.empty());
+    CHECK_THROWS_AS(judge_recheck_item(picked[0], made_up_library()), Error);
+    CHECK_THROWS_AS(judge_held_start(picked[1], 12 * fF, made_up_library()), Error);
+}
+
+TEST_CASE("an item under both a held-start row and a plain tool row fails", "[recheck]") {
+    const json report = report_of({item("TE_B-Z~neg", "delay", "rise", 30, 4, {141.58})});
+    const auto rows = parse_pending("sky130hd:arcs:made_up_ebufn/*   tool: the whole index on Z\n"
+                                    "sky130hd:arcs:made_up_ebufn/tt/delay/TE_B-Z~neg/rise   " + held_row_reason + "\n",
+                                    "rows");
+    const auto picked = select_recheck_items(report, rows, "sky130hd");
+    REQUIRE(picked.size() == 1);
+    CHECK_THAT(picked[0].problem, ContainsSubstring("pending line 2 asks for a held start and line 1 does not"));
+}
+
+TEST_CASE("the held-start figure is held to 5% of the table at signoff's load plus Z", "[recheck]") {
+    // enable cell_rise at 30 ps and 4 + 1 fF is 200 ps; signoff's 141.58 ps plays no part
+    const Library library = made_up_library();
+    const auto below_inside = judge_held_start(held_enable_item(), 190.5 * ps, library);
+    CHECK(below_inside.figure == Approx(190.5 * ps));
+    CHECK(below_inside.table == Approx(200 * ps));
+    CHECK(below_inside.lookup_load == Approx(5 * fF));
+    CHECK(below_inside.error_pct == Approx(100 * (200 - 190.5) / 190.5));
+    CHECK(below_inside.pass);
+    CHECK_FALSE(judge_held_start(held_enable_item(), 190.4 * ps, library).pass);
+
+    CHECK(judge_held_start(held_enable_item(), 210.5 * ps, library).pass);
+    const auto above_past = judge_held_start(held_enable_item(), 210.6 * ps, library);
+    CHECK(above_past.error_pct == Approx(100 * (200 - 210.6) / 210.6));
+    CHECK_FALSE(above_past.pass);
+
+    // signoff's own figure would pass where ours does not, and the reverse
+    CHECK_FALSE(judge_held_start(held_enable_item(200), 190.4 * ps, library).pass);
+    CHECK(judge_held_start(held_enable_item(141.58), 200 * ps, library).pass);
+}
+
+TEST_CASE("a held-start figure of a data arc, an energy item or no number fails", "[recheck]") {
+    const Library library = made_up_library();
+    RecheckItem data = parse_recheck_item(item("A-Z", "delay", "rise", 30, 4, {100}));
+    CHECK_THROWS_WITH(judge_held_start(data, 100 * ps, library), ContainsSubstring("only simulated for enable"));
+    CHECK_THROWS_AS(judge_held_start(parse_recheck_item(energy_at(12.2)), 12 * fF, library), Error);
+    CHECK_THROWS_WITH(judge_held_start(held_enable_item(), std::nan(""), library), ContainsSubstring("not a number"));
+
+    RecheckItem failed = held_enable_item();
+    failed.problem = "pending line 3 names no arcs item";
+    CHECK_THROWS_WITH(judge_held_start(failed, 200 * ps, library), ContainsSubstring("pending line 3"));
+}
+
 // judging against the written table
 TEST_CASE("signoff's figure against the table at its load plus Z, within 5%", "[recheck]") {
     // load 4 fF plus Z 1 fF is the node at 5 fF, where cell_rise is 100 ps

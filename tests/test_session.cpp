@@ -46,7 +46,8 @@ SessionSetup two_cell_setup(double derate = 1) {
     setup.kit = "sky130hd";
     setup.corner = {"tt_025C_1v80", "tt", 1.8, 25};
     setup.header = plain_header(derate);
-    setup.models = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+    setup.models = {{"/pdk/sky130A/libs.tech/combined/sky130.lib.spice", "{process}"}};
+    setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
     setup.netlist = "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
     setup.cells = {ebufn_cell(), einvp_cell()};
     return setup;
@@ -98,6 +99,31 @@ TEST_CASE("session deck holds the models, both fixtures and no placeholder", "[s
     CHECK_THAT(plan.deck, ContainsSubstring("xc1 c1_a c1_en c1_vg c1_vg c1_vp c1_vp c1_z sky130_fd_sc_hd__einvp_2\n"));
     CHECK(plan.deck.find('{') == std::string::npos);
     CHECK(plan.required.size() == 2);
+}
+
+TEST_CASE("session of a kit without well pins takes its supply names from the kit", "[session]") {
+    SessionSetup setup = two_cell_setup();
+    setup.kit = "sg13g2";
+    setup.corner = {"typ_1p20V_25C", "tt", 1.2, 25};
+    setup.models = {{"/pdk/ihp-sg13g2/models/cornerMOSlv.lib", "mos_{process}"},
+                    {"/pdk/ihp-sg13g2/models/cornerRES.lib", "res_typ"}};
+    setup.model_includes = {"/pdk/ihp-sg13g2/models/sg13g2_bondpad.lib"};
+    setup.pins = {"VDD", "VSS", "", ""};
+    for (auto& cell : setup.cells) cell.subckt.ports = {"Z", "A", cell.family.enable_pin, "VDD", "VSS"};
+
+    const SessionPlan plan = build_session(root, setup);
+    CHECK_THAT(plan.deck, ContainsSubstring(".lib \"/pdk/ihp-sg13g2/models/cornerMOSlv.lib\" mos_tt\n"
+                                            ".lib \"/pdk/ihp-sg13g2/models/cornerRES.lib\" res_typ\n"
+                                            ".include \"/pdk/ihp-sg13g2/models/sg13g2_bondpad.lib\"\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("xc0 c0_z c0_a c0_en c0_vp c0_vg sky130_fd_sc_hd__ebufn_1\n"));
+
+    // a cell with well ports in a kit that names none, and one without the kit's supply
+    SessionSetup wells = setup;
+    wells.cells[0].subckt.ports = {"Z", "A", "TE_B", "VDD", "VSS", "VNB"};
+    CHECK_THROWS_WITH(build_session(root, wells), ContainsSubstring("VNB") && ContainsSubstring("no place"));
+    SessionSetup bare = setup;
+    bare.cells[1].subckt.ports = {"Z", "A", "TE", "VSS"};
+    CHECK_THROWS_WITH(build_session(root, bare), ContainsSubstring("no port VDD"));
 }
 
 TEST_CASE("einvp data rise delay runs from A falling to Z rising", "[session]") {

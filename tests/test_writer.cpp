@@ -9,9 +9,11 @@
 #include <unistd.h>
 
 #include <catch2/catch_test_macros.hpp>
+#include <fmt/format.h>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "error.hpp"
+#include "kit/liberty_header.hpp"
 #include "liberty/writer.hpp"
 #include "support.hpp"
 
@@ -137,6 +139,23 @@ TEST_CASE("SI values are written in the header's units", "[writer]") {
     CHECK_THAT(text, ContainsSubstring("\"-0.0015000000, 0.2019000000\""));
     CHECK_FALSE(std::regex_search(text, std::regex(R"(\d[eE][-+]?\d)")));
     CHECK(text.back() == '\n');
+}
+
+TEST_CASE("a figure is written in each kit's own units", "[writer]") {
+    const LibertyHeader sky130 = read_liberty_header(cases / "kit_header.lib");
+    const LibertyHeader ihp = read_liberty_header(cases / "kit_header_ihp.lib");
+    REQUIRE(sky130.leakage_power_unit == "1nW");
+    REQUIRE(ihp.leakage_power_unit == "1pW");
+    REQUIRE(ihp.current_unit == "1uA");
+
+    // 1.5 pW of leakage is 0.0015 nW and 1.5 pW; 92.9883 ps is 0.0929883 ns in both
+    for (const auto& [header, leakage] : {std::pair{sky130, "0.0015000000"}, std::pair{ihp, "1.5000000000"}}) {
+        const auto text = write_liberty(small_library(), header);
+        CHECK_THAT(text, ContainsSubstring(fmt::format("cell_leakage_power : {};", leakage)));
+        CHECK_THAT(text, ContainsSubstring(fmt::format("value : {};", leakage)));
+        CHECK_THAT(text, ContainsSubstring("values (\"0.0929883000, 0.3102000000\""));
+        CHECK_THAT(text, ContainsSubstring(fmt::format("current_unit : \"{}\";", header.current_unit)));
+    }
 }
 
 TEST_CASE("negative zero is written as zero", "[writer]") {

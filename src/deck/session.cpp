@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -179,15 +180,23 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
         const std::string t = tag(c);
         std::map<std::string, std::string> node_of = {
             {cell.family.data_pin, t + "_a"}, {cell.family.enable_pin, t + "_en"},
-            {cell.family.output_pin, t + "_z"}, {"VPWR", t + "_vp"}, {"VPB", t + "_vp"},
-            {"VGND", t + "_vg"}, {"VNB", t + "_vg"}};
+            {cell.family.output_pin, t + "_z"}, {setup.pins.supply, t + "_vp"}, {setup.pins.ground, t + "_vg"}};
+        if (!setup.pins.nwell.empty()) {
+            node_of[setup.pins.nwell] = t + "_vp";
+            node_of[setup.pins.pwell] = t + "_vg";
+        }
         std::string ports;
+        std::set<std::string> placed;
         for (const auto& p : cell.subckt.ports) {
             auto found = node_of.find(p);
             if (found == node_of.end())
                 throw InputError(fmt::format("{}: port {} has no place in the fixture", cell.spec.name, p));
             ports += (ports.empty() ? "" : " ") + found->second;
+            placed.insert(p);
         }
+        for (const auto& [pin, node] : node_of)
+            if (!placed.count(pin))
+                throw InputError(fmt::format("{}: the subcircuit has no port {}", cell.spec.name, pin));
         const bool high = cell.family.enable_active_high;
         fixtures += render_template(fixture_text,
                                     {{"cell", cell.spec.name}, {"tag", t}, {"ports", ports},
@@ -696,7 +705,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     std::string session_text = read_text(root / "decks/session.sp");
     plan.deck = render_template(session_text,
                                 {{"kit", setup.kit}, {"corner", setup.corner.name},
-                                 {"models", setup.models.string()}, {"process", setup.corner.process},
+                                 {"models", join_lines(model_lines(setup.models, setup.model_includes,
+                                                                   setup.corner.process))},
                                  {"netlist", setup.netlist.string()}, {"temp", number(setup.corner.temp)},
                                  {"vdd", number(vdd)}, {"fixtures", fixtures}, {"steps", steps.str()}},
                                 "decks/session.sp");

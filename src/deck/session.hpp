@@ -31,8 +31,10 @@ struct SessionSetup {
     std::string kit;
     Corner corner;
     LibertyHeader header;
-    std::filesystem::path models;
+    std::vector<ModelLibrary> models;
+    std::vector<std::filesystem::path> model_includes;
     std::filesystem::path netlist;
+    PowerPins pins;
     std::vector<SessionCell> cells;
     ArcSet arcs = ArcSet::all;
     int ac_points = 11;

@@ -253,15 +253,17 @@ Limits read_limits(const toml::table& table, const std::string& source) {
 KitConfig build(const toml::table& cells_table, const std::string& source, const Limits& limits,
                 const std::string& limits_source) {
     Reader cells(cells_table, source);
-    cells.allow_only({"kit", "limits", "seed", "liberty", "netlist", "lef", "models", "spiceinit", "supply",
-                      "ground", "nwell", "pwell", "cell"});
+    cells.allow_only({"kit", "limits_kit", "limits", "seed", "liberty", "netlist", "lef", "model", "model_include",
+                      "spiceinit", "supply", "ground", "nwell", "pwell", "cell"});
 
     KitConfig config;
     config.kit = cells.text("kit");
     if (std::filesystem::path(cells.text("limits")).is_absolute())
         throw InputError(fmt::format("{}: 'limits' must be a path relative to the project root", source));
-    if (config.kit != limits.kit)
-        throw InputError(fmt::format("{}: kit '{}' does not match kit '{}' of {}", source, config.kit, limits.kit,
+    // signoff may name the kit otherwise (ihp-sg13g2 for sg13g2)
+    const std::string limits_kit = cells.has("limits_kit") ? cells.text("limits_kit") : config.kit;
+    if (limits_kit != limits.kit)
+        throw InputError(fmt::format("{}: kit '{}' does not match kit '{}' of {}", source, limits_kit, limits.kit,
                                      limits_source));
 
     // Kit files
@@ -271,18 +273,50 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
     config.liberty_pattern = expand_pdk_root(liberty, "liberty", source);
     config.netlist = expand_pdk_root(cells.text("netlist"), "netlist", source);
     config.lef = expand_pdk_root(cells.text("lef"), "lef", source);
-    config.models = expand_pdk_root(cells.text("models"), "models", source);
+
+    // Device models
+    if (!cells.has("model"))
+        throw InputError(fmt::format("{}: no [[model]] entries", source));
+    for (Reader entry : cells.tables("model", "model")) {
+        entry.allow_only({"lib", "section"});
+        ModelLibrary library;
+        library.file = expand_pdk_root(entry.text("lib"), "lib", entry.where());
+        library.section = entry.text("section");
+        std::string bare = library.section;
+        if (auto at = bare.find("{process}"); at != std::string::npos) bare.replace(at, 9, "tt");
+        if (!is_plain_identifier(bare))
+            throw InputError(fmt::format("{}: section '{}' is not a plain identifier", entry.where(),
+                                         library.section));
+        config.models.push_back(std::move(library));
+    }
+    if (config.models.empty())
+        throw InputError(fmt::format("{}: no [[model]] entries", source));
+    if (cells.has("model_include"))
+        for (const std::string& path : cells.texts("model_include"))
+            config.model_includes.push_back(expand_pdk_root(path, "model_include", source));
     if (cells.has("spiceinit"))
-        config.spiceinit = cells.texts("spiceinit");
+        for (const std::string& line : cells.texts("spiceinit"))
+            config.spiceinit.push_back(expand_pdk_root(line, "spiceinit", source).string());
 
     // Pins and seed
-    config.supply_pin = cells.text("supply");
-    config.ground_pin = cells.text("ground");
-    config.nwell_pin = cells.text("nwell");
-    config.pwell_pin = cells.text("pwell");
-    for (const auto& pin : {config.supply_pin, config.ground_pin, config.nwell_pin, config.pwell_pin})
+    config.pins.supply = cells.text("supply");
+    config.pins.ground = cells.text("ground");
+    if (cells.has("nwell") != cells.has("pwell"))
+        throw InputError(fmt::format("{}: give both 'nwell' and 'pwell', or neither", source));
+    if (cells.has("nwell")) {
+        config.pins.nwell = cells.text("nwell");
+        config.pins.pwell = cells.text("pwell");
+    }
+    std::vector<std::string> named = {config.pins.supply, config.pins.ground};
+    if (!config.pins.nwell.empty())
+        named.insert(named.end(), {config.pins.nwell, config.pins.pwell});
+    std::set<std::string> pin_names;
+    for (const std::string& pin : named) {
         if (!is_plain_identifier(pin))
             throw InputError(fmt::format("{}: pin name '{}' is not a plain identifier", source, pin));
+        if (!pin_names.insert(pin).second)
+            throw InputError(fmt::format("{}: pin name '{}' is given twice", source, pin));
+    }
 
     std::int64_t seed = cells.integer("seed");
     if (seed < 0 || seed > std::numeric_limits<unsigned>::max())
@@ -377,6 +411,18 @@ std::filesystem::path KitConfig::liberty_for(const std::string& corner_name) con
         result += pattern.substr(at, hit - at) + found.name;
     result += pattern.substr(at);
     return result;
+}
+
+std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,
+                                     const std::vector<std::filesystem::path>& includes, const std::string& process) {
+    std::vector<std::string> lines;
+    for (const ModelLibrary& library : models) {
+        std::string section = library.section;
+        if (auto at = section.find("{process}"); at != std::string::npos) section.replace(at, 9, process);
+        lines.push_back(fmt::format(".lib \"{}\" {}", library.file.string(), section));
+    }
+    for (const auto& path : includes) lines.push_back(fmt::format(".include \"{}\"", path.string()));
+    return lines;
 }
 
 KitConfig parse_kit_config(const std::string& cells_toml, const std::string& limits_toml,

@@ -35,14 +35,26 @@ struct CellSpec {
     double drive_resistance = 0;      // ohms, only sizes the transient windows
 };
 
+// One section of a device model library; "{process}" in the section stands for the corner's process.
+struct ModelLibrary {
+    std::filesystem::path file;
+    std::string section;                      // "{process}", "mos_{process}", "res_typ"
+};
+
+// Supply, ground and well ports of the kit's cells. A kit without well ports leaves them empty.
+struct PowerPins {
+    std::string supply, ground, nwell, pwell;
+};
+
 struct KitConfig {
     std::string kit;                          // sky130hd
     std::filesystem::path liberty_pattern;    // "{corner}" stands for the corner name
     std::filesystem::path netlist;
     std::filesystem::path lef;
-    std::filesystem::path models;             // model library, its section named by the corner's process
-    std::vector<std::string> spiceinit;       // lines of the run folder's .spiceinit
-    std::string supply_pin, ground_pin, pwell_pin, nwell_pin;
+    std::vector<ModelLibrary> models;         // loaded in this order
+    std::vector<std::filesystem::path> model_includes;
+    std::vector<std::string> spiceinit;       // lines of the run folder's .spiceinit, $PDK_ROOT expanded
+    PowerPins pins;
     unsigned seed = 0;
     std::vector<Corner> corners;              // from the locked limits file
     std::vector<CellSpec> cells;
@@ -51,6 +63,10 @@ struct KitConfig {
     const CellSpec& cell(const std::string& name) const;      // throws InputError
     std::filesystem::path liberty_for(const std::string& corner) const;
 };
+
+// The .lib and .include lines that load the models at a process.
+std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,
+                                     const std::vector<std::filesystem::path>& includes, const std::string& process);
 
 // Reads cells/KIT.toml under root and the limits file it names; $PDK_ROOT is expanded.
 // An unknown kit (say "nokit") throws InputError naming the missing file.

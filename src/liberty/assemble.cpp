@@ -68,6 +68,25 @@ std::string leakage_when(const Family& family, int data, int enable_pin) {
                        family.enable_pin);
 }
 
+std::vector<std::string> enable_state_refusals(const SessionSetup& setup, int c, const Results& r) {
+    std::vector<std::string> refusals;
+    const CellSpec& spec = setup.cells[c].spec;
+    const Family& fam = setup.cells[c].family;
+    const std::string arc_name = fmt::format("three_state_enable {}->{}", fam.enable_pin, fam.output_pin);
+    for (int i = 0; i < static_cast<int>(spec.slews.size()); ++i)
+        for (int j = 0; j < static_cast<int>(spec.loads.size()); ++j)
+            for (int out_rise = 0; out_rise < 2; ++out_rise) {
+                const std::string edge = out_rise ? "rise" : "fall";
+                const std::string start = table_key(c, "enable", edge, "zstart", i, j);
+                const std::string end = table_key(c, "enable", edge, "zend", i, j);
+                if (!r.has(start) || !r.has(end)) continue;
+                if (auto refusal = check_enable_state(spec.name, arc_name, out_rise, setup.corner.vdd, r.at(start),
+                                                      r.at(end)))
+                    refusals.push_back(fmt::format("{} (output {}, slew {}, load {})", *refusal, edge, i, j));
+            }
+    return refusals;
+}
+
 CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, double area) {
     CellOutcome out;
     const auto& sc = setup.cells[c];
@@ -138,8 +157,13 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
     Cell cell;
     cell.name = spec.name;
     cell.area = area;
-    cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
-                    {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+    const PowerPins& pg = setup.pins;
+    cell.pg_pins = {{pg.ground, "primary_ground", pg.ground}};
+    if (!pg.nwell.empty()) {
+        cell.pg_pins.push_back({pg.pwell, "pwell", pg.pwell});
+        cell.pg_pins.push_back({pg.nwell, "nwell", pg.nwell});
+    }
+    cell.pg_pins.push_back({pg.supply, "primary_power", pg.supply});
     cell.pins.push_back(input_pin(fam.data_pin, 'a', true));
     cell.pins.push_back(input_pin(fam.enable_pin, 'e', fam.enable_active_high));
 
@@ -272,13 +296,14 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
             out.checks.push_back({spec.name, name + ", 10 kohm pull and 10% of VDD (comparison only)",
                                   sheet * 1e12, direct * 1e12, "ps", true, false});
 
-            // a pull-down sinks the held current from VGND, a pull-up sources it from VPWR
+            // a pull-down sinks the held current from ground, a pull-up sources it from the supply
             const double across = r.at(key("dcheck", edge, "vrstart", 0, 0));
             const double through = std::abs(across) / r.at(key("dcheck", edge, "rhold", 0, 0));
             const double named = std::abs(r.at(key("dcheck", edge, out_rise ? "ig" : "ip", 0, 0)));
             const double other = std::abs(r.at(key("dcheck", edge, out_rise ? "ip" : "ig", 0, 0)));
             const bool sense = out_rise ? across < 0 : across > 0;
-            out.checks.push_back({spec.name, name + fmt::format(", steady current from {}", out_rise ? "VGND" : "VPWR"),
+            out.checks.push_back({spec.name,
+                                  name + fmt::format(", steady current from {}", out_rise ? pg.ground : pg.supply),
                                   named * 1e6, through * 1e6, "uA",
                                   sense && within(named, through, 10, 0) && other < 0.1 * through});
         }

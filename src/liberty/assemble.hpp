@@ -30,6 +30,10 @@ struct CellOutcome {
 // Turns one cell's measurements into its Liberty cell. area in um^2.
 CellOutcome assemble_cell(const SessionSetup& setup, int index, const Results& results, double area);
 
+// The enable start and end states of every enable point that was measured. A cell whose
+// measurements failed is refused for those, but a wrong state is the likelier cause.
+std::vector<std::string> enable_state_refusals(const SessionSetup& setup, int index, const Results& results);
+
 // Enable and data pins of the four leakage states, as Liberty's when.
 std::string leakage_when(const Family& family, int data, int enable_pin);
 

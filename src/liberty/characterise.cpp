@@ -40,7 +40,9 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
     setup.corner = config.corner(corner_name);
     setup.header = read_liberty_header(config.liberty_for(corner_name));
     setup.models = config.models;
+    setup.model_includes = config.model_includes;
     setup.netlist = config.netlist;
+    setup.pins = config.pins;
     setup.arcs = arcs;
     setup.gate_checks = gate_checks;
 
@@ -96,13 +98,20 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     library.nom_voltage = setup.corner.vdd;
     library.nom_temperature = setup.corner.temp;
     library.nom_process = 1;
-    library.voltage_map = {{config.supply_pin, setup.corner.vdd}, {config.ground_pin, 0},
-                           {config.nwell_pin, setup.corner.vdd}, {config.pwell_pin, 0}};
+    library.voltage_map = {{config.pins.supply, setup.corner.vdd}, {config.pins.ground, 0}};
+    if (!config.pins.nwell.empty()) {
+        library.voltage_map.push_back({config.pins.nwell, setup.corner.vdd});
+        library.voltage_map.push_back({config.pins.pwell, 0});
+    }
 
     std::ostringstream report;
     report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);
     for (int c = 0; c < static_cast<int>(names.size()); ++c) {
         if (auto found = failed.find(c); found != failed.end()) {
+            const auto states = enable_state_refusals(setup, c, results);
+            if (!states.empty())
+                say(fmt::format("refused: {}\nrefused: {}: enable state missed at {} points\n", states.front(), names[c],
+                                states.size()));
             say(fmt::format("refused: {}\n", found->second));
             all_passed = false;
             continue;

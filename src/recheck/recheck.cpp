@@ -4,6 +4,7 @@
 #include <atomic>
 #include <charconv>
 #include <cmath>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <mutex>
@@ -19,6 +20,7 @@
 #include "liberty/characterise.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
+#include "recheck/held_start.hpp"
 #include "spice/checks.hpp"
 #include "util/text.hpp"
 
@@ -197,12 +199,31 @@ std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, cons
     for (const auto& item : report.at("checks").at("arcs").at("items")) {
         if (!item.is_object() || !item.contains("name") || !item.at("name").is_string()) continue;
         const std::string name = item.at("name").get<std::string>();
-        bool held = false;
+        std::vector<const PendingRow*> holding;
         for (std::size_t r = 0; r < tool_rows.size(); ++r)
-            if (key_matches(tool_rows[r]->key, prefix + name)) held = row_used[r] = true;
-        if (!held) continue;
+            if (key_matches(tool_rows[r]->key, prefix + name)) {
+                row_used[r] = true;
+                holding.push_back(tool_rows[r]);
+            }
+        if (holding.empty()) continue;
         try {
-            picked.push_back(parse_recheck_item(item));
+            RecheckItem picked_item = parse_recheck_item(item);
+            const PendingRow* held_row = nullptr;
+            const PendingRow* plain_row = nullptr;
+            for (const PendingRow* row : holding) {
+                if (row->reason.rfind(held_start_reason, 0) == 0)
+                    held_row = row;
+                else
+                    plain_row = row;
+            }
+            if (held_row && plain_row)
+                throw Error(fmt::format("arcs item {}: pending line {} asks for a held start and line {} does not",
+                                        name, held_row->line, plain_row->line));
+            if (held_row && (picked_item.kind == "energy" || picked_item.arc != "enable"))
+                throw Error(fmt::format("arcs item {}: pending line {} asks for a held start, which only an enable "
+                                        "arc has", name, held_row->line));
+            picked_item.held_start = held_row != nullptr;
+            picked.push_back(picked_item);
         } catch (const Error& e) {
             RecheckItem failed;
             failed.name = name;
@@ -251,6 +272,16 @@ RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& libr
     return out;
 }
 
+RecheckJudgement judge_held_start(const RecheckItem& item, double figure, const Library& library) {
+    if (!item.problem.empty()) throw Error(item.problem);
+    if (item.arc != "enable" || (item.kind != "delay" && item.kind != "slew"))
+        throw Error(fmt::format("arcs item {}: a held start is only simulated for enable delay and slew", item.name));
+    if (!std::isfinite(figure)) throw Error(fmt::format("arcs item {}: the held-start figure is not a number", item.name));
+    RecheckItem ours = item;
+    ours.ngspice = figure;
+    return judge_recheck_item(ours, library);
+}
+
 int recheck(const RecheckOptions& options) {
     const KitConfig config = load_kit_config(options.root, options.kit);
     const auto report_path = options.report.empty()
@@ -289,7 +320,7 @@ int recheck(const RecheckOptions& options) {
     std::map<std::pair<std::string, std::string>, CellSpec> grids;
     std::map<std::pair<std::string, std::string>, std::string> errors;
     for (const auto& item : items) {
-        if (!item.problem.empty()) continue;
+        if (!item.problem.empty() || item.held_start) continue;
         auto key = std::make_pair(item.corner, item.cell);
         if (!grids.count(key)) {
             try {
@@ -306,34 +337,59 @@ int recheck(const RecheckOptions& options) {
         add_unique(grids[key].loads, item.load);
     }
 
-    std::vector<std::pair<std::string, std::string>> jobs;
-    for (const auto& [key, spec] : grids) jobs.push_back(key);
+    std::vector<std::function<void()>> jobs;
     std::map<std::pair<std::string, std::string>, Cell> cells;
     std::mutex lock;
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t i; (i = next++) < jobs.size();) {
-            const auto& [corner, cell] = jobs[i];
+    for (const auto& [key, spec] : grids)
+        jobs.push_back([&, key = key] {
+            const auto& [corner, cell] = key;
             try {
                 const auto folder = options.build / "recheck" / config.kit / corner / cell;
-                SessionRun run = run_session(options.root, folder, config, corner, {grids.at(jobs[i])}, ArcSet::all,
-                                             false);
+                SessionRun run = run_session(options.root, folder, config, corner, {grids.at(key)}, ArcSet::all, false);
                 std::lock_guard<std::mutex> guard(lock);
                 if (run.failed.count(0)) {
-                    errors[jobs[i]] = run.failed.at(0);
-                    continue;
+                    errors[key] = run.failed.at(0);
+                    return;
                 }
                 CellOutcome outcome = assemble_cell(run.setup, 0, run.results, run.areas[0]);
                 if (!outcome.cell) {
-                    errors[jobs[i]] = outcome.errors.empty() ? "refused" : outcome.errors.front();
-                    continue;
+                    errors[key] = outcome.errors.empty() ? "refused" : outcome.errors.front();
+                    return;
                 }
-                cells[jobs[i]] = *outcome.cell;
+                cells[key] = *outcome.cell;
             } catch (const std::exception& e) {
                 std::lock_guard<std::mutex> guard(lock);
-                errors[jobs[i]] = e.what();
+                errors[key] = e.what();
             }
-        }
+        });
+
+    // held-start edges, numbered per cell and corner
+    std::map<std::size_t, HeldStartFigures> held;
+    std::map<std::size_t, std::string> held_errors;
+    std::map<std::pair<std::string, std::string>, int> held_count;
+    for (std::size_t i = 0; i < items.size(); ++i) {
+        const RecheckItem& item = items[i];
+        if (!item.problem.empty() || !item.held_start) continue;
+        const int n = held_count[{item.corner, item.cell}]++;
+        const auto folder =
+            options.build / "recheck" / config.kit / item.corner / item.cell / fmt::format("held_start_{}", n);
+        jobs.push_back([&, i, folder] {
+            const RecheckItem& job = items[i];
+            try {
+                const HeldStartFigures figures = run_held_start(options.root, folder, config, job.corner, job.cell,
+                                                                {job.slew, job.load, job.edge == "rise"});
+                std::lock_guard<std::mutex> guard(lock);
+                held[i] = figures;
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> guard(lock);
+                held_errors[i] = e.what();
+            }
+        });
+    }
+
+    std::atomic<std::size_t> next{0};
+    auto worker = [&] {
+        for (std::size_t i; (i = next++) < jobs.size();) jobs[i]();
     };
     std::vector<std::thread> pool;
     for (int j = 0; j < std::max(1, std::min<int>(options.jobs, jobs.size())); ++j) pool.emplace_back(worker);
@@ -343,7 +399,8 @@ int recheck(const RecheckOptions& options) {
     std::size_t failed = 0;
     std::cout << fmt::format("{:<68} {:>12} {:>12} {:>9} {:>8}  {:<7} {}\n", "item", "signoff", "table", "at load",
                              "error", "verdict", "own deck (reported only)");
-    for (const auto& item : items) {
+    for (std::size_t i = 0; i < items.size(); ++i) {
+        const RecheckItem& item = items[i];
         const bool energy = item.kind == "energy";
         const double scale = energy ? 1e15 : 1e12;
         const char* unit = energy ? "fJ" : "ps";
@@ -351,9 +408,16 @@ int recheck(const RecheckOptions& options) {
         RecheckJudgement judged;
         std::string problem = item.problem;
         if (problem.empty() && !libraries.at(item.corner)) problem = library_errors.at(item.corner);
+        if (problem.empty() && item.held_start && !held.count(i)) problem = "held start: " + held_errors[i];
         if (problem.empty()) {
             try {
-                judged = judge_recheck_item(item, *libraries.at(item.corner));
+                if (item.held_start) {
+                    const HeldStartFigures& figures = held.at(i);
+                    judged = judge_held_start(item, item.kind == "delay" ? figures.delay : figures.slew,
+                                              *libraries.at(item.corner));
+                } else {
+                    judged = judge_recheck_item(item, *libraries.at(item.corner));
+                }
             } catch (const std::exception& e) {
                 problem = e.what();
             }
@@ -361,6 +425,17 @@ int recheck(const RecheckOptions& options) {
         if (!problem.empty()) {
             std::cout << fmt::format("{:<68} FAIL: {}\n", item.name, problem);
             ++failed;
+            continue;
+        }
+
+        // The held start's own figure is judged, and signoff's figure is only shown.
+        if (item.held_start) {
+            std::cout << fmt::format("{:<68} {:>12} {:>9.2f} {} {:>6.2f} fF {:>+7.2f}%  {:<7} {:.2f} {} from the "
+                                     "held start; signoff {:.2f} {} (reported only)\n",
+                                     item.name, "held start", judged.table * scale, unit, judged.lookup_load * 1e15,
+                                     judged.error_pct, judged.pass ? "pass" : "FAIL", judged.figure * scale, unit,
+                                     item.ngspice * scale, unit);
+            if (!judged.pass) ++failed;
             continue;
         }
 

@@ -12,6 +12,10 @@
 
 namespace uxtri {
 
+// A pending row whose reason starts with this has the item judged on our own simulation of the
+// enable edge from a long-disabled start, since signoff's stimulus lets Z float before the ramp.
+constexpr const char* held_start_reason = "tool: signoff's enable stimulus";
+
 // A failed arcs item of signoff's report that a 'tool:' row holds open.
 struct RecheckItem {
     std::string name;             // CELL/CORNER/KIND/ARC/EDGE[/between], or the row's key
@@ -24,6 +28,7 @@ struct RecheckItem {
     double load = 0;              // F, the capacitor signoff put on Z
     double ngspice = 0;           // s, of the slowest side state; energy: J beyond leakage and load x VDD^2
     std::optional<double> table;  // signoff's reading of the table at its own load, s or J
+    bool held_start = false;      // its row gives held_start_reason
     std::string problem;          // why the item cannot be judged; it then fails
 };
 
@@ -31,7 +36,8 @@ struct RecheckItem {
 RecheckItem parse_recheck_item(const nlohmann::json& item);
 
 // The arcs items of report that a 'tool:' row of kit names. An item that does not parse, and
-// a row that names no item, come back with their problem set.
+// a row that names no item, come back with their problem set, as does a held-start row on a data
+// arc or an energy item.
 std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, const std::vector<PendingRow>& rows,
                                               const std::string& kit);
 
@@ -47,6 +53,10 @@ struct RecheckJudgement {
 // Throws Error when the cell, arc or table is missing, or the point lies past the lookup limits.
 RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& library);
 
+// Our held-start figure of an enable item (delay or slew, s) against the same table, load and
+// bound. Throws Error as judge_recheck_item does, and for a data arc or an energy item.
+RecheckJudgement judge_held_start(const RecheckItem& item, double figure, const Library& library);
+
 struct RecheckOptions {
     std::filesystem::path root = ".";
     std::filesystem::path build = "build";
@@ -58,7 +68,9 @@ struct RecheckOptions {
 };
 
 // Judges every item against the written table (5% or 2 ps, energy a factor of 1.35) and prints
-// a re-simulation in our own deck beside it, which gates nothing. Returns 0 when every item passes.
+// a re-simulation in our own deck beside it, which gates nothing. A held-start item is judged on
+// our held-start simulation instead, with signoff's figure printed beside it. Returns 0 when
+// every item passes.
 int recheck(const RecheckOptions& options);
 
 }  // namespace uxtri

@@ -17,4 +17,10 @@ std::string read_text(const std::filesystem::path& path) {
     return buffer.str();
 }
 
+std::string join_lines(const std::vector<std::string>& lines) {
+    std::string out;
+    for (const auto& line : lines) out += (out.empty() ? "" : "\n") + line;
+    return out;
+}
+
 }  // namespace uxtri

@@ -4,12 +4,15 @@ seed = 20261220
 liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 spiceinit = ["set ngbehavior=hsa", "set num_threads=1"]
 supply = "VPWR"
 ground = "VGND"
 nwell = "VPB"
 pwell = "VNB"
+
+[[model]]
+lib = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+section = "{process}"
 
 [[cell]]
 name = "sky130_fd_sc_hd__ebufn_1"

@@ -1,8 +1,8 @@
 # Uxtri
 
-Uxtri characterises the three-state cells of sky130_fd_sc_hd with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
+Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
 
-This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`. What is not built yet (the other corners, sg13g2_stdcell, the three hand-calculation methods and the study, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. What is not built yet (the other corners of both kits, the three hand-calculation methods and the study, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
@@ -11,15 +11,18 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | what | command |
 |---|---|
 | the main job: characterise the default kit and corner | `make characterise` |
-| the tests: unit tests, the rebuilt sample, the between-points run, signoff, the recheck stand-in and the pending list | `make check` |
+| the tests: unit tests, then for every kit the rebuilt sample, the between-points run, signoff and the recheck stand-in, then the pending list | `make check` |
+| one kit alone: characterise it, or run its whole check | `make characterise KIT=sg13g2`, `make check-kit KIT=sg13g2` |
 
-`make characterise` writes `build/liberty/sky130hd/sky130hd__tt_025C_1v80.lib`, and `make install-liberty` copies it to `liberty/sky130hd/`, where it is committed. Other kits and corners are picked with `KIT=` and `CORNER=`, and `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, each with its typical corner (`CORNER_sky130hd`, `CORNER_sg13g2`). `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the two kits' sessions side by side, one core each, and signoff one kit after the other. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
 
 ## Tools the project needs
 
-ngspice, OpenSTA (`sta`), Yosys and the sky130 PDK under `$PDK_ROOT` come with the machine, and so does `signoff`, the project's sign-off. `make check` runs `signoff run signoff/sky130hd.toml` whole. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and while the list holds a row there is no release.
+ngspice, OpenSTA (`sta`), Yosys and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT` come with the machine, and so does `signoff`, the project's sign-off. `make check` runs `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` whole. The last line of each run decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and while the list holds a row there is no release.
 
 Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs check puts the whole load index on Z as an external capacitor, while our index is `total_output_net_capacitance` (OpenSTA adds Z's own capacitance before the lookup), so its items see a heavier net than the table means. `build/uxtri recheck` takes signoff's own ngspice figure of each of those items and holds it to the same 5% or 2 ps against the committed table, looked up at signoff's load plus the written Z capacitance as OpenSTA would (energy within a factor of 1.35). `build/uxtri pending signoff/pending` prints the list and fails when an accuracy gate stands on it.
+
+One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
 `build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
 
@@ -33,4 +36,4 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
 | `tests/` | Catch2 tests, `cases/` (inputs written here), `fixtures/` (files taken from signoff's runs), `faults/` (planted faults) |
-| `doc/` | the disable-arc definition and the design review table |
+| `doc/` | the disable-arc definition, our tables against the kits' own, and the design review table |
