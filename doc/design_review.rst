@@ -486,8 +486,8 @@ The IHP kit runs through the same characteriser, with its own ngspice session fo
 typ_1p20V_25C. The models load as signoff loads them for ihp-sg13g2 (every corner
 file at its typical or process section, the bond pad, and the four OSDI modules in
 ``.spiceinit``), and the supply, ground and well names come from ``cells/KIT.toml``.
-The figures below come from these runs on the working tree committed with the
-configuration: the *sg13g2 characterise run* (``build/uxtri characterise --kit sg13g2
+The figures below come from these runs at commit 42df47a, whose fresh-clone CI run gave
+the same cross-checks and the same reference table: the *sg13g2 characterise run* (``build/uxtri characterise --kit sg13g2
 --corner typ_1p20V_25C -j 1`` under GNU time), the *sg13g2 signoff run* (``signoff run
 signoff/sg13g2.toml`` on the installed output), the *sg13g2 recheck run* and the
 *sg13g2 between run*.

@@ -99,9 +99,8 @@ sg13g2_stdcell
 --------------
 
 The IHP cells run through the same fixture and the same checks. From
-``build/uxtri characterise --kit sg13g2 --corner typ_1p20V_25C`` on the working tree
-that became the sg13g2 commit (``build/runs/sg13g2/typ_1p20V_25C/checks.txt``), fastest
-slew (18.6 ps), in ps:
+``build/uxtri characterise --kit sg13g2 --corner typ_1p20V_25C`` at commit 42df47a
+(``build/runs/sg13g2/typ_1p20V_25C/checks.txt``), fastest slew (18.6 ps), in ps:
 
 ======================  ======  ===========  ==============  ========  ============  ===============
 cell                    case    written      through         resistor  rail          10 kohm pull,

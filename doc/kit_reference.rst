@@ -6,7 +6,7 @@ kit's shipped table of the same arc, at our own grid points that lie inside the 
 slews and loads. The kit's table is interpolated there, and the median of the relative
 errors must be at most 25% per corner. Both kits index their tables by
 ``total_output_net_capacitance`` as we do, so no load offset enters the comparison
-(architecture, load convention). The disable arc is not compared.
+(*Uxtri architecture*, "Stimulus and thresholds"). The disable arc is not compared.
 
 The gate holds on both kits:
 
@@ -21,7 +21,7 @@ sg13g2_stdcell  typ_1p20V_25C    2002      5.2%         ebufn_2 3.4%, einvn_4 7.
 
 The sky130_fd_sc_hd figures come from the four-cell signoff run of the design review
 (commit a25b845). The sg13g2_stdcell figures come from ``signoff run
-signoff/sg13g2.toml`` on the library committed with the sg13g2 configuration, and the
+signoff/sg13g2.toml`` at commit 42df47a, and the
 per-cell medians and the offsets below are computed from its
 ``build/signoff/sg13g2/models/reference.typ_1p20V_25C.csv``.
 
