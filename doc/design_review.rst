@@ -557,3 +557,19 @@ kits' own*.
        21 items pass, the held-start item at -0.15%. Left as it is: at slow enable
        slews the delay depends on where the cell's inner nodes were left, by 6% here,
        and one table can hold only one start.
+   * - R27
+     - minor
+     - ``uxtri between`` takes its points at grid slews only. Probes of this change ran
+       it with ``--root`` on copies of the project whose slews were the geometric
+       midpoints of the grid's slew intervals, against the committed libraries. Between
+       the three slowest slews both kits miss 2 ps at the lightest loads: sg13g2 in 5 of
+       96 points (worst einvn_4 TE_B to Z rise at 1.73 ns and 20.5 fF, -2.29 ps on
+       32.30 ps) and sky130_fd_sc_hd in 5 of 192 (worst einvp_2 TE to Z fall at 1.28 ns
+       and 4.43 fF, -2.81 ps on 30.15 ps). All are delays near zero, where the enabling or
+       inverting edge moves Z before the input reaches 50%. The same probes found every
+       point within the bound at the midpoints of sg13g2's load intervals 2 to 11 on the
+       grid slews, and at its slew midpoints below 0.7 ns.
+     - Not mended here. The study of the next issue draws points off the grid in both
+       axes and gates on 5% or 2 ps, and the grids gain slews where it misses
+       (``uxtri:study``).
+     - Left as it is, until the study gates it.
