@@ -515,14 +515,15 @@ kits' own*.
        reached", failed.
      - A cell whose measurements failed is first checked for the enable start and end
        states at every point that was measured, and the first miss is printed with a
-       count before the failed measurement. On the patched deck 269 of the 286 enable
-       points missed their state.
+       count before the failed measurement. In a probe of the patched deck on a copy of
+       the project at 42df47a's grid, 269 of the 286 enable points missed their state.
      - "a cell with failed measurements is told its enable state misses first" in
        ``tests/test_assemble.cpp``. The fault item of the sg13g2 signoff run passes.
    * - R24
      - minor
      - Loads a ratio of 1.4 apart over the first intervals, as for sky130_fd_sc_hd,
-       missed the between-points bound in 5 of 96 points. All were enable rise delays at
+       missed the between-points bound in 5 of 96 points (``uxtri between`` on a
+       session of that eleven-load grid, before 42df47a). All were enable rise delays at
        1.5 to 2.5 ns, where the delay crosses zero (worst ebufn_2 at 2.5 ns and
        14.1 fF, 28.81 ps against 32.15 ps).
      - The IHP loads lie at most a ratio of 1.2 apart over the first four intervals,

@@ -178,25 +178,8 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     for (int c = 0; c < n; ++c) {
         const auto& cell = setup.cells[c];
         const std::string t = tag(c);
-        std::map<std::string, std::string> node_of = {
-            {cell.family.data_pin, t + "_a"}, {cell.family.enable_pin, t + "_en"},
-            {cell.family.output_pin, t + "_z"}, {setup.pins.supply, t + "_vp"}, {setup.pins.ground, t + "_vg"}};
-        if (!setup.pins.nwell.empty()) {
-            node_of[setup.pins.nwell] = t + "_vp";
-            node_of[setup.pins.pwell] = t + "_vg";
-        }
-        std::string ports;
-        std::set<std::string> placed;
-        for (const auto& p : cell.subckt.ports) {
-            auto found = node_of.find(p);
-            if (found == node_of.end())
-                throw InputError(fmt::format("{}: port {} has no place in the fixture", cell.spec.name, p));
-            ports += (ports.empty() ? "" : " ") + found->second;
-            placed.insert(p);
-        }
-        for (const auto& [pin, node] : node_of)
-            if (!placed.count(pin))
-                throw InputError(fmt::format("{}: the subcircuit has no port {}", cell.spec.name, pin));
+        const std::string ports = instance_ports(cell.subckt.ports, cell.spec.name, cell.family, setup.pins,
+                                                 {t + "_a", t + "_en", t + "_z", t + "_vp", t + "_vg"});
         const bool high = cell.family.enable_active_high;
         fixtures += render_template(fixture_text,
                                     {{"cell", cell.spec.name}, {"tag", t}, {"ports", ports},

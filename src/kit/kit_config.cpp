@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <limits>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -411,6 +412,32 @@ std::filesystem::path KitConfig::liberty_for(const std::string& corner_name) con
         result += pattern.substr(at, hit - at) + found.name;
     result += pattern.substr(at);
     return result;
+}
+
+std::string instance_ports(const std::vector<std::string>& ports, const std::string& cell, const Family& family,
+                           const PowerPins& pins, const InstanceNodes& nodes) {
+    std::map<std::string, std::string> node_of = {{family.data_pin, nodes.data},
+                                                  {family.enable_pin, nodes.enable},
+                                                  {family.output_pin, nodes.output},
+                                                  {pins.supply, nodes.supply},
+                                                  {pins.ground, nodes.ground}};
+    if (!pins.nwell.empty()) {
+        node_of[pins.nwell] = nodes.supply;
+        node_of[pins.pwell] = nodes.ground;
+    }
+
+    std::string list;
+    std::set<std::string> placed;
+    for (const auto& port : ports) {
+        const auto found = node_of.find(port);
+        if (found == node_of.end())
+            throw InputError(fmt::format("{}: port {} has no place in the deck", cell, port));
+        list += (list.empty() ? "" : " ") + found->second;
+        placed.insert(port);
+    }
+    for (const auto& [pin, node] : node_of)
+        if (!placed.count(pin)) throw InputError(fmt::format("{}: the subcircuit has no port {}", cell, pin));
+    return list;
 }
 
 std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,

@@ -64,6 +64,16 @@ struct KitConfig {
     std::filesystem::path liberty_for(const std::string& corner) const;
 };
 
+// Nodes a deck gives the cell's pins; the wells, where the kit has them, share the rails.
+struct InstanceNodes {
+    std::string data, enable, output, supply, ground;
+};
+
+// The instance's nodes in the subcircuit's port order. Throws InputError for a port with no
+// node, or for a pin of the family or kit that the subcircuit lacks.
+std::string instance_ports(const std::vector<std::string>& ports, const std::string& cell, const Family& family,
+                           const PowerPins& pins, const InstanceNodes& nodes);
+
 // The .lib and .include lines that load the models at a process.
 std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,
                                      const std::vector<std::filesystem::path>& includes, const std::string& process);

@@ -1,8 +1,6 @@
 #include "recheck/held_start.hpp"
 
 #include <cmath>
-#include <map>
-#include <set>
 
 #include <fmt/format.h>
 
@@ -26,29 +24,6 @@ constexpr double release_lead = 20e-12;
 constexpr double settle_time_constants = 5;
 constexpr double settle_extra_load = 20e-15;
 constexpr double settle_floor = 0.5e-9;
-
-std::string ports_of(const KitConfig& config, const CellSpec& spec, const Family& family, const Subckt& subckt) {
-    std::map<std::string, std::string> node_of = {{family.data_pin, "a"},
-                                                  {family.enable_pin, "en"},
-                                                  {family.output_pin, "z"},
-                                                  {config.pins.supply, "vp"},
-                                                  {config.pins.ground, "vg"}};
-    if (!config.pins.nwell.empty()) node_of[config.pins.nwell] = "vp";
-    if (!config.pins.pwell.empty()) node_of[config.pins.pwell] = "vg";
-
-    std::string ports;
-    std::set<std::string> placed;
-    for (const auto& port : subckt.ports) {
-        const auto found = node_of.find(port);
-        if (found == node_of.end())
-            throw InputError(fmt::format("{}: port {} has no place in the held-start deck", spec.name, port));
-        ports += (ports.empty() ? "" : " ") + found->second;
-        placed.insert(port);
-    }
-    for (const auto& [pin, node] : node_of)
-        if (!placed.count(pin)) throw InputError(fmt::format("{}: the subcircuit has no port {}", spec.name, pin));
-    return ports;
-}
 
 double measured(const Results& results, const LogReport* log, const std::string& key, const std::string& what) {
     if (results.has(key)) return results.at(key);
@@ -128,7 +103,7 @@ std::string held_start_deck(const std::filesystem::path& root, const KitConfig& 
          {"enable_on", number(enable_on)},
          {"ramp_start", number(ramp_start)},
          {"ramp_end", number(ramp_start + ramp)},
-         {"ports", ports_of(config, spec, family, subckt)},
+         {"ports", instance_ports(subckt.ports, spec.name, family, config.pins, {"a", "en", "z", "vp", "vg"})},
          {"load", number(edge.load)},
          {"release_start", number(ramp_start - release_lead - release_time)},
          {"release_end", number(ramp_start - release_lead)},
