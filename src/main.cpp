@@ -3,8 +3,8 @@
 
 #include <CLI/CLI.hpp>
 
+#include "characterise/characterise.hpp"
 #include "error.hpp"
-#include "liberty/characterise.hpp"
 #include "recheck/between.hpp"
 #include "recheck/pending.hpp"
 #include "recheck/recheck.hpp"

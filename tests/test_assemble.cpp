@@ -6,9 +6,9 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "characterise/assemble.hpp"
 #include "deck/session.hpp"
 #include "error.hpp"
-#include "liberty/assemble.hpp"
 #include "spice/results.hpp"
 
 using namespace uxtri;

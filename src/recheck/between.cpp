@@ -10,9 +10,9 @@
 
 #include <fmt/format.h>
 
+#include "characterise/assemble.hpp"
+#include "characterise/characterise.hpp"
 #include "error.hpp"
-#include "liberty/assemble.hpp"
-#include "liberty/characterise.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "spice/checks.hpp"

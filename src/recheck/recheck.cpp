@@ -14,10 +14,10 @@
 
 #include <fmt/format.h>
 
+#include "characterise/assemble.hpp"
+#include "characterise/characterise.hpp"
 #include "error.hpp"
 #include "kit/kit_config.hpp"
-#include "liberty/assemble.hpp"
-#include "liberty/characterise.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "recheck/held_start.hpp"

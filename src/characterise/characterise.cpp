@@ -1,4 +1,4 @@
-#include "liberty/characterise.hpp"
+#include "characterise/characterise.hpp"
 
 #include <atomic>
 #include <fstream>
@@ -13,7 +13,7 @@
 #include "error.hpp"
 #include "util/text.hpp"
 #include "kit/kit_config.hpp"
-#include "liberty/assemble.hpp"
+#include "characterise/assemble.hpp"
 #include "liberty/writer.hpp"
 #include "spice/results.hpp"
 #include "spice/run.hpp"

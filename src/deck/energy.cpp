@@ -1,0 +1,124 @@
+#include <algorithm>
+
+#include <fmt/format.h>
+
+#include "deck/steps.hpp"
+
+namespace uxtri::deck {
+
+namespace {
+
+void pin_energy(Session& session, int c, const std::string& arc, const std::string& edge, int si, double from,
+                double to) {
+    Steps& steps = session.steps;
+    for (const char* rail : {"p", "g"}) {
+        const std::string key = table_key(c, arc, edge, fmt::format("q{}", rail), si, 0);
+        steps.line(fmt::format("meas tran {} integ i(v{}{}) from={} to={}", key, tag(c), rail, number(from),
+                               number(to)));
+        steps.print(key);
+        session.need(c, key);
+    }
+}
+
+double edge_times(const double (&ramps)[4], double (&starts)[4]) {
+    starts[0] = 0.1e-9;
+    for (int k = 1; k < 4; ++k) starts[k] = starts[k - 1] + ramps[k - 1] + inner_settle;
+    return starts[3] + ramps[3] + inner_settle;
+}
+
+}  // namespace
+
+// The input pins' own energy: A toggling while the output is disabled, and the enable pin
+// toggling while the precharge holds Z at the level the driver gives it, so Z never moves
+// and a driver that wrongly turns on fights the precharge and shows in the energy. Floating
+// inner nodes remember earlier edges, so a full cycle runs before the two measured edges.
+// At the fastest slew each runs again with its edges in the other order, as a check.
+void energy(Session& session) {
+    const SessionSetup& setup = session.setup;
+    const int n = session.n;
+    const double vdd = session.vdd;
+    const auto& h = setup.header;
+    const auto& slews = session.slews;
+    Steps& steps = session.steps;
+
+    if (setup.arcs == ArcSet::all)
+        for (const bool reversed : {false, true})
+            for (std::size_t i = 0; i < (reversed ? 1 : slews.size()); ++i) {
+                const int si = static_cast<int>(i);
+                // A rises first, or falls first when reversed, and the last two edges are measured
+                const double up = ramp_full_time(h, slews[i], true);
+                const double down = ramp_full_time(h, slews[i], false);
+                const double ramps[4] = {reversed ? down : up, reversed ? up : down, reversed ? down : up,
+                                         reversed ? up : down};
+                double starts[4];
+                const double stop = edge_times(ramps, starts);
+                steps.begin(fmt::format("data pin energy, output disabled, slew {}{}", si, reversed ? ", fall first" : ""));
+                steps.global("pcon", 1);
+                steps.global("tpo", stop + 1e-9);
+                for (int k = 0; k < 4; ++k) {
+                    steps.global(fmt::format("ta{}", k), starts[k]);
+                    steps.global(fmt::format("tra{}", k), ramps[k]);
+                }
+                for (int c = 0; c < n; ++c) {
+                    FixtureState s;
+                    s.a0 = reversed ? 1 : 0;
+                    s.a1 = reversed ? 0 : 1;
+                    s.e0 = s.e1 = 0;
+                    s.idx = setup.cells[c].spec.loads.front();
+                    steps.fixture(c, s);
+                }
+                steps.run(session.all_saves({"i(v@p)", "i(v@g)"}),
+                          tran({stop, edge_window(std::min(up, down), 0).max_step}));
+                for (int c = 0; c < n; ++c) {
+                    const std::string arc = reversed ? "pinb" : "pina";
+                    pin_energy(session, c, arc, reversed ? "fall" : "rise", si, starts[2], starts[3]);
+                    pin_energy(session, c, arc, reversed ? "rise" : "fall", si, starts[3], stop);
+                }
+                steps.end();
+            }
+    if (setup.arcs == ArcSet::all)
+        for (const bool reversed : {false, true})
+            for (int a = 0; a < 2; ++a)
+                for (std::size_t i = 0; i < (reversed ? 1 : slews.size()); ++i) {
+                    const int si = static_cast<int>(i);
+                    // the driver turns on first, or off first when reversed
+                    const bool turning_on[4] = {!reversed, reversed, !reversed, reversed};
+                    double ramps[4], starts[4];
+                    for (int k = 0; k < 4; ++k) ramps[k] = session.longest_enable_ramp(slews[i], turning_on[k]);
+                    const double stop = edge_times(ramps, starts);
+                    steps.begin(fmt::format("enable pin energy, data pin at {}, slew {}{}", a, si,
+                                            reversed ? ", turned off first" : ""));
+                    steps.global("pcon", 1);
+                    steps.global("tpo", stop + 1e-9);
+                    for (int k = 0; k < 4; ++k) steps.global(fmt::format("te{}", k), starts[k]);
+                    for (int c = 0; c < n; ++c) {
+                        const bool driven_high = (a == 1) != setup.cells[c].family.inverting;
+                        FixtureState s;
+                        s.a0 = s.a1 = a;
+                        s.e0 = reversed ? 1 : 0;
+                        s.e1 = reversed ? 0 : 1;
+                        s.tre0 = session.enable_ramp(c, slews[i], turning_on[0]);
+                        s.tre1 = session.enable_ramp(c, slews[i], turning_on[1]);
+                        s.tre2 = session.enable_ramp(c, slews[i], turning_on[2]);
+                        s.tre3 = session.enable_ramp(c, slews[i], turning_on[3]);
+                        s.pre = driven_high ? vdd : 0;
+                        s.idx = setup.cells[c].spec.loads.front();
+                        steps.fixture(c, s);
+                    }
+                    steps.run(session.all_saves({"i(v@p)", "i(v@g)"}),
+                              tran({stop, edge_window(*std::min_element(ramps, ramps + 4), 0).max_step}));
+                    for (int c = 0; c < n; ++c) {
+                        // turning on is a rising TE and a falling TE_B
+                        const bool high = setup.cells[c].family.enable_active_high;
+                        const std::string on = high ? "rise" : "fall", off = high ? "fall" : "rise";
+                        const std::string arc = fmt::format("{}{}", reversed ? "pinf" : "pine", a);
+                        pin_energy(session, c, arc, reversed ? off : on, si, starts[2], starts[3]);
+                        pin_energy(session, c, arc, reversed ? on : off, si, starts[3], stop);
+                    }
+                    steps.end();
+                }
+    for (const char* late : {"ta2", "te2"}) steps.global(late, 1);
+    for (const char* late : {"ta3", "te3"}) steps.global(late, 2);
+}
+
+}  // namespace uxtri::deck

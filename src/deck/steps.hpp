@@ -1,0 +1,128 @@
+#pragma once
+
+#include <initializer_list>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "deck/session.hpp"
+
+namespace uxtri::deck {
+
+std::string number(double value);
+
+std::string tag(int cell);
+
+// Threshold voltages of the corner
+struct Levels {
+    double vdd;
+    double in_rise, in_fall, out_rise, out_fall;
+    double low_rise, high_rise, low_fall, high_fall;
+};
+
+Levels levels_of(const LibertyHeader& h, double vdd);
+
+// Per-cell fixture settings of one step
+struct FixtureState {
+    double a0 = 0, a1 = 0;      // data pin, share of vdd
+    double e0 = 1, e1 = 1;      // enable activity, 1 is enabled
+    double h0 = 0, h1 = 0;      // hold source, volts
+    double hac = 0;
+    double rh = 1e15;
+    double pre = 0;
+    double idx = 0;
+    double tre0 = 10e-12, tre1 = 10e-12, tre2 = 10e-12, tre3 = 10e-12;    // enable ramps, rail to rail
+};
+
+class Steps {
+public:
+
+    void begin(const std::string& title) {
+        out_ << "\n* " << title << "\n";
+    }
+
+    void global(const std::string& name, double value) {
+        out_ << "alterparam " << name << " = " << number(value) << "\n";
+    }
+
+    void fixture(int cell, const FixtureState& s) {
+        const std::string t = tag(cell);
+        const std::pair<const char*, double> values[] = {
+            {"a0", s.a0}, {"a1", s.a1}, {"e0", s.e0}, {"e1", s.e1}, {"h0", s.h0}, {"h1", s.h1},
+            {"hac", s.hac}, {"rh", s.rh}, {"pre", s.pre}, {"idx", s.idx}, {"tre0", s.tre0},
+            {"tre1", s.tre1}, {"tre2", s.tre2}, {"tre3", s.tre3}};
+        for (const auto& [name, value] : values)
+            out_ << "alterparam " << t << "_" << name << " = " << number(value) << "\n";
+    }
+
+    // reset clears options, so they follow it
+    void run(const std::vector<std::string>& saves, const std::string& analysis,
+             const std::string& options = "") {
+        out_ << "reset\n";
+        if (!options.empty()) out_ << "option " << options << "\n";
+        out_ << "save";
+        for (const auto& s : saves) out_ << " " << s;
+        out_ << "\n" << analysis << "\n";
+    }
+
+    void line(const std::string& text) { out_ << text << "\n"; }
+
+    void print(const std::string& key) { out_ << "print " << key << " >> results.txt\n"; }
+
+    void end() { out_ << "destroy all\n"; }
+
+    std::string str() const { return out_.str(); }
+
+private:
+    std::ostringstream out_;
+};
+
+// pull resistor of the data-sheet disable figure, reported beside the definition
+constexpr double datasheet_pull = 10e3;
+
+// holding resistor of the disable cross-check, as a share of the driver's own resistance
+constexpr double hold_resistor_share = 0.03;
+
+// fewest steps a window is allowed
+constexpr double steps_per_window = 2000;
+
+// Data and enable windows end this many drive time constants after the ramp, plus 0.3 ns.
+constexpr double settle_time_constants = 3;
+
+// Steps that move no output wait this long after the ramp for the inner nodes.
+constexpr double inner_settle = 0.5e-9;
+
+std::string tran(const Window& w);
+
+// One session's steps as they are written, and the keys each cell must return
+struct Session {
+    explicit Session(const SessionSetup& setup);
+
+    const SessionSetup& setup;
+    const int n;
+    const double vdd;
+    const Levels lv;
+    const std::vector<double>& slews;
+    Steps steps;
+    SessionPlan plan;
+
+    void need(int cell, const std::string& key);
+    std::vector<std::string> all_saves(std::initializer_list<const char*> what) const;
+    void measure_slew(const std::string& key, const std::string& t, bool out_rise);
+    void no_precharge();
+    double settle_for(int load) const;
+    double enable_ramp(int c, double slew, bool turning_on) const;
+    double longest_enable_ramp(double slew, bool turning_on) const;
+    void measure_z_at(const std::string& key, const std::string& t, double at);
+};
+
+// measurement kinds, in session order
+void capacitance(Session& session);
+void data_arc(Session& session);
+void enable_arc(Session& session);
+void disable_arc(Session& session);
+void energy(Session& session);
+void leakage(Session& session);
+
+}  // namespace uxtri::deck
