@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
 
-.PHONY: all setup build characterise between install-liberty unit signoff recheck pending check check-kit clean
+.PHONY: all setup build characterise between study reports install-liberty unit signoff recheck pending check check-kit clean
 
 all: build
 
@@ -25,6 +25,14 @@ characterise: build
 
 between: build
 	$(UXTRI) between --kit $(KIT) -j $(JOBS)
+
+# The study reads the characterise session's study.json and the library it wrote.
+study: build
+	$(UXTRI) study --kit $(KIT) --out $(BUILD)/reports
+
+# The committed reports, from a clean tree so that each names its commit alone
+reports: build
+	$(UXTRI) study --kit $(KIT) --out reports
 
 install-liberty:
 	mkdir -p liberty/$(KIT)
@@ -42,9 +50,9 @@ recheck: build
 pending: build
 	$(UXTRI) pending signoff/pending
 
-check-kit: unit characterise between signoff recheck pending
+check-kit: unit characterise study between signoff recheck pending
 
-# Every kit: each kit's session and between-points run on a core of its own, then signoff one
+# Every kit: each kit's session, study and between-points run on a core of its own, then signoff one
 # kit at a time, because its fault runs copy the whole build folder.
 check: unit
 	$(MAKE) -j $(words $(KITS)) --output-sync=target $(addprefix .session-,$(KITS))
@@ -54,6 +62,7 @@ check: unit
 
 .session-%:
 	$(UXTRI) characterise --kit $* --corner $(CORNER_$*) -j 1
+	$(UXTRI) study --kit $* --corner $(CORNER_$*) --out $(BUILD)/reports
 	$(UXTRI) between --kit $* -j 1
 
 .recheck-%:

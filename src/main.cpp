@@ -8,6 +8,7 @@
 #include "recheck/between.hpp"
 #include "recheck/pending.hpp"
 #include "recheck/recheck.hpp"
+#include "study/study.hpp"
 
 #include <fstream>
 #include <sstream>
@@ -50,6 +51,16 @@ int main(int argc, char** argv) {
     between->add_option("--build", between_options.build, "build folder");
     between->add_option("--root", between_options.root, "project root, where cells/, decks/ and signoff/ lie");
 
+    uxtri::StudyOptions study_options;
+    auto* study = app.add_subcommand(
+        "study", "the methods and the written tables against the direct runs at the study points");
+    study->add_option("--kit", study_options.kit, "kit")->required();
+    study->add_option("--corner", study_options.corners, "corner (repeatable; default every corner with a study.json)");
+    study->add_option("--lib-dir", study_options.lib_dir, "folder of the written libraries (default BUILD/liberty/KIT)");
+    study->add_option("--out", study_options.out, "folder of the reports");
+    study->add_option("--build", study_options.build, "build folder");
+    study->add_option("--root", study_options.root, "project root, where cells/ lies and git names the commit");
+
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");
     pending->add_option("file", pending_path, "pending list")->required();
@@ -63,6 +74,7 @@ int main(int argc, char** argv) {
         }
         if (*recheck) return uxtri::recheck(recheck_options);
         if (*between) return uxtri::between(between_options);
+        if (*study) return uxtri::study(study_options);
         if (*pending) {
             std::ifstream in(pending_path);
             if (!in) throw uxtri::Error(pending_path + " is missing");

@@ -9,6 +9,9 @@
 #include "characterise/assemble.hpp"
 #include "deck/session.hpp"
 #include "error.hpp"
+#include "kit/netlist.hpp"
+#include "kit/output_stack.hpp"
+#include "liberty/lookup.hpp"
 #include "spice/results.hpp"
 
 using namespace uxtri;
@@ -68,6 +71,19 @@ double plausible(const MeasureKey& k) {
         if (k.quantity == "zstart") return rise ? 0.0 : vdd;
         if (k.quantity == "zend") return rise ? vdd : 0.0;
     }
+    if (k.arc == "sdata" || k.arc == "senable") {
+        if (k.quantity == "delay") return 90 * ps;
+        if (k.quantity == "slew") return 50 * ps;
+        if (k.quantity == "trans") return 80 * ps;
+        if (k.quantity == "zstart") return rise ? 0.0 : vdd;
+        if (k.quantity == "zend") return rise ? vdd : 0.0;
+    }
+    if (k.arc == "sweep") {
+        // the square law from Vt0 = 0.5 V, beta = 1 mA/V^2
+        const double gate = vdd * k.slew / (sweep_points - 1);
+        if (k.edge == "gate") return gate;
+        return gate > 0.5 ? 0.5e-3 * (gate - 0.5) * (gate - 0.5) : 0.0;
+    }
     if (k.arc == "dsheet") return 45 * ps;
     if (k.arc == "disable") return k.quantity == "delay" ? (30 + 10 * k.slew) * ps : 100 * uA;
     if (k.arc == "dcheck") {
@@ -89,11 +105,20 @@ double plausible(const MeasureKey& k) {
     return 0;
 }
 
-struct Bench {
+// The study's points, two an edge, and the stacks of a buffer in the kit's style
+SessionSetup study_setup() {
     SessionSetup setup = ebufn_setup();
+    setup.cells[0].subckt = read_subckt(std::string(UXTRI_ROOT) + "/tests/cases/stack_cells.spice", "stack_ebufn");
+    setup.cells[0].stacks = find_output_stacks(setup.cells[0].subckt, setup.cells[0].family, setup.pins);
+    setup.study_steps = draw_study_steps({setup.cells[0].spec}, 5, 2);
+    return setup;
+}
+
+struct Bench {
+    SessionSetup setup;
     Results results;
 
-    Bench() {
+    explicit Bench(SessionSetup chosen = ebufn_setup()) : setup(std::move(chosen)) {
         const SessionPlan plan = build_session(UXTRI_ROOT, setup);
         for (const auto& key : plan.required[0]) {
             const auto parsed = parse_measure_key(key);
@@ -546,4 +571,49 @@ TEST_CASE("a cell with failed measurements is told its enable state misses first
     // the end state is judged too, on the rising edge
     bench.set("enable", "rise", "zend", 1, 1, 0.6);
     CHECK(enable_state_refusals(bench.setup, 0, bench.results).size() == 2);
+}
+
+TEST_CASE("study points and device sweeps come back with the cell", "[assemble][study]") {
+    const Bench bench(study_setup());
+    const CellOutcome out = bench.run();
+    REQUIRE(out.cell);
+    REQUIRE(out.study);
+    const CellStudy& study = *out.study;
+    CHECK(study.z_capacitance == output_pin(*out.cell).capacitance);
+    REQUIRE(study.points.size() == 8);
+    const StudyStep& step = bench.setup.study_steps[5];
+    CHECK(study.points[5].arc == "enable");
+    CHECK(study.points[5].rise == step.rise);
+    CHECK(study.points[5].slew == step.slew);
+    CHECK(study.points[5].load == step.loads[0]);
+    CHECK(study.points[5].delay == 90 * ps);
+    CHECK(study.points[5].table_slew == 50 * ps);
+    CHECK(study.points[5].transition == 80 * ps);
+
+    REQUIRE(study.stacks.size() == 2);
+    CHECK(study.stacks[0].side == "pull_down");
+    CHECK(study.stacks[0].data_gate == "an");
+    CHECK(study.stacks[0].enable_devices == "2 x nfet l=150000u w=650000u");
+    CHECK(study.stacks[1].rail == "VPWR");
+    REQUIRE(study.stacks[1].enable.gate.size() == sweep_points);
+    CHECK_THAT(study.stacks[1].enable.gate.back(), WithinRel(vdd, 1e-12));
+    CHECK_THAT(study.stacks[1].enable.current.back(), WithinRel(0.5e-3 * 1.3 * 1.3, 1e-12));
+}
+
+TEST_CASE("a study point whose enable start state or end level is wrong refuses the cell", "[assemble][study]") {
+    Bench bench(study_setup());
+    const StudyStep& enable_step = bench.setup.study_steps[4];
+    const std::string edge = enable_step.rise ? "rise" : "fall";
+    bench.set("senable", edge, "zstart", enable_step.index, 0, enable_step.rise ? vdd : 0.0);
+    CellOutcome out = bench.run();
+    CHECK_FALSE(out.cell);
+    REQUIRE_FALSE(out.errors.empty());
+    CHECK_THAT(out.errors.front(), ContainsSubstring("study point " + std::to_string(enable_step.index)));
+
+    Bench data(study_setup());
+    const StudyStep& data_step = data.setup.study_steps[0];
+    data.set("sdata", data_step.rise ? "rise" : "fall", "zend", data_step.index, 0, 0.5 * vdd);
+    out = data.run();
+    CHECK_FALSE(out.cell);
+    CHECK_THAT(out.errors.front(), ContainsSubstring("study point 0"));
 }

@@ -7,6 +7,8 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "deck/session.hpp"
+#include "kit/netlist.hpp"
+#include "kit/output_stack.hpp"
 #include "error.hpp"
 #include "support.hpp"
 
@@ -247,4 +249,81 @@ TEST_CASE("session requires the window ends and the input pins' own energy", "[s
             }
         }
     }
+}
+
+namespace {
+
+// Two buffers with the stacks of the kit's style, and one study step an arc and edge
+SessionSetup study_setup() {
+    SessionSetup setup = two_cell_setup();
+    setup.cells[1].family = family_named("ebufn");
+    for (auto& cell : setup.cells) {
+        cell.subckt = read_subckt(cases / "stack_cells.spice", "stack_ebufn");
+        cell.stacks = find_output_stacks(cell.subckt, cell.family, setup.pins);
+    }
+    setup.study_steps = {{"data", true, 0, 0.12 * ns, {3.1 * fF, 5.3 * fF}},
+                         {"data", false, 0, 0.09 * ns, {3.2 * fF, 5.4 * fF}},
+                         {"enable", true, 0, 0.15 * ns, {7.1 * fF, 4.4 * fF}},
+                         {"enable", false, 0, 0.1 * ns, {7.2 * fF, 4.5 * fF}}};
+    return setup;
+}
+
+}  // namespace
+
+TEST_CASE("a study step measures its own edge at the drawn slew and each cell's own load", "[session][study]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    const std::string title = "study point 0 of the data arcs, output rise";
+    CHECK_THAT(step_param(plan.deck, title, "c0_idx"), WithinRel(3.1 * fF, 1e-9));
+    CHECK_THAT(step_param(plan.deck, title, "c1_idx"), WithinRel(5.3 * fF, 1e-9));
+    // 0.12 ns between 20% and 80% is a full ramp of 0.2 ns
+    CHECK_THAT(step_param(plan.deck, title, "tra0"), WithinRel(0.2 * ns, 1e-9));
+    CHECK_THAT(step_param(plan.deck, "study point 0 of the enable arcs, output fall", "c0_pre"), WithinRel(1.8, 1e-9));
+
+    // the 10 to 90% transition of VDD, on the edge of the point only
+    CHECK_THAT(plan.deck, ContainsSubstring("meas tran " + table_key(1, "sdata", "rise", "trans", 0, 0) +
+                                            " trig v(c1_z) val=0.18 rise=1 targ v(c1_z) val=1.62 rise=1\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("meas tran " + table_key(0, "senable", "fall", "trans", 0, 0) +
+                                            " trig v(c0_z) val=1.62 fall=1 targ v(c0_z) val=0.18 fall=1\n"));
+    for (int c = 0; c < 2; ++c) {
+        const auto& keys = plan.required[c];
+        for (const char* q : {"delay", "slew", "trans", "zend"}) {
+            CHECK(has(keys, table_key(c, "sdata", "rise", q, 0, 0)));
+            CHECK(has(keys, table_key(c, "senable", "fall", q, 0, 0)));
+        }
+        CHECK(has(keys, table_key(c, "senable", "rise", "zstart", 0, 0)));
+        CHECK_FALSE(has(keys, table_key(c, "sdata", "rise", "zstart", 0, 0)));
+        CHECK(plan.deck.find(table_key(c, "sdata", "rise", "energy", 0, 0)) == std::string::npos);
+    }
+}
+
+TEST_CASE("the device sweeps copy each stack with one gate swept and the other held on", "[session][study]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    REQUIRE(plan.files.count("device_sweep.sp") == 1);
+    const std::string& sweep = plan.files.at("device_sweep.sp");
+    CHECK(sweep.find('{') == std::string::npos);
+    CHECK_THAT(sweep, ContainsSubstring(".lib \"/pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"));
+
+    // pull-down, data gate swept: Z held at VDD, the enable devices on
+    CHECK_THAT(sweep, ContainsSubstring("vc0pdd c0pdd_z 0 'vdd'\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X4_c0pdd c0pdd_z uxtri_sw c0pdd_m 0 nfet l=150000u w=650000u\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X5_c0pdd c0pdd_m uxtri_sw c0pdd_z 0 nfet l=150000u w=650000u\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X6_c0pdd 0 uxtri_vp c0pdd_m 0 nfet l=150000u w=650000u\n"));
+    // pull-up, enable gate swept: Z held at 0, the data device on
+    CHECK_THAT(sweep, ContainsSubstring("vc1pue c1pue_z 0 0\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X8_c1pue c1pue_z 0 c1pue_m uxtri_vp pfet l=150000u w=1e+06u\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X9_c1pue c1pue_m uxtri_gp uxtri_vp uxtri_vp pfet l=150000u w=1e+06u\n"));
+
+    CHECK_THAT(plan.deck, ContainsSubstring("source device_sweep.sp\ndc vsw 0 1.8 0.045\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("let c1_sweep_puenable_i_s40_l0 = abs(i(vc1pue)[40])\n"));
+    CHECK(has(plan.required[0], table_key(0, "sweep", "gate", "v", sweep_points - 1, 0)));
+    CHECK(has(plan.required[1], table_key(1, "sweep", "pddata", "i", 0, 0)));
+    // the sweeps come last, because sourcing them changes the circuit
+    CHECK(plan.deck.find("source device_sweep.sp") > plan.deck.rfind("destroy all"));
+}
+
+TEST_CASE("a session without study steps sources no sweep circuit", "[session][study]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    CHECK(plan.files.empty());
+    CHECK(plan.deck.find("source") == std::string::npos);
+    CHECK(plan.deck.find("study point") == std::string::npos);
 }

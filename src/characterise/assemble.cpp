@@ -38,6 +38,8 @@ CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, do
     // Z goes into the cell as a copy, so every kind that adds to it must come before this line.
     cell.pins.push_back(z);
     assemble_leakage(assembly);
+    assemble_study_point(assembly);
+    assemble_device_sweep(assembly);
 
     CellOutcome& out = assembly.out;
     for (const auto& check : out.checks)

@@ -7,6 +7,7 @@
 #include "deck/session.hpp"
 #include "liberty/model.hpp"
 #include "spice/results.hpp"
+#include "study/study_data.hpp"
 
 namespace uxtri {
 
@@ -25,6 +26,7 @@ struct CellOutcome {
     std::optional<Cell> cell;              // empty when the cell is refused
     std::vector<std::string> errors;       // why it is refused
     std::vector<CheckFigure> checks;
+    std::optional<CellStudy> study;        // when the session ran the study
 };
 
 // Turns one cell's measurements into its Liberty cell. area in um^2.

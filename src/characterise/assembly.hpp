@@ -40,5 +40,7 @@ void assemble_enable_arc(Assembly& assembly);
 void assemble_disable_arc(Assembly& assembly);
 void assemble_energy(Assembly& assembly);
 void assemble_leakage(Assembly& assembly);
+void assemble_study_point(Assembly& assembly);
+void assemble_device_sweep(Assembly& assembly);
 
 }  // namespace uxtri

@@ -1,5 +1,6 @@
 #include "characterise/characterise.hpp"
 
+#include <algorithm>
 #include <atomic>
 #include <fstream>
 #include <iostream>
@@ -17,6 +18,8 @@
 #include "liberty/writer.hpp"
 #include "spice/results.hpp"
 #include "spice/run.hpp"
+#include "study/baseline.hpp"
+#include "study/study_data.hpp"
 
 namespace uxtri {
 
@@ -33,7 +36,7 @@ void say(const std::string& text) {
 
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks) {
+                       ArcSet arcs, bool gate_checks, bool study) {
     SessionRun run;
     SessionSetup& setup = run.setup;
     setup.kit = config.kit;
@@ -48,14 +51,17 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
 
     std::vector<std::string> names;
     for (const auto& spec : cells) {
-        setup.cells.push_back({spec, family_named(spec.family), read_subckt(config.netlist, spec.name)});
+        SessionCell cell{spec, family_named(spec.family), read_subckt(config.netlist, spec.name), {}};
+        if (study) cell.stacks = find_output_stacks(cell.subckt, cell.family, config.pins);
+        setup.cells.push_back(std::move(cell));
         run.areas.push_back(read_lef_area(config.lef, spec.name));
         names.push_back(spec.name);
     }
+    if (study) setup.study_steps = draw_study_steps(cells, config.seed);
 
     const SessionPlan plan = build_session(root, setup);
     say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
-    const RunOutcome outcome = run_ngspice(folder, plan.deck, config.spiceinit);
+    const RunOutcome outcome = run_ngspice(folder, plan.deck, config.spiceinit, plan.files);
 
     const LogReport log = scan_log(outcome.log);
     if (outcome.exit_code != 0)
@@ -84,7 +90,8 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     for (const auto& spec : specs) names.push_back(spec.name);
 
     const auto folder = options.build / "runs" / config.kit / corner_name;
-    const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs);
+    const bool study = options.arcs == ArcSet::all;
+    const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
     const SessionSetup& setup = run.setup;
     const Results& results = run.results;
     const auto& failed = run.failed;
@@ -104,6 +111,14 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
         library.voltage_map.push_back({config.pins.pwell, 0});
     }
 
+    StudyData study_data;
+    study_data.kit = config.kit;
+    study_data.corner = corner_name;
+    study_data.session = library.generator;
+    study_data.vdd = setup.corner.vdd;
+    study_data.seed = config.seed;
+    study_data.study_transients = static_cast<int>(setup.study_steps.size());
+
     std::ostringstream report;
     report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);
     for (int c = 0; c < static_cast<int>(names.size()); ++c) {
@@ -113,6 +128,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
                 say(fmt::format("refused: {}\nrefused: {}: enable state missed at {} points\n", states.front(), names[c],
                                 states.size()));
             say(fmt::format("refused: {}\n", found->second));
+            study_data.refused.push_back(found->second);
             all_passed = false;
             continue;
         }
@@ -133,8 +149,30 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
         }
         if (hidden > 0) say(fmt::format("refused: {}: {} more reasons of the same kinds\n", names[c], hidden));
         if (!outcome.cell) {
+            study_data.refused.push_back(outcome.errors.empty() ? names[c] + ": refused" : outcome.errors.front());
             all_passed = false;
             continue;
+        }
+
+        // The written tables must hold at the study points, or the cell is left out.
+        if (outcome.study) {
+            study_data.cells.push_back(*outcome.study);
+            const auto rows = baseline_rows(*outcome.cell, outcome.study->points);
+            const auto misses = std::count_if(rows.begin(), rows.end(), [](const BaselineRow& row) { return !row.pass; });
+            if (misses > 0) {
+                const BaselineRow& worst = worst_baseline_row(rows);
+                const std::string refusal = fmt::format(
+                    "{}: the tables miss {} of {} study figures by more than {:g}% or {:g} ps, worst the {} arc's {} "
+                    "{} at {:.1f} ps and {:.3f} fF ({:.2f} ps in the table against {:.2f} ps direct){}",
+                    names[c], misses, rows.size(), baseline_bound_pct, baseline_bound_s * 1e12, worst.point.arc,
+                    worst.point.rise ? "rise" : "fall", worst.quantity, worst.point.slew * 1e12,
+                    worst.point.load * 1e15, worst.table * 1e12, worst.direct * 1e12,
+                    worst.problem.empty() ? "" : ": " + worst.problem);
+                say(fmt::format("refused: {}\n", refusal));
+                study_data.refused.push_back(refusal);
+                all_passed = false;
+                continue;
+            }
         }
         library.cells.push_back(*outcome.cell);
     }
@@ -142,6 +180,12 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     {
         std::ofstream out(folder / "checks.txt");
         out << report.str();
+    }
+
+    if (study) {
+        write_study_data(folder / "study.json", study_data);
+        say(fmt::format("{} {}: {} study transients, points and device sweeps in {}\n", config.kit, corner_name,
+                        setup.study_steps.size(), (folder / "study.json").string()));
     }
 
     if (options.arcs != ArcSet::all) {

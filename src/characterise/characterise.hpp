@@ -30,11 +30,11 @@ struct SessionRun {
     std::vector<double> areas;
 };
 
-// Runs the cells (with the grids given) at one corner in folder. Throws Error when the
-// session itself fails.
+// Runs the cells (with the grids given) at one corner in folder, with the study's points and
+// device sweeps when study is set. Throws Error when the session itself fails.
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks = true);
+                       ArcSet arcs, bool gate_checks = true, bool study = false);
 
 // Runs one ngspice session per corner and writes build/liberty/KIT/KIT__CORNER.lib for each
 // corner when every arc was asked for. Returns 0 when every cell of every corner passed.

@@ -90,6 +90,9 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     deck::disable_arc(session);
     deck::energy(session);
     deck::leakage(session);
+    deck::study_point(session);
+    // last, because it loads a circuit of its own
+    deck::device_sweep(session, root);
 
     std::string session_text = read_text(root / "decks/session.sp");
     session.plan.deck = render_template(session_text,

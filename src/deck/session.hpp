@@ -9,6 +9,8 @@
 #include "kit/kit_config.hpp"
 #include "kit/liberty_header.hpp"
 #include "kit/netlist.hpp"
+#include "kit/output_stack.hpp"
+#include "study/points.hpp"
 
 namespace uxtri {
 
@@ -18,12 +20,14 @@ struct SessionCell {
     CellSpec spec;
     Family family;
     Subckt subckt;
+    OutputStacks stacks;       // swept only when the session runs the study
 };
 
 // What one session measures, and the keys each cell's tables are read from.
 struct SessionPlan {
     std::string deck;                                   // the whole session.sp
     std::vector<std::vector<std::string>> required;     // per cell
+    std::map<std::string, std::string> files;           // more files for the run folder, by name
 };
 
 // Everything a session needs to know about the corner.
@@ -41,7 +45,12 @@ struct SessionSetup {
     // The cross-checks hold only on a cell's own grid (the energy one needs its heaviest
     // load), so a session on a few chosen points reports them without refusing the cell.
     bool gate_checks = true;
+    // The study's points and the device sweeps of its closed form; none when empty.
+    std::vector<StudyStep> study_steps;
 };
+
+// Points of the device sweeps, 0 to VDD in equal steps
+constexpr int sweep_points = 41;
 
 // ngspice's default gmin of 1e-12 S carries most of a cell's leakage, so the leakage
 // operating points run at this one, and again at a tenth of it as a check.

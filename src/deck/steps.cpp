@@ -58,10 +58,22 @@ void Session::measure_slew(const std::string& key, const std::string& t, bool ou
 void Session::no_precharge() { steps.global("pcon", 0); steps.global("tpo", 50e-12); }
 
 double Session::settle_for(int load) const {
+    std::vector<double> loads;
+    for (const auto& c : setup.cells) loads.push_back(c.spec.loads[load]);
+    return settle_for(loads);
+}
+
+double Session::settle_for(const std::vector<double>& loads) const {
     double settle = 0;
-    for (const auto& c : setup.cells)
-        settle = std::max(settle, settle_time_constants * c.spec.drive_resistance * c.spec.loads[load]);
+    for (int c = 0; c < n; ++c)
+        settle = std::max(settle, settle_time_constants * setup.cells[c].spec.drive_resistance * loads.at(c));
     return settle + 0.3e-9;
+}
+
+void Session::measure_transition(const std::string& key, const std::string& t, bool out_rise) {
+    const double low = 0.1 * vdd, high = 0.9 * vdd;
+    steps.line(fmt::format("meas tran {0} trig v({1}_z) val={2} {4}=1 targ v({1}_z) val={3} {4}=1", key, t,
+                           number(out_rise ? low : high), number(out_rise ? high : low), out_rise ? "rise" : "fall"));
 }
 
 // A falling active-low enable is ramped with the fall thresholds, so each fixture has its own ramp.

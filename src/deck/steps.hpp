@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <initializer_list>
 #include <sstream>
 #include <string>
@@ -112,10 +113,27 @@ struct Session {
     void measure_slew(const std::string& key, const std::string& t, bool out_rise);
     void no_precharge();
     double settle_for(int load) const;
+    double settle_for(const std::vector<double>& loads) const;     // one per cell
+    void measure_transition(const std::string& key, const std::string& t, bool out_rise);   // 10 to 90% of VDD
     double enable_ramp(int c, double slew, bool turning_on) const;
     double longest_enable_ramp(double slew, bool turning_on) const;
     void measure_z_at(const std::string& key, const std::string& t, double at);
 };
+
+// One transient of the data arcs: A rises at t0 and falls at t1, at one slew, each cell with its
+// own load. measure writes one cell's measurements of one output edge, its window from start to end.
+using EdgeMeasure = std::function<void(int cell, bool out_rise, double start, double end)>;
+void data_step(Session& session, const std::string& title, double slew, const std::vector<double>& loads,
+               const EdgeMeasure& measure);
+
+// One transient of the enable arcs: Z precharged to the other rail, the driver turned on at t0.
+// measure is called with the window of the output edge.
+void enable_step(Session& session, const std::string& title, bool out_rise, double slew,
+                 const std::vector<double>& loads, const EdgeMeasure& measure);
+
+// Delays from the input pin's threshold to Z's, on the edge that gives the output edge
+void measure_data_delay(Session& session, const std::string& key, int cell, bool out_rise);
+void measure_enable_delay(Session& session, const std::string& key, int cell, bool out_rise);
 
 // measurement kinds, in session order
 void capacitance(Session& session);
@@ -124,5 +142,7 @@ void enable_arc(Session& session);
 void disable_arc(Session& session);
 void energy(Session& session);
 void leakage(Session& session);
+void study_point(Session& session);
+void device_sweep(Session& session, const std::filesystem::path& root);
 
 }  // namespace uxtri::deck

@@ -12,7 +12,7 @@
 namespace uxtri {
 
 RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& deck,
-                       const std::vector<std::string>& spiceinit) {
+                       const std::vector<std::string>& spiceinit, const std::map<std::string, std::string>& files) {
     namespace fs = std::filesystem;
     fs::create_directories(folder);
     for (const char* stale : {"results.txt", "ngspice.log"}) fs::remove(folder / stale);
@@ -21,6 +21,11 @@ RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& d
         std::ofstream out(folder / "session.sp");
         out << deck;
         if (!out) throw Error(fmt::format("cannot write {}", (folder / "session.sp").string()));
+    }
+    for (const auto& [name, text] : files) {
+        std::ofstream out(folder / name);
+        out << text;
+        if (!out) throw Error(fmt::format("cannot write {}", (folder / name).string()));
     }
     {
         std::ofstream out(folder / ".spiceinit");

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -11,10 +12,11 @@ struct RunOutcome {
     std::string log;
 };
 
-// Runs ngspice in batch mode on deck inside folder, one thread, and returns its log.
-// The folder is emptied of an earlier session's results first.
+// Runs ngspice in batch mode on deck inside folder, one thread, and returns its log. files are
+// written beside the deck. The folder is emptied of an earlier session's results first.
 RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& deck,
-                       const std::vector<std::string>& spiceinit);
+                       const std::vector<std::string>& spiceinit,
+                       const std::map<std::string, std::string>& files = {});
 
 // The log lines around the first line that contains needle, for an error message.
 std::string log_excerpt(const std::string& log, const std::string& needle, int context = 4);

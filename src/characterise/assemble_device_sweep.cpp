@@ -1,0 +1,61 @@
+#include <algorithm>
+
+#include <fmt/format.h>
+
+#include "characterise/assembly.hpp"
+#include "deck/session.hpp"
+
+namespace uxtri {
+
+namespace {
+
+// "2 x sky130_fd_pr__nfet_01v8 l=150000u w=650000u"; the junction areas and perimeters are left out
+std::string describe(const StackLevel& level) {
+    std::vector<std::string> kinds;
+    std::vector<int> counts;
+    for (const auto& device : level.devices) {
+        std::string text = device.model;
+        for (const auto& [name, value] : device.params)
+            if (name != "ad" && name != "as" && name != "pd" && name != "ps") text += fmt::format(" {}={}", name, value);
+        const auto found = std::find(kinds.begin(), kinds.end(), text);
+        if (found == kinds.end()) {
+            kinds.push_back(text);
+            counts.push_back(1);
+        } else {
+            ++counts[found - kinds.begin()];
+        }
+    }
+    std::string out;
+    for (std::size_t k = 0; k < kinds.size(); ++k) out += fmt::format("{}{} x {}", k ? "; " : "", counts[k], kinds[k]);
+    return out;
+}
+
+}  // namespace
+
+void assemble_device_sweep(Assembly& assembly) {
+    const SessionSetup& setup = assembly.setup;
+    if (setup.study_steps.empty() || !assembly.out.study) return;
+    const OutputStacks& stacks = setup.cells[assembly.c].stacks;
+    const Results& r = assembly.r;
+
+    for (const OutputStack* stack : {&stacks.pull_down, &stacks.pull_up}) {
+        StackSweeps sweeps;
+        sweeps.side = stack->pull_up ? "pull_up" : "pull_down";
+        sweeps.rail = stack->rail;
+        sweeps.data_gate = stack->data_level().gate;
+        sweeps.enable_gate = stack->enable_level().gate;
+        sweeps.data_devices = describe(stack->data_level());
+        sweeps.enable_devices = describe(stack->enable_level());
+        const std::string side = stack->pull_up ? "pu" : "pd";
+        for (int k = 0; k < sweep_points; ++k) {
+            const double gate = r.at(assembly.key("sweep", "gate", "v", k, 0));
+            sweeps.data.gate.push_back(gate);
+            sweeps.enable.gate.push_back(gate);
+            sweeps.data.current.push_back(r.at(assembly.key("sweep", side + "data", "i", k, 0)));
+            sweeps.enable.current.push_back(r.at(assembly.key("sweep", side + "enable", "i", k, 0)));
+        }
+        assembly.out.study->stacks.push_back(std::move(sweeps));
+    }
+}
+
+}  // namespace uxtri
