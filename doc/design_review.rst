@@ -248,10 +248,14 @@ Second review
      - Two of the hand methods add the Z capacitance on top of an index that already
        holds it. At ebufn_1's lightest index of 2.8 fF, Z's 1.55 fF would make the load
        55% too large.
-     - Not built yet. The methods must take as their load the external capacitor, which
-       is the index less the written Z capacitance. The hand-calculation test starts
-       from an index of which Z is a large part.
-     - The hand methods, not built yet (``uxtri:methods`` in ``signoff/pending``).
+     - The closed form takes the index itself as C_L, because the index already holds
+       Z. A method that adds Z to its load must take as that load the external
+       capacitor, which is the index less the written Z capacitance. Each method's
+       hand-calculation test starts from an index of which Z is a large part.
+     - "the closed form by hand, from an index that is mostly Z capacitance" in
+       ``tests/test_study.cpp`` (an index of 10 fF with 6 fF of Z gives 16.79 ps, where
+       the index less Z would give 6.72 ps and plus Z 26.87 ps). The other two methods
+       are not built yet (``uxtri:methods`` in ``signoff/pending``).
    * - S2
      - not rated
      - The library carried no ``internal_power``, so it gave no switching energy.
@@ -570,7 +574,65 @@ kits' own*.
        inverting edge moves Z before the input reaches 50%. The same probes found every
        point within the bound at the midpoints of sg13g2's load intervals 2 to 11 on the
        grid slews, and at its slew midpoints below 0.7 ns.
-     - Not mended here. The study of the next issue draws points off the grid in both
-       axes and gates on 5% or 2 ps, and the grids gain slews where it misses
-       (``uxtri:study``).
-     - Left as it is, until the study gates it.
+     - Mended with the study (R28): sky130_fd_sc_hd gained the slews 0.95 and 1.3 ns and
+       two loads in its lowest intervals, sg13g2_stdcell the slews 1.75 and 2.25 ns.
+     - The slew-midpoint probes of R28.
+
+The study
+---------
+
+The study draws 20 points per cell, arc and output edge off the grid, simulates them in
+the characterise session, and gates the written tables on them (*The study and its hand
+methods*). The probes below ran ``build/uxtri characterise``, ``build/uxtri study`` and
+``build/uxtri between --root`` (on copies of the project whose slews were geometric
+midpoints of the grid's slew intervals) while the change was written, starting from
+commit 62e9ba8, on the grids that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - R28
+     - serious
+     - On the grids of R27 the study's own points passed, but only just: sg13g2's worst
+       was einvn_4's enable rise delay at 1.678 ns and 17.57 fF, 4.26 ps in the table
+       against 6.26 ps direct (-1.999 ps, 0.999 of the bound). The R27 misses stood
+       between the slowest slews. Adding only the slews 0.95 and 1.3 ns to sky130_fd_sc_hd
+       left einvp_2's enable fall delay at 1.40 ns and 4.43 fF 2.25 ps off, so the cause
+       there lay on the load axis, whose lowest intervals were a ratio of 1.4 wide.
+     - sg13g2_stdcell gained the slews 1.75 and 2.25 ns (thirteen slews).
+       sky130_fd_sc_hd gained the slews 0.95 and 1.3 ns (twelve) and a load in each of
+       its two lowest intervals of every cell (twelve loads, a ratio of 1.19 at most
+       there).
+     - Slew-midpoint probes on the new grids: sky130_fd_sc_hd 384 of 384 points between
+       0.49 and 1.40 ns within the bound (worst einvp_2 enable fall at 0.68 ns and
+       4.04 fF, -0.84 ps, 0.42 of the bound), sg13g2_stdcell 192 of 192 between 0.94 and
+       2.37 ns (worst einvn_4 enable rise at 1.28 ns and 17.07 fF, -1.93 ps, 0.89 of the
+       bound). The study gate then held with its worst at 0.71 (sky130_fd_sc_hd) and 0.57
+       (sg13g2_stdcell) of the bound.
+   * - R29
+     - minor
+     - The seed's 20 points an edge did not land where R27's probes had found the
+       misses, so the gate alone would have passed the old grids. A drawn gate finds a
+       local fault only by chance.
+     - None in the gate, whose points stay fixed by the seed. The grids were mended from
+       the probes instead.
+     - Left as it is. The between run covers the grid slews and the slowest load
+       midpoints, and the probes above are not part of CI.
+   * - R30
+     - minor
+     - A fit of the device sweeps cannot tell copies that miss a parallel device or
+       swap a gate from a weaker stack. Copies of ebufn_8's pull-down with one of its eight
+       data devices missing would simply fit a lower beta, and no check would fail.
+     - Before the sweep, the session drives each cell enabled against Z held at the
+       far rail, which is the sweep's last point, and both copies of each stack must draw
+       the cell's own current within 1%.
+     - "sweep copies that draw twice the cell's own stack current refuse the cell" in
+       ``tests/test_assemble.cpp``, just inside and just outside 1%. In the probes the
+       copies agreed with every cell within 0.001%.
+

@@ -82,6 +82,7 @@ double plausible(const MeasureKey& k) {
         // the square law from Vt0 = 0.5 V, beta = 1 mA/V^2
         const double gate = vdd * k.slew / (sweep_points - 1);
         if (k.edge == "gate") return gate;
+        if (k.edge.starts_with("cell")) return 0.5e-3 * 1.3 * 1.3;
         return gate > 0.5 ? 0.5e-3 * (gate - 0.5) * (gate - 0.5) : 0.0;
     }
     if (k.arc == "dsheet") return 45 * ps;
@@ -616,4 +617,36 @@ TEST_CASE("a study point whose enable start state or end level is wrong refuses 
     out = data.run();
     CHECK_FALSE(out.cell);
     CHECK_THAT(out.errors.front(), ContainsSubstring("study point 0"));
+}
+
+TEST_CASE("sweep copies that draw twice the cell's own stack current refuse the cell", "[assemble][study]") {
+    // the copies' last point is 0.5 mA/V^2 x 1.3^2 V^2 = 845 uA; the cell itself gives half, then 1% less
+    for (const double share : {0.5, 0.989, 0.991}) {
+        Bench bench(study_setup());
+        bench.set("sweep", "cellpu", "i", 0, 0, share * 0.5e-3 * 1.3 * 1.3);
+        const CellOutcome out = bench.run();
+        const CheckFigure* check =
+            check_named(out, "pull-up stack current at |Vgs| = VDD, enable gate swept on the copies, against the cell itself");
+        REQUIRE(check);
+        CHECK_THAT(check->value, WithinRel(845, 1e-9));
+        CHECK(check->passed == (share > 0.99));
+        CHECK(out.cell.has_value() == (share > 0.99));
+    }
+}
+
+TEST_CASE("a 10 to 90% transition out of its hand bounds against the slew refuses the cell", "[assemble][study]") {
+    // 20 to 80% thresholds: a linear edge gives 0.8 / 0.6 = 1.333 and an exponential
+    // ln 9 / ln 4 = 1.585, so the bounds are 0.9 x 1.333 = 1.2 and 1.5 x 1.585 = 2.377 times the
+    // 50 ps slew, 60 ps and 118.9 ps.
+    for (const auto& [transition, passes] :
+         {std::pair{80 * ps, true}, {59.9 * ps, false}, {60.1 * ps, true}, {118.8 * ps, true}, {119.0 * ps, false},
+          {160 * ps, false}, {-80 * ps, false}}) {
+        Bench bench(study_setup());
+        const StudyStep& step = bench.setup.study_steps[2];
+        bench.set("sdata", step.rise ? "rise" : "fall", "trans", step.index, 0, transition);
+        const CellOutcome out = bench.run();
+        INFO(transition / ps);
+        CHECK(out.cell.has_value() == passes);
+        if (!passes) CHECK_THAT(out.errors.front(), ContainsSubstring("10 to 90% transition"));
+    }
 }

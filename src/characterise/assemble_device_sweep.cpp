@@ -4,6 +4,7 @@
 
 #include "characterise/assembly.hpp"
 #include "deck/session.hpp"
+#include "spice/checks.hpp"
 
 namespace uxtri {
 
@@ -54,6 +55,16 @@ void assemble_device_sweep(Assembly& assembly) {
             sweeps.data.current.push_back(r.at(assembly.key("sweep", side + "data", "i", k, 0)));
             sweeps.enable.current.push_back(r.at(assembly.key("sweep", side + "enable", "i", k, 0)));
         }
+
+        // the copies at their last point against the cell itself
+        const double cell_current = r.at(assembly.key("sweep", "cell" + side, "i", 0, 0));
+        for (const SweepCurve* curve : {&sweeps.data, &sweeps.enable})
+            assembly.out.checks.push_back(
+                {setup.cells[assembly.c].spec.name,
+                 fmt::format("{} stack current at |Vgs| = VDD, {} gate swept on the copies, against the cell itself",
+                             stack->pull_up ? "pull-up" : "pull-down", curve == &sweeps.data ? "data" : "enable"),
+                 curve->current.back() * 1e6, cell_current * 1e6, "uA",
+                 within(curve->current.back(), cell_current, stack_current_check_pct, 0)});
         assembly.out.study->stacks.push_back(std::move(sweeps));
     }
 }

@@ -1,9 +1,27 @@
+#include <cmath>
+#include <utility>
+
 #include <fmt/format.h>
 
 #include "characterise/assembly.hpp"
 #include "spice/checks.hpp"
 
 namespace uxtri {
+
+namespace {
+
+// Hand bounds on the 10 to 90% transition over the slew at the library's thresholds (20 to
+// 80% in both kits): a linear edge gives 0.8 / 0.6 = 1.33 and an RC exponential ln 9 / ln 4 =
+// 1.58. A factor of 2 in either figure, or a negative one, falls outside.
+std::pair<double, double> transition_ratio_bounds(const LibertyHeader& h, bool rise) {
+    const double lower = (rise ? h.slew_lower_threshold_pct_rise : h.slew_lower_threshold_pct_fall) / 100;
+    const double upper = (rise ? h.slew_upper_threshold_pct_rise : h.slew_upper_threshold_pct_fall) / 100;
+    const double linear = 0.8 / (upper - lower);
+    const double exponential = std::log(9.0) / std::log((1 - lower) / (1 - upper));
+    return {0.9 * linear, 1.5 * exponential};
+}
+
+}  // namespace
 
 void assemble_study_point(Assembly& assembly) {
     const SessionSetup& setup = assembly.setup;
@@ -33,6 +51,16 @@ void assemble_study_point(Assembly& assembly) {
             continue;
         }
 
+        const double measured_slew = r.at(key("slew")), transition = r.at(key("trans"));
+        const auto [low, high] = transition_ratio_bounds(setup.header, step.rise);
+        if (!(transition >= low * measured_slew && transition <= high * measured_slew)) {
+            assembly.out.errors.push_back(fmt::format(
+                "{}: {} 10 to 90% transition of {:.2f} ps is not {:.2f} to {:.2f} times its slew of {:.2f} ps "
+                "(output {}, study point {})",
+                spec.name, arc_name, transition * 1e12, low, high, measured_slew * 1e12, edge, step.index));
+            continue;
+        }
+
         StudyMeasure point;
         point.arc = step.arc;
         point.rise = step.rise;
@@ -40,8 +68,8 @@ void assemble_study_point(Assembly& assembly) {
         point.slew = step.slew;
         point.load = step.loads.at(assembly.c);
         point.delay = r.at(key("delay"));
-        point.table_slew = table_transition(setup.header, r.at(key("slew")));
-        point.transition = r.at(key("trans"));
+        point.table_slew = table_transition(setup.header, measured_slew);
+        point.transition = transition;
         study.points.push_back(point);
     }
     assembly.out.study = std::move(study);

@@ -13,6 +13,7 @@ constexpr double energy_check_pct = 5;
 constexpr double leakage_check_pct = 5;
 constexpr double settled_pct = 2;
 constexpr double pin_energy_floor = 0.2e-15;
+constexpr double stack_current_check_pct = 1;
 
 // One cell on its way from the session's results to its Liberty cell
 struct Assembly {

@@ -63,8 +63,7 @@ void data_arc(Session& session) {
     for (std::size_t i = 0; i < slews.size(); ++i)
         for (std::size_t j = 0; j < loads0.size(); ++j) {
             const int si = static_cast<int>(i), lj = static_cast<int>(j);
-            std::vector<double> loads;
-            for (const auto& cell : setup.cells) loads.push_back(cell.spec.loads[j]);
+            const std::vector<double> loads = session.grid_loads(lj);
             data_step(session, fmt::format("data arcs, slew {} load {}", si, lj), slews[i], loads,
                       [&](int c, bool out_rise, double start, double end) {
                           const std::string t = tag(c);

@@ -59,6 +59,31 @@ void device_sweep(Session& session, const std::filesystem::path& root) {
          {"temp", number(setup.corner.temp)}, {"vdd", number(session.vdd)}, {"stacks", stacks}},
         "decks/device_sweep.sp");
 
+    // Second simulation of the sweeps' last point: the cell itself, enabled and driving against
+    // Z held at the other rail, so both gates of one stack are fully on with VDD across it.
+    for (const bool pull_up : {false, true}) {
+        steps.begin(fmt::format("{} stack current of the cells themselves, Z held at {}",
+                                pull_up ? "pull-up" : "pull-down", pull_up ? "0" : "VDD"));
+        session.no_precharge();
+        for (int c = 0; c < session.n; ++c) {
+            FixtureState s;
+            const bool driven_high = pull_up;
+            s.a0 = s.a1 = driven_high != setup.cells[c].family.inverting ? 1 : 0;
+            s.rh = 0.01;
+            s.h0 = s.h1 = pull_up ? 0.0 : session.vdd;
+            s.idx = setup.cells[c].spec.loads.front();
+            steps.fixture(c, s);
+        }
+        steps.run(session.all_saves({"i(v@h)"}), "op");
+        for (int c = 0; c < session.n; ++c) {
+            const std::string key = table_key(c, "sweep", fmt::format("cell{}", side_name(pull_up)), "i", 0, 0);
+            steps.line(fmt::format("let {} = abs(i(v{}h))", key, tag(c)));
+            steps.print(key);
+            session.need(c, key);
+        }
+        steps.end();
+    }
+
     steps.begin("device sweeps of the output stacks, |Vds| = VDD");
     steps.line("source device_sweep.sp");
     steps.line(fmt::format("dc vsw 0 {} {}", number(session.vdd), number(session.vdd / (sweep_points - 1))));

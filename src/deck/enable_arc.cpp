@@ -55,8 +55,7 @@ void enable_arc(Session& session) {
             for (int out_rise = 0; out_rise < 2; ++out_rise) {
                 const int si = static_cast<int>(i), lj = static_cast<int>(j);
                 const std::string edge = out_rise ? "rise" : "fall";
-                std::vector<double> loads;
-                for (const auto& cell : setup.cells) loads.push_back(cell.spec.loads[j]);
+                const std::vector<double> loads = session.grid_loads(lj);
                 enable_step(session, fmt::format("enable arcs, output {}, slew {} load {}", edge, si, lj), out_rise,
                             slews[i], loads, [&](int c, bool rise, double start, double end) {
                                 const std::string t = tag(c);

@@ -57,11 +57,13 @@ void Session::measure_slew(const std::string& key, const std::string& t, bool ou
 
 void Session::no_precharge() { steps.global("pcon", 0); steps.global("tpo", 50e-12); }
 
-double Session::settle_for(int load) const {
+std::vector<double> Session::grid_loads(int load) const {
     std::vector<double> loads;
     for (const auto& c : setup.cells) loads.push_back(c.spec.loads[load]);
-    return settle_for(loads);
+    return loads;
 }
+
+double Session::settle_for(int load) const { return settle_for(grid_loads(load)); }
 
 double Session::settle_for(const std::vector<double>& loads) const {
     double settle = 0;

@@ -112,6 +112,7 @@ struct Session {
     std::vector<std::string> all_saves(std::initializer_list<const char*> what) const;
     void measure_slew(const std::string& key, const std::string& t, bool out_rise);
     void no_precharge();
+    std::vector<double> grid_loads(int load) const;                // every cell's load of one index
     double settle_for(int load) const;
     double settle_for(const std::vector<double>& loads) const;     // one per cell
     void measure_transition(const std::string& key, const std::string& t, bool out_rise);   // 10 to 90% of VDD

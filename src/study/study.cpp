@@ -21,6 +21,9 @@ namespace {
 const char* const sides[] = {"pull_down", "pull_up"};
 const char* const roles[] = {"data", "enable"};
 
+// Input slew bands of the breakdown, s
+constexpr double slew_bands[] = {0, 0.1e-9, 0.3e-9, 1e-9, 1e-6};
+
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
 std::string percent(double share) { return fmt::format("{:.1f}%", 100 * share); }
@@ -56,6 +59,24 @@ std::string method_tables(const MethodErrors& method) {
             if (e.cell == cell && e.arc == arc && e.edge == edge) errors.push_back(e.error);
         const ErrorSummary s = summarize(errors);
         text += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} |\n", cell, arc, edge, s.count, s.count_apart,
+                            s.median_abs_relative ? percent(*s.median_abs_relative) : "none",
+                            s.worst_relative ? fmt::format("{:+.1f}%", 100 * *s.worst_relative) : "none",
+                            s.share_within_20_percent ? percent(*s.share_within_20_percent) : "none");
+    }
+
+    // The closed form assumes a step input, so its error is also given against the input slew.
+    text += "\n| Input slew | Points | Apart | Median abs. | Worst | Within 20% |\n|---|---:|---:|---:|---:|---:|\n";
+    for (std::size_t band = 0; band + 1 < std::size(slew_bands); ++band) {
+        std::vector<PointError> errors;
+        for (const auto& e : method.entries)
+            if (e.slew >= slew_bands[band] && e.slew < slew_bands[band + 1]) errors.push_back(e.error);
+        if (errors.empty()) continue;
+        const ErrorSummary s = summarize(errors);
+        const bool last = band + 2 == std::size(slew_bands);
+        text += fmt::format("| {} | {} | {} | {} | {} | {} |\n",
+                            last ? fmt::format("{:g} ns and over", slew_bands[band] * 1e9)
+                                 : fmt::format("{:g} to {:g} ns", slew_bands[band] * 1e9, slew_bands[band + 1] * 1e9),
+                            s.count, s.count_apart,
                             s.median_abs_relative ? percent(*s.median_abs_relative) : "none",
                             s.worst_relative ? fmt::format("{:+.1f}%", 100 * *s.worst_relative) : "none",
                             s.share_within_20_percent ? percent(*s.share_within_20_percent) : "none");
@@ -122,7 +143,7 @@ StudyResult run_study(const StudyData& data, const Library& written) {
                         : fmt::format("{}: {}", cell.name, row.problem));
             auto& method = row.quantity == "delay" ? table_delay : table_slew;
             if (row.problem.empty())
-                method.entries.push_back({cell.name, row.point.arc, edge_name(row.point.rise),
+                method.entries.push_back({cell.name, row.point.arc, edge_name(row.point.rise), row.point.slew,
                                           point_error(row.table, row.direct, row.point.delay, row.point.slew)});
         }
 
@@ -130,7 +151,7 @@ StudyResult run_study(const StudyData& data, const Library& written) {
         const CellFits fits = fit_cell(cell, data.vdd);
         result.fits[cell.name] = fits;
         for (const auto& point : cell.points)
-            closed_form.entries.push_back({cell.name, point.arc, edge_name(point.rise),
+            closed_form.entries.push_back({cell.name, point.arc, edge_name(point.rise), point.slew,
                                            point_error(closed_form_transition(fits, point, data.vdd), point.transition,
                                                        point.delay, point.slew)});
     }

@@ -30,6 +30,7 @@ struct MethodErrors {
     std::string compared_with;    // "50% delay"
     struct Entry {
         std::string cell, arc, edge;
+        double slew = 0;          // s, input
         PointError error;
     };
     std::vector<Entry> entries;

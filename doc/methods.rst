@@ -1,0 +1,123 @@
+The study and its hand methods
+==============================
+
+The study asks how far a hand calculation of a three-state driver's timing can be
+trusted. Every kit's characterise session draws points off its own grid, simulates
+them directly beside the grid, and sweeps the devices of each cell's output stacks.
+``uxtri study`` then sets each method's prediction against the direct run and writes
+``reports/study_KIT_CORNER.md``. The written Liberty tables go through the same
+comparison as the study's baseline, and that row is an accuracy gate.
+
+This release has the first of the three methods, the closed form for rise and fall
+times. The delay-against-load line and the switching-charge model will use the same
+points and the same report.
+
+Study points
+------------
+
+For every cell, arc (data and enable) and output edge, 20 points are drawn
+log-uniformly inside the cell's grid, from the seed of ``cells/KIT.toml``. A point
+within 2% of a grid value on both axes is drawn again, up to 100 times, and the
+session fails when the grid leaves nothing else to draw. The fixtures of one
+transient share one input ramp, so each step draws one slew for every cell and then
+one load per cell. When that slew lies within 2% of a grid slew, only the load is
+drawn again. A kit therefore gets 80 study transients per corner: 20 for each of
+the data rise, data fall, enable rise and enable fall steps.
+
+Each point is simulated as the grid is (the same fixture, ramp and window), and
+measures three figures of its own output edge:
+
+===================  ==================================================
+figure               definition
+===================  ==================================================
+delay                input 50% to output 50%, as ``cell_rise`` and ``cell_fall``
+table slew           the library's slew thresholds (20% to 80%), as the tables
+transition           10% to 90% of VDD, which the closed form predicts
+===================  ==================================================
+
+An enable point must start at the precharge rail and every point must settle at
+the end of its window, as at the grid points, or the cell is refused. The transition
+must also lie between 1.2 and 2.38 times the table slew, because a linear edge gives
+0.8 / 0.6 = 1.33 and an RC edge ln 9 / ln 4 = 1.58 between the two pairs of
+thresholds. That catches a factor of 2 or a wrong sign in either figure.
+
+Errors are predicted less direct, in ps and relative to the larger of the direct
+figure and 2 ps. A point whose direct delay is under a tenth of its input slew is
+counted apart and shown in ps only, because near-zero delays at slow slews have no
+useful relative error. The report gives, for each method, the count, the median and
+90th percentile of the absolute relative error, the worst error, the share within
+20% and a histogram in 5% bins, then the same by cell, arc and edge and by input
+slew. The histograms gate nothing.
+
+The baseline gate
+-----------------
+
+At every study point the written table is looked up as OpenSTA does (bilinear,
+extrapolated from the end interval) for both the delay and the table slew, and must
+lie within 5% or 2 ps of the direct run. ``uxtri characterise`` leaves a cell that
+misses out of the written library and names it with its worst point, and ``uxtri
+study`` then fails. The grids were given more points where the probes of R27 in the
+design review found misses, until the gate held there with margin.
+
+Output stacks and device sweeps
+-------------------------------
+
+The kit reader follows the netlist from Z to each rail. Every position of the stack
+is the set of devices in parallel between two nets with one gate, and each stack
+must have exactly two positions. The gate of one must be the data pin or a net that
+a device gated by the data pin drives (the inner inverter of ebufn), and the other
+the enable pin or a net that it drives. Anything else is refused with the cell's
+name.
+
+The session copies exactly those devices, with the model and every parameter as
+the netlist writes them, into a circuit of its own (``decks/device_sweep.sp``),
+which it sources after its last transient so that no transient evaluates the
+copies. Each stack is copied twice, once with the data gate swept and once with the
+enable gate swept, while the other gate is held on and the full supply lies across
+the stack. One DC sweep of 41 points from 0 to VDD sets |Vgs| of every copy.
+
+Before the sweep, the cell itself is driven enabled against Z held at the far rail,
+which is the sweep's last point, and both copies of each stack must draw that
+current within 1%. That catches a missed parallel device, a wrong width or a swapped
+gate in the copies. In the probes of this change the two agreed to better than 0.001%
+on every cell (design review R30).
+
+The square law I = (beta/2)(|Vgs| - Vt0)^2 is fitted to each sweep over |Vgs| from
+VDD/2 to VDD, where the square root of the current is a straight line in |Vgs|. A
+line by least squares through the 21 points of that window gives Vt0 and beta.
+beta is that of the series pair, so it already carries the share of the device that
+is held on.
+
+Closed form
+-----------
+
+"Operating speed: analysis of delay time and clock frequency", section 6.1.4,
+"Calculation of rise and fall time", gives the 10% to 90% times of a stage that
+drives C_L from a step input:
+
+.. math::
+
+   t_f = \frac{2 C_L}{\beta_n (V_{DD} - V_{tn0})}
+         \left\{ \frac{V_{tn0} - 0.1 V_{DD}}{V_{DD} - V_{tn0}}
+         + \frac{1}{2} \ln\frac{1.9 V_{DD} - 2 V_{tn0}}{0.1 V_{DD}} \right\}
+
+   t_r = \frac{2 C_L}{\beta_p (V_{DD} + V_{tp0})}
+         \left\{ \frac{-V_{tp0} - 0.1 V_{DD}}{V_{DD} + V_{tp0}}
+         + \frac{1}{2} \ln\frac{1.9 V_{DD} + 2 V_{tp0}}{0.1 V_{DD}} \right\}
+
+The first term is the time in saturation from 0.9 VDD to VDD - Vt0, the second the
+time in the linear region down to 0.1 VDD. We use it as follows:
+
+* The falling output takes the pull-down stack's fit and the rising output the
+  pull-up's, with Vtp0 negative.
+* The data arc takes the fits with the data gate swept, and the enable arc those
+  with the enable gate swept, because the enable arc switches the other device.
+* C_L is the load index, which is ``total_output_net_capacitance`` and so already
+  holds the Z capacitance (design review S1). Adding Z again would make the load of
+  ebufn_1's lightest index 55% too large.
+* Nothing corrects for the input slew, so the study shows how the error grows as
+  the input slows down.
+* The disable arc has no hand method.
+
+The formula holds only for 0.1 VDD < Vt0 < 0.9 VDD, and the prediction fails outside
+that range.

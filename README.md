@@ -2,7 +2,7 @@
 
 Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
 
-This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. What is not built yet (the other corners of both kits, the three hand-calculation methods and the study, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep the devices of each cell's output stacks. `build/uxtri study` sets the closed form for rise and fall times against those direct runs and holds the written tables to them (`doc/methods.rst`, `reports/`). What is not built yet (the other corners of both kits, the other two hand-calculation methods, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
@@ -11,8 +11,9 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | what | command |
 |---|---|
 | the main job: characterise the default kit and corner | `make characterise` |
-| the tests: unit tests, then for every kit the rebuilt sample, the between-points run, signoff and the recheck stand-in, then the pending list | `make check` |
-| one kit alone: characterise it, or run its whole check | `make characterise KIT=sg13g2`, `make check-kit KIT=sg13g2` |
+| the tests: unit tests, then for every kit the rebuilt sample with its study, the between-points run, signoff and the recheck stand-in, then the pending list | `make check` |
+| one kit alone: characterise it, study it, or run its whole check | `make characterise KIT=sg13g2`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
+| the committed study reports, from a clean tree after `make characterise` | `make reports KIT=sg13g2` |
 
 The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, each with its typical corner (`CORNER_sky130hd`, `CORNER_sg13g2`). `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the two kits' sessions side by side, one core each, and signoff one kit after the other. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
 
@@ -24,16 +25,19 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 
 One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
+`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It prints each method's error histogram and writes `reports/study_KIT_CORNER.md` (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps, and the characterise session has then already left that cell out of the library.
+
 `build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `kit` (Liberty header, netlist, LEF, kit configuration), `deck` (session deck), `spice` (ngspice run, results, checks), `liberty` (tables, writer, reader and lookup), `recheck` (recheck, between-points run, pending list) |
-| `decks/` | SPICE templates of the session and the per-cell fixture |
+| `src/` | C++ sources: `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form), `study` (points, statistics, baseline, report), `recheck` (recheck, between-points run, pending list) |
+| `decks/` | SPICE templates of the session, the per-cell fixture, the device sweeps and the held-start check |
+| `reports/` | the study reports, one per kit and corner |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
 | `tests/` | Catch2 tests, `cases/` (inputs written here), `fixtures/` (files taken from signoff's runs), `faults/` (planted faults) |
-| `doc/` | the disable-arc definition, our tables against the kits' own, and the design review table |
+| `doc/` | the disable-arc definition, the study and its methods, our tables against the kits' own, and the design review table |
