@@ -13,47 +13,48 @@ The gate holds on both kits:
 ==============  ===============  ========  ===========  ==========================
 kit             corner           entries   median       by cell
 ==============  ===============  ========  ===========  ==========================
-sky130_fd_sc_hd tt_025C_1v80     3200      14.1%        ebufn_1 6.7%, einvp_2
-                                                        10.8%, einvn_4 13.8%,
-                                                        ebufn_8 30.5%
-sg13g2_stdcell  typ_1p20V_25C    2002      5.2%         ebufn_2 3.4%, einvn_4 7.2%
+sky130_fd_sc_hd tt_025C_1v80     4608      15.0%        ebufn_1 7.9%, einvp_2
+                                                        11.8%, einvn_4 14.1%,
+                                                        ebufn_8 29.2%
+sg13g2_stdcell  typ_1p20V_25C    2366      5.2%         ebufn_2 3.4%, einvn_4 7.4%
 ==============  ===============  ========  ===========  ==========================
 
-The sky130_fd_sc_hd figures come from the four-cell signoff run of the design review
-(commit a25b845). The sg13g2_stdcell figures come from ``signoff run
-signoff/sg13g2.toml`` at commit 42df47a, and the
-per-cell medians and the offsets below are computed from its
-``build/signoff/sg13g2/models/reference.typ_1p20V_25C.csv``.
+The figures come from the signoff runs of the fresh-clone CI run of commit a2bf570,
+whose grids are 12 slews by 12 loads (sky130_fd_sc_hd) and 13 by 13 (sg13g2_stdcell).
+The per-cell medians and the offsets below are computed from its
+``build/signoff/KIT/models/reference.CORNER.csv``, with the percentiles interpolated
+between ranks. On the earlier grids of 10 by 10 and 11 by 13 the medians were 14.1% and
+5.2% (commits a25b845 and 42df47a).
 
 sg13g2_stdcell offsets
 ----------------------
 
 Our IHP tables are faster than the kit's almost everywhere. The offset (ours less the
-kit's, in ps) per arc and edge over the session's grid of 11 slews by 13 loads is given
+kit's, in ps) per arc and edge over the session's grid of 13 slews by 13 loads is given
 below as the median with the 10th and 90th percentiles. Only entries inside the kit's
 range are counted, and the kit ships no enable fall table for einvn_4.
 
 =========  =========  ===============  ==============  ==================  =============
 cell       arc        table            median (ps)     10% to 90% (ps)     median error
 =========  =========  ===============  ==============  ==================  =============
-ebufn_2    A to Z     cell_rise        -10.2           -13.3 to 0.9        2.0%
-ebufn_2    A to Z     cell_fall        -3.4            -22.9 to 3.2        2.2%
-ebufn_2    A to Z     rise_transition  -9.6            -14.5 to -7.2       6.6%
-ebufn_2    A to Z     fall_transition  -2.3            -16.0 to 0.7        1.7%
-ebufn_2    TE_B to Z  cell_rise        -12.3           -73.7 to 7.4        4.8%
-ebufn_2    TE_B to Z  cell_fall        -48.3           -511.8 to -14.6     20.3%
-ebufn_2    TE_B to Z  rise_transition  -7.8            -41.8 to 35.4       6.3%
-ebufn_2    TE_B to Z  fall_transition  3.3             -16.9 to 11.0       4.6%
-einvn_4    A to Z     cell_rise        -4.4            -61.5 to 30.6       6.4%
-einvn_4    A to Z     cell_fall        5.9             -61.6 to 56.2       9.2%
-einvn_4    A to Z     rise_transition  -7.8            -64.0 to 23.8       7.1%
-einvn_4    A to Z     fall_transition  1.7             -69.4 to 44.7       12.2%
-einvn_4    TE_B to Z  cell_rise        -13.6           -73.1 to 7.6        5.2%
-einvn_4    TE_B to Z  rise_transition  -6.8            -41.6 to 42.1       7.1%
+ebufn_2    A to Z     cell_rise        -9.7            -13.3 to 3.2        1.9%
+ebufn_2    A to Z     cell_fall        -3.4            -22.9 to 4.1        2.1%
+ebufn_2    A to Z     rise_transition  -9.7            -14.4 to -7.2       6.5%
+ebufn_2    A to Z     fall_transition  -2.3            -16.0 to 0.6        1.7%
+ebufn_2    TE_B to Z  cell_rise        -14.5           -95.4 to 7.1        4.8%
+ebufn_2    TE_B to Z  cell_fall        -47.6           -509.7 to -15.0     19.2%
+ebufn_2    TE_B to Z  rise_transition  -7.2            -51.3 to 41.6       6.7%
+ebufn_2    TE_B to Z  fall_transition  3.6             -16.7 to 12.2       4.7%
+einvn_4    A to Z     cell_rise        -4.2            -62.2 to 38.6       6.7%
+einvn_4    A to Z     cell_fall        9.7             -68.5 to 64.3       9.4%
+einvn_4    A to Z     rise_transition  -7.6            -79.9 to 28.4       7.4%
+einvn_4    A to Z     fall_transition  2.5             -81.2 to 52.0       13.0%
+einvn_4    TE_B to Z  cell_rise        -15.1           -107.3 to 6.9       5.2%
+einvn_4    TE_B to Z  rise_transition  -6.0            -50.4 to 49.2       7.2%
 =========  =========  ===============  ==============  ==================  =============
 
 ebufn_2's A to Z rise is the offset that was first seen: a nearly constant 10 ps below
-the kit, with 90% of the entries between -13.3 and 0.9 ps. The wide spreads of einvn_4
+the kit, with 80% of the entries between -13.3 and 3.2 ps. The wide spreads of einvn_4
 and of the enable arcs come from the slowest slews, where the inverting and enabling
 edges start to move Z before the input reaches 50% and the delay crosses zero.
 

@@ -121,3 +121,56 @@ time in the linear region down to 0.1 VDD. We use it as follows:
 
 The formula holds only for 0.1 VDD < Vt0 < 0.9 VDD, and the prediction fails outside
 that range.
+
+Results
+-------
+
+The figures below come from the fresh-clone CI run of commit a2bf570. The committed
+reports (``reports/study_sky130hd_tt_025C_1v80.md`` and
+``reports/study_sg13g2_typ_1p20V_25C.md``) name the commit that wrote them. Apart points
+are left out of the relative figures.
+
+===============  =======  =====  ======  ===============  =======  ==========
+kit              points   apart  median  90th percentile  worst    within 20%
+===============  =======  =====  ======  ===============  =======  ==========
+sky130_fd_sc_hd  317      3      11.0%   35.2%            -71.6%   78.5%
+sg13g2_stdcell   154      6      5.4%    32.4%            -79.7%   84.4%
+===============  =======  =====  ======  ===============  =======  ==========
+
+The closed form is good for a sharp input and falls away as the input slows, because
+it assumes a step. Below 0.1 ns of input slew its median error is 9.3% (sky130_fd_sc_hd)
+and 3.7% (sg13g2_stdcell), and 94% and 97% of the points lie within 20%. From 1 ns up
+the medians are 24.2% and 13.4%, only a third and a half of the points lie within 20%,
+and the worst points predict a quarter of the real transition, since the input still
+moves while the output switches. The enable arc of ebufn_8 is the weakest case on
+sky130_fd_sc_hd (falling edge, median 24.2%), where an inner inverter drives the eight
+output devices, so even a sharp input reaches their gates as a ramp. For sizing a pad
+driver from a hand calculation, the closed form can be trusted within about 20% when the
+driving edge is fast against the output transition, and not otherwise.
+
+The fits of one stack per kit, the pull-down with its data gate swept:
+
+================================  ======================================  ========  ============
+cell                              devices                                 Vt0 (V)   beta (mA/V^2)
+================================  ======================================  ========  ============
+sky130_fd_sc_hd__ebufn_1          1 x nfet_01v8, w = 0.65 um, l = 0.15 um  0.3238    0.1748
+sg13g2_ebufn_2                    1 x sg13_lv_nmos, w = 1.48 um, ng = 2   0.3203    0.8472
+================================  ======================================  ========  ============
+
+Every stack of a kit with the same devices fits the same Vt0, and beta scales with the
+number of devices in parallel (0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for
+ebufn_8's eight). The square law over the upper half of the swing gives thresholds
+below the devices' own, because velocity saturation flattens the current there. On
+sg13g2 the pull-ups fit Vtp0 of -0.22 to -0.23 V.
+
+The baseline gate held on every point: 640 of 640 delays and slews on sky130_fd_sc_hd,
+the worst 0.71 of the bound (data rise slew of einvn_4 at 91.6 ps and 7.63 fF, -1.41 ps),
+and 320 of 320 on sg13g2_stdcell, the worst 0.57 of the bound (data fall delay of
+einvn_4 at 188.7 ps and 20.31 fF, -2.03 ps on 71.55 ps).
+
+The study costs each kit 80 transients, two operating points and one DC sweep of 41
+points. On the grids before R28, with each session on one core while another ran on
+the second, the sky130_fd_sc_hd session went from 332 s to 412 s and sg13g2_stdcell
+from 167 s to 204 s. The mended grids then took them to 590 s and 287 s. The
+fresh-clone CI run of a2bf570 took 18 min 11 s on two cores, against 13 min 21 s before
+this change.

@@ -133,6 +133,7 @@ TEST_CASE("the worst baseline row is picked in either order", "[baseline]") {
     for (const auto& order : {std::vector{small, large}, std::vector{large, small}}) {
         const auto rows = baseline_rows(cell, order);
         const auto& worst = worst_baseline_row(rows);
+        CHECK(worst.cell == "made_up");
         CHECK(worst.point.arc == "data");
         CHECK(worst.quantity == "delay");
         CHECK(baseline_excess(worst) == Catch::Approx(1.5));

@@ -16,6 +16,7 @@ std::vector<BaselineRow> baseline_rows(const Cell& written, const std::vector<St
     for (const auto& point : points)
         for (const std::string quantity : {"delay", "slew"}) {
             BaselineRow row;
+            row.cell = written.name;
             row.point = point;
             row.quantity = quantity;
             row.direct = quantity == "delay" ? point.delay : point.table_slew;

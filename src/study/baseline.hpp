@@ -13,6 +13,7 @@ constexpr double baseline_bound_pct = 5;
 constexpr double baseline_bound_s = 2e-12;
 
 struct BaselineRow {
+    std::string cell;
     StudyMeasure point;
     std::string quantity;           // delay, slew
     double table = 0;               // s, looked up as OpenSTA does

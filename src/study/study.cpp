@@ -4,7 +4,6 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
-#include <set>
 
 #include <fmt/format.h>
 
@@ -176,13 +175,13 @@ std::string study_report(const StudyResult& result, const std::string& command, 
         text += fmt::format("{} of {} delays and slews lie within {:g}% or {:g} ps of the direct run. ", passed,
                             result.baseline.size(), baseline_bound_pct, baseline_bound_s * 1e12);
         if (worst.problem.empty())
-            text += fmt::format("The worst is the {} arc's {} {} at {:.1f} ps and {:.3f} fF, {:.2f} ps in the table "
+            text += fmt::format("The worst is {}'s {} arc, {} {} at {:.1f} ps and {:.3f} fF, {:.2f} ps in the table "
                                 "against {:.2f} ps direct ({:+.3f} ps, {:.3f} of the bound).\n\n",
-                                worst.point.arc, edge_name(worst.point.rise), worst.quantity, worst.point.slew * 1e12,
+                                worst.cell, worst.point.arc, edge_name(worst.point.rise), worst.quantity, worst.point.slew * 1e12,
                                 worst.point.load * 1e15, worst.table * 1e12, worst.direct * 1e12,
                                 (worst.table - worst.direct) * 1e12, baseline_excess(worst));
         else
-            text += fmt::format("The worst could not be looked up: {}\n\n", worst.problem);
+            text += fmt::format("The worst, on {}, could not be looked up: {}\n\n", worst.cell, worst.problem);
     }
     text += fmt::format("Verdict: **{}**\n\n", result.failures.empty() ? "pass" : "FAIL");
     for (const auto& failure : result.failures) text += fmt::format("- {}\n", failure);
