@@ -10,14 +10,14 @@ errors must be at most 25% per corner. Both kits index their tables by
 
 The gate holds on both kits:
 
-==============  ===============  ========  ===========  ==========================
-kit             corner           entries   median       by cell
-==============  ===============  ========  ===========  ==========================
-sky130_fd_sc_hd tt_025C_1v80     4608      15.0%        ebufn_1 7.9%, einvp_2
-                                                        11.8%, einvn_4 14.1%,
-                                                        ebufn_8 29.2%
-sg13g2_stdcell  typ_1p20V_25C    2366      5.2%         ebufn_2 3.4%, einvn_4 7.4%
-==============  ===============  ========  ===========  ==========================
+===============  ===============  ========  ===========  ==========================
+kit              corner           entries   median       by cell
+===============  ===============  ========  ===========  ==========================
+sky130_fd_sc_hd  tt_025C_1v80     4608      15.0%        ebufn_1 7.9%, einvp_2
+                                                         11.8%, einvn_4 14.1%,
+                                                         ebufn_8 29.2%
+sg13g2_stdcell   typ_1p20V_25C    2366      5.2%         ebufn_2 3.4%, einvn_4 7.4%
+===============  ===============  ========  ===========  ==========================
 
 The figures come from the signoff runs of the fresh-clone CI run of commit a2bf570,
 whose grids are 12 slews by 12 loads (sky130_fd_sc_hd) and 13 by 13 (sg13g2_stdcell).

@@ -56,8 +56,8 @@ At every study point the written table is looked up as OpenSTA does (bilinear,
 extrapolated from the end interval) for both the delay and the table slew, and must
 lie within 5% or 2 ps of the direct run. ``uxtri characterise`` leaves a cell that
 misses out of the written library and names it with its worst point, and ``uxtri
-study`` then fails. The grids were given more points where the probes of R27 in the
-design review found misses, until the gate held there with margin.
+study`` then fails. The grids were given more points where the probes of R27 and R28
+in the design review found misses, until the probes there held the bound.
 
 Output stacks and device sweeps
 -------------------------------
@@ -74,7 +74,7 @@ the netlist writes them, into a circuit of its own (``decks/device_sweep.sp``),
 which it sources after its last transient so that no transient evaluates the
 copies. Each stack is copied twice, once with the data gate swept and once with the
 enable gate swept, while the other gate is held on and the full supply lies across
-the stack. One DC sweep of 41 points from 0 to VDD sets |Vgs| of every copy.
+the stack. One DC sweep of 41 points from 0 to VDD sets ``|Vgs|`` of every copy.
 
 Before the sweep, the cell itself is driven enabled against Z held at the far rail,
 which is the sweep's last point, and both copies of each stack must draw that
@@ -82,8 +82,8 @@ current within 1%. That catches a missed parallel device, a wrong width or a swa
 gate in the copies. In the probes of this change the two agreed to better than 0.001%
 on every cell (design review R30).
 
-The square law I = (beta/2)(|Vgs| - Vt0)^2 is fitted to each sweep over |Vgs| from
-VDD/2 to VDD, where the square root of the current is a straight line in |Vgs|. A
+The square law ``I = (beta/2)(|Vgs| - Vt0)^2`` is fitted to each sweep over ``|Vgs|`` from
+VDD/2 to VDD, where the square root of the current is a straight line in ``|Vgs|``. A
 line by least squares through the 21 points of that window gives Vt0 and beta.
 beta is that of the series pair, so it already carries the share of the device that
 is held on.
@@ -141,27 +141,31 @@ The closed form is good for a sharp input and falls away as the input slows, bec
 it assumes a step. Below 0.1 ns of input slew its median error is 9.3% (sky130_fd_sc_hd)
 and 3.7% (sg13g2_stdcell), and 94% and 97% of the points lie within 20%. From 1 ns up
 the medians are 24.2% and 13.4%, only a third and a half of the points lie within 20%,
-and the worst points predict a quarter of the real transition, since the input still
-moves while the output switches. The enable arc of ebufn_8 is the weakest case on
-sky130_fd_sc_hd (falling edge, median 24.2%), where an inner inverter drives the eight
-output devices, so even a sharp input reaches their gates as a ramp. For sizing a pad
-driver from a hand calculation, the closed form can be trusted within about 20% when the
-driving edge is fast against the output transition, and not otherwise.
+and the worst points predict a fifth to a quarter of the real transition, since the
+input still moves while the output switches. The enable arc of ebufn_8 is the weakest
+case on sky130_fd_sc_hd (falling edge, median 24.2%). There an inner inverter drives the
+gates of the eight output devices, so even a sharp input probably reaches them as a
+ramp. That was reasoned from the netlist and not simulated apart. For sizing a pad
+driver by hand, the closed form can be trusted within about 20% when the input slew is
+below about 0.1 ns, and not at slow inputs.
 
 The fits of one stack per kit, the pull-down with its data gate swept:
 
-================================  ======================================  ========  ============
-cell                              devices                                 Vt0 (V)   beta (mA/V^2)
-================================  ======================================  ========  ============
-sky130_fd_sc_hd__ebufn_1          1 x nfet_01v8, w = 0.65 um, l = 0.15 um  0.3238    0.1748
-sg13g2_ebufn_2                    1 x sg13_lv_nmos, w = 1.48 um, ng = 2   0.3203    0.8472
-================================  ======================================  ========  ============
+========================  =========================================  =======  =============
+cell                      devices                                    Vt0 (V)  beta (mA/V^2)
+========================  =========================================  =======  =============
+sky130_fd_sc_hd__ebufn_1  1 x nfet_01v8, w = 0.65 um, l = 0.15 um    0.3238   0.1748
+sg13g2_ebufn_2            1 x sg13_lv_nmos, w = 1.48 um, ng = 2      0.3203   0.8472
+========================  =========================================  =======  =============
 
-Every stack of a kit with the same devices fits the same Vt0, and beta scales with the
-number of devices in parallel (0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for
-ebufn_8's eight). The square law over the upper half of the swing gives thresholds
-below the devices' own, because velocity saturation flattens the current there. On
-sg13g2 the pull-ups fit Vtp0 of -0.22 to -0.23 V.
+Stacks of the same devices fit nearly the same Vt0 (-0.5886 to -0.5944 V for the data
+pull-ups of sky130_fd_sc_hd), and beta grows with the number of devices in parallel
+(0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for ebufn_8's eight, whose enable
+devices are 0.94 um wide against 1 um). Above VDD/2 velocity saturation makes the
+current grow more slowly than the square law, and a line through the square root of
+such a curve meets zero below the true threshold. The fitted Vt0 is therefore lower
+than the models' own threshold. That follows from the shape of the curve and was not
+compared with the models. On sg13g2 the pull-ups fit Vtp0 of -0.22 to -0.23 V.
 
 The baseline gate held on every point: 640 of 640 delays and slews on sky130_fd_sc_hd,
 the worst 0.71 of the bound (data rise slew of einvn_4 at 91.6 ps and 7.63 fF, -1.41 ps),
@@ -169,8 +173,18 @@ and 320 of 320 on sg13g2_stdcell, the worst 0.57 of the bound (data fall delay o
 einvn_4 at 188.7 ps and 20.31 fF, -2.03 ps on 71.55 ps).
 
 The study costs each kit 80 transients, two operating points and one DC sweep of 41
-points. On the grids before R28, with each session on one core while another ran on
-the second, the sky130_fd_sc_hd session went from 332 s to 412 s and sg13g2_stdcell
-from 167 s to 204 s. The mended grids then took them to 590 s and 287 s. The
-fresh-clone CI run of a2bf570 took 18 min 11 s on two cores, against 13 min 21 s before
-this change.
+points. The sessions were timed with GNU time, each on one core. All but the first
+sg13g2_stdcell figure ran while another session used the second core.
+
+===============  =================  ==================  ======================
+kit              before the study   with the study      with the mended grids
+===============  =================  ==================  ======================
+sky130_fd_sc_hd  332 s (d4e79d1)    412 s (62e9ba8)     590 s (a2bf570)
+sg13g2_stdcell   167 s (42df47a)    204 s (62e9ba8)     287 s (a2bf570)
+===============  =================  ==================  ======================
+
+The sg13g2_stdcell figure before the study is the one of the design review's
+sg13g2_stdcell section. The sky130_fd_sc_hd session's peak memory went from 93 MB to
+150 MB, because the sweep circuit loads the models a second time. The fresh-clone CI
+runs of a2bf570 and 9a63a77 took 18 min 11 s and 20 min 42 s on two cores, against
+13 min 21 s before this change.
