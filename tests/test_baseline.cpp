@@ -137,6 +137,10 @@ TEST_CASE("the worst baseline row is picked in either order", "[baseline]") {
         CHECK(worst.point.arc == "data");
         CHECK(worst.quantity == "delay");
         CHECK(baseline_excess(worst) == Catch::Approx(1.5));
+        // 30 ps in the table against 33 ps direct
+        CHECK(describe_row(worst) ==
+              "made_up: data arc, rise delay at 10.0 ps and 2.000 fF: 30.00 ps in the table against 33.00 ps direct "
+              "(-3.00 ps, -9.09%)");
     }
     CHECK_THROWS_AS(worst_baseline_row({}), Error);
 }
@@ -152,6 +156,7 @@ TEST_CASE("a point the table cannot give fails with its reason", "[baseline]") {
     CHECK_FALSE(rows[2].pass);
     CHECK_FALSE(rows[2].problem.empty());
     CHECK(worst_baseline_row(rows).problem == rows[0].problem);
+    CHECK(describe_row(rows[0]) == "made_up: " + rows[0].problem);
 
     StudyMeasure garbled = point("data", true, 50 * ps, 3 * fF, std::nan(""), 30 * ps);
     CHECK_FALSE(baseline_rows(made_up_cell(), {garbled}).front().pass);

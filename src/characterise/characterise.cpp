@@ -160,14 +160,10 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
             const auto rows = baseline_rows(*outcome.cell, outcome.study->points);
             const auto misses = std::count_if(rows.begin(), rows.end(), [](const BaselineRow& row) { return !row.pass; });
             if (misses > 0) {
-                const BaselineRow& worst = worst_baseline_row(rows);
-                const std::string refusal = fmt::format(
-                    "{}: the tables miss {} of {} study figures by more than {:g}% or {:g} ps, worst the {} arc's {} "
-                    "{} at {:.1f} ps and {:.3f} fF ({:.2f} ps in the table against {:.2f} ps direct){}",
-                    names[c], misses, rows.size(), baseline_bound_pct, baseline_bound_s * 1e12, worst.point.arc,
-                    worst.point.rise ? "rise" : "fall", worst.quantity, worst.point.slew * 1e12,
-                    worst.point.load * 1e15, worst.table * 1e12, worst.direct * 1e12,
-                    worst.problem.empty() ? "" : ": " + worst.problem);
+                const std::string refusal =
+                    fmt::format("{}: the tables miss {} of {} study figures by more than {:g}% or {:g} ps, worst {}",
+                                names[c], misses, rows.size(), baseline_bound_pct, baseline_bound_s * 1e12,
+                                describe_row(worst_baseline_row(rows)));
                 say(fmt::format("refused: {}\n", refusal));
                 study_data.refused.push_back(refusal);
                 all_passed = false;

@@ -33,6 +33,16 @@ std::vector<BaselineRow> baseline_rows(const Cell& written, const std::vector<St
     return rows;
 }
 
+std::string describe_row(const BaselineRow& row) {
+    if (!row.problem.empty()) return fmt::format("{}: {}", row.cell, row.problem);
+    const double error = row.table - row.direct;
+    return fmt::format("{}: {} arc, {} {} at {:.1f} ps and {:.3f} fF: {:.2f} ps in the table against {:.2f} ps direct "
+                       "({:+.2f} ps, {:+.2f}%)",
+                       row.cell, row.point.arc, row.point.rise ? "rise" : "fall", row.quantity, row.point.slew * 1e12,
+                       row.point.load * 1e15, row.table * 1e12, row.direct * 1e12, error * 1e12,
+                       100 * error / std::abs(row.direct));
+}
+
 double baseline_excess(const BaselineRow& row) {
     if (!row.problem.empty()) return std::numeric_limits<double>::infinity();
     const double allowed = std::max(baseline_bound_pct / 100 * std::abs(row.direct), baseline_bound_s);

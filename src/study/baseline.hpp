@@ -30,6 +30,10 @@ std::vector<BaselineRow> baseline_rows(const Cell& written, const std::vector<St
 // Throws Error for an empty list.
 const BaselineRow& worst_baseline_row(const std::vector<BaselineRow>& rows);
 
+// "CELL: enable arc, rise delay at 836.0 ps and 4.519 fF: 12.59 ps in the table against 14.00 ps
+// direct (-1.41 ps, -10.07%)", or the cell and the row's problem
+std::string describe_row(const BaselineRow& row);
+
 // How far a row lies past its bound, 1 at the bound itself; a row with a problem is infinitely far.
 double baseline_excess(const BaselineRow& row);
 

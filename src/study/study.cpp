@@ -131,15 +131,7 @@ StudyResult run_study(const StudyData& data, const Library& written) {
         // baseline
         for (const auto& row : baseline_rows(*library_cell, cell.points)) {
             result.baseline.push_back(row);
-            if (!row.pass)
-                result.failures.push_back(
-                    row.problem.empty()
-                        ? fmt::format("{}: {} arc, {} {} at {:.1f} ps and {:.3f} fF: {:.2f} ps in the table against "
-                                      "{:.2f} ps direct ({:+.2f} ps, {:+.2f}%)",
-                                      cell.name, row.point.arc, edge_name(row.point.rise), row.quantity,
-                                      row.point.slew * 1e12, row.point.load * 1e15, row.table * 1e12, row.direct * 1e12,
-                                      (row.table - row.direct) * 1e12, 100 * (row.table - row.direct) / std::abs(row.direct))
-                        : fmt::format("{}: {}", cell.name, row.problem));
+            if (!row.pass) result.failures.push_back(describe_row(row));
             auto& method = row.quantity == "delay" ? table_delay : table_slew;
             if (row.problem.empty())
                 method.entries.push_back({cell.name, row.point.arc, edge_name(row.point.rise), row.point.slew,
