@@ -60,6 +60,7 @@ int main(int argc, char** argv) {
     study->add_option("--out", study_options.out, "folder of the reports");
     study->add_option("--build", study_options.build, "build folder");
     study->add_option("--root", study_options.root, "project root, where cells/ lies and git names the commit");
+    study->add_option("--pending", study_options.pending, "pending list, whose rows may hold a check's miss");
 
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");

@@ -27,7 +27,7 @@ constexpr double fF = 1e-15;
 constexpr double uA = 1e-6;
 constexpr double vdd = 1.8;
 constexpr double drive = 20e3;
-constexpr double loads[2] = {10 * fF, 20 * fF};
+constexpr double loads[3] = {10 * fF, 20 * fF, 40 * fF};
 
 SessionSetup ebufn_setup() {
     SessionSetup setup;
@@ -66,6 +66,7 @@ double plausible(const MeasureKey& k) {
     if (k.arc == "data" || k.arc == "enable") {
         if (k.quantity == "delay") return (100 + 10 * k.slew + 20 * k.load) * ps;
         if (k.quantity == "slew") return (60 + 30 * k.load) * ps;
+        if (k.quantity == "trans") return (90 + 45 * k.load) * ps;
         // the rising edge also draws the load's charge from VPWR
         if (k.quantity == "energy") return -20 * fF - (rise ? loads[k.load] * vdd : 0.0);
         if (k.quantity == "zstart") return rise ? 0.0 : vdd;
@@ -84,6 +85,16 @@ double plausible(const MeasureKey& k) {
         if (k.edge == "gate") return gate;
         if (k.edge.starts_with("cell")) return 0.5e-3 * 1.3 * 1.3;
         return gate > 0.5 ? 0.5e-3 * (gate - 0.5) * (gate - 0.5) : 0.0;
+    }
+    if (k.arc == "charge") {
+        // integrals of the holding sources' currents, which are the charges into the copy negated;
+        // a p stack's mirror an n stack's
+        const double sign = k.edge.starts_with("pu") ? -1 : 1;
+        if (k.quantity == "qgon") return -sign * 2.0 * fF * vdd;
+        if (k.quantity == "qdon") return sign * 0.3 * fF * vdd;
+        if (k.quantity == "qgoff") return sign * 0.2 * fF * vdd;
+        if (k.quantity == "qdoff") return -sign * 1.0 * fF * vdd;
+        if (k.quantity == "qdboth") return -sign * 0.6 * fF * vdd;
     }
     if (k.arc == "dsheet") return 45 * ps;
     if (k.arc == "disable") return k.quantity == "delay" ? (30 + 10 * k.slew) * ps : 100 * uA;
@@ -109,6 +120,8 @@ double plausible(const MeasureKey& k) {
 // The study's points, two an edge, and the stacks of a buffer in the kit's style
 SessionSetup study_setup() {
     SessionSetup setup = ebufn_setup();
+    setup.cells[0].spec.slews = {0.08 * ns, 0.3 * ns, 1.2 * ns};
+    setup.cells[0].spec.loads = {loads[0], loads[1], loads[2]};
     setup.cells[0].subckt = read_subckt(std::string(UXTRI_ROOT) + "/tests/cases/stack_cells.spice", "stack_ebufn");
     setup.cells[0].stacks = find_output_stacks(setup.cells[0].subckt, setup.cells[0].family, setup.pins);
     setup.study_steps = draw_study_steps({setup.cells[0].spec}, 5, 2);

@@ -1,3 +1,5 @@
+#include <algorithm>
+
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -24,13 +26,18 @@ CellSpec made_up_grid() {
 
 }  // namespace
 
-TEST_CASE("the between run takes the three slowest slews and the midpoints of the two lowest load intervals",
+TEST_CASE("the between run takes the three slowest slew intervals and the two lowest load intervals",
           "[between]") {
     const BetweenPoints points = between_points(made_up_grid());
-    REQUIRE(points.slews.size() == 3);
-    CHECK(points.slews[0] == 420 * ps);
-    CHECK(points.slews[1] == 700 * ps);
-    CHECK(points.slews[2] == 1300 * ps);
+    // (150 + 420) / 2, 420, (420 + 700) / 2, 700, (700 + 1300) / 2, 1300
+    REQUIRE(points.slews.size() == 6);
+    CHECK(points.slews[0] / ps == Approx(285));
+    CHECK(points.slews[1] == 420 * ps);
+    CHECK(points.slews[2] / ps == Approx(560));
+    CHECK(points.slews[3] == 700 * ps);
+    CHECK(points.slews[4] / ps == Approx(1000));
+    CHECK(points.slews[5] == 1300 * ps);
+    CHECK(std::is_sorted(points.slews.begin(), points.slews.end()));
     // (3 + 4.4) / 2 and (4.4 + 9) / 2
     REQUIRE(points.loads.size() == 2);
     CHECK(points.loads[0] / fF == Approx(3.7));
@@ -39,17 +46,27 @@ TEST_CASE("the between run takes the three slowest slews and the midpoints of th
 
 TEST_CASE("the shortest grid that gives the between points", "[between]") {
     CellSpec spec = made_up_grid();
-    spec.slews = {10 * ps, 40 * ps, 150 * ps};
+    spec.slews = {10 * ps, 40 * ps, 150 * ps, 420 * ps};
     spec.loads = {3 * fF, 4.4 * fF, 9 * fF};
     const BetweenPoints points = between_points(spec);
-    CHECK(points.slews == spec.slews);
+    // 25, 40, 95, 150, 285, 420
+    REQUIRE(points.slews.size() == 6);
+    CHECK(points.slews[0] / ps == Approx(25));
+    CHECK(points.slews[1] == 40 * ps);
+    CHECK(points.slews[2] / ps == Approx(95));
+    CHECK(points.slews[3] == 150 * ps);
+    CHECK(points.slews[4] / ps == Approx(285));
+    CHECK(points.slews[5] == 420 * ps);
     CHECK(points.loads[1] / fF == Approx(6.7));
 }
 
 TEST_CASE("a grid too short for the between points fails", "[between]") {
     CellSpec few_slews = made_up_grid();
-    few_slews.slews = {10 * ps, 1300 * ps};
-    CHECK_THROWS_WITH(between_points(few_slews), ContainsSubstring("made_up_ebufn") && ContainsSubstring("2 slews"));
+    few_slews.slews = {10 * ps, 700 * ps, 1300 * ps};
+    CHECK_THROWS_WITH(between_points(few_slews), ContainsSubstring("made_up_ebufn") && ContainsSubstring("3 slews") &&
+                                                     ContainsSubstring("needs four"));
+    few_slews.slews.insert(few_slews.slews.begin() + 1, 420 * ps);
+    CHECK_NOTHROW(between_points(few_slews));
 
     CellSpec few_loads = made_up_grid();
     few_loads.loads = {3 * fF, 61 * fF};
@@ -62,6 +79,10 @@ TEST_CASE("a grid too short for the between points fails", "[between]") {
     CellSpec unsorted = made_up_grid();
     std::swap(unsorted.loads[0], unsorted.loads[1]);
     CHECK_THROWS_WITH(between_points(unsorted), ContainsSubstring("do not increase"));
+
+    CellSpec repeated = made_up_grid();
+    repeated.slews[4] = repeated.slews[3];
+    CHECK_THROWS_WITH(between_points(repeated), ContainsSubstring("slews of the grid do not increase"));
 }
 
 TEST_CASE("the between run of an unknown kit fails", "[between]") {

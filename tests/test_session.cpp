@@ -317,8 +317,48 @@ TEST_CASE("the device sweeps copy each stack with one gate swept and the other h
     CHECK_THAT(plan.deck, ContainsSubstring("let c1_sweep_puenable_i_s40_l0 = abs(i(vc1pue)[40])\n"));
     CHECK(has(plan.required[0], table_key(0, "sweep", "gate", "v", sweep_points - 1, 0)));
     CHECK(has(plan.required[1], table_key(1, "sweep", "pddata", "i", 0, 0)));
-    // the sweeps come last, because sourcing them changes the circuit
-    CHECK(plan.deck.find("source device_sweep.sp") > plan.deck.rfind("destroy all"));
+    // the sweeps and charge runs come last, because sourcing them changes the circuit
+    CHECK(plan.deck.find("source device_sweep.sp") > plan.deck.rfind("study point"));
+    CHECK(plan.deck.find("source device_sweep.sp") < plan.deck.find("charge runs of the output stacks"));
+}
+
+TEST_CASE("the charge runs give each stack copy its own gate and Z-end sources", "[session][study]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    const std::string& sweep = plan.files.at("device_sweep.sp");
+
+    // pull-down, data gate switching: the gate turns on from 1 to 2 tq, Z moves 0 to VDD from 5 to
+    // 6 tq and again from 11 to 12 tq, after the enable gate turns off from 9 to 10 tq
+    CHECK_THAT(sweep, ContainsSubstring("vc0qpddz c0qpdd_z 0 pwl(0 0 '5*tq' 0 '6*tq' 'vdd' '7*tq' 'vdd' '8*tq' 0 "
+                                        "'11*tq' 0 '12*tq' 'vdd')\n"));
+    CHECK_THAT(sweep, ContainsSubstring("vc0qpddg c0qpdd_g 0 pwl(0 0 '1*tq' 0 '2*tq' 'vdd' '3*tq' 'vdd' '4*tq' 0)\n"));
+    CHECK_THAT(sweep, ContainsSubstring("vc0qpddh c0qpdd_h 0 pwl(0 'vdd' '9*tq' 'vdd' '10*tq' 0)\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X4_c0qpdd c0qpdd_z c0qpdd_g c0qpdd_m 0 nfet l=150000u w=650000u\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X6_c0qpdd 0 c0qpdd_h c0qpdd_m 0 nfet l=150000u w=650000u\n"));
+    // pull-up, enable gate switching: every level mirrored, the data device on h
+    CHECK_THAT(sweep, ContainsSubstring("vc1qpueg c1qpue_g 0 pwl(0 'vdd' '1*tq' 'vdd' '2*tq' 0 '3*tq' 0 '4*tq' 'vdd')\n"));
+    CHECK_THAT(sweep, ContainsSubstring("vc1qpuez c1qpue_z 0 pwl(0 'vdd' '5*tq' 'vdd' '6*tq' 0"));
+    CHECK_THAT(sweep, ContainsSubstring("X8_c1qpue c1qpue_z c1qpue_h c1qpue_m uxtri_vp pfet l=150000u w=1e+06u\n"));
+    CHECK_THAT(sweep, ContainsSubstring("X9_c1qpue c1qpue_m c1qpue_g uxtri_vp uxtri_vp pfet l=150000u w=1e+06u\n"));
+
+    // two runs, the second with ramps twice as long, each charge integrated over its own window
+    CHECK_THAT(plan.deck, ContainsSubstring("alterparam tq = 1e-09\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("alterparam tq = 2e-09\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("meas tran c0_charge_pdd_qgon_s0_l0 integ i(vc0qpddg) from=5e-10 to=2.5e-09\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("meas tran c1_charge_pue_qdoff_s1_l0 integ i(vc1qpuez) from=9e-09 to=1.3e-08\n"));
+    CHECK_THAT(plan.deck,
+               ContainsSubstring("meas tran c0_charge_pud_qdboth_s0_l0 integ i(vc0qpudz) from=1.05e-08 to=1.25e-08\n"));
+    for (const char* copy : {"pdd", "pde", "pud", "pue"})
+        for (const char* q : {"qgon", "qdon", "qgoff", "qdoff", "qdboth"})
+            for (int run = 0; run < charge_runs; ++run) CHECK(has(plan.required[1], table_key(1, "charge", copy, q, run, 0)));
+}
+
+TEST_CASE("every grid step measures the 10 to 90% transition beside the delay", "[session]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    for (const char* arc : {"data", "enable"})
+        for (const char* edge : {"rise", "fall"}) CHECK(has(plan.required[0], table_key(0, arc, edge, "trans", 1, 1)));
+    // 10% and 90% of 1.8 V
+    CHECK_THAT(plan.deck, ContainsSubstring("meas tran c0_data_fall_trans_s0_l0 trig v(c0_z) val=1.62 fall=1 targ "
+                                            "v(c0_z) val=0.18 fall=1\n"));
 }
 
 TEST_CASE("a session without study steps sources no sweep circuit", "[session][study]") {

@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <limits>
+#include <optional>
 #include <vector>
 
 #include <catch2/catch_approx.hpp>
@@ -184,4 +186,86 @@ TEST_CASE("statistics scale a crowded bin's bar to 50 characters", "[statistics]
     const std::string text = render_summary(summarize(relatives(values)));
     CHECK_THAT(text, ContainsSubstring("| 0% to 5% | 200 | " + std::string(50, '#') + " |") &&
                          ContainsSubstring("| 5% to 10% | 20 | " + std::string(5, '#') + " |"));
+}
+
+namespace {
+
+SlewPoint at(double slew_ps, double error_rel, bool is_apart = false) {
+    return {slew_ps * ps, {error_rel * 100 * ps, error_rel, is_apart}};
+}
+
+// ten points at 10 to 100 ps, within 20% but for the slews given
+std::vector<SlewPoint> ten_slews(const std::vector<int>& outside) {
+    std::vector<SlewPoint> points;
+    for (int slew = 10; slew <= 100; slew += 10)
+        points.push_back(at(slew, std::find(outside.begin(), outside.end(), slew) != outside.end() ? -0.5 : 0.1));
+    return points;
+}
+
+std::optional<double> answer_ps(std::vector<SlewPoint> points, bool descending = false) {
+    if (descending) std::reverse(points.begin(), points.end());
+    const auto answer = slew_answer(points);
+    return answer ? std::optional<double>(*answer / ps) : std::nullopt;
+}
+
+}  // namespace
+
+TEST_CASE("slew answer passes 9 of 10 within 20% and not 8 of 9", "[statistics]") {
+    for (bool descending : {false, true}) {
+        // 0 of 1 at 10 ps, 8 of 9 at 90 ps, 9 of 10 at 100 ps
+        CHECK(answer_ps(ten_slews({10}), descending) == Catch::Approx(100));
+        // 8 of 8 at 80 ps, 8 of 9 at 90 ps, 8 of 10 at 100 ps
+        CHECK(answer_ps(ten_slews({90, 100}), descending) == Catch::Approx(80));
+        // never above 8 of 10
+        CHECK_FALSE(answer_ps(ten_slews({10, 20}), descending));
+        CHECK(answer_ps(ten_slews({}), descending) == Catch::Approx(100));
+    }
+}
+
+TEST_CASE("slew answer counts points on one slew together in either order", "[statistics]") {
+    CHECK_FALSE(slew_answer({at(10, 0.1), at(10, 0.5)}));
+    CHECK_FALSE(slew_answer({at(10, 0.5), at(10, 0.1)}));
+
+    // 1 of 1 at 5 ps, then 1 of 3 at 10 ps
+    CHECK(answer_ps({at(5, 0.0), at(10, 0.1), at(10, 0.5)}) == Catch::Approx(5));
+    CHECK(answer_ps({at(10, 0.5), at(5, 0.0), at(10, 0.1)}) == Catch::Approx(5));
+}
+
+TEST_CASE("slew answer leaves an error just past 20% outside", "[statistics]") {
+    CHECK(answer_ps({at(10, 0.1999)}) == Catch::Approx(10));
+    CHECK(answer_ps({at(10, -0.1999)}) == Catch::Approx(10));
+    CHECK_FALSE(slew_answer({at(10, 0.2001)}));
+    CHECK_FALSE(slew_answer({at(10, -0.2001)}));
+
+    auto points = ten_slews({});
+    points[8] = at(90, 0.2001);
+    points[9] = at(100, -0.2001);
+    CHECK(answer_ps(points) == Catch::Approx(80));
+    CHECK(answer_ps(points, true) == Catch::Approx(80));
+}
+
+TEST_CASE("slew answer leaves apart points out", "[statistics]") {
+    auto points = ten_slews({90, 100});
+    points.push_back(at(15, 3.0, true));
+    points.push_back(at(50, -2.0, true));
+    points.push_back(at(500, 0.0, true));
+    CHECK(answer_ps(points) == Catch::Approx(80));
+    CHECK(answer_ps(points, true) == Catch::Approx(80));
+
+    CHECK_FALSE(slew_answer({at(10, 0.0, true)}));
+    CHECK_FALSE(slew_answer({}));
+}
+
+TEST_CASE("slew answer is none when every point lies outside 20%", "[statistics]") {
+    CHECK_FALSE(slew_answer({at(10, 0.3), at(20, -0.25), at(30, 0.9)}));
+    CHECK_FALSE(slew_answer({at(30, 0.9), at(20, -0.25), at(10, 0.3)}));
+}
+
+TEST_CASE("slew answer refuses a garbled point", "[statistics]") {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    CHECK_THROWS_WITH(slew_answer({at(10, 0.1), {nan, relative(0.1)}}), ContainsSubstring("point 1"));
+    CHECK_THROWS_AS(slew_answer({at(10, nan)}), Error);
+    CHECK_THROWS_AS(slew_answer({{10 * ps, {nan, 0.1, false}}}), Error);
+    CHECK_THROWS_AS(slew_answer({at(10, nan, true)}), Error);
+    CHECK_THROWS_AS(slew_answer({{std::numeric_limits<double>::infinity(), relative(0.1)}}), Error);
 }

@@ -30,7 +30,12 @@ StudyData small_study() {
     stack.enable_devices = stack.data_devices;
     stack.data = {{0.9, 1.8}, {1e-5, 2e-4}};
     stack.enable = {{0.9, 1.8}, {2e-5, 3e-4}};
+    stack.data_charges = {{1e-9, 2.1e-15, -0.3e-15, -0.2e-15, 1.1e-15, 0.7e-15},
+                          {2e-9, 2.2e-15, -0.31e-15, -0.21e-15, 1.12e-15, 0.71e-15}};
+    stack.enable_charges = {{1e-9, 1.9e-15, -0.4e-15, -0.1e-15, 1.3e-15, 0.7e-15}};
     cell.stacks.push_back(stack);
+    cell.z_capacitance_states = {1.29e-15, 1.55e-15};
+    cell.grid.push_back({"data", true, 3, 7, 0.17e-9, 14.8e-15, 95e-12, 140e-12});
     StudyMeasure point;
     point.arc = "enable";
     point.rise = false;
@@ -64,6 +69,20 @@ TEST_CASE("study data survive a round trip through JSON", "[study_data]") {
     CHECK(cell.points.front().index == 3);
     CHECK(cell.points.front().transition == 60e-12);
     CHECK(back.refused == data.refused);
+
+    const auto& stack = cell.stacks.front();
+    REQUIRE(stack.data_charges.size() == 2);
+    CHECK(stack.data_charges[1].ramp == 2e-9);
+    CHECK(stack.data_charges[1].drain_on == -0.31e-15);
+    CHECK(stack.data_charges[0].drain_both_off == 0.7e-15);
+    REQUIRE(stack.enable_charges.size() == 1);
+    CHECK(stack.enable_charges[0].gate_off == -0.1e-15);
+    CHECK(cell.z_capacitance_states == std::vector<double>{1.29e-15, 1.55e-15});
+    REQUIRE(cell.grid.size() == 1);
+    CHECK(cell.grid[0].rise);
+    CHECK(cell.grid[0].slew_index == 3);
+    CHECK(cell.grid[0].load_index == 7);
+    CHECK(cell.grid[0].transition == 140e-12);
 }
 
 TEST_CASE("missing or garbled study data fail", "[study_data]") {
@@ -83,4 +102,10 @@ TEST_CASE("missing or garbled study data fail", "[study_data]") {
     CHECK_THROWS_WITH(parse_study_data(replaced("0.0003", "0.0003, 0.0004"), "s"),
                       ContainsSubstring("2 gate voltages and 3 currents"));
     CHECK_THROWS_AS(parse_study_data(replaced("\"seed\": 20261220", "\"seed\": -1"), "s"), Error);
+    CHECK_THROWS_WITH(parse_study_data(replaced("\"drain_both_off\"", "\"drain_off_both\""), "s"),
+                      ContainsSubstring("'drain_both_off'"));
+    CHECK_THROWS_WITH(parse_study_data(replaced("\"edge\": \"rise\"", "\"edge\": \"up\""), "s"),
+                      ContainsSubstring("grid point of edge 'up'"));
+    CHECK_THROWS_WITH(parse_study_data(replaced("\"z_capacitance_states\"", "\"z_states\""), "s"),
+                      ContainsSubstring("'z_capacitance_states'"));
 }

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <array>
+#include <cmath>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -87,4 +89,47 @@ TEST_CASE("a grid too narrow to draw from fails", "[study_points]") {
     CHECK_THROWS_WITH(draw_study_steps({cell("one", {2 * fF, 9 * fF}), other}, 1),
                       ContainsSubstring("share the slew grid"));
     CHECK_THROWS_AS(draw_study_steps({}, 1), Error);
+}
+
+TEST_CASE("the fit takes the grid slew and middle load nearest the geometric mean of the ends", "[study_points]") {
+    // geometric mean of 0.01 and 1.5 ns is 0.1225 ns: 0.17 / 0.1225 = 1.39 is nearer than 0.1225 / 0.08 = 1.53
+    CHECK(fit_slew_index({0.01 * ns, 0.03 * ns, 0.08 * ns, 0.17 * ns, 0.3 * ns, 1.5 * ns}) == 3);
+    // 2.8 and 78.2 fF give 14.80 fF, which is a grid load
+    const auto loads = fit_load_indexes({2.8 * fF, 5.45 * fF, 10.6 * fF, 14.8 * fF, 32.2 * fF, 78.2 * fF});
+    CHECK(loads == std::array<std::size_t, 3>{0, 3, 5});
+
+    // unequal distances in both orders, and a tie going to the lower value (mean of 1 and 16 is 4)
+    CHECK(fit_slew_index({1 * ns, 3.9 * ns, 4.2 * ns, 16 * ns}) == 1);
+    CHECK(fit_slew_index({1 * ns, 3.8 * ns, 4.1 * ns, 16 * ns}) == 2);
+    CHECK(fit_slew_index({1 * ns, 2 * ns, 8 * ns, 16 * ns}) == 1);
+}
+
+TEST_CASE("a grid too short or not increasing for the fit fails", "[study_points]") {
+    CHECK_THROWS_WITH(fit_slew_index({0.01 * ns, 1.5 * ns}), ContainsSubstring("three slews"));
+    CHECK_NOTHROW(fit_slew_index({0.01 * ns, 0.1 * ns, 1.5 * ns}));
+    CHECK_THROWS_WITH(fit_load_indexes({3 * fF, 2 * fF, 9 * fF}), ContainsSubstring("increasing"));
+    CHECK_THROWS_WITH(fit_load_indexes({3 * fF, 0 * fF, 9 * fF}), ContainsSubstring("increasing"));
+    CHECK_THROWS_WITH(fit_load_indexes({1 * fF, 100 * fF}), ContainsSubstring("three loads"));
+    CHECK(fit_load_indexes({1 * fF, 100 * fF, 101 * fF}) == std::array<std::size_t, 3>{0, 1, 2});
+}
+
+TEST_CASE("no study point is a fit point", "[study_points]") {
+    const std::vector<CellSpec> cells = {
+        cell("made_up_a", {2.8 * fF, 3.3 * fF, 3.9 * fF, 4.6 * fF, 5.45 * fF, 14.8 * fF, 78.2 * fF}),
+        cell("made_up_b", {12.9 * fF, 15.2 * fF, 18 * fF, 26.4 * fF, 83.8 * fF, 390.6 * fF})};
+    const auto steps = draw_study_steps(cells, 20261220);
+    for (const auto& spec : cells) {
+        const std::size_t fit_slew = fit_slew_index(spec.slews);
+        for (const auto& step : steps)
+            for (std::size_t c = 0; c < cells.size(); ++c) {
+                if (cells[c].name != spec.name) continue;
+                for (const std::size_t s : {std::size_t{0}, fit_slew, spec.slews.size() - 1})
+                    for (const std::size_t l : fit_load_indexes(spec.loads)) {
+                        const bool same_slew = std::abs(step.slew - spec.slews[s]) <= study_exclusion * spec.slews[s];
+                        const bool same_load =
+                            std::abs(step.loads[c] - spec.loads[l]) <= study_exclusion * spec.loads[l];
+                        CHECK_FALSE((same_slew && same_load));
+                    }
+            }
+    }
 }

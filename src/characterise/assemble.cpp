@@ -7,7 +7,7 @@
 namespace uxtri {
 
 CellOutcome assemble_cell(const SessionSetup& setup, int c, const Results& r, double area) {
-    Assembly assembly{setup, c, r, {}, {}, {}};
+    Assembly assembly{setup, c, r, {}, {}, {}, {}};
     const auto& spec = setup.cells[c].spec;
     const auto& fam = setup.cells[c].family;
 

@@ -55,6 +55,7 @@ void assemble_capacitance(Assembly& assembly) {
         const double rise = -r.at(assembly.key("zcap", edge, "qrise", 0, 0)) / vdd;
         const double fall = r.at(assembly.key("zcap", edge, "qfall", 0, 0)) / vdd;
         zmean[s] = 0.5 * (rise + fall);
+        assembly.z_capacitance_states.push_back(zmean[s]);
     }
     const int zstate = zmean[1] > zmean[0] ? 1 : 0;
     const double zcap = r.at(assembly.key("zcap", "used", "cap", 0, 0));

@@ -56,6 +56,17 @@ void assemble_device_sweep(Assembly& assembly) {
             sweeps.enable.current.push_back(r.at(assembly.key("sweep", side + "enable", "i", k, 0)));
         }
 
+        for (const bool data_switching : {true, false}) {
+            const std::string copy = side + (data_switching ? "d" : "e");
+            auto& runs = data_switching ? sweeps.data_charges : sweeps.enable_charges;
+            for (int run = 0; run < charge_runs; ++run) {
+                // ngspice counts a source's current into its positive node, so the charge into the copy is negated
+                auto charge = [&](const char* quantity) { return -r.at(assembly.key("charge", copy, quantity, run, 0)); };
+                runs.push_back({charge_ramp * (run + 1), charge("qgon"), charge("qdon"), charge("qgoff"),
+                                charge("qdoff"), charge("qdboth")});
+            }
+        }
+
         // the copies at their last point against the cell itself
         const double cell_current = r.at(assembly.key("sweep", "cell" + side, "i", 0, 0));
         for (const SweepCurve* curve : {&sweeps.data, &sweeps.enable})

@@ -1,10 +1,12 @@
 #include <cmath>
+#include <set>
 #include <utility>
 
 #include <fmt/format.h>
 
 #include "characterise/assembly.hpp"
 #include "spice/checks.hpp"
+#include "study/points.hpp"
 
 namespace uxtri {
 
@@ -35,6 +37,21 @@ void assemble_study_point(Assembly& assembly) {
     study.name = spec.name;
     study.family = fam.name;
     study.z_capacitance = assembly.z.capacitance;
+    study.z_capacitance_states = assembly.z_capacitance_states;
+
+    // grid points of the fits, at the fit slew and at the first and last slew
+    const std::set<std::size_t> fit_slews = {0, fit_slew_index(spec.slews), spec.slews.size() - 1};
+    for (const char* arc : {"data", "enable"})
+        for (const bool rise : {true, false})
+            for (const std::size_t s : fit_slews)
+                for (const std::size_t l : fit_load_indexes(spec.loads)) {
+                    const int si = static_cast<int>(s), li = static_cast<int>(l);
+                    const std::string edge = rise ? "rise" : "fall";
+                    GridMeasure point{arc, rise, si, li, spec.slews[s], spec.loads[l],
+                                      r.at(assembly.key(arc, edge, "delay", si, li)),
+                                      r.at(assembly.key(arc, edge, "trans", si, li))};
+                    study.grid.push_back(point);
+                }
     for (const StudyStep& step : setup.study_steps) {
         const std::string arc = "s" + step.arc;
         const std::string edge = step.rise ? "rise" : "fall";

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "characterise/assemble.hpp"
 
@@ -23,6 +24,7 @@ struct Assembly {
     CellOutcome out;
     Cell cell;
     Pin z;
+    std::vector<double> z_capacitance_states;    // F, driver off, A low and A high
 
     std::string key(const std::string& arc, const std::string& edge, const std::string& q, int s, int l) const {
         return table_key(c, arc, edge, q, s, l);

@@ -72,12 +72,14 @@ void data_arc(Session& session) {
                           const std::string slew = table_key(c, "data", edge, "slew", si, lj);
                           const std::string energy = table_key(c, "data", edge, "energy", si, lj);
                           const std::string zend = table_key(c, "data", edge, "zend", si, lj);
+                          const std::string transition = table_key(c, "data", edge, "trans", si, lj);
                           measure_data_delay(session, delay, c, out_rise);
                           session.measure_slew(slew, t, out_rise);
+                          session.measure_transition(transition, t, out_rise);
                           steps.line(fmt::format("meas tran {} integ i(v{}p) from={} to={}", energy, t,
                                                  number(start), number(end)));
                           session.measure_z_at(zend, t, end - 1e-12);
-                          for (const auto& k : {delay, slew, energy, zend}) {
+                          for (const auto& k : {delay, slew, transition, energy, zend}) {
                               steps.print(k);
                               session.need(c, k);
                           }

@@ -64,13 +64,15 @@ void enable_arc(Session& session) {
                                 const std::string delay = table_key(c, "enable", edge, "delay", si, lj);
                                 const std::string slew = table_key(c, "enable", edge, "slew", si, lj);
                                 const std::string energy = table_key(c, "enable", edge, "energy", si, lj);
+                                const std::string transition = table_key(c, "enable", edge, "trans", si, lj);
                                 session.measure_z_at(zstart, t, start);
                                 session.measure_z_at(zend, t, end - 1e-12);
                                 measure_enable_delay(session, delay, c, rise);
                                 session.measure_slew(slew, t, rise);
+                                session.measure_transition(transition, t, rise);
                                 steps.line(fmt::format("meas tran {} integ i(v{}p) from={} to={}", energy, t,
                                                        number(start), number(end)));
-                                for (const auto& k : {zstart, zend, delay, slew, energy}) {
+                                for (const auto& k : {zstart, zend, delay, slew, transition, energy}) {
                                     steps.print(k);
                                     session.need(c, k);
                                 }

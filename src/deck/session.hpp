@@ -52,6 +52,10 @@ struct SessionSetup {
 // Points of the device sweeps, 0 to VDD in equal steps
 constexpr int sweep_points = 41;
 
+// Ramp of the charge runs, and the number of runs (each with ramps one more times as long)
+constexpr double charge_ramp = 1e-9;
+constexpr int charge_runs = 2;
+
 // ngspice's default gmin of 1e-12 S carries most of a cell's leakage, so the leakage
 // operating points run at this one, and again at a tenth of it as a check.
 constexpr double leakage_gmin = 1e-15;

@@ -24,9 +24,13 @@ namespace {
 constexpr double bound_pct = 5;
 constexpr double bound_s = 2e-12;
 
-// two arcs, delay and slew, both edges, each at three slews and two loads
+// between points per cell
+constexpr std::size_t slew_intervals = 3;   // slowest, each at its midpoint and upper end
+constexpr std::size_t load_intervals = 2;   // lowest, each at its midpoint
+constexpr std::size_t points_per_table = 2 * slew_intervals * load_intervals;
+
+// two arcs, delay and slew, both edges
 constexpr std::size_t tables_per_cell = 8;
-constexpr std::size_t points_per_table = 6;
 
 struct PointRow {
     std::string cell, arc, quantity, edge;
@@ -161,20 +165,24 @@ CornerResult run_corner(const BetweenOptions& options, const KitConfig& config, 
 }  // namespace
 
 BetweenPoints between_points(const CellSpec& spec) {
-    const auto check = [&](const std::vector<double>& grid, const char* what) {
-        if (grid.size() < 3)
-            throw Error(fmt::format("{}: the grid has {} {}, and the between run needs three", spec.name, grid.size(),
-                                    what));
+    const auto check = [&](const std::vector<double>& grid, const char* what, std::size_t intervals,
+                           const char* needed) {
+        if (grid.size() < intervals + 1)
+            throw Error(fmt::format("{}: the grid has {} {}, and the between run needs {}", spec.name, grid.size(),
+                                    what, needed));
         for (std::size_t i = 1; i < grid.size(); ++i)
             if (!(grid[i] > grid[i - 1]))
                 throw Error(fmt::format("{}: the {} of the grid do not increase", spec.name, what));
     };
-    check(spec.slews, "slews");
-    check(spec.loads, "loads");
+    check(spec.slews, "slews", slew_intervals, "four");
+    check(spec.loads, "loads", load_intervals, "three");
 
     BetweenPoints points;
-    points.slews.assign(spec.slews.end() - 3, spec.slews.end());
-    points.loads = {0.5 * (spec.loads[0] + spec.loads[1]), 0.5 * (spec.loads[1] + spec.loads[2])};
+    for (std::size_t i = spec.slews.size() - slew_intervals; i < spec.slews.size(); ++i) {
+        points.slews.push_back(0.5 * (spec.slews[i - 1] + spec.slews[i]));
+        points.slews.push_back(spec.slews[i]);
+    }
+    for (std::size_t i = 1; i <= load_intervals; ++i) points.loads.push_back(0.5 * (spec.loads[i - 1] + spec.loads[i]));
     return points;
 }
 

@@ -8,7 +8,8 @@
 
 namespace uxtri {
 
-// Points of the between-grid run: the three slowest slews of the grid and the midpoints of
+// Points of the between-grid run. The slews are the upper ends and the midpoints of the
+// grid's three slowest slew intervals (six, increasing), and the loads are the midpoints of
 // its two lowest load intervals. Throws Error for a grid too short to give them.
 struct BetweenPoints {
     std::vector<double> slews;   // s

@@ -20,6 +20,31 @@ bool near_grid(double value, const std::vector<double>& grid, double share) {
     return false;
 }
 
+namespace {
+
+std::size_t nearest_geometric_mean(const std::vector<double>& axis, const char* what) {
+    if (axis.size() < 3) throw Error(fmt::format("a fit needs three {}, the grid has {}", what, axis.size()));
+    for (std::size_t i = 0; i < axis.size(); ++i)
+        if (!(axis[i] > 0) || (i > 0 && !(axis[i] > axis[i - 1])))
+            throw Error(fmt::format("the {} of the grid are not positive and increasing at {}", what, i));
+    const double middle = 0.5 * (std::log(axis.front()) + std::log(axis.back()));
+    // A value must be nearer by more than rounding to take the place of a lower one.
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < axis.size(); ++i)
+        if (std::abs(std::log(axis[i]) - middle) < std::abs(std::log(axis[best]) - middle) - 1e-12) best = i;
+    return best;
+}
+
+}  // namespace
+
+std::size_t fit_slew_index(const std::vector<double>& slews) { return nearest_geometric_mean(slews, "slews"); }
+
+// An end of an increasing grid lies half its span from the geometric mean and every inner value
+// nearer, so the middle load is never an end.
+std::array<std::size_t, 3> fit_load_indexes(const std::vector<double>& loads) {
+    return {0, nearest_geometric_mean(loads, "loads"), loads.size() - 1};
+}
+
 std::vector<StudyStep> draw_study_steps(const std::vector<CellSpec>& cells, std::uint64_t seed,
                                         int points_per_edge) {
     if (cells.empty()) throw Error("no cells to draw study points for");

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <array>
+#include <cstddef>
 #include <cstdint>
 #include <random>
 #include <string>
@@ -40,6 +42,13 @@ private:
 
 // Within share of some value of the grid.
 bool near_grid(double value, const std::vector<double>& grid, double share = study_exclusion);
+
+// Grid points the methods are fitted on: the slew nearest the geometric mean of the first and
+// last slew, and the lowest, middle and highest load, the middle nearest the geometric mean of
+// the ends. Nearest is by ratio, and a tie goes to the lower value. Throws Error for an axis
+// that is too short or not increasing.
+std::size_t fit_slew_index(const std::vector<double>& slews);
+std::array<std::size_t, 3> fit_load_indexes(const std::vector<double>& loads);
 
 // The study's points for the cells of one session: for the data and the enable arc, each
 // output edge, points_per_edge steps. Slews and loads are log-uniform inside each cell's

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstddef>
+#include <utility>
 
 #include <fmt/format.h>
 
@@ -145,6 +146,30 @@ std::string render_summary(const ErrorSummary& summary) {
         for (const auto& [bin, count] : summary.histogram) row(bin, count);
     }
     return text;
+}
+
+std::optional<double> slew_answer(const std::vector<SlewPoint>& points) {
+    std::vector<std::pair<double, bool>> counted;  // slew, within 20%
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const SlewPoint& point = points[i];
+        if (!std::isfinite(point.slew) || !std::isfinite(point.error.error_s) || !std::isfinite(point.error.error_rel))
+            throw Error(fmt::format("slew answer: point {} holds a slew of {} s and an error of {} s, {} relative", i,
+                                    point.slew, point.error.error_s, point.error.error_rel));
+        if (!point.error.apart) counted.emplace_back(point.slew, std::abs(point.error.error_rel) <= within_limit);
+    }
+    std::sort(counted.begin(), counted.end());
+
+    // The share is checked only after the last point at each slew, so points tied on slew all
+    // count together whatever their input order.
+    std::optional<double> answer;
+    int count = 0, within = 0;
+    for (std::size_t i = 0; i < counted.size(); ++i) {
+        ++count;
+        if (counted[i].second) ++within;
+        const bool last_at_slew = i + 1 == counted.size() || counted[i + 1].first != counted[i].first;
+        if (last_at_slew && 10 * within >= 9 * count) answer = counted[i].first;
+    }
+    return answer;
 }
 
 }  // namespace uxtri

@@ -49,4 +49,16 @@ int histogram_bin(double error_rel);
 // # (one per point, scaled down to 50 characters for the fullest bin when it holds more).
 std::string render_summary(const ErrorSummary& summary);
 
+// One point of a method for the slew answer
+struct SlewPoint {
+    double slew = 0;  // s, input
+    PointError error;
+};
+
+// The input slew below which at least 90% of the method's points lie within 20%. This is the
+// largest point slew S such that, of the points that are not apart and have a slew of at most S,
+// at least 90% have |error_rel| <= 0.20. Empty when no such S exists. Apart points are left out
+// and the order of the input does not matter. Throws Error for a non-finite slew or error.
+std::optional<double> slew_answer(const std::vector<SlewPoint>& points);
+
 }  // namespace uxtri

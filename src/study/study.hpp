@@ -6,28 +6,20 @@
 #include <vector>
 
 #include "liberty/model.hpp"
-#include "methods/square_law.hpp"
+#include "recheck/pending.hpp"
 #include "study/baseline.hpp"
+#include "study/method_fits.hpp"
+#include "study/playback.hpp"
 #include "study/statistics.hpp"
 #include "study/study_data.hpp"
 
 namespace uxtri {
 
-// Square-law fits of a cell's stacks, keyed by side (pull_down, pull_up) and swept gate (data, enable)
-using CellFits = std::map<std::pair<std::string, std::string>, SquareLawFit>;
-
-// Throws Error naming the cell, stack and sweep when a fit fails or a stack is missing.
-CellFits fit_cell(const CellStudy& cell, double vdd);
-
-// The closed form's 10 to 90% transition at a point: the output's rising edge from the pull-up
-// stack, the falling edge from the pull-down, with the fits of the arc's own swept gate, and C_L
-// equal to the load index, which already holds the Z capacitance.
-double closed_form_transition(const CellFits& fits, const StudyMeasure& point, double vdd);
-
 // One method's errors at every point of a kit and corner
 struct MethodErrors {
     std::string method;           // "Liberty table, delay"
     std::string compared_with;    // "50% delay"
+    std::string slug;             // file name of its plot, empty for the baseline's rows
     struct Entry {
         std::string cell, arc, edge;
         double slew = 0;          // s, input
@@ -36,17 +28,58 @@ struct MethodErrors {
     std::vector<Entry> entries;
 };
 
-struct StudyResult {
-    StudyData data;
-    std::vector<MethodErrors> methods;
-    std::vector<BaselineRow> baseline;
-    std::vector<std::string> failures;     // why the baseline gate or the study itself failed
-    std::map<std::string, CellFits> fits;
+// A second simulation of a device-run figure and its bound
+struct DeviceCheck {
+    std::string cell, what;
+    double value = 0, reference = 0;
+    std::string unit;
+    bool passed = false;
+    std::string key;       // a miss with a key may stand in signoff/pending under it
 };
 
-// The baseline rows against the written library and each method's errors. Cells the session
-// refused, or that the library lacks, are failures.
+// The device runs' Z-end charges against the written Z capacitance of the same side state, and
+// the switching charge against that of ramps twice as long
+constexpr double charge_zcap_bound_pct = 5;
+constexpr double charge_ramp_bound_pct = 1;
+
+// The Z-end charges of the charge runs against the Z capacitance of the same side state, a stack
+// with its enable gate off and its data gate on beside the opposite stack with both off, and
+// the switching charge of every edge against that of ramps twice as long.
+std::vector<DeviceCheck> charge_checks(const CellStudy& cell, double vdd, const std::string& kit,
+                                       const std::string& corner);
+
+struct StudyResult {
+    StudyData data;
+    std::vector<MethodErrors> methods;     // the baseline's two rows, then every method and variant
+    std::vector<BaselineRow> baseline;
+    std::vector<std::string> failures;     // why a gate, a fit, a check or the study itself failed
+    std::map<std::string, CellFits> fits;
+    std::vector<EdgeFits> edges;
+    std::vector<DeviceCheck> checks;
+    std::vector<PlaybackItem> playback;    // filled by play_back
+    std::vector<std::string> listed;       // misses that stand in signoff/pending, which fail nothing
+};
+
+// The baseline rows against the written library, each method's fits and errors, the checks of
+// the device runs and the playback items. Cells the session refused, or that the library lacks,
+// are failures, and so is a method whose fit fails for a cell.
 StudyResult run_study(const StudyData& data, const Library& written);
+
+// Plays every item back in ngspice in folder, adds each miss to the failures, and checks the
+// level-1 device of every closed-form edge against the swept stack's own current.
+void play_back(StudyResult& result, const std::filesystem::path& root, const std::filesystem::path& folder,
+               double temperature);
+
+// Sorts the failed checks into failures and, where a row of the pending list names their key,
+// listed misses. A project row of the kind that names no miss of this kit and corner is a failure.
+void judge_checks(StudyResult& result, const std::vector<PendingRow>& pending);
+
+// Keys of the checks whose miss may be listed, uxtri:CHECK:KIT/CORNER/CELL/ITEM
+constexpr const char* check_kinds[] = {"level1-current", "charge-zcap", "charge-ramp"};
+std::string check_key(const std::string& check, const std::string& kit, const std::string& corner,
+                      const std::string& cell, const std::string& item);
+std::string level1_key(const std::string& kit, const std::string& corner, const std::string& cell,
+                       const std::string& arc, bool rise);
 
 // The Markdown report; command and commit name what made it.
 std::string study_report(const StudyResult& result, const std::string& command, const std::string& commit);
@@ -58,6 +91,7 @@ struct StudyOptions {
     std::vector<std::string> corners;      // empty: every corner with a study.json
     std::filesystem::path lib_dir;         // default BUILD/liberty/KIT
     std::filesystem::path out = "reports";
+    std::filesystem::path pending = "signoff/pending";
 };
 
 // Prints each method's summary and the baseline verdict and writes OUT/study_KIT_CORNER.md.

@@ -17,6 +17,14 @@ using nlohmann::json;
 
 json curve_json(const SweepCurve& curve) { return {{"gate", curve.gate}, {"current", curve.current}}; }
 
+json charges_json(const std::vector<StackCharges>& runs) {
+    json out = json::array();
+    for (const auto& q : runs)
+        out.push_back({{"ramp", q.ramp}, {"gate_on", q.gate_on}, {"drain_on", q.drain_on}, {"gate_off", q.gate_off},
+                       {"drain_off", q.drain_off}, {"drain_both_off", q.drain_both_off}});
+    return out;
+}
+
 // Field access that names the file and the field on any fault
 class Reader {
 public:
@@ -68,6 +76,16 @@ public:
         return out;
     }
 
+    std::vector<StackCharges> charges(const json& object, const char* name, const std::string& where) const {
+        const std::string inner = where + "." + name;
+        std::vector<StackCharges> out;
+        for (const auto& run : list(object, name, where))
+            out.push_back({number(run, "ramp", inner), number(run, "gate_on", inner), number(run, "drain_on", inner),
+                           number(run, "gate_off", inner), number(run, "drain_off", inner),
+                           number(run, "drain_both_off", inner)});
+        return out;
+    }
+
 private:
     std::string source_;
 };
@@ -82,14 +100,21 @@ std::string study_data_json(const StudyData& data) {
             stacks.push_back({{"side", s.side}, {"rail", s.rail}, {"data_gate", s.data_gate},
                               {"enable_gate", s.enable_gate}, {"data_devices", s.data_devices},
                               {"enable_devices", s.enable_devices}, {"data", curve_json(s.data)},
-                              {"enable", curve_json(s.enable)}});
+                              {"enable", curve_json(s.enable)}, {"data_charges", charges_json(s.data_charges)},
+                              {"enable_charges", charges_json(s.enable_charges)}});
+        json grid = json::array();
+        for (const auto& g : cell.grid)
+            grid.push_back({{"arc", g.arc}, {"edge", g.rise ? "rise" : "fall"}, {"slew_index", g.slew_index},
+                            {"load_index", g.load_index}, {"slew", g.slew}, {"load", g.load}, {"delay", g.delay},
+                            {"transition", g.transition}});
         json points = json::array();
         for (const auto& p : cell.points)
             points.push_back({{"arc", p.arc}, {"edge", p.rise ? "rise" : "fall"}, {"index", p.index},
                               {"slew", p.slew}, {"load", p.load}, {"delay", p.delay},
                               {"table_slew", p.table_slew}, {"transition", p.transition}});
         cells.push_back({{"name", cell.name}, {"family", cell.family}, {"z_capacitance", cell.z_capacitance},
-                         {"stacks", stacks}, {"points", points}});
+                         {"z_capacitance_states", cell.z_capacitance_states}, {"stacks", stacks}, {"grid", grid},
+                         {"points", points}});
     }
     const json root = {{"kit", data.kit},       {"corner", data.corner},
                        {"session", data.session}, {"vdd", data.vdd},
@@ -140,7 +165,27 @@ StudyData parse_study_data(const std::string& text, const std::string& source) {
             stack.enable_devices = r.text(s, "enable_devices", at);
             stack.data = r.curve(s, "data", at);
             stack.enable = r.curve(s, "enable", at);
+            stack.data_charges = r.charges(s, "data_charges", at);
+            stack.enable_charges = r.charges(s, "enable_charges", at);
             cell.stacks.push_back(std::move(stack));
+        }
+        cell.z_capacitance_states = r.numbers(c, "z_capacitance_states", where);
+        for (const auto& g : r.list(c, "grid", where)) {
+            GridMeasure point;
+            point.arc = r.text(g, "arc", where + " grid point");
+            const std::string edge = r.text(g, "edge", where + " grid point");
+            if (edge != "rise" && edge != "fall")
+                throw Error(fmt::format("{}: {} has a grid point of edge '{}'", source, where, edge));
+            if (point.arc != "data" && point.arc != "enable")
+                throw Error(fmt::format("{}: {} has a grid point of arc '{}'", source, where, point.arc));
+            point.rise = edge == "rise";
+            point.slew_index = static_cast<int>(r.number(g, "slew_index", where));
+            point.load_index = static_cast<int>(r.number(g, "load_index", where));
+            point.slew = r.number(g, "slew", where);
+            point.load = r.number(g, "load", where);
+            point.delay = r.number(g, "delay", where);
+            point.transition = r.number(g, "transition", where);
+            cell.grid.push_back(point);
         }
         for (const auto& p : r.list(c, "points", where)) {
             StudyMeasure point;

@@ -13,13 +13,35 @@ struct SweepCurve {
     std::vector<double> current;    // A, magnitude
 };
 
-// One output stack of a cell and its two sweeps
+// Charges into a stack copy's terminals from the charge runs, C, as simulated (a p stack's are
+// negative): the switching gate turned on with Z at the stack's own rail (run 3a of Table I), Z
+// moved to the far rail with that gate off (run 3b), and Z moved with both gates off.
+struct StackCharges {
+    double ramp = 0;                // s
+    double gate_on = 0, drain_on = 0;
+    double gate_off = 0, drain_off = 0;
+    double drain_both_off = 0;
+};
+
+// One output stack of a cell, its two sweeps and its charge runs
 struct StackSweeps {
     std::string side;               // pull_down, pull_up
     std::string rail;
     std::string data_gate, enable_gate;
     std::string data_devices, enable_devices;   // "2 x sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
     SweepCurve data, enable;        // data gate swept, enable gate swept
+    std::vector<StackCharges> data_charges, enable_charges;    // data or enable gate switching, one per ramp
+};
+
+// A grid point of the session that the methods are fitted on
+struct GridMeasure {
+    std::string arc;                // data, enable
+    bool rise = false;              // output edge
+    int slew_index = 0, load_index = 0;
+    double slew = 0;                // s
+    double load = 0;                // F, total_output_net_capacitance
+    double delay = 0;               // s, 50% to 50%
+    double transition = 0;          // s, 10% to 90% of VDD
 };
 
 // The direct run of one study point
@@ -38,7 +60,9 @@ struct CellStudy {
     std::string name;
     std::string family;
     double z_capacitance = 0;       // F, as written
+    std::vector<double> z_capacitance_states;   // F, charge over swing with the driver off, A low and A high
     std::vector<StackSweeps> stacks;
+    std::vector<GridMeasure> grid;
     std::vector<StudyMeasure> points;
 };
 

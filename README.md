@@ -2,7 +2,7 @@
 
 Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
 
-This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep the devices of each cell's output stacks. `build/uxtri study` sets the closed form for rise and fall times against those direct runs and holds the written tables to them (`doc/methods.rst`, `reports/`). What is not built yet (the other corners of both kits, the other two hand-calculation methods, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). What is not built yet (the other corners of both kits, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
@@ -25,17 +25,17 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 
 One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
-`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It prints each method's error histogram and writes `reports/study_KIT_CORNER.md` (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps, and the characterise session has then already left that cell out of the library.
+`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. One check may stand in `signoff/pending` instead of failing: the level-1 device of a closed-form fit against its stack's own current (20%), under a row `uxtri:level1-current:KIT/CORNER/CELL/ARC/EDGE` with the measured figure.
 
-`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
+`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form), `study` (points, statistics, baseline, report), `recheck` (recheck, between-points run, pending list) |
-| `decks/` | SPICE templates of the session, the per-cell fixture, the device sweeps and the held-start check |
-| `reports/` | the study reports, one per kit and corner |
+| `src/` | C++ sources: `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
+| `decks/` | SPICE templates of the session, the per-cell fixture, the device sweeps and charge runs, the methods' playback and the held-start check |
+| `reports/` | the study reports, one per kit and corner, and their histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
