@@ -188,3 +188,15 @@ TEST_CASE("a switching charge that is not positive fails", "[methods]") {
     cell.stacks[0].data_charges = {charges(false, -2.0 * fC, 0.3 * fC, 0.2 * fC, -1.0 * fC, 0)};
     CHECK_THROWS_AS(switching_figures(cell, "data", false), Error);
 }
+
+TEST_CASE("a fitted threshold outside the closed form's range fails both closed-form rows by name", "[methods]") {
+    CellStudy cell = made_up_cell();
+    cell.stacks[0].data = square_law(0.05, 2.0 * mA, 3e-12);
+    const EdgeFits edge = fit_edge(cell, fit_cell(cell, vdd), "", "data", false, vdd);
+    CHECK_THAT(edge.failures.at(Method::closed_form), ContainsSubstring("made_up: data arc, fall edge") &&
+                                                          ContainsSubstring("0.1 VDD"));
+    CHECK(edge.failures.count(Method::closed_form_scaled));
+    CHECK_FALSE(predict(edge, Method::closed_form, cell, 20 * fF, 0.4 * ns, vdd));
+    CHECK(edge.load_line);
+    CHECK(edge.switching_scale);
+}

@@ -162,17 +162,17 @@ EdgeFits fit_edge(const CellStudy& cell, const std::optional<CellFits>& fits, co
         for (const Method method : {Method::closed_form, Method::closed_form_scaled})
             edge.failures[method] = square_law_failure;
     } else {
+        // The formula refuses a threshold outside 0.1 to 0.9 VDD, which the fit set shows first.
+        std::vector<double> predicted, direct;
         attempt({Method::closed_form, Method::closed_form_scaled}, [&] {
-            edge.square_law = fits->at({rise ? "pull_up" : "pull_down", arc});
-        });
-        attempt({Method::closed_form_scaled}, [&] {
-            std::vector<double> predicted, direct;
             for (const auto& g : edge.fit_set) {
                 predicted.push_back(closed_form_transition(*fits, arc, rise, g.load, vdd));
                 direct.push_back(g.transition);
             }
-            edge.closed_form_scale = fit_scale(predicted, direct);
+            edge.square_law = fits->at({rise ? "pull_up" : "pull_down", arc});
         });
+        if (edge.square_law)
+            attempt({Method::closed_form_scaled}, [&] { edge.closed_form_scale = fit_scale(predicted, direct); });
     }
 
     // load lines

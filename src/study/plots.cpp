@@ -29,9 +29,7 @@ HistogramFiles histogram_files(const StudyResult& result, const std::string& ste
     int block = 0;
     for (const auto& method : result.methods) {
         if (method.slug.empty()) continue;
-        std::vector<PointError> all;
-        for (const auto& e : method.entries) all.push_back(e.error);
-        const ErrorSummary summary = summarize(all);
+        const ErrorSummary summary = summarize(method.errors());
 
         // A method with no relative errors still gets its block, so that every plot is drawn.
         std::string lines = fmt::format("# {}\n", method.method);

@@ -18,6 +18,18 @@
 
 namespace uxtri {
 
+std::vector<PointError> MethodErrors::errors() const {
+    std::vector<PointError> out;
+    for (const auto& e : entries) out.push_back(e.error);
+    return out;
+}
+
+std::vector<SlewPoint> MethodErrors::slew_points() const {
+    std::vector<SlewPoint> out;
+    for (const auto& e : entries) out.push_back({e.slew, e.error});
+    return out;
+}
+
 namespace {
 
 const char* const roles[] = {"data", "enable"};
@@ -42,8 +54,7 @@ std::string run_command(const std::string& command) {
 
 // Each method's figures over all points, then by cell, arc and edge
 std::string method_tables(const MethodErrors& method) {
-    std::vector<PointError> all;
-    for (const auto& e : method.entries) all.push_back(e.error);
+    const auto all = method.errors();
     std::string text = fmt::format("### {}\n\nPredicted less direct, against the direct {}.\n\n", method.method,
                                    method.compared_with);
     text += render_summary(summarize(all));
@@ -159,7 +170,7 @@ std::string playback_table(const StudyResult& result) {
         "(`decks/playback.sp`): the closed form as a level-1 device with the fitted Vt0 and beta discharging or "
         "charging C_L from a step, the lines as a step through R / ln 2 into their capacitance, and the switching "
         "charge as I_on - I_off moving C_L across the swing. The playback must equal the formula within {:g}%, and "
-        "the level-1 device's current at |Vgs| = |Vds| = VDD must lie within {:g}% of the swept stack's own. Each "
+        "the level-1 device's current at Vgs = Vds = VDD must lie within {:g}% of the swept stack's own. Each "
         "row below is the point of that method furthest from its formula.\n\n"
         "| Method | Played | Passed | Cell | Arc | Edge | Slew (ps) | Load (fF) | Formula (ps) | Playback (ps) | "
         "Transistors (ps) | Level-1 current / stack current |\n"
@@ -340,7 +351,7 @@ void play_back(StudyResult& result, const std::filesystem::path& root, const std
         if (item == result.playback.end()) continue;
         result.checks.push_back(
             {edge.cell,
-             fmt::format("level-1 device of the {} arc's {} edge at |Vgs| = |Vds| = VDD, against the swept {} stack",
+             fmt::format("level-1 device of the {} arc's {} edge at Vgs = Vds = VDD, against the swept {} stack",
                          edge.arc, edge_name(edge.rise), edge.rise ? "pull-up" : "pull-down"),
              *item->device_current * 1e6, item->stack_current * 1e6, "uA",
              within(*item->device_current, item->stack_current, playback_current_bound_pct, 0),
@@ -427,19 +438,14 @@ std::string study_report(const StudyResult& result, const std::string& command, 
             "20%.\n\n| Row | Against | Points | Apart | Median abs. | 90th pct. | Worst | Within 20% | Answer |\n"
             "|---|---|---:|---:|---:|---:|---:|---:|---|\n";
     for (const auto& method : result.methods) {
-        std::vector<PointError> all;
-        std::vector<SlewPoint> slews;
-        for (const auto& e : method.entries) {
-            all.push_back(e.error);
-            slews.push_back({e.slew, e.error});
-        }
+        const auto all = method.errors();
         const ErrorSummary s = summarize(all);
         text += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", method.method, method.compared_with,
                             s.count, s.count_apart, s.median_abs_relative ? percent(*s.median_abs_relative) : "none",
                             s.percentile_90_abs_relative ? percent(*s.percentile_90_abs_relative) : "none",
                             s.worst_relative ? fmt::format("{:+.1f}%", 100 * *s.worst_relative) : "none",
                             s.share_within_20_percent ? percent(*s.share_within_20_percent) : "none",
-                            slew_answer_text(slew_answer(slews), all));
+                            slew_answer_text(slew_answer(method.slew_points()), all));
     }
     text += "\n";
 
@@ -477,16 +483,15 @@ std::string study_report(const StudyResult& result, const std::string& command, 
     text += "\n## Answer\n\n";
     for (const auto& method : result.methods) {
         if (method.slug.empty()) continue;
-        std::vector<PointError> all;
-        std::vector<SlewPoint> slews;
-        for (const auto& e : method.entries) {
-            all.push_back(e.error);
-            slews.push_back({e.slew, e.error});
-        }
+        const auto slews = method.slew_points();
         const auto answer = slew_answer(slews);
-        text += answer ? fmt::format("- {}: at least 90% of the points lie within 20% below an input slew of {:.1f} ps.\n",
-                                     method.method, *answer * 1e12)
-                       : fmt::format("- {}: none, no input slew has 90% of the points below it within 20%.\n",
+        const auto below = std::count_if(slews.begin(), slews.end(), [&](const SlewPoint& p) {
+            return answer && !p.error.apart && p.slew <= *answer;
+        });
+        text += answer ? fmt::format("- {}: at least 90% of the {} points up to an input slew of {:.1f} ps lie within "
+                                     "20%.\n",
+                                     method.method, below, *answer * 1e12)
+                       : fmt::format("- {}: none, no input slew has 90% of the points up to it within 20%.\n",
                                      method.method);
     }
     return text;
@@ -542,15 +547,10 @@ int study(const StudyOptions& options) {
 
         std::cout << fmt::format("{} {}: study of {} cells\n", config.kit, corner, data.cells.size());
         for (const auto& method : result.methods) {
-            std::vector<PointError> all;
-            std::vector<SlewPoint> slews;
-            for (const auto& e : method.entries) {
-                all.push_back(e.error);
-                slews.push_back({e.slew, e.error});
-            }
+            const auto all = method.errors();
             std::cout << fmt::format("\n{} against the direct {}\n\n{}answer: {}\n", method.method,
                                      method.compared_with, render_summary(summarize(all)),
-                                     slew_answer_text(slew_answer(slews), all));
+                                     slew_answer_text(slew_answer(method.slew_points()), all));
         }
         std::size_t played = 0;
         for (const auto& item : result.playback) played += !playback_miss(item);

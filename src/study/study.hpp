@@ -26,6 +26,9 @@ struct MethodErrors {
         PointError error;
     };
     std::vector<Entry> entries;
+
+    std::vector<PointError> errors() const;
+    std::vector<SlewPoint> slew_points() const;
 };
 
 // A second simulation of a device-run figure and its bound
