@@ -1,4 +1,6 @@
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -182,4 +184,23 @@ TEST_CASE("the switching charge of ramps twice as long just past 1% misses", "[s
     CellStudy no_states = charged_cell();
     no_states.z_capacitance_states.clear();
     CHECK_THAT(check_about(charge_checks(no_states, vdd, "sky130hd", "tt"), "of the pull-up").what, ContainsSubstring("missing"));
+}
+
+TEST_CASE("a changed report leaves the commit clean, a changed source does not", "[study]") {
+    namespace fs = std::filesystem;
+    const fs::path repo = fs::temp_directory_path() / "uxtri_describe_commit";
+    fs::remove_all(repo);
+    fs::create_directories(repo / "reports");
+    fs::create_directories(repo / "src");
+    const auto run = [&](const std::string& command) {
+        REQUIRE(std::system(("cd '" + repo.string() + "' && " + command + " >/dev/null 2>&1").c_str()) == 0);
+    };
+    run("git init -q && git config user.email study@uxtri && git config user.name uxtri");
+    run("echo a > reports/study.md && echo b > src/x.cpp && git add . && git commit -qm one");
+    CHECK(describe_commit(repo).find("plus") == std::string::npos);
+    run("echo c > reports/study.md");
+    CHECK(describe_commit(repo).find("plus") == std::string::npos);
+    run("echo d > src/x.cpp");
+    CHECK_THAT(describe_commit(repo), ContainsSubstring("plus uncommitted changes"));
+    fs::remove_all(repo);
 }

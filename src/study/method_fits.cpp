@@ -16,8 +16,6 @@ namespace {
 const char* const sides[] = {"pull_down", "pull_up"};
 const char* const roles[] = {"data", "enable"};
 
-std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
-
 const StackSweeps& stack_of(const CellStudy& cell, const std::string& side) {
     const auto found = std::find_if(cell.stacks.begin(), cell.stacks.end(),
                                     [&](const StackSweeps& s) { return s.side == side; });

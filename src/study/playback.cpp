@@ -20,8 +20,6 @@ namespace {
 
 using deck::number;
 
-std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
-
 // The swept stack's current at |Vgs| = |Vds| = VDD, the sweep's last point
 double stack_current(const CellStudy& cell, bool rise, const std::string& arc) {
     const std::string side = rise ? "pull_up" : "pull_down";

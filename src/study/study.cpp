@@ -37,8 +37,6 @@ const char* const roles[] = {"data", "enable"};
 // Input slew bands of the breakdown, s
 constexpr double slew_bands[] = {0, 0.1e-9, 0.3e-9, 1e-9, 1e-6};
 
-std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
-
 std::string percent(double share) { return fmt::format("{:.1f}%", 100 * share); }
 
 std::string run_command(const std::string& command) {
@@ -503,7 +501,8 @@ std::string describe_commit(const std::filesystem::path& root) {
     while (!hash.empty() && std::isspace(static_cast<unsigned char>(hash.back()))) hash.pop_back();
     if (hash.empty()) throw Error(fmt::format("git gives no commit for {}", root.string()));
     const std::string changes =
-        run_command(fmt::format("git -C {} status --porcelain --untracked-files=no 2>/dev/null", quoted));
+        run_command(fmt::format("git -C {} status --porcelain --untracked-files=no -- . ':(exclude)reports' 2>/dev/null",
+                                quoted));
     return changes.empty() ? hash : hash + " plus uncommitted changes";
 }
 

@@ -102,6 +102,7 @@ struct StudyOptions {
 int study(const StudyOptions& options);
 
 // The commit of the tree under root, with " plus uncommitted changes" when it is not clean.
+// The reports folder is left out, because each kit's report would otherwise stamp the next one.
 // Throws Error when git cannot tell.
 std::string describe_commit(const std::filesystem::path& root);
 

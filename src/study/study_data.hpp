@@ -44,6 +44,8 @@ struct GridMeasure {
     double transition = 0;          // s, 10% to 90% of VDD
 };
 
+inline std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
+
 // The direct run of one study point
 struct StudyMeasure {
     std::string arc;                // data, enable
