@@ -117,19 +117,20 @@ PlaybackDeck playback_deck(const std::filesystem::path& root, const std::vector<
 
         const PlaybackItem& head = items[first];
         const bool rise = head.rise;
-        double longest = 0, shortest = 0, lead = 0, late = 0;
+        double longest = 0, lead = 0, late = 0;
         for (std::size_t i = first; i < last; ++i) {
             if (!items[i].problem.empty()) continue;
-            const double s = std::abs(span(items[i]));
-            longest = std::max(longest, s);
-            shortest = shortest == 0 ? s : std::min(shortest, s);
+            longest = std::max(longest, std::abs(span(items[i])));
             lead = std::max(lead, -items[i].step_delay);
             late = std::max(late, items[i].step_delay);
         }
         const double t0 = 10e-12 + lead;
-        const double max_step = std::max(shortest / 500, 1e-17);
-        // twice the slowest formula catches a playback up to four times as slow
+        // Four times the slowest formula catches a playback up to four times as slow. The step
+        // is not cut to the fastest circuit of the point, because ngspice resolves a short time
+        // constant after the source's breakpoint by itself, and steps of a 500th of it took
+        // 4.9 million steps on sky130_fd_sc_hd for results within 0.1% of these.
         const double stop = t0 + late + 4 * longest;
+        const double max_step = stop / 4000;
 
         steps += fmt::format("\n* {} {} arc, output {}, study point {}\n", head.cell, head.arc, edge_name(rise),
                              head.index);
