@@ -621,9 +621,11 @@ commit 62e9ba8, on the grids that each row names.
        misses, so the gate alone would have passed the old grids. A drawn gate finds a
        local fault only by chance.
      - None in the gate, whose points stay fixed by the seed. The grids were mended from
-       the probes instead.
-     - Left as it is. The between run covers the grid slews and the slowest load
-       midpoints, and the probes above are not part of CI.
+       the probes instead, and ``uxtri between`` now also runs the midpoints of the three
+       slowest slew intervals at the midpoints of the two lowest load intervals in CI.
+     - "the between run takes the three slowest slew intervals and the two lowest load
+       intervals" in ``tests/test_between.cpp``, and the between runs named in the
+       methods section below.
    * - R30
      - minor
      - A fit of the device sweeps cannot tell copies that miss a parallel device or
@@ -636,3 +638,92 @@ commit 62e9ba8, on the grids that each row names.
        ``tests/test_assemble.cpp``, just inside and just outside 1%. In the probes the
        copies agreed with every cell within 0.001%.
 
+The methods
+-----------
+
+The load line, the switching charge and the back-fitted variants went through the review
+of the plan for the methods, corners and paths (M1 to M3 follow its table), and our runs
+of them added M4 to M6. Unless a row names another run, the figures come from the study
+runs of this change (``make characterise`` at commit c1ded53 and ``make reports`` at
+commit 4c1bbea on both kits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - M1
+     - serious
+     - The plan held the Z-end charge of both stacks with every gate off against the
+       written Z capacitance. With the driver off, A keeps one data device next to Z on,
+       so that stack's inner node joins Z over part of the swing. ebufn_1 would have read
+       about 0.5 to 0.6 fF against 1.55 fF, and every correct cell would have failed.
+     - Like with like: run 3b of the stack with its enable gate off and its data gate
+       on, plus the opposite stack with both gates off, over VDD, against the Z
+       capacitance of the side state that turns the same data device on, within 5%.
+     - "the charge runs' Z-end charge against the Z capacitance of the same side state,
+       by hand" in ``tests/test_study.cpp`` (the swapped side state misses by 15%). In the
+       study runs 11 of 12 stacks held, within 1.2% to 4.8%. The twelfth is M5.
+   * - M2
+     - moderate
+     - The closed form's constant would have been fitted to the 20% to 80% slew, the only
+       transition a grid step measured, and read 25% to 37% low at every study point.
+     - Every grid step measures the 10% to 90% transition beside the delay and the table
+       slew, with no added transient, and each method is fitted to the figure it
+       predicts.
+     - "every grid step measures the 10 to 90% transition beside the delay" in
+       ``tests/test_session.cpp``, and "the fits of one edge recover the line, the slew
+       term and both constants" in ``tests/test_method_fits.cpp``. The fitted k of the
+       closed form lies between 0.92 and 1.22 in the study runs.
+   * - M3
+     - serious
+     - A level-1 playback with no TNOM scales KP and VTO at a corner's temperature
+       (ebufn_1's falling edge, 113.52 ps by formula, played back at 147.3 ps at 100 C),
+       a constant applied to the source divides the time, and a playback fed the same
+       fitted inputs as the formula passes a halved beta or the other stack's fit.
+     - TNOM at the session temperature, the constant multiplies the playback's
+       capacitor, and the level-1 device's current at Vgs = Vds = VDD must lie within 20%
+       of the swept stack's own.
+     - "the playback in ngspice equals the hand calculation of each method" in
+       ``tests/test_playback.cpp`` runs that edge at 100 C (113.52 ps within 0.2%, 190.46
+       uA) and a halved beta, which plays back twice as slow and draws half the current.
+       Every playback of the study runs equalled its formula within 0.16%.
+   * - M4
+     - minor
+     - The 20% bound of M3 fails a correct fit. On all four sky130_fd_sc_hd cells the
+       square law fitted to the pull-up with its enable gate swept draws 21.8% to 22.4%
+       more than the stack at Vgs = Vds = VDD (ebufn_1: 77.01 uA against 62.90 uA). The
+       enable-swept fits read 16% to 22% high on both kits and the data-swept ones 6% to
+       10%.
+     - None in the bound. The check is judged once per edge, and a miss may stand in
+       ``signoff/pending`` under ``uxtri:level1-current:KIT/CORNER/CELL/ARC/EDGE`` with its
+       figure, where it fails nothing. The four misses stand there.
+     - "the level-1 current of an edge is judged once, and a miss listed under its key
+       fails nothing" in ``tests/test_playback.cpp``, just past and just under 20% in
+       both directions, a stale row failing.
+   * - M5
+     - minor
+     - sg13g2_ebufn_2's pull-up gives 5.193 fF against the written 5.470 fF (-5.1%). The
+       cell's own charge over swing is 5.72 fF rising and 5.22 fF falling, because the
+       pull-up's inner node follows Z down only to about the threshold and then holds.
+       The run from VDD to 0 matches the falling figure within 0.6%.
+     - None in the bound. The miss stands in ``signoff/pending`` under
+       ``uxtri:charge-zcap:sg13g2/typ_1p20V_25C/sg13g2_ebufn_2/pull_up``.
+     - The charge checks of the study runs. Left as it is: a quasi-static charge of a
+       node that holds its level has no single value, and the written Z capacitance
+       averages both directions.
+   * - M6
+     - minor
+     - The line with a slew term puts C_int below -C_load at light loads (sg13g2_einvn_4
+       data rise, C_int -60.8 fF against 15.5 fF of the lightest index), so a step into
+       C_int + C_load could not be simulated, and 22 of 80 playbacks of that cell failed
+       in a probe.
+     - Its playback steps R C_int + s S_in late into C_load alone, which is the same
+       formula and always has a capacitor to charge.
+     - "the playback deck sets each point's circuit and measures each method its own
+       way" and the ngspice playback case (an 8 ps early step) in
+       ``tests/test_playback.cpp``.

@@ -3,14 +3,25 @@ The study and its hand methods
 
 The study asks how far a hand calculation of a three-state driver's timing can be
 trusted. Every kit's characterise session draws points off its own grid, simulates
-them directly beside the grid, and sweeps the devices of each cell's output stacks.
-``uxtri study`` then sets each method's prediction against the direct run and writes
-``reports/study_KIT_CORNER.md``. The written Liberty tables go through the same
-comparison as the study's baseline, and that row is an accuracy gate.
+them directly beside the grid, and sweeps and ramps the devices of each cell's output
+stacks. ``uxtri study`` then fits three hand methods on a few grid points of the same
+session, sets each method's prediction against the direct run at every study point,
+plays every method back in ngspice, and writes ``reports/study_KIT_CORNER.md`` with a
+histogram per method in ``reports/plots/``. The written Liberty tables go through the
+same comparison as the study's baseline, and that row is an accuracy gate. The hand
+methods themselves are held to no accuracy bound, because their error is what the
+study measures.
 
-This release has the first of the three methods, the closed form for rise and fall
-times. The delay-against-load line and the switching-charge model will use the same
-points and the same report.
+=============================  =============================================  =====================
+method                         reference                                      predicts
+=============================  =============================================  =====================
+closed form                    "Operating speed", 6.1.4                       10% to 90% transition
+closed form, back-fitted       the same, times k ("What's next?")             10% to 90% transition
+load line                      "Try to use a BSIM Model ...", "Linear Fit"    50% delay
+load line with slew term       ours, not in the references                    50% delay
+switching charge               "VLSI Performance Metric ...", section V       50% delay
+switching charge, back-fitted  the same, times k                              50% delay
+=============================  =============================================  =====================
 
 Study points
 ------------
@@ -88,6 +99,44 @@ line by least squares through the 21 points of that window gives Vt0 and beta.
 beta is that of the series pair, so it already carries the share of the device that
 is held on.
 
+Charge runs
+-----------
+
+The same circuit holds a second copy of every stack for the charge runs of
+"VLSI Performance Metric Based on Minimum TCAD Simulations", Table I. Each copy has
+its own sources on the switching gate, on the other gate and on the Z end, and the
+charges are the integrals of those sources' currents. For the stack and gate that
+switch, one transient of 13 ramps of 1 ns runs, in order:
+
+* run 3a, the switching gate from off to on with Z at the stack's own rail and the
+  other gate on (``Q_G,on`` and ``Q_D,on``), and back,
+* run 3b, Z from its own rail to the other with the switching gate off
+  (``Q_G,off`` and ``Q_D,off``), and back,
+* the other gate off as well, then Z from its own rail to the other with both
+  gates off.
+
+Runs 1 and 2 are the sweep's last and first points. The session repeats the charge
+runs with ramps of 2 ns, and the switching charge of every edge must come out within
+1% of the one used, which shows that the ramps are slow enough to be quasi-static.
+
+Fit set
+-------
+
+Every method is fitted per cell, arc and output edge on grid points that the session
+has already simulated. Each grid step measures the 10% to 90% transition beside the
+delay and the table slew, so each method is fitted to the figure it predicts (design
+review M2). The fit set is three points: the grid slew nearest the geometric mean of
+the first and last slew (0.17 ns on sky130_fd_sc_hd and 0.3 ns on sg13g2_stdcell), at
+the lowest load, the load nearest the geometric mean of the lowest and highest, and the
+highest. The line with a slew term takes the same three loads at the first and the
+last slew. No study point lies within 2% of a grid point on both axes, so none is a
+fit point, and every report lists the fit set.
+
+The line and the switching charge take the external capacitor as C_load, the index
+less the written Z capacitance, because that is what the session simulated beside the
+cell's own Z. The closed form takes the whole index as C_L, since its stage has no
+capacitance of its own.
+
 Closed form
 -----------
 
@@ -122,69 +171,231 @@ time in the linear region down to 0.1 VDD. We use it as follows:
 The formula holds only for 0.1 VDD < Vt0 < 0.9 VDD, and the prediction fails outside
 that range.
 
+The slides fit a constant to simulation before they trust an equation ("What's
+next?"), so the back-fitted closed form multiplies the prediction by
+``k = sum(p d) / sum(p^2)``, fitted over the three points of the fit set (p predicted,
+d the direct transition).
+
+Load line
+---------
+
+The "Linear Fit" slide puts a straight line through the delay against the load,
+``t = R (C_int + C_load)``. We fit it by least squares to the 50% delays of the fit
+set, so R is the slope in kohm and C_int the intercept over R in fF. A fit with R of
+zero or below fails that cell's method by name, and so do fewer than three points or a
+single load. The line holds the input slew of its fit set in C_int, so it can only be
+right near that slew.
+
+Our own variant adds a slew term, ``t = R (C_int + C_load) + s S_in``, fitted by least
+squares to six grid points (the fit set's loads at the first and last slew). It is not
+in the references and is labelled as ours in every report.
+
+Switching charge
+----------------
+
+Section V of "VLSI Performance Metric Based on Minimum TCAD Simulations" gives the
+charge that switching one transistor moves, equation (1), an effective load, equation
+(2), and a delay:
+
+.. math::
+
+   Q_{sw} = Q_{G,on} - Q_{G,off} + Q_{D,off} - Q_{D,on}, \qquad
+   C_L = \frac{Q_{sw}}{V_{DD}} + C_{load}, \qquad
+   t_d = \frac{V_{DD} C_L}{I_{on} - I_{off}}
+
+We map the paper's single transistor onto the cell's output stage as follows:
+
+* The switching stack is the one that turns on, the pull-down for a falling output
+  and the pull-up for a rising one, and its switching gate is the arc's own (data or
+  enable). Its Z end plays the paper's drain. The charges of a p stack are turned to
+  the n sense before equation (1).
+* The opposite stack swings with Z as well, and its Z-end charge must pass through the
+  switching stack. For a data edge it goes from on at its own rail to off at the far
+  one (run 3b less run 3a of its data gate), and for an enable edge it is off at both
+  ends (its run with both gates off). That charge is added to Q_sw.
+* I_on is the switching stack's current with both gates on and VDD across it (run 1),
+  and I_off the opposite stack's with its switching gate off (run 2), both from the
+  sweeps.
+* C_load is the external capacitor, as for the line. The paper's interconnect term
+  c_M L_M is that capacitor here.
+
+Note that t_d, as the paper writes it, is the time to move the whole swing at a
+constant I_on. The 50% delay sees about half the swing at a current that is falling
+as the output moves, so t_d is expected to read high by up to a factor of 2 against it,
+and it ignores the input slew altogether. The study reports t_d as defined, and the
+back-fitted variant (``k`` as for the closed form, fitted on the 50% delays of the fit
+set) shows what one constant recovers. We keep the gate charge of the switching gate in
+Q_sw, as equation (1) does, although in a cell it is drawn from the inner driver and not
+from the output node. Dropping it would take 34% to 42% off Q_sw on both kits (every cell
+and edge in the charge runs of the study runs below) and would no longer be the
+paper's model.
+
+Playback in ngspice
+-------------------
+
+The fitted methods are models that neither OpenSTA nor Yosys reads, so ``uxtri study``
+plays each of them back in ngspice as a second simulation of the figure it reports
+(``decks/playback.sp``), one transient per study point and cell. The fits are made from
+the session's results, so the playback cannot run inside the session. It runs as a
+second ngspice batch of its own (one process, one thread) in
+``build/runs/KIT/CORNER/playback/``, beside the session's run folder:
+
+* The closed form is a level-1 device with the fitted Vt0 and KP = beta at W = L, no
+  channel-length modulation and TNOM at the session's temperature (level 1 scales KP
+  and VTO away from TNOM), discharging or charging C_L from a step on its gate,
+  measured from 10% to 90%.
+* The load line is a step through R / ln 2 into C_int + C_load, measured at 50%. The
+  line with a slew term often has C_int below -C_load, where no capacitor could stand
+  for it, so its step comes R C_int + s S_in late and charges C_load alone.
+* The switching charge is a constant current I_on - I_off moving C_L across the whole
+  swing, measured at the far rail.
+* A back-fitted variant multiplies the playback's capacitor by its k.
+
+At every study point the playback must equal the formula within 1%, or the study fails.
+The level-1 device's current at ``|Vgs| = |Vds| = VDD`` must also lie within 20% of the
+swept stack's own current there, which a halved beta (the other square-law convention)
+or the other stack's fit would miss (design review M3). The report sets playback,
+formula and transistor run side by side for the point of each method furthest from
+its formula.
+
+Checks of the device runs
+-------------------------
+
+Two second simulations hold the device runs. The Z-end charge of run 3b of a stack
+with its enable gate off and its data gate on, plus that of the opposite stack with
+both gates off, over VDD, must lie within 5% of the Z capacitance that the session
+measured by charge with the driver off and A at the level that turns the same data
+device on (design review M1). The switching charge of ramps twice as long must lie
+within 1%, as above. A miss of these checks or of the level-1 current fails the study,
+unless it stands in ``signoff/pending`` under its key
+(``uxtri:CHECK:KIT/CORNER/CELL/ITEM``) with its measured figure and reason.
+
 Results
 -------
 
-The figures below come from the fresh-clone CI run of commit a2bf570. The committed
-reports (``reports/study_sky130hd_tt_025C_1v80.md`` and
-``reports/study_sg13g2_typ_1p20V_25C.md``) name the commit that wrote them. Apart points
-are left out of the relative figures.
+The figures below come from the study runs of this change: ``make characterise`` at
+commit c1ded53 and ``make reports`` at commit 4c1bbea for each kit (the characterise code
+is the same in both), and the committed reports
+(``reports/study_sky130hd_tt_025C_1v80.md`` and ``reports/study_sg13g2_typ_1p20V_25C.md``)
+name the commit that wrote them. Apart points are left out of the relative figures.
+The answer is the input slew below which at least 90% of a method's points lie within
+20%, with the number of points that answer rests on. An answer that rests on a handful
+of the fastest points (the slew line and the switching charge on sg13g2_stdcell) says
+only that the method holds nowhere else.
 
-===============  =======  =====  ======  ===============  =======  ==========
-kit              points   apart  median  90th percentile  worst    within 20%
-===============  =======  =====  ======  ===============  =======  ==========
-sky130_fd_sc_hd  317      3      11.0%   35.2%            -71.6%   78.5%
-sg13g2_stdcell   154      6      5.4%    32.4%            -79.7%   84.4%
-===============  =======  =====  ======  ===============  =======  ==========
+sky130_fd_sc_hd at tt_025C_1v80, 317 points and 3 apart per row:
 
-The closed form is good for a sharp input and falls away as the input slows, because
-it assumes a step. Below 0.1 ns of input slew its median error is 9.3% (sky130_fd_sc_hd)
-and 3.7% (sg13g2_stdcell), and 94% and 97% of the points lie within 20%. From 1 ns up
-the medians are 24.2% and 13.4%, only a third and a half of the points lie within 20%,
-and the worst points predict a fifth to a quarter of the real transition, since the
-input still moves while the output switches. The enable arc of ebufn_8 is the weakest
-case on sky130_fd_sc_hd (falling edge, median 24.2%). There an inner inverter drives the
-gates of the eight output devices, so even a sharp input probably reaches them as a
-ramp. That was reasoned from the netlist and not simulated apart. For sizing a pad
-driver by hand, the closed form can be trusted within about 20% when the input slew is
-below about 0.1 ns, and not at slow inputs.
+=============================  ======  ===============  =======  ==========  ====================
+method                         median  90th percentile  worst    within 20%  answer
+=============================  ======  ===============  =======  ==========  ====================
+closed form                    11.0%   35.2%            -71.6%   78.5%       385.6 ps (240)
+closed form, back-fitted       4.2%    32.5%            -71.4%   79.5%       245.0 ps (212)
+load line                      20.6%   57.6%            +134.1%  48.9%       none
+load line with slew term       15.1%   75.6%            -410.0%  59.9%       none
+switching charge               53.4%   89.1%            +162.0%  20.2%       none
+switching charge, back-fitted  23.5%   73.0%            -94.3%   47.3%       none
+=============================  ======  ===============  =======  ==========  ====================
 
-The fits of one stack per kit, the pull-down with its data gate swept:
+sg13g2_stdcell at typ_1p20V_25C, 154 points and 6 apart per row:
 
-========================  =========================================  =======  =============
-cell                      devices                                    Vt0 (V)  beta (mA/V^2)
-========================  =========================================  =======  =============
-sky130_fd_sc_hd__ebufn_1  1 x nfet_01v8, w = 0.65 um, l = 0.15 um    0.3238   0.1748
-sg13g2_ebufn_2            1 x sg13_lv_nmos, w = 1.48 um, ng = 2      0.3203   0.8472
-========================  =========================================  =======  =============
+=============================  ======  ===============  =======  ==========  ====================
+method                         median  90th percentile  worst    within 20%  answer
+=============================  ======  ===============  =======  ==========  ====================
+closed form                    5.4%    32.4%            -79.7%   84.4%       904.7 ps (130)
+closed form, back-fitted       1.6%    33.2%            -80.8%   83.8%       904.7 ps (130)
+load line                      15.5%   52.2%            +136.2%  60.4%       none
+load line with slew term       18.0%   108.2%           -247.2%  53.9%       28.8 ps (10)
+switching charge               44.5%   78.5%            +89.6%   18.8%       24.0 ps (2)
+switching charge, back-fitted  23.8%   64.1%            -87.4%   45.5%       none
+=============================  ======  ===============  =======  ==========  ====================
+
+Each method fails in its own way, and the breakdown by input slew in the reports shows
+where:
+
+* The closed form is good for a sharp input and falls away as the input slows,
+  because it assumes a step. Below 0.1 ns of input slew its median error is 9.3%
+  (sky130_fd_sc_hd) and 3.7% (sg13g2_stdcell), with 94% and 97% of the points within
+  20%. From 1 ns up the medians are 24.2% and 13.4%. Back-fitting (k from 0.92 to
+  1.22) takes the fast-input median down to 2.6% and 3.0% and does nothing for slow
+  inputs.
+* The load line holds near the slew it was fitted at (0.1 to 0.3 ns: median 7.3% and
+  6.9%, 84% and 81% within 20%) and nowhere else. Below 0.1 ns it reads 22% and 33% high
+  and from 1 ns up 55% and 33% low (signed medians, worked out from the study data of
+  the same runs), because C_int carries the fit slew's share of the delay. Our slew term does not mend it. A delay that is linear in the
+  slew between 0.01 and 1.5 ns is far from the real one, so the six-point fit misses at
+  the fast end by up to -410%, and it is best only from 1 ns up (medians 8.5% and 7.2%).
+* The switching charge reads high at sharp inputs, as expected of a time that moves the
+  whole swing at I_on (+72% and +65% below 0.1 ns, signed medians as above), and it
+  cannot see the input slew, so it falls as the input slows (-33% and -8% from 1 ns up).
+  Its back-fitted constant comes out at 0.55 to 0.94, and at 0.55 to 0.62 on 18 of the
+  24 edges. It puts 76% (sky130_fd_sc_hd) of the points below 0.1 ns within 20%.
+
+For the team sizing a pad-side buffer by hand, the answer of these runs is:
+
+* For the output transition, use the closed form with the fitted Vt0 and beta of the
+  cell's own stack, and trust it within about 20% only while the input slew stays below
+  about 0.1 ns (0.4 ns and 0.9 ns are the slews below which 90% of all the points held on
+  the two kits). One constant fitted on three points of the same cell makes it a few
+  percent good at sharp inputs.
+* For the delay, none of the three hand methods holds within 20% over the whole slew
+  range of the tables on either kit. The load line is the one to use near the input
+  slew it was fitted at, and it must be fitted again for another slew. The switching
+  charge as the paper defines it overstates the delay at sharp inputs by about two
+  thirds, and its own authors offer it for comparing devices rather than for timing
+  them ("VLSI Performance Metric ...", section V).
+* For anything that is signed off, use the Liberty tables, which held every study point
+  within 5% or 2 ps.
+
+The fits of one cell per kit, its data arc's falling edge:
+
+==============================  =========================  =====================
+figure                          sky130_fd_sc_hd__ebufn_1   sg13g2_ebufn_2
+==============================  =========================  =====================
+Vt0, beta (pull-down, data)     0.3238 V, 0.1748 mA/V^2    0.3203 V, 0.8472 mA/V^2
+k of the closed form            0.915                      0.946
+R, C_int of the load line       5.412 kohm, 23.83 fF       2.035 kohm, 73.18 fF
+R, C_int, s of the slew line    5.506 kohm, 9.93 fF, 0.24  2.048 kohm, 26.99 fF, 0.11
+Q_sw / VDD against Z            2.500 fF against 1.552 fF  8.180 fF against 5.470 fF
+I_on, I_off                     176.0 uA, 3.3 pA           307.1 uA, 92.1 pA
+k of the switching charge       0.700                      0.585
+==============================  =========================  =====================
 
 Stacks of the same devices fit nearly the same Vt0 (-0.5886 to -0.5944 V for the data
 pull-ups of sky130_fd_sc_hd), and beta grows with the number of devices in parallel
-(0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for ebufn_8's eight, whose enable
-devices are 0.94 um wide against 1 um). Above VDD/2 velocity saturation makes the
-current grow more slowly than the square law, and a line through the square root of
-such a curve meets zero below the true threshold. The fitted Vt0 is therefore lower
-than the models' own threshold. That follows from the shape of the curve and was not
-compared with the models. On sg13g2 the pull-ups fit Vtp0 of -0.22 to -0.23 V.
+(0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for ebufn_8's eight). Above VDD/2
+velocity saturation makes the current grow more slowly than the square law, and a line
+through the square root of such a curve meets zero below the true threshold and reads
+high at VDD. The level-1 playback device shows by how much: every data-swept fit draws
+6% to 10% more than its stack at ``|Vgs| = |Vds| = VDD``, and every enable-swept fit 16%
+to 22% more. The enable-swept pull-ups of all four sky130_fd_sc_hd cells are 21.8% to
+22.4% high, past the 20% of the playback check, and stand in ``signoff/pending`` by name.
 
-The baseline gate held on every point: 640 of 640 delays and slews on sky130_fd_sc_hd,
-the worst 0.71 of the bound (data rise slew of einvn_4 at 91.6 ps and 7.63 fF, -1.41 ps),
-and 320 of 320 on sg13g2_stdcell, the worst 0.57 of the bound (data fall delay of
-einvn_4 at 188.7 ps and 20.31 fF, -2.03 ps on 71.55 ps).
+The device runs held their second simulations but one. The Z-end charges matched the
+Z capacitance of the same side state within 1.2% to 4.8%, and the switching charges of
+2 ns ramps those of 1 ns within 0.04% (data edges) and 0.8% (enable edges). The
+exception is sg13g2_ebufn_2's pull-up, 5.193 fF against 5.470 fF (-5.1%), which stands in
+``signoff/pending``. The cell's own charge over swing is 5.72 fF rising and 5.22 fF
+falling there, because the pull-up's inner node follows Z down only to about the
+threshold and then holds, and the run from VDD to 0 matches the falling figure within
+0.6%. The enable edges move most between ramps for a like reason: their opposite stack
+is off at both ends, and its inner node floats.
+
+Every playback equalled its formula within 1% (1920 of 1920 figures on sky130_fd_sc_hd,
+960 of 960 on sg13g2_stdcell, the worst 0.16%, at a slew-line prediction of -0.63 ps).
+The baseline gate held on every point, with the worst 0.71 (sky130_fd_sc_hd) and 0.57
+(sg13g2_stdcell) of the bound, as before this change.
 
 The study costs each kit 80 transients, two operating points and one DC sweep of 41
-points. The sessions were timed with GNU time, each on one core. All but the first
-sg13g2_stdcell figure ran while another session used the second core.
-
-===============  =================  ==================  ======================
-kit              before the study   with the study      with the mended grids
-===============  =================  ==================  ======================
-sky130_fd_sc_hd  332 s (d4e79d1)    412 s (62e9ba8)     590 s (a2bf570)
-sg13g2_stdcell   167 s (42df47a)    204 s (62e9ba8)     287 s (a2bf570)
-===============  =================  ==================  ======================
-
-The sg13g2_stdcell figure before the study is the one of the design review's
-sg13g2_stdcell section. The sky130_fd_sc_hd session's peak memory went from 93 MB to
-150 MB, because the sweep circuit loads the models a second time. The fresh-clone CI
-runs of a2bf570 and 9a63a77 took 18 min 11 s and 20 min 42 s on two cores, against
-13 min 21 s before this change.
+points, and the methods add two charge transients of 13 and 26 ns on the stack copies
+and one 10% to 90% measurement per grid edge, with no added transient. On this machine
+the sky130_fd_sc_hd session of commit 8ccba31 took 14 min 10 s alone on one core with a
+peak of 245 MB, and the session of d153550, before this change, 13 min 3 s beside two
+other sessions with a peak of 160 MB. The machine ran both about twice as slowly as the
+7 min 3 s that d153550 took alone when it landed. The old run shared the machine, so the
+change costs at least 9% of a session here. A probe of 60 data steps with and without
+the added 10% to 90% measurements ran 2 min 1 s and 2 min 14 s, within the noise of the
+machine. The extra memory comes with the charge runs, which are the only transients of
+the sweep circuit, and was not split further. The
+sg13g2_stdcell session of 8ccba31 took 6 min 39 s beside another session and peaked at
+50 MB. ``uxtri study`` with its playback took 25 s (sky130_fd_sc_hd, 320 playback
+transients) and 14 s (sg13g2_stdcell) at commit 4c1bbea.
