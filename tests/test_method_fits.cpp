@@ -200,3 +200,16 @@ TEST_CASE("a fitted threshold outside the closed form's range fails both closed-
     CHECK(edge.load_line);
     CHECK(edge.switching_scale);
 }
+
+TEST_CASE("an off current at or above the on current fails both switching-charge rows by name", "[methods]") {
+    CellStudy cell = made_up_cell();
+    // data fall: I_on is the pull-down's 1.69 mA, I_off the pull-up's first sweep point
+    cell.stacks[1].data.current.front() = 1.70 * mA;
+    const EdgeFits edge = fit_edge(cell, fit_cell(cell, vdd), "", "data", false, vdd);
+    CHECK_THAT(edge.failures.at(Method::switching_charge), ContainsSubstring("not above I_off"));
+    CHECK(edge.failures.count(Method::switching_scaled));
+    CHECK_FALSE(predict(edge, Method::switching_charge, cell, 20 * fF, 0.4 * ns, vdd));
+
+    cell.stacks[1].data.current.front() = 1.68 * mA;
+    CHECK(fit_edge(cell, fit_cell(cell, vdd), "", "data", false, vdd).switching_scale);
+}

@@ -185,20 +185,19 @@ EdgeFits fit_edge(const CellStudy& cell, const std::optional<CellFits>& fits, co
         edge.load_slew_line = fit_load_slew_line(points);
     });
 
-    // switching charge and its constant
-    attempt({Method::switching_charge, Method::switching_scaled},
-            [&] { edge.switching = switching_figures(cell, arc, rise); });
+    // switching charge and its constant, an I_off at or above I_on failing on the fit set
+    std::vector<double> predicted, direct;
+    attempt({Method::switching_charge, Method::switching_scaled}, [&] {
+        const SwitchingFigures figures = switching_figures(cell, arc, rise);
+        for (const auto& g : edge.fit_set) {
+            predicted.push_back(switching_delay(vdd, effective_load(figures.charge, vdd, external(cell, g.load)),
+                                                figures.on_current, figures.off_current));
+            direct.push_back(g.delay);
+        }
+        edge.switching = figures;
+    });
     if (edge.switching)
-        attempt({Method::switching_scaled}, [&] {
-            std::vector<double> predicted, direct;
-            for (const auto& g : edge.fit_set) {
-                predicted.push_back(switching_delay(
-                    vdd, effective_load(edge.switching->charge, vdd, external(cell, g.load)),
-                    edge.switching->on_current, edge.switching->off_current));
-                direct.push_back(g.delay);
-            }
-            edge.switching_scale = fit_scale(predicted, direct);
-        });
+        attempt({Method::switching_scaled}, [&] { edge.switching_scale = fit_scale(predicted, direct); });
     return edge;
 }
 
