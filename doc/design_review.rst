@@ -624,8 +624,11 @@ commit 62e9ba8, on the grids that each row names.
        the probes instead, and ``uxtri between`` now also runs the midpoints of the three
        slowest slew intervals at the midpoints of the two lowest load intervals in CI.
      - "the between run takes the three slowest slew intervals and the two lowest load
-       intervals" in ``tests/test_between.cpp``, and the between runs named in the
-       methods section below.
+       intervals" in ``tests/test_between.cpp``. In the fresh-clone CI run of commit
+       4dec43e the between run held 384 of 384 points on sky130_fd_sc_hd (worst einvp_2
+       TE to Z fall delay at 1.40 ns and 4.76 fF, -0.71 ps, 0.36 of the bound) and 192 of
+       192 on sg13g2_stdcell (worst ebufn_2 TE_B to Z rise delay at the slew midpoint
+       2.375 ns and 11.10 fF, -1.18 ps on -22.71 ps, 0.59 of the bound).
    * - R30
      - minor
      - A fit of the device sweeps cannot tell copies that miss a parallel device or

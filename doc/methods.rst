@@ -106,7 +106,7 @@ The same circuit holds a second copy of every stack for the charge runs of
 "VLSI Performance Metric Based on Minimum TCAD Simulations", Table I. Each copy has
 its own sources on the switching gate, on the other gate and on the Z end, and the
 charges are the integrals of those sources' currents. For the stack and gate that
-switch, one transient of 13 ramps of 1 ns runs, in order:
+switch, one transient of 13 ns with ramps of 1 ns runs, in order:
 
 * run 3a, the switching gate from off to on with Z at the stack's own rail and the
   other gate on (``Q_G,on`` and ``Q_D,on``), and back,
@@ -281,7 +281,7 @@ name the commit that wrote them. Apart points are left out of the relative figur
 The answer is the input slew below which at least 90% of a method's points lie within
 20%, with the number of points that answer rests on. An answer that rests on a handful
 of the fastest points (the slew line and the switching charge on sg13g2_stdcell) says
-only that the method holds nowhere else.
+only that the method holds at the very fastest inputs and nowhere above them.
 
 sky130_fd_sc_hd at tt_025C_1v80, 317 points and 3 apart per row:
 
@@ -316,14 +316,15 @@ where:
   because it assumes a step. Below 0.1 ns of input slew its median error is 9.3%
   (sky130_fd_sc_hd) and 3.7% (sg13g2_stdcell), with 94% and 97% of the points within
   20%. From 1 ns up the medians are 24.2% and 13.4%. Back-fitting (k from 0.92 to
-  1.22) takes the fast-input median down to 2.6% and 3.0% and does nothing for slow
+  1.22) takes the fast-input median down to 2.6% and 3.0% and does not help slow
   inputs.
 * The load line holds near the slew it was fitted at (0.1 to 0.3 ns: median 7.3% and
   6.9%, 84% and 81% within 20%) and nowhere else. Below 0.1 ns it reads 22% and 33% high
   and from 1 ns up 55% and 33% low (signed medians, worked out from the study data of
-  the same runs), because C_int carries the fit slew's share of the delay. Our slew term does not mend it. A delay that is linear in the
-  slew between 0.01 and 1.5 ns is far from the real one, so the six-point fit misses at
-  the fast end by up to -410%, and it is best only from 1 ns up (medians 8.5% and 7.2%).
+  the same runs), because C_int carries the fit slew's share of the delay. Our slew
+  term does not mend it. A delay that is linear in the slew between 0.01 and 1.5 ns is
+  far from the real one, so the six-point fit misses at the fast end by up to -410%,
+  and it is best only from 1 ns up (medians 8.5% and 7.2%).
 * The switching charge reads high at sharp inputs, as expected of a time that moves the
   whole swing at I_on (+72% and +65% below 0.1 ns, signed medians as above), and it
   cannot see the input slew, so it falls as the input slows (-33% and -8% from 1 ns up).
@@ -333,16 +334,16 @@ where:
 For the team sizing a pad-side buffer by hand, the answer of these runs is:
 
 * For the output transition, use the closed form with the fitted Vt0 and beta of the
-  cell's own stack, and trust it within about 20% only while the input slew stays below
-  about 0.1 ns (0.4 ns and 0.9 ns are the slews below which 90% of all the points held on
-  the two kits). One constant fitted on three points of the same cell makes it a few
-  percent good at sharp inputs.
+  cell's own stack, and trust it within about 20% while the input slew stays below
+  0.4 ns (sky130_fd_sc_hd) or 0.9 ns (sg13g2_stdcell), where at least 90% of the points
+  held. Below 0.1 ns, 94% and 97% held. One constant fitted on three points of the same
+  cell brings the median at sharp inputs to about 3%.
 * For the delay, none of the three hand methods holds within 20% over the whole slew
   range of the tables on either kit. The load line is the one to use near the input
   slew it was fitted at, and it must be fitted again for another slew. The switching
   charge as the paper defines it overstates the delay at sharp inputs by about two
-  thirds, and its own authors offer it for comparing devices rather than for timing
-  them ("VLSI Performance Metric ...", section V).
+  thirds, and its own authors call it not very accurate and offer it for following
+  tendencies in optimisation ("VLSI Performance Metric ...", section V).
 * For anything that is signed off, use the Liberty tables, which held every study point
   within 5% or 2 ps.
 
@@ -364,8 +365,9 @@ Stacks of the same devices fit nearly the same Vt0 (-0.5886 to -0.5944 V for the
 pull-ups of sky130_fd_sc_hd), and beta grows with the number of devices in parallel
 (0.0949 mA/V^2 for ebufn_1's data pull-up, 0.7259 for ebufn_8's eight). Above VDD/2
 velocity saturation makes the current grow more slowly than the square law, and a line
-through the square root of such a curve meets zero below the true threshold and reads
-high at VDD. The level-1 playback device shows by how much: every data-swept fit draws
+through the square root of such a curve meets zero below the true threshold (reasoned
+from the shape of the curve, as the fitted Vt0 was not compared with the models' own)
+and reads high at VDD. The level-1 playback device shows by how much: every data-swept fit draws
 6% to 10% more than its stack at ``|Vgs| = |Vds| = VDD``, and every enable-swept fit 16%
 to 22% more. The enable-swept pull-ups of all four sky130_fd_sc_hd cells are 21.8% to
 22.4% high, past the 20% of the playback check, and stand in ``signoff/pending`` by name.
@@ -387,15 +389,15 @@ The baseline gate held on every point, with the worst 0.71 (sky130_fd_sc_hd) and
 
 The study costs each kit 80 transients, two operating points and one DC sweep of 41
 points, and the methods add two charge transients of 13 and 26 ns on the stack copies
-and one 10% to 90% measurement per grid edge, with no added transient. On this machine
-the sky130_fd_sc_hd session of commit 8ccba31 took 14 min 10 s alone on one core with a
-peak of 245 MB, and the session of d153550, before this change, 13 min 3 s beside two
-other sessions with a peak of 160 MB. The machine ran both about twice as slowly as the
-7 min 3 s that d153550 took alone when it landed. The old run shared the machine, so the
-change costs at least 9% of a session here. A probe of 60 data steps with and without
-the added 10% to 90% measurements ran 2 min 1 s and 2 min 14 s, within the noise of the
-machine. The extra memory comes with the charge runs, which are the only transients of
-the sweep circuit, and was not split further. The
-sg13g2_stdcell session of 8ccba31 took 6 min 39 s beside another session and peaked at
-50 MB. ``uxtri study`` with its playback took 25 s (sky130_fd_sc_hd, 320 playback
-transients) and 14 s (sg13g2_stdcell) at commit 4c1bbea.
+and one 10% to 90% measurement per grid edge, with no added transient. Session times on
+this machine moved by about half between runs of the same deck, so the cost was not split
+finely. The sky130_fd_sc_hd session of commit 8ccba31 took 14 min 10 s alone on one core
+with a peak of 245 MB, and the session of d153550, before this change, 13 min 3 s beside
+two other sessions with a peak of 160 MB. A probe of 60 data steps with and without the
+added 10% to 90% measurements ran 2 min 1 s and 2 min 14 s, within that noise. The extra
+memory comes with the charge runs, which are the only transients of the sweep circuit,
+and was not split further. The sg13g2_stdcell session of 8ccba31 took 6 min 39 s beside
+another session and peaked at 50 MB. ``uxtri study`` with its playback took 25 s
+(sky130_fd_sc_hd, 320 playback transients) and 14 s (sg13g2_stdcell) at commit 4c1bbea.
+The fresh-clone CI run of commit 4dec43e on two cores with an empty HOME took 30 min 15 s,
+and both kits' sessions, studies and between runs took about 10 minutes of it.
