@@ -25,7 +25,7 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 
 One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
-`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. One check may stand in `signoff/pending` instead of failing: the level-1 device of a closed-form fit against its stack's own current (20%), under a row `uxtri:level1-current:KIT/CORNER/CELL/ARC/EDGE` with the measured figure.
+`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
 
 `build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
 
