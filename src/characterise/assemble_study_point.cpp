@@ -46,10 +46,9 @@ void assemble_study_point(Assembly& assembly) {
             for (const std::size_t s : fit_slews)
                 for (const std::size_t l : fit_load_indexes(spec.loads)) {
                     const int si = static_cast<int>(s), li = static_cast<int>(l);
-                    const std::string edge = rise ? "rise" : "fall";
                     GridMeasure point{arc, rise, si, li, spec.slews[s], spec.loads[l],
-                                      r.at(assembly.key(arc, edge, "delay", si, li)),
-                                      r.at(assembly.key(arc, edge, "trans", si, li))};
+                                      r.at(assembly.key(arc, edge_name(rise), "delay", si, li)),
+                                      r.at(assembly.key(arc, edge_name(rise), "trans", si, li))};
                     study.grid.push_back(point);
                 }
     for (const StudyStep& step : setup.study_steps) {

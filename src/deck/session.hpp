@@ -52,7 +52,7 @@ struct SessionSetup {
 // Points of the device sweeps, 0 to VDD in equal steps
 constexpr int sweep_points = 41;
 
-// Ramp of the charge runs, and the number of runs (each with ramps one more times as long)
+// Ramp of the first charge run; run k has ramps k + 1 times as long
 constexpr double charge_ramp = 1e-9;
 constexpr int charge_runs = 2;
 

@@ -166,8 +166,9 @@ std::string playback_table(const StudyResult& result) {
     std::string text = fmt::format(
         "## Playback in ngspice\n\nEvery method is played back at every study point in a circuit of its own "
         "(`decks/playback.sp`): the closed form as a level-1 device with the fitted Vt0 and beta discharging or "
-        "charging C_L from a step, the lines as a step through R / ln 2 into their capacitance, and the switching "
-        "charge as I_on - I_off moving C_L across the swing. The playback must equal the formula within {:g}%, and "
+        "charging C_L from a step, the load line as a step through R / ln 2 into C_int + C_load (the slew line's "
+        "step comes R C_int + s S_in late and charges C_load alone), and the switching charge as I_on - I_off "
+        "moving C_L across the swing. The playback must equal the formula within {:g}%, and "
         "the level-1 device's current at Vgs = Vds = VDD must lie within {:g}% of the swept stack's own. Each "
         "row below is the point of that method furthest from its formula.\n\n"
         "| Method | Played | Passed | Cell | Arc | Edge | Slew (ps) | Load (fF) | Formula (ps) | Playback (ps) | "

@@ -1,6 +1,8 @@
 #include "study/study_data.hpp"
 
 #include <fstream>
+#include <tuple>
+#include <utility>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
@@ -74,6 +76,17 @@ public:
             throw Error(fmt::format("{}: {} has {} gate voltages and {} currents", source_, inner, out.gate.size(),
                                     out.current.size()));
         return out;
+    }
+
+    // arc and output edge of a grid or study point, which must be data or enable and rise or fall
+    std::pair<std::string, bool> arc_edge(const json& object, const std::string& where, const std::string& what) const {
+        const std::string arc = text(object, "arc", where + " " + what);
+        const std::string edge = text(object, "edge", where + " " + what);
+        if (edge != "rise" && edge != "fall")
+            throw Error(fmt::format("{}: {} has a {} of edge '{}'", source_, where, what, edge));
+        if (arc != "data" && arc != "enable")
+            throw Error(fmt::format("{}: {} has a {} of arc '{}'", source_, where, what, arc));
+        return {arc, edge == "rise"};
     }
 
     std::vector<StackCharges> charges(const json& object, const char* name, const std::string& where) const {
@@ -172,13 +185,7 @@ StudyData parse_study_data(const std::string& text, const std::string& source) {
         cell.z_capacitance_states = r.numbers(c, "z_capacitance_states", where);
         for (const auto& g : r.list(c, "grid", where)) {
             GridMeasure point;
-            point.arc = r.text(g, "arc", where + " grid point");
-            const std::string edge = r.text(g, "edge", where + " grid point");
-            if (edge != "rise" && edge != "fall")
-                throw Error(fmt::format("{}: {} has a grid point of edge '{}'", source, where, edge));
-            if (point.arc != "data" && point.arc != "enable")
-                throw Error(fmt::format("{}: {} has a grid point of arc '{}'", source, where, point.arc));
-            point.rise = edge == "rise";
+            std::tie(point.arc, point.rise) = r.arc_edge(g, where, "grid point");
             point.slew_index = static_cast<int>(r.number(g, "slew_index", where));
             point.load_index = static_cast<int>(r.number(g, "load_index", where));
             point.slew = r.number(g, "slew", where);
@@ -189,13 +196,7 @@ StudyData parse_study_data(const std::string& text, const std::string& source) {
         }
         for (const auto& p : r.list(c, "points", where)) {
             StudyMeasure point;
-            point.arc = r.text(p, "arc", where + " point");
-            const std::string edge = r.text(p, "edge", where + " point");
-            if (edge != "rise" && edge != "fall")
-                throw Error(fmt::format("{}: {} has a point of edge '{}'", source, where, edge));
-            if (point.arc != "data" && point.arc != "enable")
-                throw Error(fmt::format("{}: {} has a point of arc '{}'", source, where, point.arc));
-            point.rise = edge == "rise";
+            std::tie(point.arc, point.rise) = r.arc_edge(p, where, "point");
             point.index = static_cast<int>(r.number(p, "index", where));
             point.slew = r.number(p, "slew", where);
             point.load = r.number(p, "load", where);
