@@ -648,7 +648,7 @@ The load line, the switching charge and the back-fitted variants went through th
 of the plan for the methods, corners and paths (M1 to M3 follow its table), and our runs
 of them added M4 to M6. Unless a row names another run, the figures come from the study
 runs of this change (``make characterise`` at commit c1ded53 and ``make reports`` at
-commit 4c1bbea on both kits).
+commit 5de85d8 on both kits).
 
 .. list-table::
    :header-rows: 1

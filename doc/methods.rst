@@ -274,8 +274,8 @@ Results
 -------
 
 The figures below come from the study runs of this change: ``make characterise`` at
-commit c1ded53 and ``make reports`` at commit 4c1bbea for each kit (the characterise code
-is the same in both), and the committed reports
+commit c1ded53 and ``make reports`` at commit 5de85d8 for each kit (the characterise code
+differs between the two only in how an edge name is spelled), and the committed reports
 (``reports/study_sky130hd_tt_025C_1v80.md`` and ``reports/study_sg13g2_typ_1p20V_25C.md``)
 name the commit that wrote them. Apart points are left out of the relative figures.
 The answer is the input slew below which at least 90% of a method's points lie within
