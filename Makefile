@@ -5,6 +5,10 @@ KIT ?= sky130hd
 CORNER_sky130hd := tt_025C_1v80
 CORNER_sg13g2 := typ_1p20V_25C
 CORNER ?= $(CORNER_$(KIT))
+# Every corner of the locked limits, the slowest session first, because make starts them in
+# this order. The kits come in KITS order, sky130hd's sessions being the longer.
+CORNERS_sky130hd := ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
+CORNERS_sg13g2 := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
 JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
@@ -24,19 +28,19 @@ characterise: build
 	$(UXTRI) characterise --kit $(KIT) --corner $(CORNER) -j $(JOBS)
 
 between: build
-	$(UXTRI) between --kit $(KIT) -j $(JOBS)
+	$(UXTRI) between --kit $(KIT) --corner $(CORNER) -j $(JOBS)
 
 # The study reads the characterise session's study.json and the library it wrote.
 study: build
-	$(UXTRI) study --kit $(KIT) --out $(BUILD)/reports
+	$(UXTRI) study --kit $(KIT) --corner $(CORNER) --out $(BUILD)/reports
 
-# The committed reports, from a clean tree so that each names its commit alone
+# The committed reports of every corner characterised, from a clean tree so that each names its commit alone
 reports: build
 	$(UXTRI) study --kit $(KIT) --out reports
 
 install-liberty:
 	mkdir -p liberty/$(KIT)
-	cp $(BUILD)/liberty/$(KIT)/*.lib liberty/$(KIT)/
+	cp $(BUILD)/liberty/$(KIT)/$(KIT)__$(CORNER).lib liberty/$(KIT)/
 
 unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
@@ -50,22 +54,32 @@ recheck: build
 pending: build
 	$(UXTRI) pending signoff/pending
 
-check-kit: unit characterise study between signoff recheck pending
-
-# Every kit: each kit's session, study and between-points run on a core of its own, then signoff one
-# kit at a time, because its fault runs copy the whole build folder.
-check: unit
-	$(MAKE) -j $(words $(KITS)) --output-sync=target $(addprefix .session-,$(KITS))
-	status=0; for kit in $(KITS); do signoff run signoff/$$kit.toml || status=1; done; exit $$status
-	$(MAKE) -j $(words $(KITS)) --output-sync=target $(addprefix .recheck-,$(KITS))
+# One kit at every corner, its sessions side by side
+check-kit: unit
+	$(MAKE) -j $(JOBS) --output-sync=target $(addprefix .session-$(KIT)@,$(CORNERS_$(KIT)))
+	signoff run signoff/$(KIT).toml
+	$(UXTRI) recheck --kit $(KIT) -j $(JOBS)
 	$(UXTRI) pending signoff/pending
 
-.session-%:
-	$(UXTRI) characterise --kit $* --corner $(CORNER_$*) -j 1
-	$(UXTRI) study --kit $* --corner $(CORNER_$*) --out $(BUILD)/reports
-	$(UXTRI) between --kit $* -j 1
+# Every kit and corner: each session with its study and between-points run on a core of its own,
+# as many at once as there are cores, and each kit's signoff and recheck as soon as its own
+# sessions are done.
+check: unit
+	$(MAKE) -k -j $(JOBS) --output-sync=target $(addprefix .recheck-,$(KITS))
+	$(UXTRI) pending signoff/pending
 
-.recheck-%:
+.signoff-sky130hd: $(addprefix .session-sky130hd@,$(CORNERS_sky130hd))
+.signoff-sg13g2: $(addprefix .session-sg13g2@,$(CORNERS_sg13g2))
+.signoff-%:
+	signoff run signoff/$*.toml
+
+# .session-KIT@CORNER
+.session-%:
+	$(UXTRI) characterise --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
+	$(UXTRI) study --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out $(BUILD)/reports
+	$(UXTRI) between --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
+
+.recheck-%: .signoff-%
 	$(UXTRI) recheck --kit $* -j 1
 
 clean:

@@ -168,8 +168,20 @@ time in the linear region down to 0.1 VDD. We use it as follows:
   the input slows down.
 * The disable arc has no hand method.
 
-The formula holds only for 0.1 VDD < Vt0 < 0.9 VDD, and the prediction fails outside
-that range.
+The formula needs 0.1 VDD <= Vt0 < 0.9 VDD. A fit with a lower threshold leaves the
+device linear already at the 90% point, so there is no saturated part, and we take the
+linear region's integral over the whole edge instead:
+
+.. math::
+
+   t_f = \frac{C_L}{\beta_n (V_{DD} - V_{tn0})}
+         \ln\frac{0.9 V_{DD} \left(2 (V_{DD} - V_{tn0}) - 0.1 V_{DD}\right)}
+                   {0.1 V_{DD} \left(2 (V_{DD} - V_{tn0}) - 0.9 V_{DD}\right)}
+
+It meets the slides' form at Vt0 = 0.1 VDD. The case occurs at the fast corner of
+sg13g2_stdcell, where the pull-ups fitted with their enable gate swept give
+\|Vtp0\| = 0.114 V against 0.1 VDD = 0.132 V. A threshold at or below zero, or at or
+above 0.9 VDD, fails the fit.
 
 The slides fit a constant to simulation before they trust an equation ("What's
 next?"), so the back-fitted closed form multiplies the prediction by

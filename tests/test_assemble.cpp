@@ -2,6 +2,8 @@
 #include <string>
 #include <vector>
 
+#include <cmath>
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -64,7 +66,8 @@ double plausible(const MeasureKey& k) {
     if (k.arc == "zac") return 1.6 * fF;
     if (k.arc == "cap") return (k.quantity == "qfirst" ? 1.7 : 1.8) * fF * vdd;
     if (k.arc == "data" || k.arc == "enable") {
-        if (k.quantity == "delay") return (100 + 10 * k.slew + 20 * k.load) * ps;
+        // the delay grows with the load as drive x ln 2, so the drive check holds
+        if (k.quantity == "delay") return (100 + 10 * k.slew) * ps + std::log(2.0) * drive * loads[k.load];
         if (k.quantity == "slew") return (60 + 30 * k.load) * ps;
         if (k.quantity == "trans") return (90 + 45 * k.load) * ps;
         // the rising edge also draws the load's charge from VPWR

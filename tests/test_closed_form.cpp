@@ -54,11 +54,26 @@ TEST_CASE("the closed-form time is linear in the load and inverse in beta", "[cl
     CHECK(rise_time(10 * fF, beta_p / 3, vtp0, vdd) == Catch::Approx(3 * rise).epsilon(1e-12));
 }
 
-TEST_CASE("a closed-form threshold just inside 0.1 VDD and 0.9 VDD holds and one just outside throws", "[closed]") {
-    // 0.1 VDD = 0.18 V, 0.9 VDD = 1.62 V
-    CHECK(fall_time(10 * fF, beta_n, 0.18 * (1 + 1e-6), vdd) > 0);
-    CHECK_THROWS_WITH(fall_time(10 * fF, beta_n, 0.18 * (1 - 1e-6), vdd), ContainsSubstring("not above 0.1 VDD"));
-    CHECK_THROWS_AS(fall_time(10 * fF, beta_n, 0.18, vdd), Error);
+TEST_CASE("a closed-form threshold below 0.1 VDD takes the linear region alone", "[closed]") {
+    // Vtn0 = 0.1 V: VDD - Vtn0 = 1.7 V, C_L / (beta_n (VDD - Vtn0)) = 1e-14 / 3.4e-3 = 2.9412 ps
+    // ln(0.9 VDD (2 x 1.7 - 0.1 VDD) / (0.1 VDD (2 x 1.7 - 0.9 VDD))) = ln(1.62 x 3.22 / (0.18 x 1.78))
+    //   = ln(5.2164 / 0.3204) = ln 16.281 = 2.7900
+    // t_f = 2.9412 x 2.7900 = 8.2059 ps
+    CHECK(fall_time(10 * fF, beta_n, 0.1, vdd) / ps == Catch::Approx(8.2059).epsilon(1e-4));
+    CHECK(rise_time(10 * fF, beta_n, -0.1, vdd) / ps == Catch::Approx(8.2059).epsilon(1e-4));
+
+    // both forms meet at 0.1 VDD = 0.18 V: 2 C_L / (beta_n 1.62) x 1/2 ln 17 = 6.1728 x 1.4166
+    const double at = 8.7445;
+    CHECK(fall_time(10 * fF, beta_n, 0.18, vdd) / ps == Catch::Approx(at).epsilon(1e-4));
+    CHECK(fall_time(10 * fF, beta_n, 0.18 * (1 - 1e-6), vdd) / ps == Catch::Approx(at).epsilon(1e-5));
+    CHECK(fall_time(10 * fF, beta_n, 0.18 * (1 + 1e-6), vdd) / ps == Catch::Approx(at).epsilon(1e-5));
+}
+
+TEST_CASE("a closed-form threshold just inside 0 and 0.9 VDD holds and one just outside throws", "[closed]") {
+    // 0.9 VDD = 1.62 V
+    CHECK(fall_time(10 * fF, beta_n, 1e-6, vdd) > 0);
+    CHECK_THROWS_WITH(fall_time(10 * fF, beta_n, -1e-6, vdd), ContainsSubstring("not positive"));
+    CHECK_THROWS_AS(fall_time(10 * fF, beta_n, 0, vdd), Error);
 
     CHECK(fall_time(10 * fF, beta_n, 1.62 * (1 - 1e-6), vdd) > 0);
     CHECK_THROWS_WITH(fall_time(10 * fF, beta_n, 1.62 * (1 + 1e-6), vdd), ContainsSubstring("not below 0.9 VDD"));
@@ -68,8 +83,7 @@ TEST_CASE("a closed-form threshold just inside 0.1 VDD and 0.9 VDD holds and one
     CHECK_THROWS_AS(fall_time(10 * fF, beta_n, 0.94 * vdd, vdd), Error);
     CHECK_THROWS_AS(fall_time(10 * fF, beta_n, 0.95 * vdd, vdd), Error);
 
-    CHECK(rise_time(10 * fF, beta_p, -0.18 * (1 + 1e-6), vdd) > 0);
-    CHECK_THROWS_AS(rise_time(10 * fF, beta_p, -0.18 * (1 - 1e-6), vdd), Error);
+    CHECK(rise_time(10 * fF, beta_p, -1e-6, vdd) > 0);
     CHECK(rise_time(10 * fF, beta_p, -1.62 * (1 - 1e-6), vdd) > 0);
     CHECK_THROWS_AS(rise_time(10 * fF, beta_p, -1.62 * (1 + 1e-6), vdd), Error);
 }

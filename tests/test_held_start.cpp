@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <map>
 #include <cstdlib>
 #include <filesystem>
 #include <sstream>
@@ -39,15 +40,18 @@ KitConfig made_up_kit() {
     config.pins = {"VDD", "VSS", "", ""};
     config.seed = 20261220;
     config.corners = {{"typ_1p20V_25C", "tt", 1.2, 25}};
-    config.cells = {{"held_start_ebufn", "ebufn", {0.1 * ns, 1.5 * ns}, {10 * fF, 50 * fF}, 4.2e3},
-                    {"held_start_einvp", "einvp", {0.1 * ns, 1.5 * ns}, {10 * fF, 50 * fF}, 2.0e3},
-                    {"held_start_einvn_well", "einvn", {0.1 * ns, 1.5 * ns}, {10 * fF, 50 * fF}, 2.0e3}};
+    const auto grid = [](double drive) {
+        return std::map<std::string, CellGrid>{{"typ_1p20V_25C", {{0.1 * ns, 1.5 * ns}, {10 * fF, 50 * fF}, drive}}};
+    };
+    config.cells = {{"held_start_ebufn", "ebufn", grid(4.2e3)},
+                    {"held_start_einvp", "einvp", grid(2.0e3)},
+                    {"held_start_einvn_well", "einvn", grid(2.0e3)}};
     return config;
 }
 
 std::string deck_for(const std::string& cell, bool z_rises, const KitConfig& config = made_up_kit(),
                      const LibertyHeader& header = plain_header()) {
-    return held_start_deck(root, config, config.corners.front(), header, config.cell(cell),
+    return held_start_deck(root, config, config.corners.front(), header, config.cell(cell, "typ_1p20V_25C"),
                            read_subckt(config.netlist, cell), {1.5 * ns, 22.4 * fF, z_rises});
 }
 
@@ -205,7 +209,7 @@ TEST_CASE("ports follow the subcircuit's order and the kit's supply names, with 
 TEST_CASE("a held-start edge without a positive slew or load is refused", "[held_start]") {
     const KitConfig config = made_up_kit();
     const Subckt subckt = read_subckt(config.netlist, "held_start_ebufn");
-    const CellSpec& spec = config.cell("held_start_ebufn");
+    const CellSpec spec = config.cell("held_start_ebufn", "typ_1p20V_25C");
     const Corner& corner = config.corners.front();
     CHECK_THROWS_AS(held_start_deck(root, config, corner, plain_header(), spec, subckt, {0, 22.4 * fF, true}),
                     InputError);

@@ -115,7 +115,9 @@ TEST_CASE("Kit config from a valid cells and limits pair", "[kit_config]") {
     CHECK(cold.temp == -40.0);
 
     REQUIRE(config.cells.size() == 2);
-    const CellSpec& cell = config.cell("sky130_fd_sc_hd__ebufn_1");
+    CHECK(config.cell("sky130_fd_sc_hd__ebufn_1").grids.size() == 3);
+    const CellSpec cell = config.cell("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80");
+    CHECK(cell.name == "sky130_fd_sc_hd__ebufn_1");
     CHECK(cell.family == "ebufn");
     CHECK_THAT(cell.drive_resistance, WithinRel(8e3, 1e-12));
     REQUIRE(cell.slews.size() == 10);
@@ -124,6 +126,45 @@ TEST_CASE("Kit config from a valid cells and limits pair", "[kit_config]") {
     REQUIRE(cell.loads.size() == 7);
     CHECK_THAT(cell.loads.front(), WithinRel(2.7e-15, 1e-12));
     CHECK_THAT(cell.loads.back(), WithinRel(5.8e-14, 1e-12));
+
+    // the slow corner's own grid and drive
+    const CellSpec slow = config.cell("sky130_fd_sc_hd__ebufn_1", "ss_100C_1v60");
+    CHECK_THAT(slow.drive_resistance, WithinRel(13e3, 1e-12));
+    REQUIRE(slow.slews.size() == 4);
+    CHECK_THAT(slow.slews.back(), WithinRel(5e-9, 1e-12));
+    REQUIRE(slow.loads.size() == 3);
+    CHECK_THAT(slow.loads.back(), WithinRel(1.59e-13, 1e-12));
+
+    const auto fast = config.cells_at("ff_n40C_1v95");
+    REQUIRE(fast.size() == 2);
+    CHECK(fast[1].name == "sky130_fd_sc_hd__einvp_2");
+    CHECK_THAT(fast[1].drive_resistance, WithinRel(3e3, 1e-12));
+    CHECK_THAT(fast[1].loads.front(), WithinRel(3e-15, 1e-12));
+}
+
+TEST_CASE("Kit config needs a grid at every corner and at no other", "[kit_config]") {
+    ScopedEnv pdk("PDK_ROOT", "/pdk");
+    const std::string fast_grid = "[cell.corner.ff_n40C_1v95]\ndrive_kohm = 3.0";
+    REQUIRE(cells_text().find("[cell.corner.ff_n40C_1v95]\ndrive_kohm = 3.0") != std::string::npos);
+
+    // the fast grid of einvp_2 left out
+    const std::string without = cells_text().substr(0, cells_text().rfind("[cell.corner.ff_n40C_1v95]"));
+    CHECK_THROWS_WITH(parse_cases(without), ContainsSubstring("sky130_fd_sc_hd__einvp_2") &&
+                                                ContainsSubstring("no grid for corner ff_n40C_1v95"));
+
+    // a corner that the limits do not name
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "[cell.corner.ff_n40C_1v95]\ndrive_kohm = 3.0",
+                                           "[cell.corner.nocorner]\ndrive_kohm = 3.0")),
+                      ContainsSubstring("corner nocorner is not a corner"));
+
+    // a grid looked up at a corner the kit does not ship
+    const auto config = parse_cases(cells_text());
+    CHECK_THROWS_WITH(config.cell("sky130_fd_sc_hd__einvp_2", "nocorner"), ContainsSubstring("nocorner"));
+    CHECK_THROWS_AS(config.cells_at("nocorner"), InputError);
+
+    // the old flat grid is an unknown key
+    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "family = \"einvp\"", "family = \"einvp\"\ndrive_kohm = 4.0")),
+                      ContainsSubstring("'drive_kohm'"));
 }
 
 TEST_CASE("Kit config lookups name what exists", "[kit_config]") {
@@ -203,7 +244,8 @@ TEST_CASE("Kit config with an unknown key", "[kit_config]") {
     ScopedEnv pdk("PDK_ROOT", "/pdk");
     CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "seed =", "sead = 1\nseed =")), ContainsSubstring("sead"));
     CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "drive_kohm = 4.0", "drive_kohm = 4.0\nvt = \"hvt\"")),
-                      ContainsSubstring("'vt'") && ContainsSubstring("sky130_fd_sc_hd__einvp_2"));
+                      ContainsSubstring("'vt'") && ContainsSubstring("sky130_fd_sc_hd__einvp_2") &&
+                          ContainsSubstring("tt_025C_1v80"));
 }
 
 TEST_CASE("Kit config that is not valid TOML", "[kit_config]") {
@@ -283,10 +325,15 @@ TEST_CASE("The committed kit configurations load", "[kit_config]") {
     CHECK_THAT(lines[0], ContainsSubstring("cornerMOSlv.lib\" mos_tt"));
     CHECK_THAT(lines[5], ContainsSubstring("cornerDIO.lib\" dio_tt"));
     CHECK_THAT(lines[6], ContainsSubstring(".include") && ContainsSubstring("sg13g2_bondpad.lib"));
-    for (const CellSpec& cell : ihp.cells) {
-        CHECK(cell.slews == ihp.cells.front().slews);
-        CHECK(cell.loads.size() == ihp.cells.front().loads.size());
-    }
+    // one ramp and one load index serve every fixture of a session
+    for (const auto* config : {&sky130, &ihp})
+        for (const Corner& corner : config->corners) {
+            const auto cells = config->cells_at(corner.name);
+            for (const CellSpec& cell : cells) {
+                CHECK(cell.slews == cells.front().slews);
+                CHECK(cell.loads.size() == cells.front().loads.size());
+            }
+        }
 }
 
 TEST_CASE("Three-state families", "[kit_config]") {

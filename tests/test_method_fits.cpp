@@ -191,14 +191,25 @@ TEST_CASE("a switching charge that is not positive fails", "[methods]") {
 
 TEST_CASE("a fitted threshold outside the closed form's range fails both closed-form rows by name", "[methods]") {
     CellStudy cell = made_up_cell();
-    cell.stacks[0].data = square_law(0.05, 2.0 * mA, 3e-12);
+    cell.stacks[0].data = square_law(-0.05, 2.0 * mA, 3e-12);
     const EdgeFits edge = fit_edge(cell, fit_cell(cell, vdd), "", "data", false, vdd);
     CHECK_THAT(edge.failures.at(Method::closed_form), ContainsSubstring("made_up: data arc, fall edge") &&
-                                                          ContainsSubstring("0.1 VDD"));
+                                                          ContainsSubstring("not positive"));
     CHECK(edge.failures.count(Method::closed_form_scaled));
     CHECK_FALSE(predict(edge, Method::closed_form, cell, 20 * fF, 0.4 * ns, vdd));
     CHECK(edge.load_line);
     CHECK(edge.switching_scale);
+}
+
+TEST_CASE("a fitted threshold below 0.1 VDD takes the closed form's linear branch", "[methods]") {
+    CellStudy cell = made_up_cell();
+    cell.stacks[0].data = square_law(0.05, 2.0 * mA, 3e-12);
+    const EdgeFits edge = fit_edge(cell, fit_cell(cell, vdd), "", "data", false, vdd);
+    CHECK_FALSE(edge.failures.count(Method::closed_form));
+    CHECK_FALSE(edge.failures.count(Method::closed_form_scaled));
+    const auto predicted = predict(edge, Method::closed_form, cell, 20 * fF, 0.4 * ns, vdd);
+    REQUIRE(predicted);
+    CHECK(*predicted > 0);
 }
 
 TEST_CASE("an off current at or above the on current fails both switching-charge rows by name", "[methods]") {

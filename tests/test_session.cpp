@@ -3,10 +3,12 @@
 #include <vector>
 
 #include <catch2/catch_test_macros.hpp>
+#include <fmt/format.h>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "deck/session.hpp"
+#include "deck/steps.hpp"
 #include "kit/netlist.hpp"
 #include "kit/output_stack.hpp"
 #include "error.hpp"
@@ -185,6 +187,37 @@ TEST_CASE("edge window step follows the ramp between its limits", "[session]") {
     CHECK_THAT(edge_window(260 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
 }
 
+// time step of the data and enable steps
+TEST_CASE("an edge step's time step follows the fastest fixture's R C", "[session]") {
+    SessionSetup setup = two_cell_setup();
+    setup.cells[0].spec.drive_resistance = 20e3;
+    setup.cells[1].spec.drive_resistance = 10e3;
+    const deck::Session session(setup);
+
+    // 10 kohm x 6 fF / 3 + 10 ps = 30 ps over ten steps, the second fixture faster
+    CHECK_THAT(session.step_for({6 * fF, 6 * fF}), WithinRel(3 * ps, 1e-9));
+    // and the first faster: 20 kohm x 1.5 fF / 3 + 10 ps = 20 ps
+    CHECK_THAT(session.step_for({1.5 * fF, 6 * fF}), WithinRel(2 * ps, 1e-9));
+
+    // the cells' own stages at no load, and the 25 ps limit just inside and just past
+    CHECK_THAT(session.step_for({0, 0}), WithinRel(1 * ps, 1e-9));
+    CHECK_THAT(session.step_for({35.9 * fF, 71.8 * fF}), WithinRel(24.93 * ps, 1e-3));
+    CHECK_THAT(session.step_for({36.1 * fF, 72.2 * fF}), WithinRel(25 * ps, 1e-12));
+    CHECK_THROWS(session.step_for({6 * fF}));
+
+    // the pin energy runs: the ramp over 50 or the lightest grid loads' step (3.7 fF on 10 kohm:
+    // 10 kohm x 3.7 fF / 3 + 10 ps over ten is 2.233 ps), whichever is larger, up to 25 ps
+    CHECK_THAT(session.pin_step(100 * ps), WithinRel(2.2333 * ps, 1e-4));
+    CHECK_THAT(session.pin_step(200 * ps), WithinRel(4 * ps, 1e-9));
+    CHECK_THAT(session.pin_step(1249 * ps), WithinRel(24.98 * ps, 1e-9));
+    CHECK_THAT(session.pin_step(1251 * ps), WithinRel(25 * ps, 1e-12));
+
+    // the data step's transient runs at it
+    const SessionPlan plan = build_session(root, setup);
+    const double step = session.step_for({2.8 * fF, 3.7 * fF});
+    CHECK_THAT(plan.deck, ContainsSubstring(fmt::format("0 {}\n", deck::number(step))));
+}
+
 // enable ramps by the thresholds of each pin's own edge
 TEST_CASE("a falling TE_B is ramped with the fall thresholds and a rising TE with the rise ones", "[session]") {
     // 0.08 ns between 20% and 80% on a rise is 133.3 ps rail to rail; between 30% and 70%
@@ -212,18 +245,18 @@ TEST_CASE("a falling TE_B is ramped with the fall thresholds and a rising TE wit
     CHECK_THAT(step_param(plan.deck, cycle, "c1_tre3"), WithinRel(200 * ps, 1e-9));
 }
 
-TEST_CASE("leakage operating points run at gmin 1e-15 and again at 1e-16", "[session]") {
+TEST_CASE("leakage operating points run at gmin 1e-16 and again at 1e-17", "[session]") {
     const SessionPlan plan = build_session(root, two_cell_setup());
     auto step_text = [&](const std::string& title) {
         const auto start = plan.deck.find("\n* " + title + "\n");
         REQUIRE(start != std::string::npos);
         return plan.deck.substr(start, plan.deck.find("destroy all", start) - start);
     };
-    CHECK_THAT(step_text("leakage (power), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-15\n"));
-    CHECK_THAT(step_text("leakage (check), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-16\n"));
+    CHECK_THAT(step_text("leakage (power), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-16\n"));
+    CHECK_THAT(step_text("leakage (check), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-17\n"));
     CHECK(has(plan.required[1], table_key(1, "leak", "a1e0", "check", 0, 0)));
     // the transients keep ngspice's default
-    CHECK(plan.deck.find("gmin") == plan.deck.find("option gmin=1e-15") + 7);
+    CHECK(plan.deck.find("gmin") == plan.deck.find("option gmin=1e-16") + 7);
 }
 
 TEST_CASE("the disable check holds Z through 3% of the resistance the ideal source saw", "[session]") {

@@ -52,6 +52,7 @@ void assemble_data_arc(Assembly& assembly) {
         }
     z.timing.push_back(arc);
     z.internal_power.push_back(energy);
+    out.checks.push_back(drive_check(spec, arc));
 
     out.checks.push_back(load_energy_check(spec, "data", energy.rise_power, energy.fall_power, vdd));
 }

@@ -1,5 +1,8 @@
 #include "characterise/assembly.hpp"
 
+#include <algorithm>
+#include <cmath>
+
 #include "spice/checks.hpp"
 
 namespace uxtri {
@@ -25,6 +28,18 @@ CheckFigure load_energy_check(const CellSpec& spec, const std::string& arc, cons
     return {spec.name,
             arc + " energy, rise less fall, heaviest less lightest load, against the index difference x VDD^2",
             difference * 1e15, cv2 * 1e15, "fJ", within(difference, cv2, energy_check_pct, 0)};
+}
+
+CheckFigure drive_check(const CellSpec& spec, const TimingArc& arc) {
+    const std::size_t top = spec.loads.size() - 1;
+    const double step = spec.loads[top] - spec.loads[top - 1];
+    const auto slope = [&](const Table& delay) { return (delay.values[0][top] - delay.values[0][top - 1]) / step; };
+    const double measured = std::max(slope(arc.cell_rise), slope(arc.cell_fall)) / std::log(2.0);
+    const bool passed = std::abs(spec.drive_resistance - measured) <= drive_check_pct / 100 * measured;
+    return {spec.name,
+            "drive resistance, the slower data edge's delay against load at the first slew and the top loads over "
+            "ln 2, against drive_kohm",
+            measured * 1e-3, spec.drive_resistance * 1e-3, "kohm", passed};
 }
 
 }  // namespace uxtri

@@ -15,6 +15,8 @@ constexpr double leakage_check_pct = 5;
 constexpr double settled_pct = 2;
 constexpr double pin_energy_floor = 0.2e-15;
 constexpr double stack_current_check_pct = 1;
+// drive_kohm of the cells file against the session's own figure; it sizes every window
+constexpr double drive_check_pct = 10;
 
 // One cell on its way from the session's results to its Liberty cell
 struct Assembly {
@@ -35,6 +37,9 @@ Table empty_table(const CellSpec& spec);
 
 CheckFigure load_energy_check(const CellSpec& spec, const std::string& arc, const Table& rise, const Table& fall,
                               double vdd);
+
+// The slower data edge's delay slope over ln 2, at the first slew and the top two loads
+CheckFigure drive_check(const CellSpec& spec, const TimingArc& arc);
 
 // result kinds, in the order they are assembled
 void assemble_capacitance(Assembly& assembly);

@@ -14,6 +14,7 @@
 #include "error.hpp"
 #include "util/text.hpp"
 #include "kit/kit_config.hpp"
+#include "kit/kit_range.hpp"
 #include "characterise/assemble.hpp"
 #include "liberty/writer.hpp"
 #include "spice/results.hpp"
@@ -34,9 +35,8 @@ void say(const std::string& text) {
 
 }  // namespace
 
-SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
-                       const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks, bool study) {
+SessionRun prepare_session(const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
+                           ArcSet arcs, bool gate_checks, bool study) {
     SessionRun run;
     SessionSetup& setup = run.setup;
     setup.kit = config.kit;
@@ -49,15 +49,23 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
     setup.arcs = arcs;
     setup.gate_checks = gate_checks;
 
-    std::vector<std::string> names;
     for (const auto& spec : cells) {
         SessionCell cell{spec, family_named(spec.family), read_subckt(config.netlist, spec.name), {}};
         if (study) cell.stacks = find_output_stacks(cell.subckt, cell.family, config.pins);
         setup.cells.push_back(std::move(cell));
         run.areas.push_back(read_lef_area(config.lef, spec.name));
-        names.push_back(spec.name);
     }
     if (study) setup.study_steps = draw_study_steps(cells, config.seed);
+    return run;
+}
+
+SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
+                       const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
+                       ArcSet arcs, bool gate_checks, bool study) {
+    SessionRun run = prepare_session(config, corner_name, cells, arcs, gate_checks, study);
+    const SessionSetup& setup = run.setup;
+    std::vector<std::string> names;
+    for (const auto& spec : cells) names.push_back(spec.name);
 
     const SessionPlan plan = build_session(root, setup);
     say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
@@ -83,11 +91,18 @@ namespace {
 bool run_corner(const CharacteriseOptions& options, const KitConfig& config, const std::string& corner_name) {
     std::vector<CellSpec> specs;
     if (options.cells.empty())
-        specs = config.cells;
+        specs = config.cells_at(corner_name);
     else
-        for (const auto& name : options.cells) specs.push_back(config.cell(name));
+        for (const auto& name : options.cells) specs.push_back(config.cell(name, corner_name));
     std::vector<std::string> names;
     for (const auto& spec : specs) names.push_back(spec.name);
+
+    // A grid past the kit's own tables would leave the reference check extrapolating them.
+    for (const auto& spec : specs)
+        check_grid_inside(spec,
+                          kit_table_range(config.liberty_for(corner_name), spec.name,
+                                          family_named(spec.family).output_pin),
+                          corner_name);
 
     const auto folder = options.build / "runs" / config.kit / corner_name;
     const bool study = options.arcs == ArcSet::all;

@@ -30,6 +30,11 @@ struct SessionRun {
     std::vector<double> areas;
 };
 
+// The session of the cells (with the grids given) at one corner, set up but not run: the
+// corner's models, voltage, temperature and Liberty header, the subcircuits and the areas.
+SessionRun prepare_session(const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
+                           ArcSet arcs, bool gate_checks = true, bool study = false);
+
 // Runs the cells (with the grids given) at one corner in folder, with the study's points and
 // device sweeps when study is set. Throws Error when the session itself fails.
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,

@@ -30,7 +30,7 @@ void data_step(Session& session, const std::string& title, double slew, const st
         s.idx = loads[c];
         steps.fixture(c, s);
     }
-    steps.run(session.all_saves({"v(@_a)", "v(@_z)", "i(v@p)"}), tran({stop, std::min(w1.max_step, w2.max_step)}));
+    steps.run(session.all_saves({"v(@_a)", "v(@_z)", "i(v@p)"}), tran({stop, session.step_for(loads)}));
     for (int c = 0; c < session.n; ++c) {
         const bool inv = setup.cells[c].family.inverting;
         // A rises first; the output edge that follows is rise for a buffer

@@ -27,7 +27,7 @@ void enable_step(Session& session, const std::string& title, bool out_rise, doub
         s.idx = loads[c];
         steps.fixture(c, s);
     }
-    steps.run(session.all_saves({"v(@_en)", "v(@_z)", "i(v@p)"}), tran({stop, w.max_step}));
+    steps.run(session.all_saves({"v(@_en)", "v(@_z)", "i(v@p)"}), tran({stop, session.step_for(loads)}));
     for (int c = 0; c < session.n; ++c) measure(c, out_rise, t0, stop);
     steps.end();
 }

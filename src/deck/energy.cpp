@@ -67,8 +67,7 @@ void energy(Session& session) {
                     s.idx = setup.cells[c].spec.loads.front();
                     steps.fixture(c, s);
                 }
-                steps.run(session.all_saves({"i(v@p)", "i(v@g)"}),
-                          tran({stop, edge_window(std::min(up, down), 0).max_step}));
+                steps.run(session.all_saves({"i(v@p)", "i(v@g)"}), tran({stop, session.pin_step(std::min(up, down))}));
                 for (int c = 0; c < n; ++c) {
                     const std::string arc = reversed ? "pinb" : "pina";
                     pin_energy(session, c, arc, reversed ? "fall" : "rise", si, starts[2], starts[3]);
@@ -106,7 +105,7 @@ void energy(Session& session) {
                         steps.fixture(c, s);
                     }
                     steps.run(session.all_saves({"i(v@p)", "i(v@g)"}),
-                              tran({stop, edge_window(*std::min_element(ramps, ramps + 4), 0).max_step}));
+                              tran({stop, session.pin_step(*std::min_element(ramps, ramps + 4))}));
                     for (int c = 0; c < n; ++c) {
                         // turning on is a rising TE and a falling TE_B
                         const bool high = setup.cells[c].family.enable_active_high;

@@ -58,7 +58,7 @@ constexpr int charge_runs = 2;
 
 // ngspice's default gmin of 1e-12 S carries most of a cell's leakage, so the leakage
 // operating points run at this one, and again at a tenth of it as a check.
-constexpr double leakage_gmin = 1e-15;
+constexpr double leakage_gmin = 1e-16;
 
 // Bias points of the AC cross-check of the Z capacitance.
 std::vector<double> zcap_bias_points(double vdd, int count);

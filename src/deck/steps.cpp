@@ -1,6 +1,7 @@
 #include "deck/steps.hpp"
 
 #include <algorithm>
+#include <limits>
 
 #include <fmt/format.h>
 
@@ -70,6 +71,23 @@ double Session::settle_for(const std::vector<double>& loads) const {
     for (int c = 0; c < n; ++c)
         settle = std::max(settle, settle_time_constants * setup.cells[c].spec.drive_resistance * loads.at(c));
     return settle + 0.3e-9;
+}
+
+// The step follows the fastest output edge among the fixtures, not the window, so a heavy
+// load's long settling is not walked at a light load's pace. drive_resistance belongs to the
+// slower edge and a pull-down can be three times as strong, hence a third of R C, plus the
+// cell's own stages.
+double Session::step_for(const std::vector<double>& loads) const {
+    double fastest = std::numeric_limits<double>::infinity();
+    for (int c = 0; c < n; ++c)
+        fastest = std::min(fastest, setup.cells[c].spec.drive_resistance * loads.at(c) / 3 + intrinsic_edge);
+    return std::min(fastest / steps_per_output_edge, longest_edge_step);
+}
+
+// Z does not move in the input pins' energy runs, so only the ramps and the inner stages of the
+// cells at their lightest loads set the step.
+double Session::pin_step(double shortest_ramp) const {
+    return std::min(std::max(shortest_ramp / 50, step_for(grid_loads(0))), longest_edge_step);
 }
 
 void Session::measure_transition(const std::string& key, const std::string& t, bool out_rise) {

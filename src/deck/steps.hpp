@@ -91,6 +91,12 @@ constexpr double steps_per_window = 2000;
 // Data and enable windows end this many drive time constants after the ramp, plus 0.3 ns.
 constexpr double settle_time_constants = 3;
 
+// Output edges are resolved by at least this many time steps, and a cell's own stages take
+// this long at the least.
+constexpr double steps_per_output_edge = 10;
+constexpr double intrinsic_edge = 10e-12;
+constexpr double longest_edge_step = 25e-12;
+
 // Steps that move no output wait this long after the ramp for the inner nodes.
 constexpr double inner_settle = 0.5e-9;
 
@@ -115,6 +121,8 @@ struct Session {
     std::vector<double> grid_loads(int load) const;                // every cell's load of one index
     double settle_for(int load) const;
     double settle_for(const std::vector<double>& loads) const;     // one per cell
+    double step_for(const std::vector<double>& loads) const;       // largest time step of an edge step
+    double pin_step(double shortest_ramp) const;                   // of a step that holds Z still
     void measure_transition(const std::string& key, const std::string& t, bool out_rise);   // 10 to 90% of VDD
     double enable_ramp(int c, double slew, bool turning_on) const;
     double longest_enable_ramp(double slew, bool turning_on) const;

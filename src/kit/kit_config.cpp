@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <array>
 #include <cctype>
 #include <cmath>
@@ -136,6 +137,8 @@ public:
     }
 
     const std::string& where() const { return where_; }
+
+    const toml::table& raw() const { return table_; }
 
     void rename(std::string where) { where_ = std::move(where); }
 
@@ -326,13 +329,13 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
 
     config.corners = limits.corners;
 
-    // Cells
+    // Cells, with a grid at every corner of the limits
     std::set<std::string> seen;
     for (Reader entry : cells.tables("cell", "cell")) {
-        CellSpec cell;
+        KitCell cell;
         cell.name = entry.text("name");
         entry.rename(fmt::format("{}: cell {}", source, cell.name));
-        entry.allow_only({"name", "family", "drive_kohm", "slews_ns", "loads_pf"});
+        entry.allow_only({"name", "family", "corner"});
 
         if (!seen.insert(cell.name).second)
             throw InputError(fmt::format("{}: cell {} is listed twice", source, cell.name));
@@ -347,18 +350,37 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
             throw InputError(fmt::format("{}: {}", entry.where(), error.what()));
         }
 
-        double drive = entry.number("drive_kohm");
-        if (!(drive > 0) || !std::isfinite(drive))
-            throw InputError(fmt::format("{}: drive_kohm is {}, it must be positive", entry.where(), drive));
-        cell.drive_resistance = drive * 1e3;
+        const Reader corners = entry.table("corner");
+        for (const auto& [key, node] : corners.raw()) {
+            const std::string corner_name(key.str());
+            if (std::none_of(limits.corners.begin(), limits.corners.end(),
+                             [&](const Corner& corner) { return corner.name == corner_name; }))
+                throw InputError(fmt::format("{}: corner {} is not a corner of {}", entry.where(), corner_name,
+                                             limits_source));
+        }
+        for (const Corner& corner : limits.corners) {
+            if (!corners.has(corner.name))
+                throw InputError(fmt::format("{}: no grid for corner {} of {}", entry.where(), corner.name,
+                                             limits_source));
+            Reader at = corners.table(corner.name);
+            at.rename(fmt::format("{} at {}", entry.where(), corner.name));
+            at.allow_only({"drive_kohm", "slews_ns", "loads_pf"});
 
-        auto slews = entry.numbers("slews_ns");
-        check_axis(slews, "slews_ns", entry.where());
-        cell.slews = scaled(slews, 1e-9);
+            CellGrid grid;
+            double drive = at.number("drive_kohm");
+            if (!(drive > 0) || !std::isfinite(drive))
+                throw InputError(fmt::format("{}: drive_kohm is {}, it must be positive", at.where(), drive));
+            grid.drive_resistance = drive * 1e3;
 
-        auto loads = entry.numbers("loads_pf");
-        check_axis(loads, "loads_pf", entry.where());
-        cell.loads = scaled(loads, 1e-12);
+            auto slews = at.numbers("slews_ns");
+            check_axis(slews, "slews_ns", at.where());
+            grid.slews = scaled(slews, 1e-9);
+
+            auto loads = at.numbers("loads_pf");
+            check_axis(loads, "loads_pf", at.where());
+            grid.loads = scaled(loads, 1e-12);
+            cell.grids[corner.name] = std::move(grid);
+        }
 
         config.cells.push_back(std::move(cell));
     }
@@ -395,12 +417,27 @@ const Corner& KitConfig::corner(const std::string& name) const {
                                  name_list(corners, [](const Corner& item) { return item.name; })));
 }
 
-const CellSpec& KitConfig::cell(const std::string& name) const {
-    for (const CellSpec& item : cells)
+const KitCell& KitConfig::cell(const std::string& name) const {
+    for (const KitCell& item : cells)
         if (item.name == name)
             return item;
     throw InputError(fmt::format("kit {} has no cell '{}' (cells: {})", kit, name,
-                                 name_list(cells, [](const CellSpec& item) { return item.name; })));
+                                 name_list(cells, [](const KitCell& item) { return item.name; })));
+}
+
+CellSpec KitConfig::cell(const std::string& name, const std::string& corner_name) const {
+    const KitCell& found = cell(name);
+    corner(corner_name);
+    const auto grid = found.grids.find(corner_name);
+    if (grid == found.grids.end())
+        throw InputError(fmt::format("kit {}: cell {} has no grid at {}", kit, name, corner_name));
+    return {found.name, found.family, grid->second.slews, grid->second.loads, grid->second.drive_resistance};
+}
+
+std::vector<CellSpec> KitConfig::cells_at(const std::string& corner_name) const {
+    std::vector<CellSpec> specs;
+    for (const KitCell& item : cells) specs.push_back(cell(item.name, corner_name));
+    return specs;
 }
 
 std::filesystem::path KitConfig::liberty_for(const std::string& corner_name) const {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,12 +28,25 @@ struct Family {
 
 const Family& family_named(const std::string& name);   // throws InputError
 
+// One cell at one corner, as a session simulates it
 struct CellSpec {
     std::string name;                 // sky130_fd_sc_hd__ebufn_1
     std::string family;               // ebufn
     std::vector<double> slews;        // table index_1, seconds
     std::vector<double> loads;        // table index_2 (total_output_net_capacitance), farads
     double drive_resistance = 0;      // ohms, only sizes the transient windows
+};
+
+struct CellGrid {
+    std::vector<double> slews, loads;
+    double drive_resistance = 0;
+};
+
+// One cell of the kit with its grid at every corner of the limits
+struct KitCell {
+    std::string name;
+    std::string family;
+    std::map<std::string, CellGrid> grids;    // by corner name
 };
 
 // One section of a device model library; "{process}" in the section stands for the corner's process.
@@ -57,10 +71,12 @@ struct KitConfig {
     PowerPins pins;
     unsigned seed = 0;
     std::vector<Corner> corners;              // from the locked limits file
-    std::vector<CellSpec> cells;
+    std::vector<KitCell> cells;
 
     const Corner& corner(const std::string& name) const;      // throws InputError
-    const CellSpec& cell(const std::string& name) const;      // throws InputError
+    const KitCell& cell(const std::string& name) const;       // throws InputError
+    CellSpec cell(const std::string& name, const std::string& corner) const;
+    std::vector<CellSpec> cells_at(const std::string& corner) const;
     std::filesystem::path liberty_for(const std::string& corner) const;
 };
 

@@ -11,135 +11,15 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "liberty/lexer.hpp"
 #include "util/text.hpp"
 
 namespace uxtri {
 
 namespace {
 
-// Tokens
-enum class Kind { word, string, punct, comment };
-
-struct Token {
-    Kind kind;
-    std::string text;
-    int line = 0;
-
-    bool is(char c) const { return kind == Kind::punct && text.size() == 1 && text[0] == c; }
-};
-
-class Lexer {
-public:
-    Lexer(std::string_view text, const std::string& source) : text_(text), source_(source) {}
-
-    std::vector<Token> tokens() {
-        std::vector<Token> out;
-        while (true) {
-            skip_blank();
-            if (at_ >= text_.size()) return out;
-            out.push_back(scan());
-        }
-    }
-
-private:
-    std::string_view text_;
-    const std::string& source_;
-    std::size_t at_ = 0;
-    int line_ = 1;
-
-    [[noreturn]] void fail(int line, const std::string& what) const {
-        throw InputError(fmt::format("{}:{}: {}", source_, line, what));
-    }
-
-    static bool is_space(char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\n'; }
-    static bool is_punct(char c) {
-        return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
-    }
-
-    // a backslash with nothing but blanks after it on its line
-    bool continuation_at(std::size_t at) const {
-        if (text_[at] != '\\') return false;
-        std::size_t after = at + 1;
-        while (after < text_.size() && (text_[after] == ' ' || text_[after] == '\t' || text_[after] == '\r'))
-            ++after;
-        return after >= text_.size() || text_[after] == '\n';
-    }
-
-    bool comment_at(std::size_t at) const {
-        return at + 1 < text_.size() && text_[at] == '/' && text_[at + 1] == '*';
-    }
-
-    void skip_blank() {
-        while (at_ < text_.size()) {
-            if (continuation_at(at_)) {
-                at_ = text_.find('\n', at_);
-                if (at_ == std::string_view::npos) {
-                    at_ = text_.size();
-                } else {
-                    ++at_;
-                    ++line_;
-                }
-            } else if (is_space(text_[at_])) {
-                if (text_[at_] == '\n') ++line_;
-                ++at_;
-            } else {
-                return;
-            }
-        }
-    }
-
-    Token scan() {
-        const int line = line_;
-        const char c = text_[at_];
-
-        if (comment_at(at_)) {
-            const std::size_t end = text_.find("*/", at_ + 2);
-            if (end == std::string_view::npos) fail(line, "comment is not closed");
-            std::string body(text_.substr(at_ + 2, end - at_ - 2));
-            for (char each : body)
-                if (each == '\n') ++line_;
-            at_ = end + 2;
-            const auto first = body.find_first_not_of(" \t\r\n");
-            const auto last = body.find_last_not_of(" \t\r\n");
-            body = first == std::string::npos ? "" : body.substr(first, last - first + 1);
-            return {Kind::comment, body, line};
-        }
-
-        if (c == '"') {
-            std::string value;
-            ++at_;
-            while (at_ < text_.size() && text_[at_] != '"') {
-                if (continuation_at(at_)) {
-                    at_ = text_.find('\n', at_);
-                    if (at_ == std::string_view::npos) break;
-                    ++at_;
-                    ++line_;
-                    continue;
-                }
-                if (text_[at_] == '\n') ++line_;
-                value += text_[at_++];
-            }
-            if (at_ >= text_.size()) {
-                at_ = text_.size();
-                fail(line, "string is not closed");
-            }
-            ++at_;
-            return {Kind::string, value, line};
-        }
-
-        if (is_punct(c)) {
-            ++at_;
-            return {Kind::punct, std::string(1, c), line};
-        }
-
-        const std::size_t start = at_;
-        while (at_ < text_.size() && !is_space(text_[at_]) && !is_punct(text_[at_]) && text_[at_] != '"' &&
-               !comment_at(at_) && !continuation_at(at_))
-            ++at_;
-        if (at_ == start) fail(line, fmt::format("unexpected '{}'", c));
-        return {Kind::word, std::string(text_.substr(start, at_ - start)), line};
-    }
-};
+using liberty::Token;
+using liberty::TokenKind;
 
 // Statements
 struct Value {
@@ -188,7 +68,7 @@ private:
 
     const Token* peek() const { return at_ < tokens_.size() ? &tokens_[at_] : nullptr; }
 
-    const Token& next(const std::string& inside, int line) {
+    const Token& next(std::string_view inside, int line) {
         if (at_ >= tokens_.size()) fail(line, fmt::format("the file ends inside {}", inside));
         return tokens_[at_++];
     }
@@ -196,8 +76,8 @@ private:
     // Statements up to the closing brace of open, or to the end of the file at the top.
     void body(Group& group, const Group* open) {
         while (const Token* token = peek()) {
-            if (token->kind == Kind::comment) {
-                group.comments.push_back({token->text, token->line});
+            if (token->kind == TokenKind::comment) {
+                group.comments.push_back({std::string(token->text), token->line});
                 ++at_;
                 continue;
             }
@@ -218,14 +98,15 @@ private:
 
     void statement(Group& group) {
         const Token& name = tokens_[at_++];
-        if (name.kind != Kind::word) fail(name.line, fmt::format("unexpected '{}'", name.text));
+        if (name.kind != TokenKind::word) fail(name.line, fmt::format("unexpected '{}'", name.text));
         const Token& after = next(name.text, name.line);
 
         if (after.is(':')) {
             const Token& value = next(name.text, name.line);
-            if (value.kind != Kind::word && value.kind != Kind::string)
+            if (value.kind != TokenKind::word && value.kind != TokenKind::string)
                 fail(value.line, fmt::format("{} has no value", name.text));
-            group.attributes.push_back({name.text, {{value.text, value.line}}, false, name.line});
+            group.attributes.push_back(
+                {std::string(name.text), {{std::string(value.text), value.line}}, false, name.line});
             const Token* end = peek();
             if (end && end->is(';'))
                 ++at_;
@@ -244,9 +125,9 @@ private:
                 want_value = true;
                 continue;
             }
-            if ((item.kind != Kind::word && item.kind != Kind::string) || !want_value)
+            if ((item.kind != TokenKind::word && item.kind != TokenKind::string) || !want_value)
                 fail(item.line, fmt::format("unexpected '{}' in {} (...)", item.text, name.text));
-            args.push_back({item.text, item.line});
+            args.push_back({std::string(item.text), item.line});
             want_value = false;
         }
 
@@ -254,14 +135,14 @@ private:
         if (end && end->is('{')) {
             ++at_;
             Group child;
-            child.name = name.text;
+            child.name = std::string(name.text);
             child.args = std::move(args);
             child.line = name.line;
             body(child, &child);
             group.groups.push_back(std::move(child));
             return;
         }
-        group.attributes.push_back({name.text, std::move(args), true, name.line});
+        group.attributes.push_back({std::string(name.text), std::move(args), true, name.line});
         if (end && end->is(';')) ++at_;
     }
 };
@@ -585,7 +466,8 @@ Table Interpreter::table(const Group& group, double scale) const {
 }  // namespace
 
 Library parse_liberty(std::string_view text, const std::string& source) {
-    Parser parser(Lexer(text, source).tokens(), source);
+    liberty::Lexer lexer(text, source, liberty::Comments::keep);
+    Parser parser(lexer.tokens(), source);
     return Interpreter(source).library(parser.top());
 }
 

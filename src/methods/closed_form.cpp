@@ -16,11 +16,8 @@ double edge_time(const char* edge, double load, double beta, double vt, double v
     if (!(beta > 0)) throw Error(fmt::format("{} time: beta of {:.4g} mA/V^2 is not positive", edge, beta * 1e3));
     if (!(vdd > 0)) throw Error(fmt::format("{} time: VDD of {} V is not positive", edge, vdd));
 
-    // Below 0.1 VDD the device is already linear at the 90% point. From 0.9 VDD up, the output
-    // reaches 10% while still saturated and the logarithm turns negative.
-    if (!(vt > 0.1 * vdd))
-        throw Error(fmt::format("{} time: threshold of {:.4g} V is not above 0.1 VDD ({:.4g} V)", edge, vt,
-                                0.1 * vdd));
+    if (!(vt > 0))
+        throw Error(fmt::format("{} time: threshold of {:.4g} V is not positive", edge, vt));
     if (!(vt < 0.9 * vdd))
         throw Error(fmt::format("{} time: threshold of {:.4g} V is not below 0.9 VDD ({:.4g} V)", edge, vt,
                                 0.9 * vdd));
@@ -29,9 +26,18 @@ double edge_time(const char* edge, double load, double beta, double vt, double v
     // The first term is saturation from 0.9 VDD down to VDD - Vtn0, the second the linear
     // region from there to 0.1 VDD. t_r is the same with beta_p and -Vtp0.
     const double overdrive = vdd - vt;
-    const double saturated = (vt - 0.1 * vdd) / overdrive;
-    const double linear = 0.5 * std::log((1.9 * vdd - 2 * vt) / (0.1 * vdd));
-    return 2 * load / (beta * overdrive) * (saturated + linear);
+    if (vt >= 0.1 * vdd) {
+        const double saturated = (vt - 0.1 * vdd) / overdrive;
+        const double linear = 0.5 * std::log((1.9 * vdd - 2 * vt) / (0.1 * vdd));
+        return 2 * load / (beta * overdrive) * (saturated + linear);
+    }
+
+    // A threshold below 0.1 VDD leaves the device linear already at the 90% point, so the
+    // whole edge is the linear region's integral from 0.9 VDD to 0.1 VDD. It meets the
+    // form above at Vt0 = 0.1 VDD.
+    const double high = 0.9 * vdd, low = 0.1 * vdd;
+    return load / (beta * overdrive) *
+           std::log(high * (2 * overdrive - low) / (low * (2 * overdrive - high)));
 }
 
 bool finite(double a, double b, double c, double d) {

@@ -109,7 +109,7 @@ CornerResult run_corner(const BetweenOptions& options, const KitConfig& config, 
     std::vector<const Cell*> written;
     for (const auto& cell : library.cells) {
         try {
-            CellSpec spec = config.cell(cell.name);
+            CellSpec spec = config.cell(cell.name, corner);
             const BetweenPoints points = between_points(spec);
             const Table& written_table = arc_of_type(output_pin(cell), "combinational", cell.name).cell_rise;
             if (!same_grid(written_table.index_1, spec.slews) || !same_grid(written_table.index_2, spec.loads))

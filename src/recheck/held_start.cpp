@@ -130,7 +130,7 @@ HeldStartFigures run_held_start(const std::filesystem::path& root, const std::fi
                                 const HeldStartEdge& edge) {
     const Corner& corner = config.corner(corner_name);
     const LibertyHeader header = read_liberty_header(config.liberty_for(corner_name));
-    const CellSpec& spec = config.cell(cell);
+    const CellSpec spec = config.cell(cell, corner_name);
     const Subckt subckt = read_subckt(config.netlist, cell);
     const std::string deck = held_start_deck(root, config, corner, header, spec, subckt, edge);
 

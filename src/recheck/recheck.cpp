@@ -324,7 +324,7 @@ int recheck(const RecheckOptions& options) {
         auto key = std::make_pair(item.corner, item.cell);
         if (!grids.count(key)) {
             try {
-                CellSpec spec = config.cell(item.cell);
+                CellSpec spec = config.cell(item.cell, item.corner);
                 spec.slews.clear();
                 spec.loads.clear();
                 grids[key] = spec;

@@ -2,7 +2,7 @@
 
 Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
 
-This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). What is not built yet (the other corners of both kits, timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, `ss_100C_1v60` and `ff_n40C_1v95`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C`, each corner on a grid of its own inside that corner's kit tables. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). What is not built yet (timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
@@ -11,11 +11,13 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | what | command |
 |---|---|
 | the main job: characterise the default kit and corner | `make characterise` |
-| the tests: unit tests, then for every kit the rebuilt sample with its study, the between-points run, signoff and the recheck stand-in, then the pending list | `make check` |
-| one kit alone: characterise it, study it, or run its whole check | `make characterise KIT=sg13g2`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
+| the tests: unit tests, then for every kit and corner the rebuilt sample with its study and the between-points run, then signoff and the recheck stand-in per kit, then the pending list | `make check` |
+| one kit or corner alone: characterise it, study it, or run the whole check of a kit | `make characterise KIT=sg13g2 CORNER=slow_1p08V_125C`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
 | the committed study reports, from a clean tree after `make characterise` | `make reports KIT=sg13g2` |
 
-The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, each with its typical corner (`CORNER_sky130hd`, `CORNER_sg13g2`). `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the two kits' sessions side by side, one core each, and signoff one kit after the other. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and then signoff one kit after the other. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+
+Each cell has a grid per corner in `cells/KIT.toml`. `build/uxtri characterise` refuses a grid that reaches past the range of that corner's kit tables for either output edge, before any simulation, and a `drive_kohm` (the resistance that sizes the transient windows) more than 10% from the session's own figure, the slower data edge's delay against load over ln 2 at the top loads.
 
 ## Tools the project needs
 
