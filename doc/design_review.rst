@@ -730,3 +730,162 @@ commit 5de85d8 on both kits).
      - "the playback deck sets each point's circuit and measures each method its own
        way" and the ngspice playback case (an 8 ps early step) in
        ``tests/test_playback.cpp``.
+
+The corners
+-----------
+
+The slow and fast corners of both kits went through the same review of the plan for the
+methods, corners and paths (C1 to C3 follow its table), and our runs of them added C4 to
+C10. Unless a row names another run, the figures come from the corner runs of this change:
+``build/uxtri characterise``, ``study`` and ``between`` at every corner at commit 921498e
+(``make`` runs the same commands), and ``signoff run`` and ``uxtri recheck`` on their
+output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - C1
+     - serious
+     - One ``drive_kohm`` per cell from the typical corner sizes every window, while the
+       slow corners' drive resistance is higher. ebufn_1's rise at 10 ps and 78.2 fF at
+       ss_100C_1v60 would have stopped about 3% short of the rail.
+     - ``drive_kohm`` is given per cell and corner in ``cells/KIT.toml``, and every
+       session measures it again: the slower data edge's delay against load over ln 2,
+       at the first slew and the top two loads. A cell whose ``drive_kohm`` lies more than
+       10% from that figure is refused.
+     - "the drive check takes the slower edge's slope over ln 2 and holds drive_kohm to
+       10%" in ``tests/test_corners.cpp``, in both edge orders and just inside and past
+       10% each way. A first guess of 1.7 times the typical figure was refused at
+       ss_100C_1v60 on all four cells (ebufn_1 31.7 kohm measured against 37.4), and
+       0.86 times at fast_1p32V_m40C on both cells (ebufn_2 2.60 against 3.6). The
+       committed figures are those measured.
+   * - C2
+     - serious
+     - Six sessions at the typical corners' speed, each 1.42 times slower beside a
+       second one, and the checks at every corner would have brought CI on 2 cores to
+       37 to 47 minutes before the slow corners' longer windows.
+     - The sessions were made faster (C4), each kit's signoff starts as soon as its own
+       three sessions end, and the budget is measured on a fresh clone.
+     - The session figures of C4 and the fresh-clone run named in the closing table of
+       ``doc/methods.rst``.
+   * - C3
+     - minor
+     - The IHP grids started at the typical corner's first index, which moves with the
+       corner. The typical grids themselves started below the kit's fall tables
+       (sg13g2_ebufn_2 8.40 fF against 8.4036 fF, sg13g2_einvn_4 15.53 against 15.533).
+     - Grids per cell and corner, and ``uxtri characterise`` refuses, before any
+       simulation, a grid that reaches past the range of that corner's kit tables for
+       either output edge. The typical grids now start at 8.42 and 15.54 fF, the fast
+       ones at 8.49 and 15.69 fF.
+     - "every committed grid lies inside its corner's kit tables" in
+       ``tests/test_corners.cpp`` and "a grid exactly on the edges of the kit range
+       passes" and "a grid just past any edge of the kit range fails" in
+       ``tests/test_kit_range.cpp``.
+   * - C4
+     - moderate
+     - Each transient ran at one largest time step set by its window, at least 2000
+       steps. Against runs with a step four times finer, that was 0.001 to 0.009 of the
+       bound (5% or 2 ps) at heavy loads, but 0.16 to 0.42 at the lightest loads at mid
+       slews, where a 5 ps step left three points on a 10 ps output edge. Transients were
+       85% of a session's time, and ``reset`` 11%.
+     - The largest step of an edge step follows the fastest output edge among the
+       fixtures: a third of R C plus 10 ps, over ten steps, at most 25 ps. The input pins'
+       energy runs take the ramp over 50 or the lightest loads' step, at most 25 ps.
+     - "an edge step's time step follows the fastest fixture's R C" in
+       ``tests/test_session.cpp``. On a probe of 75 steps of the typical sky130_fd_sc_hd
+       session the worst error against the finer runs fell to 0.13 of the bound. The
+       typical tables moved by at most 0.29 of the bound (sky130_fd_sc_hd einvn_4's
+       enable fall transition at 0.17 ns and the lightest load, 15.04 to 14.46 ps) and
+       0.16 on sg13g2_stdcell. The sessions' times are in the table below.
+   * - C5
+     - moderate
+     - At ff_n40C_1v95 the leakage of einvp_2 and einvn_4 is below 0.2 pW in some states,
+       and gmin 1e-15 S still moved it by 10% (einvp_2 0.086 against 0.077 pW), so the
+       leakage check refused both cells.
+     - The leakage operating points run at gmin 1e-16 S, and the check at 1e-17 S.
+     - "leakage operating points run at gmin 1e-16 and again at 1e-17" in
+       ``tests/test_session.cpp``. In a probe at ff_n40C_1v95 the two agreed within 2.0%.
+   * - C6
+     - minor
+     - The Z capacitance grows at ss_100C_1v60 (ebufn_8 12.65 fF, einvn_4 6.33 fF), so
+       the typical grids' first loads left less than 0.5 fF beside it and both cells were
+       refused.
+     - The slow grids of those cells start at 13.2 and 6.9 fF.
+     - The existing first-load check, which refused them.
+   * - C7
+     - moderate
+     - At fast_1p32V_m40C the pull-ups fitted with their enable gate swept give
+       \|Vtp0\| = 0.114 V, below 0.1 VDD = 0.132 V, where the closed form's saturated
+       term turns negative, and the closed form failed both cells' enable rise.
+     - Below 0.1 VDD the closed form takes the linear region's integral over the whole
+       edge, which meets the slides' form at 0.1 VDD (``doc/methods.rst``).
+     - "a closed-form threshold below 0.1 VDD takes the linear region alone" in
+       ``tests/test_closed_form.cpp`` by hand at 0.1 V and on both sides of 0.1 VDD, and
+       the playback at fast_1p32V_m40C, where every figure equalled its formula within 1%.
+   * - C8
+     - minor
+     - At slow_1p08V_125C the switching charge of both cells' enable rise grows with the
+       ramp by more than 1% (sg13g2_ebufn_2 +1.05%, sg13g2_einvn_4 +1.01%), against 0.64%
+       to 0.73% at the typical corner. The data edges agree within 0.01%.
+     - None in the bound. The misses stand in ``signoff/pending`` under
+       ``uxtri:charge-ramp``.
+     - The study's ramp check at every corner.
+   * - C9
+     - moderate
+     - At the corners other than the typical ones the enable delays bend where the grid
+       was coarse. At fast_1p32V_m40C the enable rise delay crosses zero at heavier
+       loads: the study missed 3.05 ps at a load ratio of 1.38 (sg13g2_ebufn_2 at 1.34 ns
+       and 19.7 fF), and the table missed a direct run from a cell held disabled by
+       2.4 ps at a ratio of 1.5 (2 ns and 25.97 fF), which the between run, holding only
+       the two lowest load intervals, did not see. At ss_100C_1v60 the between run missed
+       the einvp_2 enable fall delay at the lightest loads by up to 2.51 ps at the slew
+       midpoints 3.125 and 3.75 ns (slews 1.19 apart).
+     - The fast grids of sg13g2_stdcell split the fifth, seventh and eighth load
+       intervals, and the slow grid of sky130_fd_sc_hd gains the slews 3.1 and 3.75 ns.
+     - The study, the between run and the recheck at both corners, which now hold
+       (ss_100C_1v60: 384 of 384 between points). Left as it is: the between run does
+       not follow the bend to heavier loads at the fast corners.
+   * - C10
+     - serious
+     - The kit's ss_100C_1v60 tables of sky130_fd_sc_hd are slower than the models that
+       signoff loads (signoff's own ngspice figures lie 23.4% below them, median of 64
+       points), so the corner's kit median sits at the 25% bound: 25.3% on the first
+       slow grid of 18 slews, 24.7% on the grid of 20 slews that C9 asked for. signoff
+       refuses ``unlike_kit`` on a corner of the locked limits file.
+     - None. The corner is written and judged as it is. A grid that moves its median
+       past 25% must leave it out of signoff's configuration and of ``liberty/``, under a
+       ``sky130hd:liberty:ss_100C_1v60/present`` row with its median
+       (``doc/kit_reference.rst``).
+     - The reference check at every signoff run.
+
+The session times below come from the corner runs of this change, all six sessions at
+once on the 8-core machine, each followed by its study and between run (GNU time, wall
+clock and peak resident memory). The whole characterisation took 21 min 34 s there, with
+the slow grid of sky130_fd_sc_hd still at 18 slews. With 20 slews that session ran again
+beside one other job.
+
+================  =================  ==========  ===========  ===========  ===========
+kit               corner             grid        session      peak memory  between run
+================  =================  ==========  ===========  ===========  ===========
+sky130_fd_sc_hd   tt_025C_1v80       12 x 12     9 min 14 s   245 MB       98 s
+sky130_fd_sc_hd   ss_100C_1v60       18 x 13     17 min 51 s  267 MB
+sky130_fd_sc_hd   ss_100C_1v60       20 x 13     18 min 44 s  273 MB       211 s
+sky130_fd_sc_hd   ff_n40C_1v95       12 x 13     10 min 55 s  247 MB       107 s
+sg13g2_stdcell    typ_1p20V_25C      13 x 13     5 min 28 s   50 MB        47 s
+sg13g2_stdcell    slow_1p08V_125C    13 x 13     5 min 2 s    50 MB        43 s
+sg13g2_stdcell    fast_1p32V_m40C    13 x 16     6 min 44 s   55 MB        68 s
+================  =================  ==========  ===========  ===========  ===========
+
+Before this change the typical sky130_fd_sc_hd session took 14 min 10 s alone on one
+core (commit 8ccba31). Of its 888 s, 754 s went to transients, about 100 s to ``reset``
+(the circuit built again after each step's parameters), 28 s to loading the device
+sweeps' models a second time and 10 s to the first model load. The measurements, the
+parameter lines and the printing took about 3%, the profile's own time marks included.
+The step policy of C4 cut the transients' share, and the input
+pins' energy runs, 127 s of the 888, went to the same policy.

@@ -8,23 +8,65 @@ errors must be at most 25% per corner. Both kits index their tables by
 ``total_output_net_capacitance`` as we do, so no load offset enters the comparison
 (*Uxtri architecture*, "Stimulus and thresholds"). The disable arc is not compared.
 
-The gate holds on both kits:
+The gate holds on both kits at every corner:
 
-===============  ===============  ========  ===========  ==========================
-kit              corner           entries   median       by cell
-===============  ===============  ========  ===========  ==========================
-sky130_fd_sc_hd  tt_025C_1v80     4608      15.0%        ebufn_1 7.9%, einvp_2
-                                                         11.8%, einvn_4 14.1%,
-                                                         ebufn_8 29.2%
-sg13g2_stdcell   typ_1p20V_25C    2366      5.2%         ebufn_2 3.4%, einvn_4 7.4%
-===============  ===============  ========  ===========  ==========================
+===============  ================  ========  =======  ==========================================
+kit              corner            entries   median   by cell
+===============  ================  ========  =======  ==========================================
+sky130_fd_sc_hd  tt_025C_1v80      4608      15.0%    ebufn_1 7.9%, einvp_2 11.8%, einvn_4 14.2%, ebufn_8 29.3%
+sky130_fd_sc_hd  ff_n40C_1v95      4992      12.2%    ebufn_1 10.5%, einvp_2 10.2%, einvn_4 9.1%, ebufn_8 23.6%
+sky130_fd_sc_hd  ss_100C_1v60      8320      24.7%    ebufn_1 22.9%, einvp_2 23.1%, einvn_4 21.1%, ebufn_8 35.9%
+sg13g2_stdcell   typ_1p20V_25C     2366      5.3%     ebufn_2 3.3%, einvn_4 7.4%
+sg13g2_stdcell   slow_1p08V_125C   2366      5.2%     ebufn_2 3.6%, einvn_4 7.1%
+sg13g2_stdcell   fast_1p32V_m40C   2912      5.4%     ebufn_2 3.2%, einvn_4 8.8%
+===============  ================  ========  =======  ==========================================
 
-The figures come from the signoff runs of the fresh-clone CI run of commit a2bf570,
-whose grids are 12 slews by 12 loads (sky130_fd_sc_hd) and 13 by 13 (sg13g2_stdcell).
-The per-cell medians and the offsets below are computed from its
-``build/signoff/KIT/models/reference.CORNER.csv``, with the percentiles interpolated
-between ranks. On the earlier grids of 10 by 10 and 11 by 13 the medians were 14.1% and
-5.2% (commits a25b845 and 42df47a).
+The figures come from ``signoff run`` on the output of the corner runs of this change
+(commit 921498e, with the slow corner of sky130_fd_sc_hd run again on its grid of 20
+slews). The by-cell medians are computed from its
+``build/signoff/KIT/models/reference.CORNER.csv``. The grids are 12 slews by 12 loads
+(tt_025C_1v80), 12 by 13 (ff_n40C_1v95) and 20 by 13 (ss_100C_1v60) on sky130_fd_sc_hd,
+and 13 by 13 on sg13g2_stdcell except fast_1p32V_m40C with 13 by 16. On the earlier
+grids of the typical corners (10 by 10 and 11 by 13) the medians were 14.1% and 5.2%
+(commits a25b845 and 42df47a).
+
+sky130_fd_sc_hd at ss_100C_1v60
+-------------------------------
+
+Our ss_100C_1v60 tables are faster than the kit's on every arc of every cell, and the
+corner's median sits at the bound. It was 25.3% on the first slow grid of 18 slews,
+which missed, and it is 24.7% on the grid of 20 slews that the between run asked for
+(two slews were added between 2.85 and 4.1 ns, design review C9 and the grid comment in
+``cells/sky130hd.toml``). The offset is not ours. signoff's own ngspice figures of the
+same cells, from its own decks and stimulus with the models that it loads, lie below the
+kit's tables by the same amount, while our tables hold to those figures within 5% or
+2 ps (``uxtri recheck``):
+
+================  ==================================================  =====================
+corner            signoff's ngspice figures against the kit's table   points
+================  ==================================================  =====================
+tt_025C_1v80      -10.3% (10th percentile -28.4%, 90th +0.9%)            70
+ss_100C_1v60      -23.4% (10th percentile -39.0%, 90th -4.1%)            64
+ff_n40C_1v95      -2.4% (10th percentile -23.7%, 90th +10.2%)            62
+================  ==================================================  =====================
+
+The kit's table is looked up at signoff's slew and load plus the kit's own Z
+capacitance, bilinearly, and points below 20 ps are left out. The model set does not
+explain it either. A probe of ebufn_1's A to Z arc at 0.08 ns and 10 fF at
+ss_100C_1v60 (one transient, a straight ramp, 20 to 80% slews) gave:
+
+==============================================  ==========  ==========  ==========  ==========
+models                                          cell_rise   cell_fall   rise slew   fall slew
+==============================================  ==========  ==========  ==========  ==========
+``libs.tech/combined``, as signoff loads them   327 ps      215 ps      322 ps      131 ps
+``libs.tech/ngspice``                           359 ps      250 ps      347 ps      148 ps
+the kit's table at 0.08 ns and 12.3 fF          428 ps      340 ps      390 ps      195 ps
+==============================================  ==========  ==========  ==========  ==========
+
+signoff would take such a corner with ``unlike_kit`` and its reason, but it refuses the
+key on a corner of the locked limits file. The corner is written and judged as it is, so
+a grid that moves its median past 25% leaves it out of ``signoff/sky130hd.toml`` and of
+``liberty/``, under a ``sky130hd:liberty:ss_100C_1v60/present`` row with its median.
 
 sg13g2_stdcell offsets
 ----------------------
@@ -99,4 +141,5 @@ netlist. Not tried: another simulator, an older model release, combinations of t
 changes, plain inverters and buffers of the kit, and the enable arcs.
 
 The reference gate passes with these offsets, so nothing is shifted or eased. The
-offsets are reported, and the corner is written.
+offsets are reported, and the corner is written. They were measured at
+typ_1p20V_25C on commit a2bf570 and not repeated at the other corners.

@@ -285,41 +285,84 @@ unless it stands in ``signoff/pending`` under its key
 Results
 -------
 
-The figures below come from the study runs of this change: ``make characterise`` at
-commit c1ded53 and ``make reports`` at commit 5de85d8 for each kit (the characterise code
-differs between the two only in how an edge name is spelled), and the committed reports
-(``reports/study_sky130hd_tt_025C_1v80.md`` and ``reports/study_sg13g2_typ_1p20V_25C.md``)
-name the commit that wrote them. Apart points are left out of the relative figures.
-The answer is the input slew below which at least 90% of a method's points lie within
-20%, with the number of points that answer rests on. An answer that rests on a handful
-of the fastest points (the slew line and the switching charge on sg13g2_stdcell) says
-only that the method holds at the very fastest inputs and nowhere above them.
+The figures below come from the corner runs of this change: ``uxtri characterise``,
+``study`` and ``between`` at every corner at commit 921498e (the slow corner of
+sky130_fd_sc_hd again after its grid gained two slews), and the committed reports
+(``reports/study_KIT_CORNER.md``) name the commit that wrote them. Apart points are left
+out of the relative figures. The answer is the input slew below which at least 90% of a
+method's points lie within 20%, with the number of points it rests on. An answer that
+rests on a handful of the fastest points says only that the method holds at the very
+fastest inputs and nowhere above them.
 
-sky130_fd_sc_hd at tt_025C_1v80, 317 points and 3 apart per row:
+sky130_fd_sc_hd, 317 points and 3 apart per row at tt_025C_1v80 and ss_100C_1v60, 314
+and 6 at ff_n40C_1v95:
 
-=============================  ======  ===============  =======  ==========  ====================
-method                         median  90th percentile  worst    within 20%  answer
-=============================  ======  ===============  =======  ==========  ====================
-closed form                    11.0%   35.2%            -71.6%   78.5%       385.6 ps (240)
-closed form, back-fitted       4.2%    32.5%            -71.4%   79.5%       245.0 ps (212)
-load line                      20.6%   57.6%            +134.1%  48.9%       none
-load line with slew term       15.1%   75.6%            -410.0%  59.9%       none
-switching charge               53.4%   89.1%            +162.0%  20.2%       none
-switching charge, back-fitted  23.5%   73.0%            -94.3%   47.3%       none
-=============================  ======  ===============  =======  ==========  ====================
+================  ==============================  =======  ===============  ========  ==========  ================
+corner            method                          median   90th percentile  worst     within 20%  answer
+================  ==============================  =======  ===============  ========  ==========  ================
+tt_025C_1v80      closed form                     11.0%    35.3%            -71.6%    78.5%       385.6 ps (240)
+                  closed form, back-fitted        4.2%     32.2%            -71.3%    79.5%       245.0 ps (212)
+                  load line                       20.7%    57.6%            +134.0%   49.2%       none
+                  load line with slew term        15.1%    75.7%            -410.8%   59.9%       none
+                  switching charge                53.5%    89.1%            +162.1%   20.2%       none
+                  switching charge, back-fitted   23.5%    73.0%            -94.3%    47.0%       none
+ss_100C_1v60      closed form                     9.3%     39.9%            -76.8%    79.5%       585.4 ps (232)
+                  closed form, back-fitted        2.9%     31.9%            -77.1%    80.8%       490.7 ps (220)
+                  load line                       20.0%    67.5%            +126.4%   50.2%       none
+                  load line with slew term        19.7%    152.2%           -875.8%   51.1%       none
+                  switching charge                55.2%    89.9%            +150.9%   20.5%       none
+                  switching charge, back-fitted   29.8%    75.7%            -97.3%    43.2%       none
+ff_n40C_1v95      closed form                     14.3%    39.1%            -80.0%    72.0%       none
+                  closed form, back-fitted        3.5%     36.9%            -79.1%    77.4%       139.8 ps (172)
+                  load line                       17.9%    58.2%            +137.7%   54.1%       none
+                  load line with slew term        14.9%    92.0%            -675.4%   61.1%       none
+                  switching charge                50.8%    84.9%            +160.1%   19.7%       none
+                  switching charge, back-fitted   18.2%    69.2%            -95.2%    51.3%       none
+================  ==============================  =======  ===============  ========  ==========  ================
 
-sg13g2_stdcell at typ_1p20V_25C, 154 points and 6 apart per row:
+sg13g2_stdcell, 154 points and 6 apart per row at typ_1p20V_25C, 159 and 1 at
+slow_1p08V_125C, 150 and 10 at fast_1p32V_m40C:
 
-=============================  ======  ===============  =======  ==========  ====================
-method                         median  90th percentile  worst    within 20%  answer
-=============================  ======  ===============  =======  ==========  ====================
-closed form                    5.4%    32.4%            -79.7%   84.4%       904.7 ps (130)
-closed form, back-fitted       1.6%    33.2%            -80.8%   83.8%       904.7 ps (130)
-load line                      15.5%   52.2%            +136.2%  60.4%       none
-load line with slew term       18.0%   108.2%           -247.2%  53.9%       28.8 ps (10)
-switching charge               44.5%   78.5%            +89.6%   18.8%       24.0 ps (2)
-switching charge, back-fitted  23.8%   64.1%            -87.4%   45.5%       none
-=============================  ======  ===============  =======  ==========  ====================
+================  ==============================  =======  ===============  ========  ==========  ================
+corner            method                          median   90th percentile  worst     within 20%  answer
+================  ==============================  =======  ===============  ========  ==========  ================
+typ_1p20V_25C     closed form                     5.4%     32.4%            -79.7%    84.4%       904.7 ps (130)
+                  closed form, back-fitted        1.5%     33.0%            -80.8%    83.8%       904.7 ps (130)
+                  load line                       15.5%    52.2%            +136.2%   60.4%       none
+                  load line with slew term        18.0%    108.4%           -247.6%   53.9%       28.8 ps (10)
+                  switching charge                44.5%    78.5%            +89.7%    18.8%       24.0 ps (2)
+                  switching charge, back-fitted   23.8%    64.1%            -87.4%    45.5%       none
+slow_1p08V_125C   closed form                     5.6%     26.2%            -84.3%    86.8%       1597.2 ps (142)
+                  closed form, back-fitted        1.9%     30.5%            -85.2%    87.4%       1639.4 ps (144)
+                  load line                       14.9%    47.9%            +110.0%   62.9%       none
+                  load line with slew term        13.3%    68.1%            -152.3%   60.4%       28.8 ps (10)
+                  switching charge                50.9%    83.0%            +92.4%    18.2%       24.0 ps (2)
+                  switching charge, back-fitted   19.8%    67.9%            -86.1%    50.3%       none
+fast_1p32V_m40C   closed form                     6.5%     35.8%            -83.4%    82.7%       238.6 ps (82)
+                  closed form, back-fitted        2.3%     37.9%            -84.4%    81.3%       238.6 ps (82)
+                  load line                       17.2%    49.5%            +161.2%   56.7%       none
+                  load line with slew term        23.6%    163.3%           -371.2%   43.3%       none
+                  switching charge                38.1%    77.5%            +87.7%    22.0%       none
+                  switching charge, back-fitted   25.5%    62.6%            -84.9%    41.3%       31.9 ps (10)
+================  ==============================  =======  ===============  ========  ==========  ================
+
+From the typical corner to the slow one and on to the fast one:
+
+* The closed form keeps its median (11.0%, 9.3% and 14.3% on sky130_fd_sc_hd, 5.4%,
+  5.6% and 6.5% on sg13g2_stdcell), but its answer moves with the speed of the cells. A
+  slow cell sees a given input slew as sharper, so the answer rises at the slow corners
+  (385.6 to 585.4 ps, 904.7 to 1597.2 ps) and falls at the fast ones (none on
+  sky130_fd_sc_hd, where even the fastest points stay short of 90%, and 238.6 ps).
+  Back-fitting keeps the median at 1.5% to 4.2% at every corner.
+* The load line stays between 15% and 21% in median at every corner, and the slew line
+  between 13% and 24%, with no answer on either kit. Its worst point grows at the slow
+  corner of sky130_fd_sc_hd (-875.8%), whose slews reach 5 ns.
+* The switching charge stays between 38% and 55% in median and holds nowhere, at every
+  corner. Back-fitting brings it to 18% to 30%.
+
+The breakdowns below by input slew were worked out at the typical corners from the study
+runs of the methods change (``make characterise`` at commit c1ded53 and ``make reports``
+at 5de85d8), and were not repeated at the other corners.
 
 Each method fails in its own way, and the breakdown by input slew in the reports shows
 where:
@@ -346,10 +389,12 @@ where:
 For the team sizing a pad-side buffer by hand, the answer of these runs is:
 
 * For the output transition, use the closed form with the fitted Vt0 and beta of the
-  cell's own stack, and trust it within about 20% while the input slew stays below
-  0.4 ns (sky130_fd_sc_hd) or 0.9 ns (sg13g2_stdcell), where at least 90% of the points
-  held. Below 0.1 ns, 94% and 97% held. One constant fitted on three points of the same
-  cell brings the median at sharp inputs to about 3%.
+  cell's own stack at the corner being sized. At the slow corners, where a pad-side
+  driver is sized, trust it within about 20% while the input slew stays below 0.59 ns
+  (sky130_fd_sc_hd, ss_100C_1v60) or 1.6 ns (sg13g2_stdcell, slow_1p08V_125C). At the
+  typical corners the limits are 0.39 and 0.90 ns, and at the fast corners 0.24 ns on
+  sg13g2_stdcell and none on sky130_fd_sc_hd. One constant fitted on three points of the
+  same cell brings the median to 1.5% to 4.2% at every corner.
 * For the delay, none of the three hand methods holds within 20% over the whole slew
   range of the tables on either kit. The load line is the one to use near the input
   slew it was fitted at, and it must be fitted again for another slew. The switching

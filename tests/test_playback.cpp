@@ -103,6 +103,31 @@ TEST_CASE("a playback just past 1% from its formula misses, in either direction"
     i.played.reset();
     CHECK_THAT(*playback_miss(i), ContainsSubstring("not played back"));
 
+    // The slew line whose step comes early by nearly R C_load: 0.042 ps by formula is held to 1%
+    // of R C_load = 10 kohm x 10 fF = 100 ps, so to 1 ps, in either direction.
+    PlaybackItem line = item(Method::load_slew_line, true, 0.042 * ps);
+    line.resistance = 10e3;
+    line.capacitance = 10 * fF;
+    line.step_delay = -99.958 * ps;
+    for (const auto& [played, passes] :
+         {std::pair{1.041 * ps, true}, {1.043 * ps, false}, {-0.957 * ps, true}, {-0.959 * ps, false}}) {
+        line.played = played;
+        CHECK(playback_miss(line).has_value() != passes);
+    }
+    // a longer sum is held to 1% of itself: 300 ps, 3 ps
+    line.formula = 300 * ps;
+    line.step_delay = 200 * ps;
+    line.played = 302.9 * ps;
+    CHECK_FALSE(playback_miss(line));
+    line.played = 303.1 * ps;
+    CHECK_THAT(*playback_miss(line), ContainsSubstring("1% of 300.000 ps"));
+    // the load line has no early step and keeps 1% of its own sum
+    PlaybackItem plain = item(Method::load_line, true, 0.042 * ps);
+    plain.resistance = 10e3;
+    plain.capacitance = 10 * fF;
+    plain.played = 0.043 * ps;
+    CHECK(playback_miss(plain));
+
     // the closed form must bring its device's current too
     PlaybackItem closed = closed_form_fall();
     closed.played = closed.formula;
@@ -147,7 +172,7 @@ TEST_CASE("the playback in ngspice equals the hand calculation of each method", 
     // A halved beta played back against the formula of the whole one takes twice as long, and its
     // device draws half the stack's current.
     CHECK(*items[5].played / ps == Approx(2 * 113.52).epsilon(0.002));
-    CHECK_THAT(*playback_miss(items[5]), ContainsSubstring("more than 1% apart"));
+    CHECK_THAT(*playback_miss(items[5]), ContainsSubstring("more than 1% of 113.520 ps apart"));
     CHECK(*items[5].device_current / uA == Approx(95.23).epsilon(0.002));
     std::filesystem::remove_all(folder);
 }

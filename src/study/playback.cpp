@@ -244,9 +244,16 @@ std::optional<std::string> playback_miss(const PlaybackItem& item) {
                                           item.cell, item.arc, edge_name(item.rise), item.index);
     if (!item.problem.empty()) return fmt::format("{}: {}", where, item.problem);
     if (!item.played) return fmt::format("{}: not played back", where);
-    if (!within(*item.played, item.formula, playback_bound_pct, 0))
-        return fmt::format("{}: the playback gives {:.3f} ps against {:.3f} ps by formula, more than {:g}% apart",
-                           where, *item.played * 1e12, item.formula * 1e12, playback_bound_pct);
+    // The slew line's step can come early by nearly the whole charging time, so its sum may be a
+    // small difference of two long times. It is held to 1% of the longer of the sum and R C_load,
+    // the time the playback resolves.
+    const double scale = item.method == Method::load_slew_line
+                             ? std::max(std::abs(item.formula), item.resistance * item.capacitance)
+                             : std::abs(item.formula);
+    if (!(std::abs(*item.played - item.formula) <= playback_bound_pct / 100 * scale))
+        return fmt::format("{}: the playback gives {:.3f} ps against {:.3f} ps by formula, more than {:g}% of {:.3f} ps "
+                           "apart",
+                           where, *item.played * 1e12, item.formula * 1e12, playback_bound_pct, scale * 1e12);
     if (predicts_transition(item.method) && !item.device_current)
         return fmt::format("{}: the playback device's current was not measured", where);
     return std::nullopt;

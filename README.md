@@ -15,7 +15,7 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | one kit or corner alone: characterise it, study it, or run the whole check of a kit | `make characterise KIT=sg13g2 CORNER=slow_1p08V_125C`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
 | the committed study reports, from a clean tree after `make characterise` | `make reports KIT=sg13g2` |
 
-The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and then signoff one kit after the other. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and each kit's signoff and recheck as soon as that kit's three sessions have ended. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
 
 Each cell has a grid per corner in `cells/KIT.toml`. `build/uxtri characterise` refuses a grid that reaches past the range of that corner's kit tables for either output edge, before any simulation, and a `drive_kohm` (the resistance that sizes the transient windows) more than 10% from the session's own figure, the slower data edge's delay against load over ln 2 at the top loads.
 
