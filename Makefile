@@ -5,10 +5,12 @@ KIT ?= sky130hd
 CORNER_sky130hd := tt_025C_1v80
 CORNER_sg13g2 := typ_1p20V_25C
 CORNER ?= $(CORNER_$(KIT))
-# Every corner of the locked limits, the slowest session first, because make starts them in
-# this order. The kits come in KITS order, sky130hd's sessions being the longer.
+# Every corner of the locked limits
 CORNERS_sky130hd := ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
 CORNERS_sg13g2 := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
+# All six sessions, the longest first across both kits, because make starts them in this order
+SESSIONS := sky130hd@ss_100C_1v60 sky130hd@ff_n40C_1v95 sky130hd@tt_025C_1v80 \
+            sg13g2@fast_1p32V_m40C sg13g2@typ_1p20V_25C sg13g2@slow_1p08V_125C
 JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
@@ -62,10 +64,10 @@ check-kit: unit
 	$(UXTRI) pending signoff/pending
 
 # Every kit and corner: each session with its study and between-points run on a core of its own,
-# as many at once as there are cores, and each kit's signoff and recheck as soon as its own
-# sessions are done.
+# as many at once as there are cores, and each kit's signoff and recheck once its own sessions
+# are done.
 check: unit
-	$(MAKE) -k -j $(JOBS) --output-sync=target $(addprefix .recheck-,$(KITS))
+	$(MAKE) -k -j $(JOBS) --output-sync=target $(addprefix .session-,$(SESSIONS)) $(addprefix .recheck-,$(KITS))
 	$(UXTRI) pending signoff/pending
 
 .signoff-sky130hd: $(addprefix .session-sky130hd@,$(CORNERS_sky130hd))

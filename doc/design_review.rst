@@ -311,8 +311,8 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
        back from the Liberty file and looked up at signoff's load plus the written Z
        capacitance by bilinear interpolation, as OpenSTA does. For an energy item,
        signoff's supply energy less Z times VDD² must lie within a factor of 1.35 of
-       rise plus fall at the same point. Our own deck is still run and printed beside
-       it, and gates nothing.
+       rise plus fall at the same point. Our own deck was still run and printed beside
+       it, gating nothing, until C13 dropped it.
      - ``tests/test_recheck.cpp`` and ``tests/test_lookup.cpp``, including one real item
        against a hand calculation. Recheck run: 47 of 47 items pass. The worst is ebufn_8 slew TE_B
        to Z fall between grid points, 64.73 ps in the table at 44.92 fF against
@@ -736,7 +736,7 @@ The corners
 
 The slow and fast corners of both kits went through the same review of the plan for the
 methods, corners and paths (C1 to C3 follow its table), and our runs of them added C4 to
-C10. Unless a row names another run, the figures come from the corner runs of this change:
+C13. Unless a row names another run, the figures come from the corner runs of this change:
 ``build/uxtri characterise``, ``study`` and ``between`` at every corner at commit 921498e
 (``make`` runs the same commands), and ``signoff run`` and ``uxtri recheck`` on their
 output.
@@ -772,8 +772,7 @@ output.
        37 to 47 minutes before the slow corners' longer windows.
      - The sessions were made faster (C4), each kit's signoff starts as soon as its own
        three sessions end, and the budget is measured on a fresh clone.
-     - The session figures of C4 and the fresh-clone run named in the closing table of
-       ``doc/methods.rst``.
+     - The run times at the end of this section.
    * - C3
      - minor
      - The IHP grids started at the typical corner's first index, which moves with the
@@ -863,6 +862,41 @@ output.
        ``sky130hd:liberty:ss_100C_1v60/present`` row with its median
        (``doc/kit_reference.rst``).
      - The reference check at every signoff run.
+   * - C11
+     - minor
+     - A slew-line playback at ss_100C_1v60 (sky130_fd_sc_hd__ebufn_1's enable rise at
+       213.5 ps and 5.89 fF) sums a step 109 ps early and a charging time of 109 ps to
+       0.042 ps, which ngspice cannot resolve to 1% of itself, so a correct playback
+       failed the study.
+     - The slew line's playback is held to 1% of the longer of its sum and R C_load.
+       Every other method keeps 1% of its own figure.
+     - "a playback just past 1% from its formula misses, in either direction" in
+       ``tests/test_playback.cpp``, just inside and past 1% of R C_load both ways, and
+       the load line at the same figure still held to its own.
+   * - C12
+     - minor
+     - signoff's enable stimulus (R26) moves two more items at the new corners:
+       sg13g2_ebufn_2's enable rise delay at fast_1p32V_m40C (its inner node at 0.381 V
+       against 0.205 V held long, -3.03 against +3.21 ps on signoff's own deck) and
+       sky130_fd_sc_hd__einvn_4's enable rise slew at ss_100C_1v60 (0.630 V against
+       0.358 V, 533.5 against 504.0 ps).
+     - Both stand under rows whose reason starts with ``tool: signoff's enable
+       stimulus``, so ``uxtri recheck`` holds a second simulation from a cell held
+       disabled to the table.
+     - The recheck of both kits: 158 of 158 items on sky130_fd_sc_hd and 64 of 64 on
+       sg13g2_stdcell, the held starts within 0.24% and 0.9 ps.
+   * - C13
+     - serious
+     - The fresh-clone CI run of commit c01d377 on two cores with an empty HOME ended
+       green but took 54 min 57 s, past the 50 minutes. The recheck's re-simulation of
+       every item in our own deck, which repeats characterisation and gates nothing (L1),
+       took about 12 minutes of one core for sky130_fd_sc_hd, and the build 6 minutes.
+       The make order put all sky130_fd_sc_hd sessions ahead of the sg13g2_stdcell ones.
+     - The recheck no longer runs our own deck, only signoff's figures and the held-start
+       simulations (9.5 s for sky130_fd_sc_hd). The build drops debug information and
+       precompiles the common headers (368 s to 237 s on two cores). ``make check``
+       starts the six sessions longest first across both kits.
+     - The fresh-clone CI run in the run-time notes below.
 
 The session times below come from the corner runs of this change, all six sessions at
 once on the 8-core machine, each followed by its study and between run (GNU time, wall

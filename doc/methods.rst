@@ -424,37 +424,40 @@ pull-ups of sky130_fd_sc_hd), and beta grows with the number of devices in paral
 velocity saturation makes the current grow more slowly than the square law, and a line
 through the square root of such a curve meets zero below the true threshold (reasoned
 from the shape of the curve, as the fitted Vt0 was not compared with the models' own)
-and reads high at VDD. The level-1 playback device shows by how much: every data-swept fit draws
-6% to 10% more than its stack at ``|Vgs| = |Vds| = VDD``, and every enable-swept fit 16%
-to 22% more. The enable-swept pull-ups of all four sky130_fd_sc_hd cells are 21.8% to
-22.4% high, past the 20% of the playback check, and stand in ``signoff/pending`` by name.
+and reads high at VDD. The level-1 playback device shows by how much: in the corner runs
+every data-swept fit draws 5% to 11% more than its stack at ``|Vgs| = |Vds| = VDD``, and
+every enable-swept fit 14% to 22% more. Past the 20% of the playback check are the
+enable-swept pull-ups of all four sky130_fd_sc_hd cells at tt_025C_1v80 (21.8% to
+22.4%), ff_n40C_1v95 (21.4% to 22.2%) and ss_100C_1v60 (20.2% to 20.9%), and at
+ss_100C_1v60 the enable-swept pull-downs too (21.7%). They stand in ``signoff/pending``
+by name.
 
-The device runs held their second simulations but one. The Z-end charges matched the
-Z capacitance of the same side state within 1.2% to 4.8%, and the switching charges of
-2 ns ramps those of 1 ns within 0.04% (data edges) and 0.8% (enable edges). The
-exception is sg13g2_ebufn_2's pull-up, 5.193 fF against 5.470 fF (-5.1%), which stands in
-``signoff/pending``. The cell's own charge over swing is 5.72 fF rising and 5.22 fF
-falling there, because the pull-up's inner node follows Z down only to about the
-threshold and then holds, and the run from VDD to 0 matches the falling figure within
-0.6%. The enable edges move most between ramps for a like reason: their opposite stack
-is off at both ends, and its inner node floats.
+The device runs held their second simulations but three. The Z-end charges matched the
+Z capacitance of the same side state within 0.9% to 4.9% at every corner, and the
+switching charges of 2 ns ramps those of 1 ns within 0.05% (data edges) and 1.0%
+(enable edges). The exceptions stand in ``signoff/pending``. sg13g2_ebufn_2's pull-up at
+typ_1p20V_25C gives 5.193 fF against 5.470 fF (-5.1%). The cell's own charge over swing
+is 5.72 fF rising and 5.22 fF falling there, because the pull-up's inner node follows Z
+down only to about the threshold and then holds, and the run from VDD to 0 matches the
+falling figure within 0.6%. The enable edges move most between ramps for a like reason:
+their opposite stack is off at both ends, and its inner node floats. At
+slow_1p08V_125C the enable rise of both sg13g2_stdcell cells moves by 1.05% and 1.01%.
+Several margins are thin: the Z-end charges of sky130_fd_sc_hd__ebufn_1 at ss_100C_1v60
+and of sg13g2_ebufn_2 at slow_1p08V_125C lie at -4.9%.
 
-Every playback equalled its formula within 1% (1920 of 1920 figures on sky130_fd_sc_hd,
-960 of 960 on sg13g2_stdcell, the worst 0.16%, at a slew-line prediction of -0.63 ps).
-The baseline gate held on every point, with the worst 0.71 (sky130_fd_sc_hd) and 0.57
-(sg13g2_stdcell) of the bound, as before this change.
+Every playback equalled its formula within 1% at every corner (1920 figures per
+sky130_fd_sc_hd corner, 960 per sg13g2_stdcell corner). A slew-line figure at
+ss_100C_1v60 of 0.042 ps (sky130_fd_sc_hd__ebufn_1's enable rise at 213.5 ps and 5.89
+fF), the sum of a step 109 ps early and a charging time of 109 ps, could not be resolved
+to 1% of itself, so the slew line is held to 1% of the longer of
+its sum and R C_load. The baseline gate held on every point, with the worst at 0.72,
+0.54 and 0.65 of the bound on sky130_fd_sc_hd (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
+and 0.57, 0.57 and 0.84 on sg13g2_stdcell (typ_1p20V_25C, slow_1p08V_125C,
+fast_1p32V_m40C).
 
-The study costs each kit 80 transients, two operating points and one DC sweep of 41
+The study costs each corner 80 transients, two operating points and one DC sweep of 41
 points, and the methods add two charge transients of 13 and 26 ns on the stack copies
-and one 10% to 90% measurement per grid edge, with no added transient. Session times on
-this machine moved by about half between runs of the same deck, so the cost was not split
-finely. The sky130_fd_sc_hd session of commit 8ccba31 took 14 min 10 s alone on one core
-with a peak of 245 MB, and the session of d153550, before this change, 13 min 3 s beside
-two other sessions with a peak of 160 MB. A probe of 60 data steps with and without the
-added 10% to 90% measurements ran 2 min 1 s and 2 min 14 s, within that noise. The extra
-memory comes with the charge runs, which are the only transients of the sweep circuit,
-and was not split further. The sg13g2_stdcell session of 8ccba31 took 6 min 39 s beside
-another session and peaked at 50 MB. ``uxtri study`` with its playback took 25 s
-(sky130_fd_sc_hd, 320 playback transients) and 14 s (sg13g2_stdcell) at commit 4c1bbea.
-The fresh-clone CI run of commit 4dec43e on two cores with an empty HOME took 30 min 15 s,
-and both kits' sessions, studies and between runs took about 10 minutes of it.
+and one 10% to 90% measurement per grid edge, with no added transient. ``uxtri study``
+with its playback took 8 to 22 s per corner in the corner runs. The sessions' times at
+every corner are in the run-time table of ``doc/design_review.rst`` (section "The
+corners").

@@ -14,8 +14,6 @@
 
 #include <fmt/format.h>
 
-#include "characterise/assemble.hpp"
-#include "characterise/characterise.hpp"
 #include "error.hpp"
 #include "kit/kit_config.hpp"
 #include "liberty/lookup.hpp"
@@ -95,39 +93,6 @@ const Cell& cell_named(const Library& library, const std::string& name) {
     throw Error(fmt::format("{} is not in library {}", name, library.name));
 }
 
-// index of value in a sorted grid built from the same numbers
-std::size_t grid_index(const std::vector<double>& grid, double value) {
-    for (std::size_t i = 0; i < grid.size(); ++i)
-        if (std::abs(grid[i] - value) <= 1e-9 * std::abs(value)) return i;
-    throw Error("recheck point is not on its own grid");
-}
-
-void add_unique(std::vector<double>& grid, double value) {
-    for (double g : grid)
-        if (std::abs(g - value) <= 1e-9 * std::abs(value)) return;
-    grid.push_back(value);
-    std::sort(grid.begin(), grid.end());
-}
-
-// Our own deck at the item's point, with signoff's load taken as the index.
-double own_deck_figure(const Cell& cell, const CellSpec& spec, const RecheckItem& item) {
-    const std::size_t i = grid_index(spec.slews, item.slew), j = grid_index(spec.loads, item.load);
-    const Pin& z = output_pin(cell);
-    if (item.kind == "energy") {
-        const EnergyArc& arc = energy_arc(z, item);
-        return arc.rise_power.values.at(i).at(j) + arc.fall_power.values.at(i).at(j);
-    }
-    return timing_table(timing_arc(z, item), item.kind, item.edge).values.at(i).at(j);
-}
-
-double written_at(const Library& library, const RecheckItem& item, double load) {
-    const Pin& z = output_pin(cell_named(library, item.cell));
-    if (item.kind == "energy") {
-        const EnergyArc& arc = energy_arc(z, item);
-        return lookup(arc.rise_power, item.slew, load) + lookup(arc.fall_power, item.slew, load);
-    }
-    return lookup(timing_table(timing_arc(z, item), item.kind, item.edge), item.slew, load);
-}
 
 }  // namespace
 
@@ -315,53 +280,8 @@ int recheck(const RecheckOptions& options) {
         }
     }
 
-    // Our own deck, one session per cell and corner on the grid of its items' points. It
-    // takes signoff's load as the index, so it repeats characterisation at grid points.
-    std::map<std::pair<std::string, std::string>, CellSpec> grids;
-    std::map<std::pair<std::string, std::string>, std::string> errors;
-    for (const auto& item : items) {
-        if (!item.problem.empty() || item.held_start) continue;
-        auto key = std::make_pair(item.corner, item.cell);
-        if (!grids.count(key)) {
-            try {
-                CellSpec spec = config.cell(item.cell, item.corner);
-                spec.slews.clear();
-                spec.loads.clear();
-                grids[key] = spec;
-            } catch (const Error& e) {
-                errors[key] = e.what();
-                continue;
-            }
-        }
-        add_unique(grids[key].slews, item.slew);
-        add_unique(grids[key].loads, item.load);
-    }
-
     std::vector<std::function<void()>> jobs;
-    std::map<std::pair<std::string, std::string>, Cell> cells;
     std::mutex lock;
-    for (const auto& [key, spec] : grids)
-        jobs.push_back([&, key = key] {
-            const auto& [corner, cell] = key;
-            try {
-                const auto folder = options.build / "recheck" / config.kit / corner / cell;
-                SessionRun run = run_session(options.root, folder, config, corner, {grids.at(key)}, ArcSet::all, false);
-                std::lock_guard<std::mutex> guard(lock);
-                if (run.failed.count(0)) {
-                    errors[key] = run.failed.at(0);
-                    return;
-                }
-                CellOutcome outcome = assemble_cell(run.setup, 0, run.results, run.areas[0]);
-                if (!outcome.cell) {
-                    errors[key] = outcome.errors.empty() ? "refused" : outcome.errors.front();
-                    return;
-                }
-                cells[key] = *outcome.cell;
-            } catch (const std::exception& e) {
-                std::lock_guard<std::mutex> guard(lock);
-                errors[key] = e.what();
-            }
-        });
 
     // held-start edges, numbered per cell and corner
     std::map<std::size_t, HeldStartFigures> held;
@@ -397,8 +317,8 @@ int recheck(const RecheckOptions& options) {
 
     // one line per item
     std::size_t failed = 0;
-    std::cout << fmt::format("{:<68} {:>12} {:>12} {:>9} {:>8}  {:<7} {}\n", "item", "signoff", "table", "at load",
-                             "error", "verdict", "own deck (reported only)");
+    std::cout << fmt::format("{:<68} {:>12} {:>12} {:>9} {:>8}  {}\n", "item", "signoff", "table", "at load",
+                             "error", "verdict");
     for (std::size_t i = 0; i < items.size(); ++i) {
         const RecheckItem& item = items[i];
         const bool energy = item.kind == "energy";
@@ -439,21 +359,9 @@ int recheck(const RecheckOptions& options) {
             continue;
         }
 
-        std::string own;
-        const auto key = std::make_pair(item.corner, item.cell);
-        try {
-            if (!cells.count(key)) throw Error("session failed: " + errors[key]);
-            const double value = own_deck_figure(cells.at(key), grids.at(key), item);
-            const double written = written_at(*libraries.at(item.corner), item, item.load);
-            own = fmt::format("{:.2f} {} ({:+.2f}% against the table at {:.2f} fF)", value * scale, unit,
-                              100 * (value - written) / std::abs(written), item.load * 1e15);
-        } catch (const std::exception& e) {
-            own = fmt::format("not available: {}", e.what());
-        }
-
-        std::cout << fmt::format("{:<68} {:>9.2f} {} {:>9.2f} {} {:>6.2f} fF {:>+7.2f}%  {:<7} {}\n", item.name,
+        std::cout << fmt::format("{:<68} {:>9.2f} {} {:>9.2f} {} {:>6.2f} fF {:>+7.2f}%  {}\n", item.name,
                                  judged.figure * scale, unit, judged.table * scale, unit, judged.lookup_load * 1e15,
-                                 judged.error_pct, judged.pass ? "pass" : "FAIL", own);
+                                 judged.error_pct, judged.pass ? "pass" : "FAIL");
         if (!judged.pass) ++failed;
     }
     std::cout << fmt::format("recheck: {} of {} items within bounds\n", items.size() - failed, items.size());

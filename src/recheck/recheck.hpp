@@ -67,10 +67,9 @@ struct RecheckOptions {
     int jobs = 1;
 };
 
-// Judges every item against the written table (5% or 2 ps, energy a factor of 1.35) and prints
-// a re-simulation in our own deck beside it, which gates nothing. A held-start item is judged on
-// our held-start simulation instead, with signoff's figure printed beside it. Returns 0 when
-// every item passes.
+// Judges every item against the written table (5% or 2 ps, energy a factor of 1.35). A
+// held-start item is judged on our held-start simulation instead, with signoff's figure printed
+// beside it. Returns 0 when every item passes.
 int recheck(const RecheckOptions& options);
 
 }  // namespace uxtri
