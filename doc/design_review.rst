@@ -896,7 +896,8 @@ output.
        simulations (9.5 s for sky130_fd_sc_hd). The build drops debug information and
        precompiles the common headers (368 s to 237 s on two cores). ``make check``
        starts the six sessions longest first across both kits.
-     - The fresh-clone CI run in the run-time notes below.
+     - The build times on two cores (``taskset`` over two cores of this machine) and the
+       recheck of the corner runs' signoff report, 158 of 158 items in 9.5 s.
 
 The session times below come from the corner runs of this change, all six sessions at
 once on the 8-core machine, each followed by its study and between run (GNU time, wall
