@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
 
-.PHONY: all setup build characterise between study reports install-liberty unit signoff recheck pending check check-kit clean
+.PHONY: all setup build characterise between study reports paths-reports install-liberty unit signoff recheck pending check check-kit clean
 
 all: build
 
@@ -39,6 +39,11 @@ study: build
 # The committed reports of every corner characterised, from a clean tree so that each names its commit alone
 reports: build
 	$(UXTRI) study --kit $(KIT) --out reports
+
+# The committed timed-path reports of every corner, from a clean tree; signoff runs the paths bench
+paths-reports: build
+	signoff sim signoff/$(KIT).toml paths
+	cp $(BUILD)/signoff/$(KIT).sim.paths/spec/paths/*/paths_$(KIT)_*.md reports/
 
 install-liberty:
 	mkdir -p liberty/$(KIT)

@@ -5,6 +5,8 @@
 
 #include "characterise/characterise.hpp"
 #include "error.hpp"
+#include "paths/mapping.hpp"
+#include "paths/paths.hpp"
 #include "recheck/between.hpp"
 #include "recheck/pending.hpp"
 #include "recheck/recheck.hpp"
@@ -62,6 +64,27 @@ int main(int argc, char** argv) {
     study->add_option("--root", study_options.root, "project root, where cells/ lies and git names the commit");
     study->add_option("--pending", study_options.pending, "pending list, whose rows may hold a check's miss");
 
+    uxtri::PathsOptions paths_options;
+    auto* paths = app.add_subcommand("paths", "time the kit's paths in OpenSTA and ngspice, with SPEF and SDF");
+    paths->add_option("--kit", paths_options.kit, "kit")->required();
+    paths->add_option("--corner", paths_options.corner, "corner (default $SIGNOFF_CORNER)");
+    paths->add_option("--lib", paths_options.lib, "Liberty file (default liberty/KIT/KIT__CORNER.lib)");
+    paths->add_option("--header", paths_options.header, "models header (default $SIGNOFF_HEADER)");
+    paths->add_option("--netlist", paths_options.netlist, "cell netlists (default $SIGNOFF_NETLIST)");
+    paths->add_option("--run", paths_options.run, "run folder (default $SIGNOFF_DIR, else build/paths/KIT/CORNER)");
+    paths->add_option("--report", paths_options.report, "report file (default RUN/paths_KIT_CORNER.md)");
+    paths->add_option("--root", paths_options.root, "project root, where paths/, decks/ and sta/ lie");
+    paths->add_flag("--kit-models", paths_options.kit_models,
+                    "load the models and cell netlist that cells/KIT.toml names, in place of signoff's");
+
+    uxtri::MapOptions map_options;
+    auto* map = app.add_subcommand("map", "map synth/bus.v onto a written library with Yosys and read it in OpenSTA");
+    map->add_option("--kit", map_options.kit, "kit")->required();
+    map->add_option("--corner", map_options.corner, "corner (default $SIGNOFF_CORNER)");
+    map->add_option("--lib", map_options.lib, "Liberty file (default liberty/KIT/KIT__CORNER.lib)");
+    map->add_option("--run", map_options.run, "run folder (default $SIGNOFF_DIR, else build/map/KIT/CORNER)");
+    map->add_option("--root", map_options.root, "project root, where synth/ lies");
+
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");
     pending->add_option("file", pending_path, "pending list")->required();
@@ -76,6 +99,8 @@ int main(int argc, char** argv) {
         if (*recheck) return uxtri::recheck(recheck_options);
         if (*between) return uxtri::between(between_options);
         if (*study) return uxtri::study(study_options);
+        if (*paths) return uxtri::paths(paths_options);
+        if (*map) return uxtri::map_design(map_options);
         if (*pending) {
             std::ifstream in(pending_path);
             if (!in) throw uxtri::Error(pending_path + " is missing");

@@ -1,0 +1,8 @@
+// a loop through two cells
+module top (input a, output z, output y);
+  wire n1, n2;
+  sky130_fd_sc_hd__ebufn_1 u1 (.A(n2), .TE_B(1'b0), .Z(n1));
+  sky130_fd_sc_hd__ebufn_8 u2 (.A(n1), .TE_B(1'b0), .Z(n2));
+  sky130_fd_sc_hd__einvp_2 u3 (.A(n1), .TE(1'b1), .Z(z));
+  sky130_fd_sc_hd__einvn_4 u4 (.A(a), .TE_B(1'b0), .Z(y));
+endmodule

@@ -1,0 +1,5 @@
+// a net used without a declaration
+module top (input a, output z);
+  sky130_fd_sc_hd__ebufn_1 u1 (.A(a), .TE_B(1'b0), .Z(n1));
+  sky130_fd_sc_hd__ebufn_1 u2 (.A(n1), .TE_B(1'b0), .Z(z));
+endmodule

@@ -1,0 +1,435 @@
+#include <cmath>
+#include <fstream>
+#include <unistd.h>
+#include <cstdlib>
+#include <filesystem>
+#include <map>
+#include <regex>
+#include <string>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "deck/steps.hpp"
+#include "error.hpp"
+#include "kit/kit_config.hpp"
+#include "liberty/lookup.hpp"
+#include "liberty/reader.hpp"
+#include "paths/bench.hpp"
+#include "paths/path_netlist.hpp"
+#include "paths/sta.hpp"
+#include "paths/verilog.hpp"
+#include "support.hpp"
+
+using namespace uxtri;
+using namespace uxtri::testing;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path root = UXTRI_ROOT;
+const fs::path tt_lib = root / "liberty/sky130hd/sky130hd__tt_025C_1v80.lib";
+
+const KitConfig& sky130hd() {
+    static const KitConfig kit = load_kit_config(root, "sky130hd");
+    return kit;
+}
+
+const Library& tt_library() {
+    static const Library library = read_liberty(tt_lib);
+    return library;
+}
+
+const WireModel wires{2e-15, 1e-15};
+
+PathNetlist sky130hd_paths() { return build_path_netlist(read_structural_verilog(root / "paths/sky130hd.v"), sky130hd(), tt_library(), wires); }
+
+PathNetlist case_paths(const std::string& name) {
+    return build_path_netlist(read_structural_verilog(cases / name), sky130hd(), tt_library(), wires);
+}
+
+const TimedPath& path_named(const PathNetlist& netlist, const std::string& name, int* index = nullptr) {
+    for (std::size_t p = 0; p < netlist.paths.size(); ++p)
+        if (netlist.paths[p].name == name) {
+            if (index) *index = static_cast<int>(p);
+            return netlist.paths[p];
+        }
+    FAIL("no path " << name);
+    throw Error("unreachable");
+}
+
+EdgeTiming timing_of(std::vector<double> sta, std::vector<double> spice) {
+    EdgeTiming timing;
+    timing.input_edge = "rise";
+    timing.sta = std::move(sta);
+    timing.spice = std::move(spice);
+    return timing;
+}
+
+// Every path and edge of paths/sky130hd.v timed once in OpenSTA on the committed typical library
+struct StaRun {
+    fs::path run;
+    PathNetlist netlist;
+    PathsConfig config;
+    StaTiming timing;
+};
+
+const StaRun& sta_run() {
+    static const StaRun result = [] {
+        StaRun made;
+        made.run = fs::temp_directory_path() / fmt::format("uxtri_paths_sta_{}", ::getpid());
+        fs::remove_all(made.run);
+        made.netlist = sky130hd_paths();
+        made.config = parse_paths_config(slurp(root / "paths/sky130hd.toml"), "paths/sky130hd.toml");
+        made.timing = time_in_sta(root, made.run, tt_lib, tt_library(), read_liberty_header(tt_lib), made.netlist,
+                                  made.config);
+        return made;
+    }();
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("the paths reader takes the committed netlists", "[paths]") {
+    const Module module = read_structural_verilog(root / "paths/sky130hd.v");
+    CHECK(module.name == "paths_sky130hd");
+    CHECK(module.inputs.size() == 6);
+    CHECK(module.outputs.size() == 10);
+    CHECK(module.instances.size() == 23);
+    CHECK(module.instances.front().pins.at("TE_B") == "1'b0");
+
+    const Module plain = read_structural_verilog(cases / "paths_plain_ports.v");
+    CHECK(plain.inputs == std::vector<std::string>{"a"});
+    CHECK(plain.outputs == std::vector<std::string>{"z"});
+    CHECK(plain.wires == std::vector<std::string>{"n1"});
+}
+
+TEST_CASE("the paths reader refuses what it cannot read", "[paths]") {
+    CHECK_THROWS_WITH(read_structural_verilog(cases / "paths_positional.v"), ContainsSubstring("by position"));
+    CHECK_THROWS_WITH(read_structural_verilog(cases / "paths_undeclared.v"), ContainsSubstring("n1 of u1.Z is not declared"));
+    CHECK_THROWS_WITH(read_structural_verilog(cases / "paths_unfinished.v"), ContainsSubstring("'endmodule' missing"));
+    CHECK_THROWS_WITH(read_structural_verilog(cases / "paths_bus.v"), ContainsSubstring("unexpected '['"));
+    CHECK_THROWS_AS(read_structural_verilog(cases / "paths_absent.v"), Error);
+    CHECK_THROWS_WITH(parse_structural_verilog("module top (input a); endmodule", "empty.v"), ContainsSubstring("no instance"));
+}
+
+TEST_CASE("the sky130hd paths cover every cell, and enable paths take their enabling edge", "[paths]") {
+    const PathNetlist netlist = sky130hd_paths();
+    CHECK(netlist.paths.size() == 10);
+
+    const TimedPath& chain = path_named(netlist, "inv_in to inv_out");
+    CHECK(chain.stages.size() == 4);
+    CHECK(chain.input_edges == std::vector<std::string>{"rise", "fall"});
+    CHECK(path_edges(chain, "rise", netlist.families, netlist.module) ==
+          std::vector<std::string>{"rise", "fall", "rise", "fall", "rise"});
+
+    // ebufn enables on a falling TE_B and passes A; einvp enables on a rising TE and inverts A
+    const TimedPath& ebuf = path_named(netlist, "ebuf_en to ebuf_out_high");
+    CHECK(ebuf.enable);
+    CHECK(ebuf.input_edges == std::vector<std::string>{"fall"});
+    CHECK(path_edges(ebuf, "fall", netlist.families, netlist.module) == std::vector<std::string>{"fall", "rise", "fall"});
+    const TimedPath& einv = path_named(netlist, "einv_en to einv_out_high");
+    CHECK(einv.input_edges == std::vector<std::string>{"rise"});
+    CHECK(path_edges(einv, "rise", netlist.families, netlist.module) == std::vector<std::string>{"rise", "fall", "fall"});
+
+    int fanout = 0;
+    for (const auto& path : netlist.paths) fanout += path.input == "fan_in";
+    CHECK(fanout == 3);
+}
+
+TEST_CASE("path netlists that the bench cannot time are refused", "[paths]") {
+    CHECK_THROWS_WITH(case_paths("paths_two_drivers.v"), ContainsSubstring("net z has two drivers"));
+    CHECK_THROWS_WITH(case_paths("paths_enable_from_cell.v"), ContainsSubstring("drives an enable pin but is not an input port"));
+    CHECK_THROWS_WITH(case_paths("paths_enable_data_free.v"), ContainsSubstring("needs its data pin tied"));
+    CHECK_THROWS_WITH(case_paths("paths_missing_cell.v"), ContainsSubstring("sky130_fd_sc_hd__ebufn_8 lies on no path"));
+    CHECK_THROWS_WITH(case_paths("paths_foreign_cell.v"), ContainsSubstring("does not hold"));
+    CHECK_THROWS_WITH(case_paths("paths_loop.v"), ContainsSubstring("lies on no path from an input to an output"));
+}
+
+TEST_CASE("the SPEF and the deck carry the same capacitors on every net", "[paths]") {
+    const PathNetlist netlist = sky130hd_paths();
+    const std::string spef = write_spef(netlist);
+    const std::string caps = spice_wire_caps(netlist);
+
+    // totals by net from each side
+    std::map<std::string, double> from_spef, from_deck;
+    const std::regex d_net(R"(\*D_NET (\S+) (\S+))");
+    for (std::sregex_iterator it(spef.begin(), spef.end(), d_net), end; it != end; ++it)
+        from_spef[(*it)[1]] = std::stod((*it)[2]) * 1e-15;
+    const std::regex capacitor(R"(cw_\S+ n_(\S+) 0 (\S+))");
+    for (std::sregex_iterator it(caps.begin(), caps.end(), capacitor), end; it != end; ++it)
+        from_deck[(*it)[1]] += std::stod((*it)[2]);
+    REQUIRE(from_spef.size() == netlist.nets.size());
+    REQUIRE(from_deck.size() == from_spef.size());
+    for (const auto& [net, total] : from_spef) CHECK(from_deck.at(net) == Approx(total).epsilon(1e-9));
+
+    // the *CAP lines of a net add up to its *D_NET total; the fanout net by hand: 2 fF and 1 fF for each of 3 sinks
+    CHECK(from_spef.at("fan_n") == Approx(5e-15));
+    CHECK(from_spef.at("buf_out") == Approx(3e-15));
+    const auto at = spef.find("*D_NET fan_n");
+    const std::string block = spef.substr(at, spef.find("*END", at) - at);
+    CHECK_THAT(block, ContainsSubstring("1 fan_u1:Z 2\n2 fan_u2:A 1\n3 fan_u3:A 1\n4 fan_u4:A 1\n"));
+}
+
+TEST_CASE("paths config", "[paths]") {
+    const PathsConfig config = parse_paths_config(slurp(cases / "paths_config.toml"), "paths_config.toml");
+    CHECK(config.top == "paths_sky130hd");
+    CHECK(config.wires.per_net == Approx(2e-15));
+    CHECK(config.wires.per_sink == Approx(1e-15));
+    REQUIRE(config.slews.size() == 2);
+    CHECK(config.slews[0] == Approx(0.05e-9));
+    CHECK(config.slews[1] == Approx(0.4e-9));
+
+    const std::string text = slurp(cases / "paths_config.toml");
+    const auto without = [&](const std::string& key) {
+        return std::regex_replace(text, std::regex("\n" + key + " = [^\n]*"), "");
+    };
+    CHECK_THROWS_WITH(parse_paths_config(without("top"), "t"), ContainsSubstring("top is missing"));
+    CHECK_THROWS_WITH(parse_paths_config(without("wire_ff_per_sink"), "t"), ContainsSubstring("wire_ff_per_sink"));
+    CHECK_THROWS_WITH(parse_paths_config(text + "extra = 1\n", "t"), ContainsSubstring("unknown key extra"));
+    CHECK_THROWS_WITH(parse_paths_config(std::regex_replace(text, std::regex("wire_ff_per_net = 2.0"), "wire_ff_per_net = -0.01"), "t"),
+                      ContainsSubstring("below zero"));
+    CHECK_THROWS_WITH(parse_paths_config(std::regex_replace(text, std::regex(R"(\[0.05, 0.4\])"), "[]"), "t"),
+                      ContainsSubstring("input_slews_ns"));
+    CHECK_THROWS_WITH(parse_paths_config(std::regex_replace(text, std::regex(R"(\[0.05, 0.4\])"), "[0.05, 0]"), "t"),
+                      ContainsSubstring("not above zero"));
+    CHECK_THROWS_AS(parse_paths_config("top = ", "t"), InputError);
+}
+
+TEST_CASE("the worst path error is the largest magnitude, whichever sign comes first", "[paths]") {
+    const EdgeTiming fast = timing_of({0, 93e-12}, {0, 100e-12});     // -7%
+    const EdgeTiming slow = timing_of({0, 105e-12}, {0, 100e-12});    // +5%
+    CHECK(path_error_pct(fast) == Approx(-7));
+    CHECK(worst_path_error_pct({fast, slow}) == Approx(7));
+    CHECK(worst_path_error_pct({slow, fast}) == Approx(7));
+    const EdgeTiming slower = timing_of({0, 109e-12}, {0, 100e-12});  // +9%
+    CHECK(worst_path_error_pct({fast, slower}) == Approx(9));
+    CHECK(worst_path_error_pct({slower, fast}) == Approx(9));
+
+    CHECK_THROWS_AS(worst_path_error_pct({}), Error);
+    CHECK_THROWS_AS(path_error_pct(timing_of({0, 10e-12}, {5e-12, 5e-12})), Error);
+}
+
+TEST_CASE("the worst stage is the one with the largest time error, whichever comes first", "[paths]") {
+    // stage errors +3 ps and -4 ps, in both orders
+    const StageError first = worst_stage(timing_of({0, 53e-12, 100e-12}, {0, 50e-12, 101e-12}));
+    CHECK(first.stage == 1);
+    CHECK(first.error() == Approx(-4e-12));
+    const StageError second = worst_stage(timing_of({0, 46e-12, 96e-12}, {0, 50e-12, 97e-12}));
+    CHECK(second.stage == 0);
+    CHECK(second.error() == Approx(-4e-12));
+}
+
+TEST_CASE("a stage outside its table's range is refused", "[paths]") {
+    const PathNetlist netlist = sky130hd_paths();
+    const Stage& stage = path_named(netlist, "buf_in to buf_out").stages.front();
+    const Table& table = stage_table(tt_library(), stage, "delay", "rise");
+    const double first_slew = table.index_1.front(), last_load = table.index_2.back();
+
+    StaPoint input{"buf_u1/A", 0, first_slew, -1};
+    StaPoint output{"buf_u1/Z", 0, 0, last_load};
+    CHECK_NOTHROW(check_stage_range(tt_library(), stage, "rise", input, output));
+    input.slew = first_slew * 0.999;
+    CHECK_THROWS_WITH(check_stage_range(tt_library(), stage, "rise", input, output), ContainsSubstring("input slew"));
+    input.slew = first_slew;
+    output.capacitance = last_load * 1.001;
+    CHECK_THROWS_WITH(check_stage_range(tt_library(), stage, "rise", input, output), ContainsSubstring("load"));
+    output.capacitance = table.index_2.front() * 0.999;
+    CHECK_THROWS_WITH(check_stage_range(tt_library(), stage, "rise", input, output), ContainsSubstring("load"));
+}
+
+TEST_CASE("OpenSTA's path report is read, and a report without a path fails", "[paths]") {
+    const auto points = parse_sta_path(slurp(cases / "paths_sta_report.json"), "report");
+    REQUIRE(points.size() == 4);
+    CHECK(points[2].pin == "u1/Z");
+    CHECK(points[2].arrival == Approx(1.347e-10));
+    CHECK(points[2].capacitance == Approx(5.66e-15));
+    CHECK(points[1].capacitance < 0);
+
+    CHECK_THROWS_WITH(parse_sta_path(R"({"checks": []})", "none"), ContainsSubstring("no path"));
+    CHECK_THROWS_WITH(parse_sta_path("{\"checks\": [", "cut"), ContainsSubstring("not JSON"));
+    CHECK_THROWS_WITH(parse_sta_path(R"({"checks": [{"source_path": [{"pin": "a", "arrival": 0}, {"pin": "b"}]}]})", "bare"),
+                      ContainsSubstring("lacks"));
+}
+
+TEST_CASE("enable IOPATHs are written in six-value form and read by edge", "[paths]") {
+    const std::string two = slurp(cases / "paths_two_values.sdf");
+    CHECK(sdf_iopath(two, "u2", "A", "Z", "rise", false, "sdf") == Approx(0.033128e-9));
+    CHECK(sdf_iopath(two, "u2", "A", "Z", "fall", false, "sdf") == Approx(0.013263e-9));
+    // two values stand for all six, so Z1 is the first
+    CHECK(sdf_iopath(two, "u1", "TE_B", "Z", "rise", true, "sdf") == Approx(0.218136e-9));
+    CHECK_THROWS_WITH(sdf_iopath(two, "u3", "A", "Z", "rise", false, "sdf"), ContainsSubstring("no instance u3"));
+    CHECK_THROWS_WITH(sdf_iopath(two, "u1", "B", "Z", "rise", false, "sdf"), ContainsSubstring("no IOPATH B Z"));
+
+    PathNetlist netlist;
+    netlist.module = parse_structural_verilog(
+        "module t (input en, output z);\n wire n;\n"
+        " sky130_fd_sc_hd__ebufn_1 u1 (.A(1'b1), .TE_B(en), .Z(n));\n"
+        " sky130_fd_sc_hd__einvn_4 u2 (.A(n), .TE_B(1'b0), .Z(z));\nendmodule\n", "t.v");
+    netlist.families = {{"sky130_fd_sc_hd__ebufn_1", family_named("ebufn")}, {"sky130_fd_sc_hd__einvn_4", family_named("einvn")}};
+    const std::string six = expand_enable_iopaths(two, netlist, "sdf");
+    CHECK_THAT(six, ContainsSubstring("(IOPATH TE_B Z (0.218136::0.218136) (0.121293::0.121293) (0.218136::0.218136) "
+                                      "(0.218136::0.218136) (0.121293::0.121293) (0.121293::0.121293))"));
+    CHECK_THAT(six, ContainsSubstring("(IOPATH TE_B Z (0.000000::0.000000))"));
+    CHECK(sdf_iopath(six, "u1", "TE_B", "Z", "rise", true, "sdf") == Approx(0.218136e-9));
+    CHECK(sdf_iopath(six, "u1", "TE_B", "Z", "fall", true, "sdf") == Approx(0.121293e-9));
+    CHECK(expand_enable_iopaths(six, netlist, "sdf") == six);
+
+    const std::string three = std::regex_replace(two, std::regex(R"(\(0.121293::0.121293\)\))"), "(0.121293::0.121293) (0.1::0.1))");
+    CHECK_THROWS_WITH(expand_enable_iopaths(three, netlist, "sdf"), ContainsSubstring("holds 3 values"));
+    const std::string missing = std::regex_replace(two, std::regex("INSTANCE u2"), "INSTANCE u9");
+    CHECK_THROWS_WITH(expand_enable_iopaths(missing, netlist, "sdf"), ContainsSubstring("no instance u2"));
+}
+
+TEST_CASE("the paths deck holds the enable paths' nets at the other rail and ramps the enables on", "[paths]") {
+    const PathNetlist netlist = sky130hd_paths();
+    const EdgeTimes times = edge_times(1e-9, 0.5e-9);
+    CHECK(times.first > times.release + 5e-12);
+    CHECK(times.second == Approx(times.first + 0.5e-9 + 4e-9 + 0.5e-9));
+    const std::string deck = paths_deck(slurp(root / "decks/paths.sp"), netlist, plain_header(), 1.8, 0.06e-9, times,
+                                        "* instances\n",
+                                        {{"top", "paths_sky130hd"}, {"kit", "sky130hd"}, {"corner", "tt_025C_1v80"},
+                                         {"header", "h.spice"}, {"netlist", "c.spice"}});
+    // 60 ps of 20 to 80% is a 100 ps ramp
+    CHECK_THAT(deck, ContainsSubstring("vin_ebuf_en n_ebuf_en 0 pwl(0 'en_low_off' 3e-10 'en_low_off' 4e-10 'en_low_on')"));
+    CHECK_THAT(deck, ContainsSubstring("vin_einv_en n_einv_en 0 pwl(0 'en_high_off' 3e-10 'en_high_off' 4e-10 'en_high_on')"));
+    CHECK_THAT(deck, ContainsSubstring("bhold_ebuf_z_high n_ebuf_z_high 0 i='(v(n_ebuf_z_high)-0)*v(hold)*0.1'"));
+    CHECK_THAT(deck, ContainsSubstring("bhold_ebuf_z_low n_ebuf_z_low 0 i='(v(n_ebuf_z_low)-vdd)*v(hold)*0.1'"));
+    CHECK_THAT(deck, ContainsSubstring("bhold_einv_z_high n_einv_z_high 0 i='(v(n_einv_z_high)-vdd)*v(hold)*0.1'"));
+    CHECK_THAT(deck, ContainsSubstring("vin_buf_in n_buf_in 0 pwl(0 0 3e-10 0 4e-10 'vdd'"));
+    CHECK_THAT(deck, ContainsSubstring("when v(n_inv_n1)=0.9 fall=1 td=3e-10"));
+
+    LibertyHeader skewed = plain_header();
+    skewed.output_threshold_pct_rise = 45;
+    CHECK_THROWS_WITH(paths_deck(slurp(root / "decks/paths.sp"), netlist, skewed, 1.8, 0.06e-9, times, "", {}),
+                      ContainsSubstring("thresholds must agree"));
+}
+
+TEST_CASE("a path's OpenSTA delay is the sum of its stages looked up in the written tables", "[paths]") {
+    const StaRun& run = sta_run();
+    int index = 0;
+    const TimedPath& path = path_named(run.netlist, "mix_in to mix_out", &index);
+    for (const std::string edge : {"rise", "fall"}) {
+        const StaPath& timed = run.timing.by_slew[0].at(fmt::format("p{}_{}", index, edge));
+        const auto edges = path_edges(path, edge, run.netlist.families, run.netlist.module);
+        const auto point = [&](const std::string& pin) {
+            for (const auto& p : timed.points)
+                if (p.pin == pin) return p;
+            FAIL("no point " << pin);
+            return StaPoint{};
+        };
+
+        double sum = 0, swapped = 0;
+        for (std::size_t k = 0; k < path.stages.size(); ++k) {
+            const Stage& stage = path.stages[k];
+            const double slew = point(stage.instance + "/" + stage.from_pin).slew;
+            const double load = point(stage.instance + "/" + stage.to_pin).capacitance;
+            sum += lookup(stage_table(tt_library(), stage, "delay", edges[k + 1]), slew, load);
+            swapped += lookup(stage_table(tt_library(), stage, "delay", edges[k + 1] == "rise" ? "fall" : "rise"), slew, load);
+        }
+        const double delay = timed.arrivals.back() - timed.arrivals.front();
+        CHECK(sum == Approx(delay).epsilon(0.005));
+        CHECK(std::abs(swapped - delay) > 0.05 * delay);
+    }
+}
+
+TEST_CASE("the SDF's IOPATH of a stage equals OpenSTA's stage delay", "[paths]") {
+    const StaRun& run = sta_run();
+    const std::string sdf = slurp(run.run / "paths_s0.sdf");
+    int index = 0;
+
+    // a data stage: mix_u2, einvn_4, in the middle of the mixed chain
+    const TimedPath& mixed = path_named(run.netlist, "mix_in to mix_out", &index);
+    const StaPath& mixed_rise = run.timing.by_slew[0].at(fmt::format("p{}_rise", index));
+    const auto edges = path_edges(mixed, "rise", run.netlist.families, run.netlist.module);
+    const double stage = mixed_rise.arrivals[2] - mixed_rise.arrivals[1];
+    CHECK(edges[2] == "fall");
+    CHECK(sdf_iopath(sdf, "mix_u2", "A", "Z", "fall", false, "sdf") == Approx(stage).epsilon(0.01));
+    CHECK(std::abs(sdf_iopath(sdf, "mix_u2", "A", "Z", "rise", false, "sdf") - stage) > 0.05 * stage);
+
+    // an enable stage, from the six-value form
+    const TimedPath& enable = path_named(run.netlist, "ebuf_en to ebuf_out_low", &index);
+    const StaPath& enable_fall = run.timing.by_slew[0].at(fmt::format("p{}_fall", index));
+    CHECK(enable.stages.front().instance == "ebuf_u3");
+    CHECK(sdf_iopath(sdf, "ebuf_u3", "TE_B", "Z", "fall", true, "sdf") ==
+          Approx(enable_fall.arrivals[1] - enable_fall.arrivals[0]).epsilon(0.01));
+}
+
+TEST_CASE("OpenSTA's complaints are found in a log", "[paths]") {
+    CHECK(complaints("Startpoint: in\nWarning 1656: t.spef line 26, pin n1 not found.\nslack\n").size() == 1);
+    CHECK(complaints("Error: cannot read file x.lib\n").size() == 1);
+    CHECK(complaints("Startpoint: in\nEndpoint: out\n").empty());
+}
+
+namespace {
+
+// A copy of the project's paths inputs with one input slew
+class PathsRoot {
+public:
+    PathsRoot() {
+        std::string pattern = (fs::temp_directory_path() / "uxtri_paths_XXXXXX").string();
+        REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        path = pattern;
+        for (const char* folder : {"decks", "sta", "cells"}) fs::copy(root / folder, path / folder, fs::copy_options::recursive);
+        fs::create_directories(path / "signoff");
+        for (const char* name : {"sky130hd.limits.toml", "sg13g2.limits.toml"})
+            fs::copy_file(root / "signoff" / name, path / "signoff" / name);
+        fs::create_directories(path / "liberty/sky130hd");
+        fs::copy_file(tt_lib, path / "liberty/sky130hd" / tt_lib.filename());
+        fs::create_directories(path / "paths");
+        fs::copy_file(root / "paths/sky130hd.v", path / "paths/sky130hd.v");
+        std::ofstream(path / "paths/sky130hd.toml")
+            << std::regex_replace(slurp(root / "paths/sky130hd.toml"), std::regex(R"(\[0.05, 0.4\])"), "[0.05]");
+
+    }
+
+    ~PathsRoot() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+
+    void apply(const fs::path& patch) const {
+        const std::string command = "patch -s -p1 -d '" + path.string() + "' < '" + patch.string() + "'";
+        REQUIRE(std::system(command.c_str()) == 0);
+    }
+
+    int run(std::string& output) const {
+        const fs::path log = path / "paths.txt";
+        const std::string command = fmt::format(
+            "cd '{}' && '{}' paths --kit sky130hd --corner tt_025C_1v80 --kit-models --run run > '{}' 2>&1",
+            path.string(), (root / "build/uxtri").string(), log.string());
+        const int status = std::system(command.c_str());
+        output = slurp(log);
+        return WIFEXITED(status) ? WEXITSTATUS(status) : 128;
+    }
+
+    fs::path path;
+};
+
+}  // namespace
+
+TEST_CASE("the enable-level fault fails the enable paths at their start state", "[paths][ngspice]") {
+    const PathsRoot faulty;
+    faulty.apply(root / "tests/faults/paths_enable_level.patch");
+    std::string output;
+    const int code = faulty.run(output);
+    INFO(output);
+    CHECK(code == 1);
+    CHECK_THAT(output, ContainsSubstring("enable path ebuf_en to ebuf_out_high, input fall"));
+    CHECK_THAT(output, ContainsSubstring("not at the other rail"));
+}
+
+TEST_CASE("the paths bench without the fault prints its figures", "[paths][ngspice]") {
+    const PathsRoot clean;
+    std::string output;
+    const int code = clean.run(output);
+    INFO(output);
+    CHECK(code == 0);
+    CHECK_THAT(output, ContainsSubstring("timed_edges = 16\n"));
+    CHECK_THAT(output, ContainsSubstring("worst_error_pct = "));
+    CHECK(fs::exists(clean.path / "run/paths_sky130hd_tt_025C_1v80.md"));
+}

@@ -2,7 +2,7 @@
 
 Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
 
-This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, `ss_100C_1v60` and `ff_n40C_1v95`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C`, each corner on a grid of its own inside that corner's kit tables. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). What is not built yet (timed paths, the Yosys mapping, the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
+This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, `ss_100C_1v60` and `ff_n40C_1v95`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C`, each corner on a grid of its own inside that corner's kit tables. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). Each written library also times whole paths of its kit's cells in OpenSTA against ngspice, with the wires written as SPEF and the delays as SDF, and maps a small three-state bus onto its cells with Yosys (`doc/paths.rst`). What is not built yet (the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
@@ -14,6 +14,8 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | the tests: unit tests, then for every kit and corner the rebuilt sample with its study and the between-points run, then signoff and the recheck stand-in per kit, then the pending list | `make check` |
 | one kit or corner alone: characterise it, study it, or run the whole check of a kit | `make characterise KIT=sg13g2 CORNER=slow_1p08V_125C`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
 | the committed study reports, from a clean tree after `make characterise` | `make reports KIT=sg13g2` |
+| the committed timed-path reports of every corner, from a clean tree | `make paths-reports KIT=sg13g2` |
+| one corner's timed paths or mapping alone, outside signoff | `build/uxtri paths --kit sg13g2 --corner typ_1p20V_25C --kit-models`, `build/uxtri map --kit sg13g2 --corner typ_1p20V_25C` |
 
 The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and each kit's signoff and recheck as soon as that kit's three sessions have ended. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
 
@@ -29,17 +31,22 @@ One sg13g2 enable item stands under a row whose reason starts with `tool: signof
 
 `build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
 
+Two more benches run in each signoff configuration at every corner, on the committed library of that corner. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists. It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map` maps `synth/bus.v` onto the library with Yosys (`synth/map.ys`) and reads the result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
+
 `build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
+| `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
 | `decks/` | SPICE templates of the session, the per-cell fixture, the device sweeps and charge runs, the methods' playback and the held-start check |
 | `reports/` | the study reports, one per kit and corner, and their histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
+| `paths/` | the timed paths of each kit (structural Verilog) with their wire model and input ramps |
+| `sta/` | OpenSTA scripts of the paths bench and of the mapped netlist |
+| `synth/` | the three-state bus, the Yosys script and each kit's techmap of `$_TBUF_` and `$_NOT_` |
 | `tests/` | Catch2 tests, `cases/` (inputs written here), `fixtures/` (files taken from signoff's runs), `faults/` (planted faults) |
-| `doc/` | the disable-arc definition, the study and its methods, our tables against the kits' own, and the design review table |
+| `doc/` | the disable-arc definition, the study and its methods, our tables against the kits' own, the timed paths and mapping, and the design review table |
