@@ -359,6 +359,25 @@ TEST_CASE("the SDF's IOPATH of a stage equals OpenSTA's stage delay", "[paths]")
           Approx(enable_fall.arrivals[1] - enable_fall.arrivals[0]).epsilon(0.01));
 }
 
+TEST_CASE("OpenSTA loads each driver with the SPEF's wire as well as the pins", "[paths]") {
+    const StaRun& run = sta_run();
+    int index = 0;
+    path_named(run.netlist, "fan_in to fan_out0", &index);
+    const StaPath& timed = run.timing.by_slew[0].at(fmt::format("p{}_rise", index));
+    double load = -1;
+    for (const auto& point : timed.points)
+        if (point.pin == "fan_u1/Z") load = point.capacitance;
+
+    // einvn_4's own Z, the A pins of ebufn_1, einvp_2 and einvn_4, and 2 fF + 3 x 1 fF of wire
+    double pins = 0;
+    for (const auto& cell : tt_library().cells)
+        for (const auto& pin : cell.pins) {
+            if (cell.name == "sky130_fd_sc_hd__einvn_4" && pin.name == "Z") pins += pin.capacitance;
+            if (pin.name == "A" && cell.name != "sky130_fd_sc_hd__ebufn_8") pins += pin.capacitance;
+        }
+    CHECK(load == Approx(pins + 5e-15).epsilon(0.002));
+}
+
 TEST_CASE("OpenSTA's complaints are found in a log", "[paths]") {
     CHECK(complaints("Startpoint: in\nWarning 1656: t.spef line 26, pin n1 not found.\nslack\n").size() == 1);
     CHECK(complaints("Error: cannot read file x.lib\n").size() == 1);

@@ -100,7 +100,7 @@ std::string measure_name(int path, int edge, int node);
 std::string expand_enable_iopaths(std::string_view sdf, const PathNetlist& netlist, const std::string& source);
 
 // The report of one kit and corner
-std::string paths_report(const PathNetlist& netlist, const std::vector<EdgeTiming>& timings,
+std::string paths_report(const PathNetlist& netlist, const PathsConfig& config, const std::vector<EdgeTiming>& timings,
                          const std::string& command, const std::string& commit);
 
 }  // namespace uxtri

@@ -263,7 +263,7 @@ int paths(const PathsOptions& options) {
     } catch (const Error&) {
         commit = "(no git)";
     }
-    write_file(report, paths_report(netlist, timings, command, commit));
+    write_file(report, paths_report(netlist, config, timings, command, commit));
 
     std::cout << fmt::format("timed_edges = {}\n", timings.size());
     std::cout << fmt::format("mean_error_pct = {:.3f}\n", mean);
