@@ -924,3 +924,90 @@ sweeps' models a second time and 10 s to the first model load. The measurements,
 parameter lines and the printing took about 3%, the profile's own time marks included.
 The step policy of C4 cut the transients' share, and the input
 pins' energy runs, 127 s of the 888, went to the same policy.
+
+The timed paths
+---------------
+
+The review of the plan for the methods, corners and paths gave P1 for the path bench, and
+building the bench added P2 to P7. Unless a row names another run, the figures come from
+``make paths-reports`` for both kits at commit c9d0997 (``reports/paths_*.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - P1
+     - minor
+     - ``paths.worst_error_pct`` is bounded only by a maximum of 10, and signoff fails a
+       figure that meets a lone maximum only by being negative. A signed worst would fail
+       a good library whose worst path is 4% fast, and a largest signed value would hide
+       a fast bias, the failure already measured with Z's capacitance dropped (15% to 31%
+       fast).
+     - The bench prints the largest magnitude of the path errors.
+     - "the worst path error is the largest magnitude, whichever sign comes first" in
+       ``tests/test_paths.cpp``. The bench printed 6.07% to 9.47% at the six corners.
+   * - P2
+     - serious
+     - ``report_checks -fall_from`` at an enable input with ``-to`` alone reports the
+       slower of Z's two edges, because OpenSTA does not prune an enable arc by the tied
+       A pin. ebufn_1 with A low came out at 218 ps (Z rising) against 121 ps for the
+       edge it really makes, at tt_025C_1v80.
+     - ``sta/paths.tcl`` gives the path end's edge (``-rise_to``, ``-fall_to``), which
+       the bench works out from the cells' functions and the tied pins.
+     - "the SDF's IOPATH of a stage equals OpenSTA's stage delay", which holds OpenSTA's
+       stage delay of ebufn_1 with A low to the SDF's fall value, and the enable paths'
+       edges in "the sky130hd paths cover every cell".
+   * - P3
+     - serious
+     - OpenSTA 3.1.0 writes a three-state enable IOPATH with two values and, reading it
+       back, looks for the Z1 and Z0 entries of six, so the enable arcs keep the
+       library's delays with no warning. The path from ``ebuf_en`` to ``ebuf_out_high``
+       read back at 208.3 ps against 253.7 ps (tt_025C_1v80).
+     - The bench writes each two-value enable IOPATH in six-value form and requires
+       every path delay read back from the SDF to equal the first run's within 0.1% or
+       0.1 ps.
+     - "enable IOPATHs are written in six-value form and read by edge", and the readback
+       of every bench run (32 edges at each of six corners).
+   * - P4
+     - moderate
+     - A SPEF net with capacitors and no resistors left the net between two cells
+       partly unannotated in OpenSTA, and it took no wire capacitance from it.
+     - A 1 mOhm resistor joins the driver to each sink.
+     - "OpenSTA loads each driver with the SPEF's wire as well as the pins" (fan_u1/Z
+       within 0.2% of its pins plus 5 fF).
+   * - P5
+     - minor
+     - On sg13g2_stdcell at fast_1p32V_m40C the einvn_4 of an enable path drove one
+       ebufn_2 A pin with a 16.2 ps slew, below the 18.6 ps first slew of ebufn_2's
+       tables, so OpenSTA would have extrapolated.
+     - Every stage's slew and load must lie inside its tables, and the einvn_4 enable
+       paths of sg13g2_stdcell end in einvn_4.
+     - "a stage outside its table's range is refused".
+   * - P6
+     - moderate
+     - Yosys 0.69's ``check -assert`` counts every output port on a net as a driver, so
+       three three-state cells on one flat net fail as conflicting drivers, before and
+       after mapping. ``tribuf -merge`` passes the check but turns the drivers into
+       gates that the libraries do not have.
+     - Each driver of ``synth/bus.v`` sits in its own instance with an ``inout`` port.
+       ``check`` no longer sees a plain driver added onto the line at the top, which
+       stays open.
+     - The ``[mapping]`` tests, and the mapping bench at every corner (14 cells, none
+       foreign, on all six libraries).
+   * - P7
+     - moderate
+     - OpenSTA is slow on almost every path (mean +1.2% to +4.1% by corner), and the
+       worst paths sit 0.5 to 3.9 points under the bound. The stages that drive
+       einvn_4's A pin carry most of it: on the sky130_fd_sc_hd fanout at ff_n40C_1v95,
+       ngspice gives the driver 48.7 ps with the sink gates and 57.2 ps with linear
+       capacitors of their written A capacitances, against OpenSTA's 56.2 ps.
+     - Not fixed. The written pin capacitance is the charge over the full swing, as
+       signoff compares it, and counts Miller charge that the driver does not see
+       before its own 50% point.
+     - The paths bench at every corner, and the linear-capacitor probe above (a
+       hand-written deck, not committed).

@@ -84,6 +84,7 @@ int main(int argc, char** argv) {
     map->add_option("--lib", map_options.lib, "Liberty file (default liberty/KIT/KIT__CORNER.lib)");
     map->add_option("--run", map_options.run, "run folder (default $SIGNOFF_DIR, else build/map/KIT/CORNER)");
     map->add_option("--root", map_options.root, "project root, where synth/ lies");
+    map->add_flag("--every-corner", map_options.every_corner, "map onto the library of every corner of the kit");
 
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");

@@ -248,3 +248,20 @@ TEST_CASE("a techmap with the wrong enable sense misses the hand count and the p
     CHECK(tally.library.at("sky130_fd_sc_hd__einvn_4") == 4);
     CHECK_FALSE(proves_equal(project.path / "run", "sky130hd"));
 }
+
+TEST_CASE("the bus maps onto every corner's library in one run", "[mapping][yosys]") {
+    const TempFolder run;
+    MapOptions options;
+    options.root = root;
+    options.kit = "sg13g2";
+    options.every_corner = true;
+    options.run = run.path;
+    REQUIRE(map_design(options) == 0);
+    for (const char* corner : {"typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"}) {
+        CHECK(fs::exists(run.path / corner / "mapped.v"));
+        CHECK(tied_enables(run.path / corner / "mapped.v") > 0);
+    }
+
+    options.corner = "typ_1p20V_25C";
+    CHECK_THROWS_WITH(map_design(options), ContainsSubstring("--every-corner takes the place of --corner"));
+}

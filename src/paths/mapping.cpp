@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "kit/kit_config.hpp"
 #include "liberty/reader.hpp"
 #include "util/text.hpp"
 
@@ -348,29 +349,16 @@ std::set<std::string> liberty_cell_names(const fs::path& path) {
     return names;
 }
 
-int map_design(const MapOptions& options) {
-    if (options.kit.empty()) throw InputError("no kit given");
-    std::string corner = options.corner;
-    if (corner.empty())
-        if (const char* value = std::getenv("SIGNOFF_CORNER")) corner = value;
-    if (corner.empty()) throw InputError("no corner: give --corner or set SIGNOFF_CORNER");
+namespace {
 
-    const fs::path root = fs::absolute(options.root).lexically_normal();
-    const fs::path lib = options.lib.empty()
-                             ? root / "liberty" / options.kit / fmt::format("{}__{}.lib", options.kit, corner)
-                             : fs::absolute(options.lib).lexically_normal();
-    fs::path run = options.run;
-    if (run.empty())
-        if (const char* value = std::getenv("SIGNOFF_DIR")) run = value;
-    if (run.empty()) run = root / "build" / "map" / options.kit / corner;
-    run = fs::absolute(run).lexically_normal();
-
+// One library: Yosys, the cells left, then OpenSTA. Returns the tally; throws on any failure.
+CellTally map_library(const fs::path& root, const std::string& kit, const fs::path& lib, const fs::path& run) {
     const fs::path design = root / "synth" / "bus.v";
     const fs::path script = root / "synth" / "map.ys";
-    const fs::path techmap = root / "synth" / fmt::format("cells_{}.v", options.kit);
+    const fs::path techmap = root / "synth" / fmt::format("cells_{}.v", kit);
     const fs::path reader = root / "sta" / "read_mapped.tcl";
     if (!fs::is_regular_file(techmap))
-        throw InputError(fmt::format("kit {} has no techmap file {}", options.kit, techmap.string()));
+        throw InputError(fmt::format("kit {} has no techmap file {}", kit, techmap.string()));
     for (const auto& input : {design, script, reader, lib})
         if (!fs::is_regular_file(input)) throw InputError(fmt::format("{} is missing", input.string()));
     const auto library_cells = liberty_cell_names(lib);
@@ -406,7 +394,48 @@ int map_design(const MapOptions& options) {
     if (sta_exit != 0 || !sta_problem.empty())
         throw Error(fmt::format("{}: sta exited with {}{}", (run / "sta.log").string(), sta_exit,
                                 sta_problem.empty() ? "" : ": " + sta_problem));
+    return tally;
+}
 
+}  // namespace
+
+int map_design(const MapOptions& options) {
+    if (options.kit.empty()) throw InputError("no kit given");
+    const fs::path root = fs::absolute(options.root).lexically_normal();
+    fs::path run = options.run;
+    if (run.empty())
+        if (const char* value = std::getenv("SIGNOFF_DIR")) run = value;
+
+    // every written library of the kit, each in a folder of its own
+    if (options.every_corner) {
+        if (!options.corner.empty() || !options.lib.empty())
+            throw InputError("--every-corner takes the place of --corner and --lib");
+        const KitConfig kit = load_kit_config(root, options.kit);
+        if (run.empty()) run = root / "build" / "map" / options.kit;
+        run = fs::absolute(run).lexically_normal();
+        std::string figures;
+        int foreign = 0;
+        for (const auto& corner : kit.corners) {
+            const fs::path lib = root / "liberty" / options.kit / fmt::format("{}__{}.lib", options.kit, corner.name);
+            const auto tally = map_library(root, options.kit, lib, run / corner.name);
+            foreign += tally.foreign_cells();
+            figures += fmt::format("cells_{} = {}\n", corner.name, tally.cells());
+        }
+        std::cout << fmt::format("foreign_cells = {}\n", foreign) << figures << std::flush;
+        return 0;
+    }
+
+    std::string corner = options.corner;
+    if (corner.empty())
+        if (const char* value = std::getenv("SIGNOFF_CORNER")) corner = value;
+    if (corner.empty()) throw InputError("no corner: give --corner or set SIGNOFF_CORNER");
+    const fs::path lib = options.lib.empty()
+                             ? root / "liberty" / options.kit / fmt::format("{}__{}.lib", options.kit, corner)
+                             : fs::absolute(options.lib).lexically_normal();
+    if (run.empty()) run = root / "build" / "map" / options.kit / corner;
+    run = fs::absolute(run).lexically_normal();
+
+    const auto tally = map_library(root, options.kit, lib, run);
     std::cout << tally_figures(tally) << std::flush;
     return 0;
 }

@@ -15,12 +15,13 @@ struct MapOptions {
     std::string corner;              // default $SIGNOFF_CORNER
     std::filesystem::path lib;       // default liberty/KIT/KIT__CORNER.lib
     std::filesystem::path run;       // default $SIGNOFF_DIR, else build/map/KIT/CORNER
+    bool every_corner = false;       // every corner of the limits, each library in RUN/CORNER
 };
 
-// Maps synth/bus.v onto one written library with Yosys (synth/map.ys) and reads the result
-// back in OpenSTA. Prints the figures for signoff's mapping bench and returns 0 only when
-// Yosys's check is clean, every cell left is a library cell and OpenSTA reads the netlist
-// with no error or warning.
+// Maps synth/bus.v onto one written library, or onto the library of every corner, with Yosys
+// (synth/map.ys) and reads the result back in OpenSTA. Prints the figures for signoff's
+// mapping bench and returns 0 only when Yosys's check is clean, every cell left is a library
+// cell and OpenSTA reads the netlist with no error or warning.
 int map_design(const MapOptions& options);
 
 // One module of a netlist as Yosys's write_verilog -noattr lays it out

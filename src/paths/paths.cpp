@@ -75,6 +75,12 @@ std::string path_key(int path, const std::string& edge) { return fmt::format("p{
 StaTiming time_in_sta(const fs::path& root, const fs::path& run, const fs::path& lib, const Library& library,
                       const LibertyHeader& header, const PathNetlist& netlist, const PathsConfig& config) {
     fs::create_directories(run);
+    // an earlier run's reports must not stand in for this one's
+    for (const auto& entry : fs::directory_iterator(run)) {
+        const std::string name = entry.path().filename().string();
+        if (name.starts_with("sta_s") || name.starts_with("sdf_s") || name.starts_with("paths_s") || name == "sta.log")
+            fs::remove_all(entry.path());
+    }
     write_file(run / "paths.spef", write_spef(netlist));
     write_file(run / "paths.v", read_text(root / config.netlist));
 

@@ -1,0 +1,181 @@
+Timed paths and the Yosys mapping
+=================================
+
+A Liberty file is worth what a timer makes of it on a real netlist, so every written
+library is also used the way the team will use it. ``uxtri paths`` times short paths of the
+kit's three-state cells in OpenSTA and in ngspice and compares the two, and ``uxtri map``
+maps a small three-state bus onto the library with Yosys. Both run as benches of the
+signoff configuration at every corner, on the committed library of that corner.
+
+The paths
+---------
+
+Each kit has its paths in ``paths/KIT.v``, a flat structural netlist with one input port
+per path group and one output port per path end. Every enable pin on a data path is tied
+active, and every library cell lies on some path (``uxtri paths`` refuses a netlist where
+one does not).
+
+=========  ==========================================  ==========================================
+group      sky130_fd_sc_hd                             sg13g2_stdcell
+=========  ==========================================  ==========================================
+buf        ebufn_1, ebufn_8, ebufn_1                   ebufn_2, ebufn_2, ebufn_2
+inv        einvp_2, einvn_4, einvp_2, einvn_4          einvn_4 four times
+mix        ebufn_1, einvn_4, ebufn_8, einvp_2          ebufn_2, einvn_4, ebufn_2, einvn_4
+fan        einvn_4 into ebufn_1, einvp_2 and einvn_4   ebufn_2 into einvn_4, ebufn_2 and einvn_4
+ebuf       ebufn_1 TE_B, then einvn_4                  ebufn_2 TE_B, then einvn_4
+einv       einvp_2 TE, then ebufn_8                    einvn_4 TE_B, then einvn_4
+=========  ==========================================  ==========================================
+
+The fanout group gives three paths, one to each sink's output. The two enable groups
+drive the enable pin of two cells, one with A tied high and one with A tied low, so each
+enable path is timed for both output edges. A data path is timed for a rising and a
+falling input, and an enable path for its enabling edge only (TE_B falling, TE rising).
+Every path is timed at each input ramp of ``paths/KIT.toml``, 0.05 ns and 0.4 ns in the
+library's 20% to 80% slew for both kits, so 32 edges a corner.
+
+Wires are lumped. A net driven by a cell carries a fixed capacitance at the driver and
+one more for each sink, 2 fF and 1 fF on sky130_fd_sc_hd, and 4 fF and 2 fF on
+sg13g2_stdcell. The larger sg13g2 values keep an einvn_4 that drives one output port at
+or above its first load index (15.69 fF at fast_1p32V_m40C). ``uxtri paths`` writes
+these capacitors as SPEF, each on its own pin node, with a 1 mOhm resistor from the
+driver to each sink. Without the resistors OpenSTA reported the net between two cells as
+partly unannotated and gave it no wire capacitance at all, and the resistors cost it no
+time (about 1e-17 s). The ngspice deck places the same capacitors on the same net.
+
+How the two sides are timed
+---------------------------
+
+OpenSTA (``sta/paths.tcl``) reads the corner's library, the netlist and the SPEF, sets the
+input ramp on every input port, and reports each path and edge with
+``report_checks -rise_from``/``-fall_from`` at the input and ``-rise_to``/``-fall_to``
+at the output. The output edge must be given, because OpenSTA does not prune an enable
+arc by the tied A pin: without it the path from ``ebuf_en`` to ``ebuf_out_low`` came out
+through Z rising, 218 ps of ebufn_1 at tt_025C_1v80, where Z really falls in 121 ps.
+Every stage's input slew and load must lie inside its table, so no figure rests on
+extrapolation.
+
+The ngspice deck (``decks/paths.sp``) loads the models and cell netlists that signoff
+gives the bench (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``), drives each input with a
+straight ramp of the same slew, and measures every net along every path at its 50%
+point. Constants are tied to the rails. The three-state net of each enable path is held
+at the other rail until 0.2 ns before the edge by the same behavioural switch as in
+characterisation, because a disabled output drifts to no defined level. The deck checks
+that the net still stands within 10% of VDD of that rail at the edge. The largest time
+step is 2.5 ps, which moved no stage by more than 0.11 ps against a 1 ps step
+(sky130_fd_sc_hd at ff_n40C_1v95, 0.05 ns ramp).
+
+The error of a path and edge is OpenSTA's delay from the input's 50% point to the path
+end's, less ngspice's, over ngspice's. The bench prints the largest magnitude as
+``worst_error_pct``, and the signoff row holds it to 10% at every corner. A signed worst
+would pass a library whose paths are all fast, and a largest signed value would fail a
+good library whose worst path is 4% fast (design review P1). The worst stage of a path is
+the one whose own delay misses by the most time, and ``reports/paths_KIT_CORNER.md``
+lists it for every path and edge.
+
+SPEF and SDF
+------------
+
+OpenSTA writes SDF of each input ramp, and a second OpenSTA run (``sta/sdf.tcl``) reads it
+back with the library and netlist but no SPEF and times the same paths. Every path delay
+must come back within 0.1% or 0.1 ps of the first run, and any error or warning in
+either run fails the bench.
+
+The readback found a gap in OpenSTA 3.1.0. ``write_sdf`` gives a three-state enable
+IOPATH two values, and ``read_sdf`` looks for the Z1 and Z0 entries, the fourth and
+sixth of six, so it leaves every enable arc with the library's own delay and says
+nothing. At tt_025C_1v80 the path from ``ebuf_en`` to ``ebuf_out_high`` read back 45 ps
+short (208.3 ps against 253.7 ps), and ``report_annotated_delay`` listed the enable
+and disable arcs of all four enable-path cells as not annotated. ``uxtri paths`` therefore writes every
+two-value enable IOPATH in the six-value form that the two values stand for in SDF
+(01, 10, 0Z, Z1, 1Z, Z0 as rise, fall, rise, rise, fall, fall), so the committed SDF
+reads back whole in OpenSTA and means the same to a simulator. A tied enable comes with
+one value, which OpenSTA applies to every edge, and is left as it is.
+
+Results
+-------
+
+The figures come from ``make paths-reports`` for both kits at commit c9d0997, which runs
+the bench through ``signoff sim`` at every corner on the committed libraries
+(``reports/paths_*.md``). The stage columns give the stage with the largest time error at
+that corner. The bench took 57 s for the three sky130_fd_sc_hd corners and 29 s for
+the three sg13g2_stdcell corners, each kit's corners side by side on the 8-core machine.
+
+=================  ================  ===========  ==============  ===========  =============================  ===========
+kit                corner            worst path   worst path at   mean error   worst stage                    its error
+=================  ================  ===========  ==============  ===========  =============================  ===========
+sky130_fd_sc_hd    tt_025C_1v80      +7.93%       fan rise 0.4    +1.54%       inv_u1, einvp_2 A to Z         +11.6 ps
+sky130_fd_sc_hd    ss_100C_1v60      +6.07%       fan rise 0.4    +1.21%       ebuf_u3, ebufn_1 TE_B to Z     +15.9 ps
+sky130_fd_sc_hd    ff_n40C_1v95      +9.47%       fan rise 0.4    +1.62%       inv_u1, einvp_2 A to Z         +9.1 ps
+sg13g2_stdcell     typ_1p20V_25C     +8.70%       fan fall 0.05   +3.80%       fan_u3, ebufn_2 A to Z         -23.2 ps
+sg13g2_stdcell     slow_1p08V_125C   +8.33%       fan fall 0.05   +3.57%       fan_u3, ebufn_2 A to Z         -33.5 ps
+sg13g2_stdcell     fast_1p32V_m40C   +8.37%       inv rise 0.4    +4.05%       fan_u1, ebufn_2 A to Z         +13.5 ps
+=================  ================  ===========  ==============  ===========  =============================  ===========
+
+Every corner meets the 10% bound, with 0.5 points to spare at ff_n40C_1v95. OpenSTA is
+slow on almost every path: the most negative path error is -3.0% (sg13g2_stdcell at
+slow_1p08V_125C) and the mean is positive at every corner. The enable paths stay within
+5.5% on sky130_fd_sc_hd and 7.2% on sg13g2_stdcell.
+
+The slow bias sits in the stages that drive einvn_4's A pin. The written A capacitance is
+the charge over the full swing while the output switches, so it counts Miller charge
+that the driving stage does not see before its own 50% point. On the sky130_fd_sc_hd
+fanout at ff_n40C_1v95 (0.4 ns rising ramp), ngspice gives the driving einvn_4 48.7 ps
+with the three sink gates and 57.2 ps with linear capacitors of their written A
+capacitances in their place, against OpenSTA's 56.2 ps. The gates load their driver like
+0.79 times their written capacitance there. sg13g2_stdcell's einvn_4 A pin (12.65 fF at
+typ_1p20V_25C) gives the same picture, so its fanout stage reads 12.5% slow. The
+sg13g2 fanout also holds the largest fast stage, the ebufn_2 behind the 44 fF fanout
+net (-23.2 ps at typ_1p20V_25C), whose input is the slowest waveform on any path. We
+have not separated that stage's error further.
+
+A pin capacitance taken up to the driver's 50% point would remove most of the slow bias,
+but it is not what signoff compares (charge over the swing, within a factor of 1.35), and
+the margin at ff_n40C_1v95 is thin until the definition changes.
+
+The Yosys mapping
+-----------------
+
+``synth/bus.v`` is a small three-state bus: three drivers on one line (one with inverted
+data, one with an active-low enable), the line read back through an inverter, and a 2:1
+select made of two drivers enabled by ``s`` and ``!s``. ``synth/map.ys`` runs ``proc`` and
+``tribuf`` before ``synth -noabc`` (ABC skips three-state cells), then maps ``$_TBUF_``
+onto ebufn, whose TE_B comes from an inverter of E, and ``$_NOT_`` onto einvn_4 with TE_B
+tied low (``synth/cells_KIT.v``). ``check -assert`` must be clean, every instance left
+must be a cell of the library, and OpenSTA must read the mapped netlist with the library
+with no error or warning. ``uxtri map`` prints ``foreign_cells``, which the signoff row
+holds at 0.
+
+Each driver of the bus sits in its own ``bus_driver`` instance with an ``inout`` port.
+Yosys 0.69's ``check`` counts every output port on a net as a driver, also a three-state
+one, so three drivers on one flat net fail ``check -assert`` as conflicting drivers.
+A port that is both input and output is not counted. The cost is that ``check`` no
+longer sees the drivers of the line together, so a plain driver added onto it at the
+top would pass.
+
+Every library maps the bus onto 14 cells, 5 ebufn (ebufn_1 on sky130_fd_sc_hd, ebufn_2
+on sg13g2_stdcell) and 9 einvn_4, which is the count by hand: one ebufn and one enable
+inverter a driver, and the four inverters of ``~b``, ``~en_c_n``, ``~line`` and ``~s``.
+A unit test proves the mapped netlist equal to ``synth/bus.v`` with Yosys's ``sat``,
+three-state behaviour included, on the typical library of each kit, and shows that a
+techmap with the wrong enable sense misses both the count and the proof.
+
+Checks and their tests
+----------------------
+
+=============================================  ===================================================================
+check                                          test (``tests/test_paths.cpp``, ``tests/test_mapping.cpp``)
+=============================================  ===================================================================
+path delay against the written tables          "a path's OpenSTA delay is the sum of its stages looked up in the
+                                               written tables" (within 0.5%; the swapped edges miss by over 5%)
+SPEF against the deck                          "the SPEF and the deck carry the same capacitors on every net", and
+                                               "OpenSTA loads each driver with the SPEF's wire as well as the pins"
+SDF against OpenSTA                            "the SDF's IOPATH of a stage equals OpenSTA's stage delay" (1%), for
+                                               a data stage and an enable stage
+worst path error                               "the worst path error is the largest magnitude, whichever sign comes
+                                               first"
+stage range                                    "a stage outside its table's range is refused"
+enable start state                             "the enable-level fault fails the enable paths at their start state",
+                                               and the ``paths_enable_level`` fault of both signoff configurations
+mapping                                        the ``[mapping]`` cases: counts, leftover gates, foreign cells, empty
+                                               and garbled netlists, the proof on both kits
+=============================================  ===================================================================
