@@ -997,8 +997,8 @@ building the bench added P2 to P7. Unless a row names another run, the figures c
      - Each driver of ``synth/bus.v`` sits in its own instance with an ``inout`` port.
        ``check`` no longer sees a plain driver added onto the line at the top, which
        stays open.
-     - The ``[mapping]`` tests, and the mapping bench at every corner (14 cells, none
-       foreign, on all six libraries).
+     - The ``[mapping]`` tests, and the mapping bench (14 cells, none foreign, on all
+       six libraries).
    * - P7
      - moderate
      - OpenSTA is slow on almost every path (mean +1.2% to +4.1% by corner), and the

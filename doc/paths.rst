@@ -5,7 +5,9 @@ A Liberty file is worth what a timer makes of it on a real netlist, so every wri
 library is also used the way the team will use it. ``uxtri paths`` times short paths of the
 kit's three-state cells in OpenSTA and in ngspice and compares the two, and ``uxtri map``
 maps a small three-state bus onto the library with Yosys. Both run as benches of the
-signoff configuration at every corner, on the committed library of that corner.
+signoff configuration on the committed libraries: the paths at every corner with that
+corner's models, and the mapping once a kit onto the library of every corner, because it
+reads no models and signoff refuses a command whose figures do not depend on the corner.
 
 The paths
 ---------
@@ -142,8 +144,8 @@ select made of two drivers enabled by ``s`` and ``!s``. ``synth/map.ys`` runs ``
 onto ebufn, whose TE_B comes from an inverter of E, and ``$_NOT_`` onto einvn_4 with TE_B
 tied low (``synth/cells_KIT.v``). ``check -assert`` must be clean, every instance left
 must be a cell of the library, and OpenSTA must read the mapped netlist with the library
-with no error or warning. ``uxtri map`` prints ``foreign_cells``, which the signoff row
-holds at 0.
+with no error or warning. ``uxtri map --every-corner`` prints ``foreign_cells`` over all
+the kit's libraries, which the signoff row holds at 0, and the cell count of each.
 
 Each driver of the bus sits in its own ``bus_driver`` instance with an ``inout`` port.
 Yosys 0.69's ``check`` counts every output port on a net as a driver, also a three-state
