@@ -37,29 +37,6 @@ std::string replaced(const std::string& text, const std::string& from, const std
     return text.substr(0, at) + to + text.substr(at + from.size());
 }
 
-// Sets or clears an environment variable for one test and puts it back after.
-class ScopedEnv {
-public:
-    ScopedEnv(const char* name, const char* value) : name_(name) {
-        if (const char* old = std::getenv(name))
-            old_ = old;
-        if (value)
-            setenv(name, value, 1);
-        else
-            unsetenv(name);
-    }
-    ~ScopedEnv() {
-        if (old_)
-            setenv(name_.c_str(), old_->c_str(), 1);
-        else
-            unsetenv(name_.c_str());
-    }
-
-private:
-    std::string name_;
-    std::optional<std::string> old_;
-};
-
 // A fresh project root under the temporary folder, removed at the end.
 class TempRoot {
 public:

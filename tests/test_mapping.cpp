@@ -32,27 +32,6 @@ const std::set<std::string>& sky130hd_cells() {
 
 CellTally tally_case(const std::string& name) { return tally_netlist(cases / name, "bus", sky130hd_cells()); }
 
-class ScopedEnv {
-public:
-    ScopedEnv(const char* name, const char* value) : name_(name) {
-        if (const char* old = std::getenv(name)) old_ = old;
-        if (value)
-            setenv(name, value, 1);
-        else
-            unsetenv(name);
-    }
-    ~ScopedEnv() {
-        if (old_)
-            setenv(name_.c_str(), old_->c_str(), 1);
-        else
-            unsetenv(name_.c_str());
-    }
-
-private:
-    std::string name_;
-    std::optional<std::string> old_;
-};
-
 class TempFolder {
 public:
     TempFolder() {
