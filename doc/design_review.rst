@@ -929,8 +929,9 @@ The timed paths
 ---------------
 
 The review of the plan for the methods, corners and paths gave P1 for the path bench, and
-building the bench added P2 to P7. Unless a row names another run, the figures come from
-``make paths-reports`` for both kits at commit c9d0997 (``reports/paths_*.md``).
+building the bench added P2 to P7. The failing cases of P2 to P6 come from runs of the
+bench and of the mapping while they were built, before commit b1afb00. The other figures
+come from ``make paths-reports`` for both kits at commit c9d0997 (``reports/paths_*.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1011,3 +1012,9 @@ building the bench added P2 to P7. Unless a row names another run, the figures c
        before its own 50% point.
      - The paths bench at every corner, and the linear-capacitor probe above (a
        hand-written deck, not committed).
+
+The benches add to CI. A fresh clone of commit f25861e ran ``.ci/run`` green in 46 min 17 s
+on two cores with an empty HOME, against 39 min 31 s at commit d6217ca before them. In that run signoff's spec check,
+which holds the two benches, took 131 s on sky130_fd_sc_hd and 45 s on sg13g2_stdcell,
+its faults check 154 s and 122 s with the enable-level fault beside the older one, and
+the unit tests 44 s.

@@ -40,8 +40,8 @@ one more for each sink, 2 fF and 1 fF on sky130_fd_sc_hd, and 4 fF and 2 fF on
 sg13g2_stdcell. The larger sg13g2 values keep an einvn_4 that drives one output port at
 or above its first load index (15.69 fF at fast_1p32V_m40C). ``uxtri paths`` writes
 these capacitors as SPEF, each on its own pin node, with a 1 mOhm resistor from the
-driver to each sink. Without the resistors OpenSTA reported the net between two cells as
-partly unannotated and gave it no wire capacitance at all, and the resistors cost it no
+driver to each sink. Given a trial SPEF without the resistors, OpenSTA reported the net
+between two cells as partly unannotated and gave it no wire capacitance at all, and the resistors cost it no
 time (about 1e-17 s). The ngspice deck places the same capacitors on the same net.
 
 How the two sides are timed
@@ -51,8 +51,9 @@ OpenSTA (``sta/paths.tcl``) reads the corner's library, the netlist and the SPEF
 input ramp on every input port, and reports each path and edge with
 ``report_checks -rise_from``/``-fall_from`` at the input and ``-rise_to``/``-fall_to``
 at the output. The output edge must be given, because OpenSTA does not prune an enable
-arc by the tied A pin: without it the path from ``ebuf_en`` to ``ebuf_out_low`` came out
-through Z rising, 218 ps of ebufn_1 at tt_025C_1v80, where Z really falls in 121 ps.
+arc by the tied A pin. Without it, a run of the bench before commit b1afb00 timed the path
+from ``ebuf_en`` to ``ebuf_out_low`` through Z rising, 218 ps of ebufn_1 at
+tt_025C_1v80, where Z really falls in 121 ps.
 Every stage's input slew and load must lie inside its table, so no figure rests on
 extrapolation.
 
@@ -63,8 +64,8 @@ point. Constants are tied to the rails. The three-state net of each enable path 
 at the other rail until 0.2 ns before the edge by the same behavioural switch as in
 characterisation, because a disabled output drifts to no defined level. The deck checks
 that the net still stands within 10% of VDD of that rail at the edge. The largest time
-step is 2.5 ps, which moved no stage by more than 0.11 ps against a 1 ps step
-(sky130_fd_sc_hd at ff_n40C_1v95, 0.05 ns ramp).
+step is 2.5 ps. Rerun with a 1 ps step, the deck of sky130_fd_sc_hd at ff_n40C_1v95
+(0.05 ns ramp, before commit b1afb00) moved no stage by more than 0.11 ps.
 
 The error of a path and edge is OpenSTA's delay from the input's 50% point to the path
 end's, less ngspice's, over ngspice's. The bench prints the largest magnitude as
@@ -85,7 +86,7 @@ either run fails the bench.
 The readback found a gap in OpenSTA 3.1.0. ``write_sdf`` gives a three-state enable
 IOPATH two values, and ``read_sdf`` looks for the Z1 and Z0 entries, the fourth and
 sixth of six, so it leaves every enable arc with the library's own delay and says
-nothing. At tt_025C_1v80 the path from ``ebuf_en`` to ``ebuf_out_high`` read back 45 ps
+nothing. In a run before commit b1afb00 at tt_025C_1v80, the path from ``ebuf_en`` to ``ebuf_out_high`` read back 45 ps
 short (208.3 ps against 253.7 ps), and ``report_annotated_delay`` listed the enable
 and disable arcs of all four enable-path cells as not annotated. ``uxtri paths`` therefore writes every
 two-value enable IOPATH in the six-value form that the two values stand for in SDF
@@ -121,14 +122,16 @@ slow_1p08V_125C) and the mean is positive at every corner. The enable paths stay
 The slow bias sits in the stages that drive einvn_4's A pin. The written A capacitance is
 the charge over the full swing while the output switches, so it counts Miller charge
 that the driving stage does not see before its own 50% point. On the sky130_fd_sc_hd
-fanout at ff_n40C_1v95 (0.4 ns rising ramp), ngspice gives the driving einvn_4 48.7 ps
-with the three sink gates and 57.2 ps with linear capacitors of their written A
-capacitances in their place, against OpenSTA's 56.2 ps. The gates load their driver like
-0.79 times their written capacitance there. sg13g2_stdcell's einvn_4 A pin (12.65 fF at
-typ_1p20V_25C) gives the same picture, so its fanout stage reads 12.5% slow. The
-sg13g2 fanout also holds the largest fast stage, the ebufn_2 behind the 44 fF fanout
-net (-23.2 ps at typ_1p20V_25C), whose input is the slowest waveform on any path. We
-have not separated that stage's error further.
+fanout at ff_n40C_1v95 (0.4 ns rising ramp), a probe deck written by hand (not
+committed) gives the driving einvn_4 48.7 ps with the three sink gates and 57.2 ps with
+linear capacitors of their written A capacitances in their place, against OpenSTA's
+56.2 ps. The same probe finds that the gates load their driver like 0.79 times their written
+capacitance there. On sg13g2_stdcell the fanout stage drives two einvn_4 A pins (12.65 fF
+each at typ_1p20V_25C) and reads 12.5% slow. We expect the same cause there but have not
+probed it. The sg13g2 fanout also holds the largest fast stage, the ebufn_2 behind the
+44 fF fanout net (-23.2 ps at typ_1p20V_25C). Its input is the slowest edge that a cell
+drives on any path (170 ps in OpenSTA), and we have not separated that stage's error
+further.
 
 A pin capacitance taken up to the driver's 50% point would remove most of the slow bias,
 but it is not what signoff compares (charge over the swing, within a factor of 1.35), and
@@ -169,6 +172,9 @@ check                                          test (``tests/test_paths.cpp``, `
 =============================================  ===================================================================
 path delay against the written tables          "a path's OpenSTA delay is the sum of its stages looked up in the
                                                written tables" (within 0.5%; the swapped edges miss by over 5%)
+ngspice stage delay                            "the paths bench without the fault prints its figures": the first
+                                               stage of the buffer chain against a deck written by hand with a
+                                               1 ps step (within 1% or 0.5 ps)
 SPEF against the deck                          "the SPEF and the deck carry the same capacitors on every net", and
                                                "OpenSTA loads each driver with the SPEF's wire as well as the pins"
 SDF against OpenSTA                            "the SDF's IOPATH of a stage equals OpenSTA's stage delay" (1%), for

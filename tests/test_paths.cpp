@@ -20,6 +20,8 @@
 #include "paths/path_netlist.hpp"
 #include "paths/sta.hpp"
 #include "paths/verilog.hpp"
+#include "spice/results.hpp"
+#include "spice/run.hpp"
 #include "support.hpp"
 
 using namespace uxtri;
@@ -451,4 +453,22 @@ TEST_CASE("the paths bench without the fault prints its figures", "[paths][ngspi
     CHECK_THAT(output, ContainsSubstring("timed_edges = 16\n"));
     CHECK_THAT(output, ContainsSubstring("worst_error_pct = "));
     CHECK(fs::exists(clean.path / "run/paths_sky130hd_tt_025C_1v80.md"));
+
+    // The first stage of the buffer chain again, in a deck written here with the chain and its
+    // wires by hand, a 1 ps step and the 0.05 ns slew as a 83.3 ps ramp from 0 to 1.8 V.
+    const Results bench = parse_results(slurp(clean.path / "run/spice_s0/results.txt"), "bench results");
+    const double stage = bench.at("p0_e0_n1") - bench.at("p0_e0_n0");
+    const std::string deck = fmt::format(
+        "* second simulation of buf_u1\n.include \"{}\"\n.include \"{}\"\nvsupply vdd 0 1.8\n"
+        "vin a 0 pwl(0 0 0.3n 0 0.38333n 1.8)\n"
+        "x1 a 0 0 0 vdd vdd n1 sky130_fd_sc_hd__ebufn_1\nx2 n1 0 0 0 vdd vdd n2 sky130_fd_sc_hd__ebufn_8\n"
+        "x3 n2 0 0 0 vdd vdd out sky130_fd_sc_hd__ebufn_1\nc1 n1 0 3f\nc2 n2 0 3f\nc3 out 0 3f\n"
+        ".control\nset num_threads=1\ntran 1p 2n 0 1p\n"
+        "meas tran stage trig v(a) val=0.9 rise=1 targ v(n1) val=0.9 rise=1\nprint stage > second.txt\n.endc\n.end\n",
+        (clean.path / "run/kit_header.spice").string(), sky130hd().netlist.string());
+    const fs::path folder = clean.path / "second";
+    const RunOutcome second = run_ngspice(folder, deck, sky130hd().spiceinit);
+    REQUIRE(second.exit_code == 0);
+    const double again = parse_results(slurp(folder / "second.txt"), "second.txt").at("stage");
+    CHECK(stage == Approx(again).margin(std::max(0.01 * again, 0.5e-12)));
 }
