@@ -93,7 +93,6 @@ const Cell& cell_named(const Library& library, const std::string& name) {
     throw Error(fmt::format("{} is not in library {}", name, library.name));
 }
 
-
 }  // namespace
 
 RecheckItem parse_recheck_item(const nlohmann::json& item) {
