@@ -39,7 +39,7 @@ int main(int argc, char** argv) {
     recheck->add_option("--report", recheck_options.report, "signoff's report.json");
     recheck->add_option("--pending", recheck_options.pending, "pending list");
     recheck->add_option("--lib-dir", recheck_options.lib_dir, "folder of the written libraries (default liberty/KIT)");
-    recheck->add_option("-j,--jobs", recheck_options.jobs, "parallel ngspice sessions of the own-deck column");
+    recheck->add_option("-j,--jobs", recheck_options.jobs, "parallel ngspice runs of the held-start items");
     recheck->add_option("--build", recheck_options.build, "build folder");
 
     uxtri::BetweenOptions between_options;
