@@ -157,8 +157,9 @@ A port that is both input and output is not counted. The cost is that ``check`` 
 longer sees the drivers of the line together, so a plain driver added onto it at the
 top would pass.
 
-Every library maps the bus onto 14 cells, 5 ebufn (ebufn_1 on sky130_fd_sc_hd, ebufn_2
-on sg13g2_stdcell) and 9 einvn_4, which is the count by hand: one ebufn and one enable
+In runs of ``uxtri map`` on all six committed libraries before commit b1afb00, every
+library mapped the bus onto 14 cells, 5 ebufn (ebufn_1 on sky130_fd_sc_hd, ebufn_2 on
+sg13g2_stdcell) and 9 einvn_4, which is the count by hand: one ebufn and one enable
 inverter a driver, and the four inverters of ``~b``, ``~en_c_n``, ``~line`` and ``~s``.
 A unit test proves the mapped netlist equal to ``synth/bus.v`` with Yosys's ``sat``,
 three-state behaviour included, on the typical library of each kit, and shows that a
