@@ -9,6 +9,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "characterise/assemble.hpp"
+#include "characterise/pin_charge.hpp"
 #include "deck/session.hpp"
 #include "error.hpp"
 #include "kit/netlist.hpp"
@@ -43,6 +44,9 @@ SessionSetup ebufn_setup() {
     h.slew_derate_from_library = 1;
     setup.models = {{"/pdk/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
+    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X", "sky130_fd_sc_hd__ebufn_1"};
+    setup.buffer_subckt.name = setup.buffer.cell;
+    setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     setup.netlist = "/pdk/sky130_fd_sc_hd.spice";
 
     SessionCell cell;
@@ -111,6 +115,9 @@ double plausible(const MeasureKey& k) {
         return 100 * uA;
     }
     if (k.arc == "leak") return 1e-12;
+    if (k.arc == "buf") return 50 * ps;
+    // a charge of 1.5 fF a volt, more in side state 1
+    if (k.arc == "tcap") return (k.edge.back() == '1' ? 1.6 : 1.5) * fF * vdd;
     // the input pins' own energy: the falling edge charges an inner node from VPWR
     if (k.arc.starts_with("pin")) {
         if (k.quantity == "qp") return rise ? -0.5 * fF : -3 * fF;
@@ -142,6 +149,14 @@ struct Bench {
             REQUIRE(parsed);
             results.values[key] = plausible(*parsed);
         }
+        // the pin charges come from the waveforms, not the measurements
+        for (const auto& edge : plan.charges)
+            for (const char* kind : {"far", "mid", "full"}) {
+                const std::string key = charge_key(edge.cell, edge.pin, edge.state, kind, edge.rising, edge.pass);
+                const auto parsed = parse_measure_key(key);
+                REQUIRE(parsed);
+                results.values[key] = plausible(*parsed);
+            }
     }
 
     void set(const std::string& arc, const std::string& edge, const std::string& quantity, int slew, int load,
@@ -199,7 +214,7 @@ TEST_CASE("Z capacitance used from the smaller side state is an error", "[assemb
 }
 
 // input capacitance
-TEST_CASE("input pin takes the side state with the larger mean, state 0 larger", "[assemble]") {
+TEST_CASE("input capacitance is the larger full-swing edge of the larger side state, state 0 larger", "[assemble]") {
     Bench bench;
     bench.set("cap", "a0", "qfirst", 0, 0, 1.7 * fF * vdd);
     bench.set("cap", "a0", "qsecond", 0, 0, -1.9 * fF * vdd);
@@ -207,15 +222,10 @@ TEST_CASE("input pin takes the side state with the larger mean, state 0 larger",
     bench.set("cap", "a1", "qsecond", 0, 0, 1.6 * fF * vdd);
     const CellOutcome outcome = bench.run();
     REQUIRE(outcome.cell);
-
-    // A rises first in state 0
-    const Pin& a = pin_named(*outcome.cell, "A");
-    CHECK_THAT(a.capacitance, WithinRel(1.8 * fF, 1e-12));
-    CHECK_THAT(a.rise_capacitance, WithinRel(1.7 * fF, 1e-12));
-    CHECK_THAT(a.fall_capacitance, WithinRel(1.9 * fF, 1e-12));
+    CHECK_THAT(pin_named(*outcome.cell, "A").capacitance, WithinRel(1.9 * fF, 1e-12));
 }
 
-TEST_CASE("input pin takes the side state with the larger mean, state 1 larger", "[assemble]") {
+TEST_CASE("input capacitance is the larger full-swing edge of the larger side state, state 1 larger", "[assemble]") {
     Bench bench;
     bench.set("cap", "a0", "qfirst", 0, 0, 1.5 * fF * vdd);
     bench.set("cap", "a0", "qsecond", 0, 0, 1.6 * fF * vdd);
@@ -223,27 +233,53 @@ TEST_CASE("input pin takes the side state with the larger mean, state 1 larger",
     bench.set("cap", "a1", "qsecond", 0, 0, 1.9 * fF * vdd);
     const CellOutcome outcome = bench.run();
     REQUIRE(outcome.cell);
-
-    // A falls first in state 1
-    const Pin& a = pin_named(*outcome.cell, "A");
-    CHECK_THAT(a.capacitance, WithinRel(2.0 * fF, 1e-12));
-    CHECK_THAT(a.rise_capacitance, WithinRel(1.9 * fF, 1e-12));
-    CHECK_THAT(a.fall_capacitance, WithinRel(2.1 * fF, 1e-12));
+    CHECK_THAT(pin_named(*outcome.cell, "A").capacitance, WithinRel(2.1 * fF, 1e-12));
 }
 
-TEST_CASE("active-low enable pin falls first in state 0", "[assemble]") {
+// The far slew threshold lies 80% of the swing from the start rail and the input threshold 50%.
+TEST_CASE("rise and fall capacitance are each edge's charge to the far slew threshold, larger side state",
+          "[assemble]") {
+    for (const bool state1_larger : {false, true}) {
+        CAPTURE(state1_larger);
+        Bench bench;
+        const double big = 2.0 * fF, small = 1.8 * fF;
+        bench.set("tcap", "a0", "farrise", 0, 0, (state1_larger ? small : big) * 0.8 * vdd);
+        bench.set("tcap", "a1", "farrise", 0, 0, (state1_larger ? big : small) * 0.8 * vdd);
+        bench.set("tcap", "a0", "farfall", 0, 0, (state1_larger ? big : small) * 0.8 * vdd);
+        bench.set("tcap", "a1", "farfall", 0, 0, (state1_larger ? small : big) * 0.8 * vdd);
+        bench.set("tcap", state1_larger ? "a1" : "a0", "midrise", 0, 0, 1.2 * fF * 0.5 * vdd);
+        const CellOutcome outcome = bench.run();
+        REQUIRE(outcome.cell);
+        const Pin& a = pin_named(*outcome.cell, "A");
+        CHECK_THAT(a.rise_capacitance, WithinRel(big, 1e-12));
+        CHECK_THAT(a.fall_capacitance, WithinRel(big, 1e-12));
+
+        REQUIRE(outcome.pin_timing.size() == 4);
+        const PinTiming& rise = outcome.pin_timing[0];
+        CHECK(rise.name == "A");
+        CHECK(rise.rising);
+        CHECK(rise.state == (state1_larger ? 1 : 0));
+        CHECK_THAT(rise.mid, WithinRel(1.2 * fF, 1e-12));
+        CHECK(outcome.pin_timing[1].state == (state1_larger ? 0 : 1));
+    }
+}
+
+TEST_CASE("the enable pin's rise and fall capacitance come from its own charges", "[assemble]") {
     Bench bench;
-    bench.set("cap", "e0", "qfirst", 0, 0, 2.4 * fF * vdd);
-    bench.set("cap", "e0", "qsecond", 0, 0, 2.2 * fF * vdd);
-    bench.set("cap", "e1", "qfirst", 0, 0, 1.5 * fF * vdd);
-    bench.set("cap", "e1", "qsecond", 0, 0, 1.6 * fF * vdd);
+    bench.set("tcap", "e0", "farrise", 0, 0, 2.2 * fF * 0.8 * vdd);
+    bench.set("tcap", "e1", "farfall", 0, 0, 2.4 * fF * 0.8 * vdd);
     const CellOutcome outcome = bench.run();
     REQUIRE(outcome.cell);
-
     const Pin& te = pin_named(*outcome.cell, "TE_B");
-    CHECK_THAT(te.capacitance, WithinRel(2.3 * fF, 1e-12));
     CHECK_THAT(te.rise_capacitance, WithinRel(2.2 * fF, 1e-12));
     CHECK_THAT(te.fall_capacitance, WithinRel(2.4 * fF, 1e-12));
+    CHECK_THAT(pin_named(*outcome.cell, "A").rise_capacitance, WithinRel(1.6 * fF / 0.8, 1e-12));
+}
+
+TEST_CASE("a missing pin charge refuses the cell by its key", "[assemble]") {
+    Bench bench;
+    bench.results.values.erase(charge_key(0, 'e', 1, "far", false, 0));
+    CHECK_THROWS_WITH(bench.run(), ContainsSubstring("c0_tcap_e1_farfall_s0_l0"));
 }
 
 // data energy
@@ -517,6 +553,11 @@ TEST_CASE("an einvp data pin's own energy is kept while TE is low", "[assemble]"
     Results results;
     const SessionPlan plan = build_session(UXTRI_ROOT, setup);
     for (const auto& key : plan.required[0]) results.values[key] = plausible(*parse_measure_key(key));
+    for (const auto& edge : plan.charges)
+        for (const char* kind : {"far", "mid", "full"}) {
+            const std::string key = charge_key(edge.cell, edge.pin, edge.state, kind, edge.rising, edge.pass);
+            results.values[key] = plausible(*parse_measure_key(key));
+        }
     const CellOutcome outcome = assemble_cell(setup, 0, results, 11.26);
     REQUIRE(outcome.cell);
     own_energy(pin_named(*outcome.cell, "A"), "!TE");

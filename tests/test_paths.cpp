@@ -370,14 +370,22 @@ TEST_CASE("OpenSTA loads each driver with the SPEF's wire as well as the pins", 
     for (const auto& point : timed.points)
         if (point.pin == "fan_u1/Z") load = point.capacitance;
 
-    // einvn_4's own Z, the A pins of ebufn_1, einvp_2 and einvn_4, and 2 fF + 3 x 1 fF of wire
-    double pins = 0;
+    // einvn_4's own Z, the A pins of ebufn_1, einvp_2 and einvn_4 on the edge they see (fan_n falls
+    // after einvn_4 when fan_in rises), and 2 fF + 3 x 1 fF of wire
+    double pins = 0, full_swing = 0;
     for (const auto& cell : tt_library().cells)
         for (const auto& pin : cell.pins) {
-            if (cell.name == "sky130_fd_sc_hd__einvn_4" && pin.name == "Z") pins += pin.capacitance;
-            if (pin.name == "A" && cell.name != "sky130_fd_sc_hd__ebufn_8") pins += pin.capacitance;
+            if (cell.name == "sky130_fd_sc_hd__einvn_4" && pin.name == "Z") {
+                pins += pin.capacitance;
+                full_swing += pin.capacitance;
+            }
+            if (pin.name == "A" && cell.name != "sky130_fd_sc_hd__ebufn_8") {
+                pins += pin.fall_capacitance;
+                full_swing += pin.capacitance;
+            }
         }
     CHECK(load == Approx(pins + 5e-15).epsilon(0.002));
+    CHECK(std::abs(load - full_swing - 5e-15) > 0.01 * load);
 }
 
 TEST_CASE("OpenSTA's complaints are found in a log", "[paths]") {

@@ -2,6 +2,7 @@
 #include <string>
 #include <vector>
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <fmt/format.h>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -17,6 +18,7 @@
 using namespace uxtri;
 using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Approx;
 using Catch::Matchers::WithinRel;
 
 namespace {
@@ -52,6 +54,9 @@ SessionSetup two_cell_setup(double derate = 1) {
     setup.header = plain_header(derate);
     setup.models = {{"/pdk/sky130A/libs.tech/combined/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
+    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X", "sky130_fd_sc_hd__ebufn_1"};
+    setup.buffer_subckt.name = setup.buffer.cell;
+    setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     setup.netlist = "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
     setup.cells = {ebufn_cell(), einvp_cell()};
     return setup;
@@ -114,6 +119,7 @@ TEST_CASE("session of a kit without well pins takes its supply names from the ki
     setup.model_includes = {"/pdk/ihp-sg13g2/models/sg13g2_bondpad.lib"};
     setup.pins = {"VDD", "VSS", "", ""};
     for (auto& cell : setup.cells) cell.subckt.ports = {"Z", "A", cell.family.enable_pin, "VDD", "VSS"};
+    setup.buffer_subckt.ports = {"X", "A", "VDD", "VSS"};
 
     const SessionPlan plan = build_session(root, setup);
     CHECK_THAT(plan.deck, ContainsSubstring(".lib \"/pdk/ihp-sg13g2/models/cornerMOSlv.lib\" mos_tt\n"
@@ -396,7 +402,80 @@ TEST_CASE("every grid step measures the 10 to 90% transition beside the delay", 
 
 TEST_CASE("a session without study steps sources no sweep circuit", "[session][study]") {
     const SessionPlan plan = build_session(root, two_cell_setup());
-    CHECK(plan.files.empty());
-    CHECK(plan.deck.find("source") == std::string::npos);
+    CHECK(plan.files.size() == 1);
+    CHECK(plan.files.count("pin_charge.sp") == 1);
+    CHECK(plan.deck.find("source device_sweep.sp") == std::string::npos);
     CHECK(plan.deck.find("study point") == std::string::npos);
+}
+
+// pin charge runs
+TEST_CASE("the pin charge circuit drives each pin through the kit buffer and by ideal ramps", "[session][pin_charge]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    REQUIRE(plan.files.count("pin_charge.sp"));
+    const std::string& circuit = plan.files.at("pin_charge.sp");
+    CHECK_THAT(circuit, ContainsSubstring("xc0ba c0_ba c0_vg c0_vg c0_vp c0_vp c0_oa sky130_fd_sc_hd__buf_1\n"));
+    CHECK_THAT(circuit, ContainsSubstring("vc0sa c0_pa c0_oa 0\n"));
+    CHECK_THAT(circuit, ContainsSubstring("xc1b c1_pa c1_pe c1_vg c1_vg c1_vp c1_vp c1_bz sky130_fd_sc_hd__einvp_2\n"));
+    CHECK_THAT(circuit, ContainsSubstring("xc1q c1_qa c1_qe c1_vg c1_vg c1_vp c1_vp c1_qz sky130_fd_sc_hd__einvp_2\n"));
+
+    // sourced after the main circuit's steps, with Z loaded by the data pin's charge over swing
+    const auto source = plan.deck.find("source pin_charge.sp");
+    REQUIRE(source != std::string::npos);
+    CHECK(plan.deck.find("tran", source) != std::string::npos);
+    CHECK(plan.deck.find("set c0fo = $&c0_cap_fanout_cap_s0_l0") < source);
+    CHECK_THAT(plan.deck.substr(source), ContainsSubstring("alterparam c0_cl = $c0fo\n"));
+}
+
+TEST_CASE("the buffer's ramp is the first grid slew and the ideal ramp follows the buffer's slew", "[session][pin_charge]") {
+    for (const double derate : {1.0, 0.75}) {
+        CAPTURE(derate);
+        const SessionPlan plan = build_session(root, two_cell_setup(derate));
+        // 0.08 ns times the derate between 20% and 80%
+        CHECK_THAT(step_param(plan.deck, "kit buffer into the input pins, side state 0", "c0_ba1"),
+                   WithinRel(0.08 * ns * derate / 0.6, 1e-8));
+        CHECK_THAT(plan.deck, ContainsSubstring("meas tran c0_buf_a0_slewrise_s0_l0 trig v(c0_pa) val=0.36 rise=1 "
+                                                "targ v(c0_pa) val=1.44 rise=1\n"));
+        CHECK_THAT(plan.deck, ContainsSubstring("meas tran c1_buf_e1_slewfall_s0_l0 trig v(c1_pe) val=1.44 fall=1 "
+                                                "targ v(c1_pe) val=0.36 fall=1\n"));
+        CHECK_THAT(plan.deck, ContainsSubstring("let c0_buf_a0_ramprise_s0_l0 = c0_buf_a0_slewrise_s0_l0/0.6\n"));
+        CHECK_THAT(plan.deck, ContainsSubstring("alterparam c0_ra1 = $c0ra0rise\n"));
+        CHECK(step_param(plan.deck, "ideal ramps at 0.08 ns, side state 1", "c1_ra2") ==
+              Approx(0.08 * ns * derate / 0.6));
+    }
+}
+
+TEST_CASE("pin charges end at each edge's own far slew threshold", "[session][pin_charge]") {
+    SessionSetup setup = two_cell_setup();
+    setup.header.slew_lower_threshold_pct_rise = 10;
+    setup.header.slew_upper_threshold_pct_rise = 90;
+    setup.header.slew_lower_threshold_pct_fall = 30;
+    setup.header.slew_upper_threshold_pct_fall = 70;
+    setup.header.input_threshold_pct_fall = 40;
+    const SessionPlan plan = build_session(root, setup);
+    // two side states, four passes, two cells, two pins, two edges
+    REQUIRE(plan.charges.size() == 64);
+    for (const ChargeEdge& edge : plan.charges) {
+        CAPTURE(edge.cell, edge.pin, edge.state, edge.pass, edge.rising);
+        CHECK(edge.far == Approx(edge.rising ? 0.9 * 1.8 : 0.3 * 1.8));
+        CHECK(edge.mid == Approx(edge.rising ? 0.9 : 0.4 * 1.8));
+        CHECK(edge.start_level == (edge.rising ? 0 : 1.8));
+        CHECK(edge.to > edge.from);
+        CHECK(edge.voltage == fmt::format("v(c{}_{}{})", edge.cell, edge.pass == 0 ? "p" : "q", edge.pin));
+        CHECK(edge.current == fmt::format("i(vc{}{}{})", edge.cell, edge.pass == 0 ? "s" : "q", edge.pin));
+    }
+    // state 0: A rises first; einvp's TE is active high, so it rises first too
+    const ChargeEdge& first = plan.charges.front();
+    CHECK((first.cell == 0 && first.pin == 'a' && first.state == 0 && first.pass == 0 && first.rising));
+    CHECK(first.file == "pin_charge_s0_p0.txt");
+    CHECK(first.from == Approx(step_param(plan.deck, "kit buffer into the input pins, side state 0", "tp1")));
+    CHECK(first.to == Approx(step_param(plan.deck, "kit buffer into the input pins, side state 0", "tp2")));
+}
+
+TEST_CASE("a session on chosen points leaves the pin charges out", "[session][pin_charge]") {
+    SessionSetup setup = two_cell_setup();
+    setup.pin_charge = false;
+    const SessionPlan plan = build_session(root, setup);
+    CHECK(plan.charges.empty());
+    CHECK(plan.files.count("pin_charge.sp") == 0);
+    CHECK(plan.deck.find("source pin_charge.sp") == std::string::npos);
 }

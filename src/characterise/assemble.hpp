@@ -22,10 +22,22 @@ struct CheckFigure {
     bool gates = true;       // false: reported for comparison only
 };
 
+// The side state and charges behind one written rise or fall capacitance
+struct PinTiming {
+    char pin = 'a';              // a (data) or e (enable)
+    std::string name;            // A, TE_B
+    bool rising = true;
+    int state = 0;
+    double written = 0;          // F, charge to the far slew threshold over that part of the swing
+    double mid = 0;              // F, the same to the input threshold
+    double full_swing = 0;       // F, the pin's capacitance
+};
+
 struct CellOutcome {
     std::optional<Cell> cell;              // empty when the cell is refused
     std::vector<std::string> errors;       // why it is refused
     std::vector<CheckFigure> checks;
+    std::vector<PinTiming> pin_timing;     // when the session ran the pin charges
     std::optional<CellStudy> study;        // when the session ran the study
 };
 

@@ -3,6 +3,8 @@
 #include <fmt/format.h>
 
 #include "characterise/assembly.hpp"
+#include "characterise/pin_charge.hpp"
+#include "deck/steps.hpp"
 #include "error.hpp"
 #include "spice/checks.hpp"
 
@@ -10,31 +12,57 @@ namespace uxtri {
 
 namespace {
 
-// input capacitance, larger side state
-Pin input_pin(const Assembly& assembly, const std::string& name, char which, bool pin_rises_first) {
-    const auto& spec = assembly.setup.cells[assembly.c].spec;
-    const double vdd = assembly.setup.corner.vdd;
+// input capacitance: the full swing at a slow ramp, the larger edge in the larger side state,
+// and for timing each edge's charge to the far slew threshold in its larger side state
+Pin input_pin(Assembly& assembly, const std::string& name, char which) {
+    const SessionSetup& setup = assembly.setup;
+    const auto& spec = setup.cells[assembly.c].spec;
+    const double vdd = setup.corner.vdd;
     const Results& r = assembly.r;
     Pin pin;
     pin.name = name;
     pin.direction = "input";
-    double best_mean = -1;
     for (int s = 0; s < 2; ++s) {
         const std::string edge = fmt::format("{}{}", which, s);
         const double first = std::abs(r.at(assembly.key("cap", edge, "qfirst", 0, 0))) / vdd;
         const double second = std::abs(r.at(assembly.key("cap", edge, "qsecond", 0, 0))) / vdd;
-        // state 1 starts from the other level, so its first ramp is the other edge
-        const bool rises_first = (s == 0) == pin_rises_first;
-        const double rise = rises_first ? first : second;
-        const double fall = rises_first ? second : first;
-        if (0.5 * (rise + fall) > best_mean) {
-            best_mean = 0.5 * (rise + fall);
-            pin.rise_capacitance = rise;
-            pin.fall_capacitance = fall;
-        }
+        pin.capacitance = std::max({pin.capacitance, first, second});
     }
-    pin.capacitance = best_mean;
     pin.max_transition = spec.slews.back();
+    if (!setup.pin_charge) return pin;
+
+    const deck::Levels lv = deck::levels_of(setup.header, vdd);
+    for (const bool rising : {true, false}) {
+        const double far_swing = rising ? lv.high_rise : vdd - lv.low_fall;
+        const double mid_swing = rising ? lv.in_rise : vdd - lv.in_fall;
+        const auto value = [&](int state, const std::string& kind, int pass) {
+            return r.at(charge_key(assembly.c, which, state, kind, rising, pass)) /
+                   (kind == "far" ? far_swing : mid_swing);
+        };
+        const SideValue side = larger_side(value(0, "far", 0), value(1, "far", 0));
+        (rising ? pin.rise_capacitance : pin.fall_capacitance) = side.value;
+        assembly.out.pin_timing.push_back(
+            {which, name, rising, side.state, side.value, value(side.state, "mid", 0), pin.capacitance});
+
+        // beside it: the charge to the input threshold, ideal ramps at the buffer's slew and
+        // at the grid's first and last slew
+        const char* edge = rising ? "rise" : "fall";
+        const std::string state = fmt::format("{}{}", which, side.state);
+        const double buffer_slew =
+            table_transition(setup.header, r.at(assembly.key("buf", state, fmt::format("slew{}", edge), 0, 0)));
+        const auto report = [&](const std::string& what, double value) {
+            assembly.out.checks.push_back({spec.name, fmt::format("{} {}_capacitance, {}", name, edge, what),
+                                           value * 1e15, side.value * 1e15, "fF", true, false});
+        };
+        report(fmt::format("kit buffer at a slew of {:.1f} ps, side state {}, to the input threshold", buffer_slew * 1e12,
+                           side.state),
+               value(side.state, "mid", 0));
+        report("ideal ramp at the buffer's slew", larger_side(value(0, "far", 3), value(1, "far", 3)).value);
+        for (const int pass : {1, 2})
+            report(fmt::format("ideal ramp at the {} grid slew of {:.4g} ns", pass == 1 ? "first" : "last",
+                               (pass == 1 ? spec.slews.front() : spec.slews.back()) * 1e9),
+                   larger_side(value(0, "far", pass), value(1, "far", pass)).value);
+    }
     return pin;
 }
 
@@ -81,8 +109,8 @@ void assemble_capacitance(Assembly& assembly) {
     }
 
     assembly.z.capacitance = zcap;
-    assembly.cell.pins.push_back(input_pin(assembly, fam.data_pin, 'a', true));
-    assembly.cell.pins.push_back(input_pin(assembly, fam.enable_pin, 'e', fam.enable_active_high));
+    assembly.cell.pins.push_back(input_pin(assembly, fam.data_pin, 'a'));
+    assembly.cell.pins.push_back(input_pin(assembly, fam.enable_pin, 'e'));
 }
 
 }  // namespace uxtri

@@ -16,6 +16,7 @@
 #include "kit/kit_config.hpp"
 #include "kit/kit_range.hpp"
 #include "characterise/assemble.hpp"
+#include "characterise/pin_charge.hpp"
 #include "liberty/writer.hpp"
 #include "spice/results.hpp"
 #include "spice/run.hpp"
@@ -46,8 +47,11 @@ SessionRun prepare_session(const KitConfig& config, const std::string& corner_na
     setup.model_includes = config.model_includes;
     setup.netlist = config.netlist;
     setup.pins = config.pins;
+    setup.buffer = config.buffer;
+    setup.buffer_subckt = read_subckt(config.netlist, config.buffer.cell);
     setup.arcs = arcs;
     setup.gate_checks = gate_checks;
+    setup.pin_charge = gate_checks;
 
     for (const auto& spec : cells) {
         SessionCell cell{spec, family_named(spec.family), read_subckt(config.netlist, spec.name), {}};
@@ -68,6 +72,8 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
     for (const auto& spec : cells) names.push_back(spec.name);
 
     const SessionPlan plan = build_session(root, setup);
+    // an earlier session's waveforms must not stand in for a missing one
+    for (const auto& edge : plan.charges) std::filesystem::remove(folder / edge.file);
     say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
     const RunOutcome outcome = run_ngspice(folder, plan.deck, config.spiceinit, plan.files);
 
@@ -82,10 +88,36 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
 
     run.results = parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string());
     run.failed = failed_cells(run.results, log, plan.required, names);
+    for (const auto& [c, message] : integrate_charges(folder, plan.charges, setup.corner.vdd, names, run.results))
+        run.failed.emplace(c, message);
     return run;
 }
 
 namespace {
+
+// The written rise and fall capacitance of every input pin against the kit buffer driving the
+// real pin; a miss refuses the cell.
+void check_pin_capacitance(const CharacteriseOptions& options, const KitConfig& config, const SessionRun& run, int c,
+                           CellOutcome& outcome) {
+    const SessionSetup& setup = run.setup;
+    const std::string& name = setup.cells[c].spec.name;
+    const auto folder = options.build / "runs" / config.kit / setup.corner.name / "pin_check";
+    try {
+        const auto data = std::find_if(outcome.cell->pins.begin(), outcome.cell->pins.end(),
+                                       [&](const Pin& pin) { return pin.name == setup.cells[c].family.data_pin; });
+        if (data == outcome.cell->pins.end()) throw Error(fmt::format("{}: no data pin", name));
+        for (const auto& figure : run_pin_check(options.root, folder, setup, config.spiceinit, c, data->capacitance,
+                                                pin_check_cases(outcome))) {
+            outcome.checks.push_back(figure);
+            if (figure.gates && !figure.passed)
+                outcome.errors.push_back(fmt::format("{}: {} is {:.3f} {}, against {:.3f} {}", figure.cell, figure.what,
+                                                     figure.value, figure.unit, figure.reference, figure.unit));
+        }
+    } catch (const Error& e) {
+        outcome.errors.push_back(fmt::format("{}: timing capacitance check: {}", name, e.what()));
+    }
+    if (!outcome.errors.empty()) outcome.cell.reset();
+}
 
 // One corner: session, results, tables, file. Returns true when every cell passed.
 bool run_corner(const CharacteriseOptions& options, const KitConfig& config, const std::string& corner_name) {
@@ -106,6 +138,9 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     const auto folder = options.build / "runs" / config.kit / corner_name;
     const bool study = options.arcs == ArcSet::all;
+    if (study && std::find(names.begin(), names.end(), config.buffer.check_cell) == names.end())
+        say(fmt::format("{} {}: {} is not in this session, so no input pin is checked against the kit buffer\n",
+                        config.kit, corner_name, config.buffer.check_cell));
     const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
     const SessionSetup& setup = run.setup;
     const Results& results = run.results;
@@ -147,7 +182,8 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
             all_passed = false;
             continue;
         }
-        const CellOutcome outcome = assemble_cell(setup, c, results, areas[c]);
+        CellOutcome outcome = assemble_cell(setup, c, results, areas[c]);
+        if (outcome.cell && names[c] == config.buffer.check_cell) check_pin_capacitance(options, config, run, c, outcome);
         for (const auto& check : outcome.checks)
             report << fmt::format("{} | {} | {:.3f} {} | against {:.3f} {} | {}\n", check.cell, check.what,
                                   check.value, check.unit, check.reference, check.unit,

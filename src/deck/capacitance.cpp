@@ -123,6 +123,17 @@ void capacitance(Session& session) {
                 steps.print(key);
                 session.need(c, key);
             }
+            // the data pin's largest charge over swing, which loads Z in the pin charge runs
+            for (const char* window : {"qfirst", "qsecond"}) {
+                const std::string key = table_key(c, "cap", fmt::format("a{}", state), window, 0, 0);
+                const std::string fanout = table_key(c, "cap", "fanout", "cap", 0, 0);
+                if (state == 0 && std::string(window) == "qfirst")
+                    steps.line(fmt::format("let {} = abs({})/{}", fanout, key, number(vdd)));
+                else
+                    steps.line(fmt::format("let {0} = 0.5*($" "{1}fo + abs({2})/{3}) + 0.5*abs($" "{1}fo - abs({2})/{3})",
+                                           fanout, t, key, number(vdd)));
+                steps.line(fmt::format("set {}fo = $&{}", t, fanout));
+            }
         }
         steps.end();
     }

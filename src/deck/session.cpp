@@ -91,8 +91,9 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     deck::energy(session);
     deck::leakage(session);
     deck::study_point(session);
-    // last, because it loads a circuit of its own
+    // last, because they load circuits of their own
     deck::device_sweep(session, root);
+    deck::pin_charge(session, root);
 
     std::string session_text = read_text(root / "decks/session.sp");
     session.plan.deck = render_template(session_text,

@@ -153,5 +153,6 @@ void energy(Session& session);
 void leakage(Session& session);
 void study_point(Session& session);
 void device_sweep(Session& session, const std::filesystem::path& root);
+void pin_charge(Session& session, const std::filesystem::path& root);
 
 }  // namespace uxtri::deck

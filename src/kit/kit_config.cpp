@@ -258,7 +258,7 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
                 const std::string& limits_source) {
     Reader cells(cells_table, source);
     cells.allow_only({"kit", "limits_kit", "limits", "seed", "liberty", "netlist", "lef", "model", "model_include",
-                      "spiceinit", "supply", "ground", "nwell", "pwell", "cell"});
+                      "spiceinit", "supply", "ground", "nwell", "pwell", "timing_buffer", "cell"});
 
     KitConfig config;
     config.kit = cells.text("kit");
@@ -387,6 +387,22 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
     if (config.cells.empty())
         throw InputError(fmt::format("{}: no [[cell]] entries", source));
 
+    // Timing buffer
+    Reader buffer = cells.table("timing_buffer");
+    buffer.rename(fmt::format("{}: timing_buffer", source));
+    buffer.allow_only({"cell", "input", "output", "check_cell"});
+    config.buffer.cell = buffer.text("cell");
+    config.buffer.input = buffer.text("input");
+    config.buffer.output = buffer.text("output");
+    config.buffer.check_cell = buffer.text("check_cell");
+    for (const std::string& name : {config.buffer.cell, config.buffer.input, config.buffer.output})
+        if (!is_plain_identifier(name))
+            throw InputError(fmt::format("{}: '{}' is not a plain identifier", buffer.where(), name));
+    if (std::none_of(config.cells.begin(), config.cells.end(),
+                     [&](const KitCell& cell) { return cell.name == config.buffer.check_cell; }))
+        throw InputError(fmt::format("{}: check_cell {} is not one of the kit's cells", buffer.where(),
+                                     config.buffer.check_cell));
+
     return config;
 }
 
@@ -451,16 +467,16 @@ std::filesystem::path KitConfig::liberty_for(const std::string& corner_name) con
     return result;
 }
 
-std::string instance_ports(const std::vector<std::string>& ports, const std::string& cell, const Family& family,
-                           const PowerPins& pins, const InstanceNodes& nodes) {
-    std::map<std::string, std::string> node_of = {{family.data_pin, nodes.data},
-                                                  {family.enable_pin, nodes.enable},
-                                                  {family.output_pin, nodes.output},
-                                                  {pins.supply, nodes.supply},
-                                                  {pins.ground, nodes.ground}};
+namespace {
+
+std::string ports_in_order(const std::vector<std::string>& ports, const std::string& cell,
+                           std::map<std::string, std::string> node_of, const PowerPins& pins,
+                           const std::string& supply, const std::string& ground) {
+    node_of[pins.supply] = supply;
+    node_of[pins.ground] = ground;
     if (!pins.nwell.empty()) {
-        node_of[pins.nwell] = nodes.supply;
-        node_of[pins.pwell] = nodes.ground;
+        node_of[pins.nwell] = supply;
+        node_of[pins.pwell] = ground;
     }
 
     std::string list;
@@ -475,6 +491,23 @@ std::string instance_ports(const std::vector<std::string>& ports, const std::str
     for (const auto& [pin, node] : node_of)
         if (!placed.count(pin)) throw InputError(fmt::format("{}: the subcircuit has no port {}", cell, pin));
     return list;
+}
+
+}  // namespace
+
+std::string instance_ports(const std::vector<std::string>& ports, const std::string& cell, const Family& family,
+                           const PowerPins& pins, const InstanceNodes& nodes) {
+    return ports_in_order(ports, cell,
+                          {{family.data_pin, nodes.data}, {family.enable_pin, nodes.enable},
+                           {family.output_pin, nodes.output}},
+                          pins, nodes.supply, nodes.ground);
+}
+
+std::string buffer_ports(const std::vector<std::string>& ports, const TimingBuffer& buffer, const PowerPins& pins,
+                         const std::string& input, const std::string& output, const std::string& supply,
+                         const std::string& ground) {
+    return ports_in_order(ports, buffer.cell, {{buffer.input, input}, {buffer.output, output}}, pins, supply,
+                          ground);
 }
 
 std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,

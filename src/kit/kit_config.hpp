@@ -60,6 +60,14 @@ struct PowerPins {
     std::string supply, ground, nwell, pwell;
 };
 
+// The kit's smallest buffer, which drives each input pin for its timing capacitance, and the
+// cell whose pins are checked with it against a linear capacitor
+struct TimingBuffer {
+    std::string cell;                         // sky130_fd_sc_hd__buf_1
+    std::string input, output;                // A, X
+    std::string check_cell;                   // sky130_fd_sc_hd__einvn_4
+};
+
 struct KitConfig {
     std::string kit;                          // sky130hd
     std::filesystem::path liberty_pattern;    // "{corner}" stands for the corner name
@@ -69,6 +77,7 @@ struct KitConfig {
     std::vector<std::filesystem::path> model_includes;
     std::vector<std::string> spiceinit;       // lines of the run folder's .spiceinit, $PDK_ROOT expanded
     PowerPins pins;
+    TimingBuffer buffer;
     unsigned seed = 0;
     std::vector<Corner> corners;              // from the locked limits file
     std::vector<KitCell> cells;
@@ -89,6 +98,11 @@ struct InstanceNodes {
 // node, or for a pin of the family or kit that the subcircuit lacks.
 std::string instance_ports(const std::vector<std::string>& ports, const std::string& cell, const Family& family,
                            const PowerPins& pins, const InstanceNodes& nodes);
+
+// The same for the timing buffer, its input and output on the given nodes
+std::string buffer_ports(const std::vector<std::string>& ports, const TimingBuffer& buffer, const PowerPins& pins,
+                         const std::string& input, const std::string& output, const std::string& supply,
+                         const std::string& ground);
 
 // The .lib and .include lines that load the models at a process.
 std::vector<std::string> model_lines(const std::vector<ModelLibrary>& models,

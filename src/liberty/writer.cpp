@@ -242,6 +242,8 @@ void LibertyText::pin(const Pin& pin, const Cell& cell) {
     attribute("capacitance", number(pin.capacitance / scale, "capacitance"));
     // The Z capacitance is one figure, because the load index is taken net of it for both edges
     if (pin.direction == "input") {
+        if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+            throw Error(fmt::format("{}: pin {} has no rise and fall capacitance", cell.name, pin.name));
         attribute("rise_capacitance", number(pin.rise_capacitance / scale, "rise_capacitance"));
         attribute("fall_capacitance", number(pin.fall_capacitance / scale, "fall_capacitance"));
     }

@@ -51,3 +51,11 @@ loads_pf = [0.0029, 0.03, 0.28]
 drive_kohm = 3.0
 slews_ns = [0.01, 0.5, 1.5]
 loads_pf = [0.003, 0.02, 0.18]
+
+# The kit's smallest buffer drives every input pin to set the ramp of its rise and fall
+# capacitance, and drives the pins of check_cell against linear capacitors of the written values.
+[timing_buffer]
+cell = "sky130_fd_sc_hd__buf_1"
+input = "A"
+output = "X"
+check_cell = "sky130_fd_sc_hd__einvp_2"

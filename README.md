@@ -29,6 +29,8 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 
 One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
+Every input pin carries three capacitances. `capacitance` is the charge over a slow rail-to-rail ramp divided by the swing, the larger edge in the side state that gives the larger value, which signoff compares and switching power counts. `rise_capacitance` and `fall_capacitance` are for timing: the charge that the kit's smallest buffer (`timing_buffer` in `cells/KIT.toml`) delivers into the pin from the start rail to the far slew threshold (80% of the swing rising, 20% falling), over that part of the swing, each edge in its larger side state, with the buffer driven by a ramp at the cell's first grid slew and Z loaded by the cell's own data pin. The same session reports the figure for ideal ramps at the buffer's slew and at the first and last grid slew. For every input pin of the `check_cell` the buffer then drives the real pin and a linear capacitor of the written value side by side, and the two must reach the far slew threshold within 5% or 2 ps of each other, or the cell is left out of the library. `checks.txt` of the run folder lists these figures, and `tools/pin_capacitance` prints the committed values beside the kit's own (`doc/kit_reference.rst`).
+
 `build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
 
 Two more benches run in each signoff configuration, on the committed libraries. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists. It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map --every-corner` maps `synth/bus.v` onto the library of every corner with Yosys (`synth/map.ys`) and reads each result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
@@ -39,8 +41,8 @@ Two more benches run in each signoff configuration, on the committed libraries. 
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, checks), `characterise` (the flow and the assembly of each kind's results), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
-| `decks/` | SPICE templates of the session, the per-cell fixture, the device sweeps and charge runs, the methods' playback and the held-start check |
+| `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, waveforms, checks), `characterise` (the flow, the assembly of each kind's results, the pin charges and their check), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
+| `decks/` | SPICE templates of the session, the per-cell fixture, the input pin charge runs and their check, the device sweeps and charge runs, the methods' playback and the held-start check |
 | `reports/` | the study reports, one per kit and corner, and their histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
@@ -50,3 +52,4 @@ Two more benches run in each signoff configuration, on the committed libraries. 
 | `synth/` | the three-state bus, the Yosys script and each kit's techmap of `$_TBUF_` and `$_NOT_` |
 | `tests/` | Catch2 tests, `cases/` (inputs written here), `fixtures/` (files taken from signoff's runs), `faults/` (planted faults) |
 | `doc/` | the disable-arc definition, the study and its methods, our tables against the kits' own, the timed paths and mapping, and the design review table |
+| `tools/` | the Debian packages of the build, and the table of input pin capacitances against the kit's |
