@@ -1,4 +1,4 @@
-* Uxtri timing capacitance check of {cell}, {kit} at {corner}
+* Uxtri timing capacitance check, {kit} at {corner}
 {models}
 .include "{netlist}"
 .temp {temp}

@@ -1007,9 +1007,9 @@ come from ``make paths-reports`` for both kits at commit c9d0997 (``reports/path
        einvn_4's A pin carry most of it: on the sky130_fd_sc_hd fanout at ff_n40C_1v95,
        ngspice gives the driver 48.7 ps with the sink gates and 57.2 ps with linear
        capacitors of their written A capacitances, against OpenSTA's 56.2 ps.
-     - Not fixed. The written pin capacitance is the charge over the full swing, as
-       signoff compares it, and counts Miller charge that the driver does not see
-       before its own 50% point.
+     - Fixed by P8 and P9 below. Until then the written pin capacitance was the charge
+       over the full swing, as signoff compares it, and counted Miller charge that the
+       driver does not see before its own 50% point.
      - The paths bench at every corner, and the linear-capacitor probe above (a
        hand-written deck, not committed).
 
@@ -1018,3 +1018,104 @@ on two cores with an empty HOME, against 39 min 31 s at commit d6217ca before th
 which holds the two benches, took 131 s on sky130_fd_sc_hd and 45 s on sg13g2_stdcell,
 its faults check 154 s and 122 s with the enable-level fault beside the older one, and
 the unit tests 44 s.
+
+Input capacitance for timing
+----------------------------
+
+The review of the plan for the timing capacitance, the CI sample, hdll and the extracted
+netlists gave P8, P9, X3 and X7 (*Design review of the architecture*, last section), and
+building the measurement added P10 to P12. Unless a row names another run, the figures
+come from the characterise sessions of commit 868fc1a at all six corners (``checks.txt``
+of their run folders) and from ``make paths-reports`` at commit dc36b22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - P8
+     - serious
+     - Timed paths outside the bench on the sg13g2_stdcell library at fast_1p32V_m40C
+       came out 10.6% slow, and the bench reached 9.47% at sky130_fd_sc_hd ff_n40C_1v95,
+       because the written A capacitance of einvn_4 was the full-swing charge (12.65 fF
+       at typ_1p20V_25C) and signoff reads only ``capacitance``.
+     - ``capacitance`` stays the full-swing charge, now the larger edge of the larger
+       side state. ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses,
+       carry the charge for timing.
+     - "input capacitance is the larger full-swing edge of the larger side state" (both
+       orders) in ``tests/test_assemble.cpp``. The paths bench moved from +6.07% to
+       +9.47% at the six corners (all slow, mean +1.2% to +4.1%) to -5.05% to -9.63%
+       (mean -1.0% to -3.8%).
+   * - P9
+     - serious
+     - The charge to the input threshold put the review's held-back paths 6.7% to 7.9%
+       fast, because the next stage then sees too sharp a slew.
+     - The charge from the start rail to the far slew threshold, over that part of the
+       swing, each edge in its larger side state.
+     - "charge to the far threshold of a rising pin", "... of a falling pin", "charge to a
+       threshold just before and just after a sample" and "a swapped threshold or the
+       whole swing does not give the far threshold's charge" in
+       ``tests/test_waveform.cpp``; "rise and fall capacitance are each edge's charge to
+       the far slew threshold, larger side state" in ``tests/test_assemble.cpp``.
+   * - X3
+     - serious
+     - The charge on a ramp at the grid's middle slew counts most of the Miller charge.
+     - The charge is taken where the kit's smallest buffer drives the pin from a ramp at
+       the first grid slew. The buffer's slew is measured per pin, edge and side state
+       (53.6 ps into sg13g2_einvn_4's A rising at typ_1p20V_25C, 132.8 ps into
+       sky130_fd_sc_hd__einvn_4's at tt_025C_1v80), and the figures of ideal ramps at the
+       first and last grid slew are reported beside it (8.70 fF and 13.62 fF against the
+       written 10.03 fF on sg13g2_einvn_4's A rising).
+     - "the buffer's ramp is the first grid slew and the ideal ramp follows the buffer's
+       slew" in ``tests/test_session.cpp``.
+   * - X7
+     - minor
+     - A check at one point per kit leaves other configurations unchecked.
+     - Every session checks every input pin and edge of every cell, einvn_4 with the
+       largest Miller share among them: the kit buffer drives the real pin and a linear
+       capacitor of the written value, which must reach the far slew threshold within 5%
+       or 2 ps of each other, or the cell is left out of the library.
+     - All 72 pin edges passed at the six corners, from -3.7% (sky130_fd_sc_hd__einvn_4
+       A rising at tt_025C_1v80, 179.7 against 186.6 ps) to +2.8%
+       (sky130_fd_sc_hd__ebufn_8 TE_B rising at ff_n40C_1v95). "on sg13g2_einvn_4 the
+       far-threshold charge holds where the full swing and the input threshold miss" and
+       the check's bounds in ``tests/test_pin_charge.cpp``.
+   * - P10
+     - serious
+     - Two forms of the measurement missed the check while it was built, before commit
+       868fc1a. An ideal ramp with the buffer's 20% to 80% time gave 7.97 fF on
+       sky130_fd_sc_hd__einvn_4's A rising, against 8.50 fF delivered by the buffer, and
+       missed by -8.4% (171.0 against 186.6 ps), because the real edge slows while the
+       Miller charge flows. With Z at the lightest grid load, sg13g2_einvn_4's A rising
+       missed by -6.2% (112.3 against 119.7 ps), because an unloaded Z swings during the
+       input edge.
+     - The charge is the one the buffer itself delivers, read through a 0 V source
+       between the buffer and the pin, and Z carries a fanout of one (the data pin's
+       ``capacitance``). The ideal ramp at the buffer's slew is still reported.
+     - The check at every corner (X7). "the pin charge circuit drives each pin through
+       the kit buffer and by ideal ramps" in ``tests/test_session.cpp``.
+   * - P11
+     - minor
+     - Nine rising edges of sky130_fd_sc_hd pins write a ``rise_capacitance`` 1.6% to
+       5.5% above their ``capacitance``, where the specification wants it at or below.
+     - Not fixed. Each stands in ``signoff/pending`` with its figure.
+     - The listed-miss case of ``tests/test_committed_libraries.cpp``, which fails and
+       does not stop CI, beside the case that holds every other pin edge.
+   * - P12
+     - moderate
+     - signoff's arcs check holds ``rise_capacitance`` and ``fall_capacitance`` to its
+       own charge over the whole swing within a factor of 1.35, not only
+       ``capacitance``. sg13g2_ebufn_2's A writes 2.42 and 2.33 fF against 3.30 fF at
+       typ_1p20V_25C (1.36 and 1.42 times), because its inner inverter takes its Miller
+       charge after the pin passes 80%, and the item failed at all three corners.
+     - The values stand, since the buffer check holds them (-0.47% and -0.21% at
+       typ_1p20V_25C). The three items stand under ``tool:`` rows, and ``uxtri
+       recheck`` runs the buffer check of the pin with the committed values, both edges
+       in both side states, holding the slower side state to 5% or 2 ps.
+     - "a capacitance item gives the pin, the written value and signoff's charge" and
+       "the side state with the slower pin decides a capacitance check, in either order"
+       in ``tests/test_recheck.cpp``. The recheck passed all three items (worst -0.66%).

@@ -143,3 +143,83 @@ changes, plain inverters and buffers of the kit, and the enable arcs.
 The reference gate passes with these offsets, so nothing is shifted or eased. The
 offsets are reported, and the corner is written. They were measured at
 typ_1p20V_25C on commit a2bf570 and not repeated at the other corners.
+
+Input pin capacitance
+---------------------
+
+Both kits write ``rise_capacitance`` and ``fall_capacitance`` beside ``capacitance`` on
+every input pin. Ours are the charge that the kit's smallest buffer delivers up to the far
+slew threshold with the cell's Z at a fanout of one (``doc/paths.rst``, "Input capacitance
+for timing"), and the full swing is our ``capacitance``. signoff holds only
+``capacitance`` to the kit's, within a factor of 1.35. The tables are the output of
+``tools/pin_capacitance`` on the libraries of commit 868fc1a, in fF.
+
+sky130_fd_sc_hd (fF)
+
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+corner            cell             pin    full swing   rise         fall         kit rise     kit fall
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+tt_025C_1v80      ebufn_1          A      1.33         1.21         1.08         1.89         1.73
+tt_025C_1v80      ebufn_1          TE_B   2.37         2.35         1.98         3.34         2.93
+tt_025C_1v80      ebufn_8          A      4.11         3.83         3.40         4.70         4.25
+tt_025C_1v80      ebufn_8          TE_B   9.85         10.20        8.53         11.60        9.48
+tt_025C_1v80      einvp_2          A      4.11         3.70         3.15         4.53         4.11
+tt_025C_1v80      einvp_2          TE     3.07         2.96         2.83         3.57         3.66
+tt_025C_1v80      einvn_4          A      8.23         8.49         6.40         8.65         7.80
+tt_025C_1v80      einvn_4          TE_B   5.93         6.10         4.91         7.28         6.08
+ss_100C_1v60      ebufn_1          A      1.29         1.14         1.04         1.82         1.71
+ss_100C_1v60      ebufn_1          TE_B   2.31         2.24         1.93         3.33         2.97
+ss_100C_1v60      ebufn_8          A      4.01         3.67         3.30         4.68         4.33
+ss_100C_1v60      ebufn_8          TE_B   9.69         9.94         8.39         11.93        10.04
+ss_100C_1v60      einvp_2          A      4.01         3.53         3.08         4.51         4.15
+ss_100C_1v60      einvp_2          TE     2.96         2.81         2.72         3.43         3.58
+ss_100C_1v60      einvn_4          A      8.02         7.55         6.26         8.65         7.92
+ss_100C_1v60      einvn_4          TE_B   5.83         5.92         4.81         7.40         6.33
+ff_n40C_1v95      ebufn_1          A      1.37         1.27         1.12         1.95         1.80
+ff_n40C_1v95      ebufn_1          TE_B   2.41         2.46         2.02         3.35         2.95
+ff_n40C_1v95      ebufn_8          A      4.19         4.01         3.51         4.72         4.29
+ff_n40C_1v95      ebufn_8          TE_B   9.94         10.37        8.59         11.40        9.32
+ff_n40C_1v95      einvp_2          A      4.19         3.95         3.23         4.55         4.12
+ff_n40C_1v95      einvp_2          TE     3.16         3.09         2.93         3.73         3.80
+ff_n40C_1v95      einvn_4          A      8.38         8.84         6.55         8.70         7.82
+ff_n40C_1v95      einvn_4          TE_B   6.00         6.26         4.98         7.16         5.99
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+
+sg13g2_stdcell (fF)
+
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+corner            cell             pin    full swing   rise         fall         kit rise     kit fall
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+typ_1p20V_25C     sg13g2_ebufn_2   A      3.30         2.42         2.33         2.66         2.58
+typ_1p20V_25C     sg13g2_ebufn_2   TE_B   6.55         5.60         5.48         6.58         6.18
+typ_1p20V_25C     sg13g2_einvn_4   A      12.65        10.03        8.79         8.14         7.79
+typ_1p20V_25C     sg13g2_einvn_4   TE_B   9.80         8.88         8.36         10.40        7.73
+slow_1p08V_125C   sg13g2_ebufn_2   A      3.13         2.26         2.19         2.49         2.40
+slow_1p08V_125C   sg13g2_ebufn_2   TE_B   6.02         5.21         4.95         6.18         5.80
+slow_1p08V_125C   sg13g2_einvn_4   A      11.89        9.17         8.22         8.11         7.49
+slow_1p08V_125C   sg13g2_einvn_4   TE_B   9.13         8.24         7.71         9.79         7.08
+fast_1p32V_m40C   sg13g2_ebufn_2   A      3.48         2.60         2.51         2.86         2.80
+fast_1p32V_m40C   sg13g2_ebufn_2   TE_B   6.82         6.03         5.91         6.99         6.78
+fast_1p32V_m40C   sg13g2_einvn_4   A      13.48        10.79        9.58         8.50         8.18
+fast_1p32V_m40C   sg13g2_einvn_4   TE_B   10.92        9.57         9.43         11.00        8.61
+================  ===============  =====  ===========  ===========  ===========  ===========  ===========
+
+On sky130_fd_sc_hd our timing values lie below the kit's on every pin and edge but one,
+by 2% to 39%, and most on the small ebufn_1 (-27% to -39%). The exception is einvn_4's A
+rising at ff_n40C_1v95, 1.6% above the kit. Our full swing also lies 4% to 31% below the
+kit's rise values, so the gap is in the charge itself and not only in the timing window.
+The kit does not publish how it took its values, and we have not found the cause. On
+sg13g2_stdcell ebufn_2's A and TE_B lie 9% to 16% below the kit's, TE_B of einvn_4 lies
+13% to 16% below it rising and 8% to 10% above it falling, and einvn_4's A lies 10% to
+27% above it on both edges. The kit's einvn_4 A values lie below even our charge up to
+the input threshold (8.72 fF rising at typ_1p20V_25C against the kit's 8.14 fF), so they
+may be taken with a shorter window or a heavier load on Z than ours. The kit does not
+say which.
+
+Nine rising edges of sky130_fd_sc_hd pins (einvn_4's A and TE_B and ebufn_8's TE_B at most
+corners, ebufn_1's TE_B at ff_n40C_1v95) write a ``rise_capacitance`` 1.6% to 5.5% above
+their ``capacitance``. The buffer's rising edge is slow on these pins, the receiver's
+Miller charge flows within its first 80%, and the charge up to 80% over 80% of the swing
+exceeds the charge over the whole swing at a 1 ns ramp. The specification wants the
+timing values at or below the full swing, so each of these stands in ``signoff/pending``
+and as a listed miss in ``tests/test_committed_libraries.cpp``.

@@ -94,48 +94,101 @@ two-value enable IOPATH in the six-value form that the two values stand for in S
 reads back whole in OpenSTA and means the same to a simulator. A tied enable comes with
 one value, which OpenSTA applies to every edge, and is left as it is.
 
+Input capacitance for timing
+----------------------------
+
+OpenSTA loads a driver with the ``rise_capacitance`` or ``fall_capacitance`` of every
+sink pin on the net, by the net's edge, and falls back to ``capacitance`` where they are
+missing. Our ``capacitance`` is the charge over a slow rail-to-rail ramp divided by the
+swing, which signoff compares and switching power counts. It holds the whole Miller
+charge of the receiving gate, most of which flows after the driver's own transition is
+over, so a timer that uses it makes the driving stage slow. The rise and fall
+capacitances are therefore the charge that a real driver delivers into the pin up to the
+far slew threshold (80% of the swing rising, 20% falling), divided by that part of the
+swing. A driver's table delay and slew are both taken by the time its output passes that
+threshold, so a linear capacitor of that value gives it the same time to finish the
+transition that its table measures.
+
+The driver is the kit's smallest buffer (``sky130_fd_sc_hd__buf_1``, ``sg13g2_buf_1``),
+driven by a ramp at the cell's first grid slew, and Z of the receiving cell carries a
+fanout of one, its own data pin's ``capacitance``. Each edge takes the side state that
+gives it the larger value. The session also reports the figure for ideal ramps at the
+buffer's slew and at the grid's first and last slew, and for the charge up to the input
+threshold, in ``checks.txt`` of the run folder.
+
+One stage worked through, sg13g2_einvn_4's A pin at typ_1p20V_25C with TE_B low (the
+characterise session of commit 868fc1a, ``checks.txt`` of its run folder). ``sg13g2_buf_1`` from an 18.6 ps
+ramp drives the pin up with a 53.6 ps slew. Up to 80% of 1.2 V it delivers 9.63 fC,
+so the written ``rise_capacitance`` is 9.63 fC / 0.96 V = 10.03 fF. The second
+simulation drives the real pin and, beside it, linear capacitors from the same buffer:
+
+==================================  ========  ==========================  =======================
+load on the buffer                  value     time to 80% (from the       time to 50%
+                                              buffer's input at 50%)
+==================================  ========  ==========================  =======================
+the pin of sg13g2_einvn_4           --        102.7 ps                    69.1 ps
+``rise_capacitance``                10.03 fF  100.6 ps (-2.1%)            72.7 ps (+5.3%)
+``capacitance`` (full swing)        12.65 fF  114.0 ps (+11.0%)           80.1 ps (+16.0%)
+charge to the input threshold       8.72 fF   93.8 ps (-8.6%)             69.0 ps (-0.1%)
+==================================  ========  ==========================  =======================
+
+The check holds the written value to the pin's time to 80% within 5% or 2 ps, for every
+input pin and edge of every cell, and it holds for all 72 pin edges at the six corners,
+-3.7% at worst (sky130_fd_sc_hd__einvn_4 A rising at tt_025C_1v80, 179.7 against
+186.6 ps) and +2.8% at most (sky130_fd_sc_hd__ebufn_8 TE_B rising at ff_n40C_1v95). The full-swing value misses on at least one edge of each A pin,
+by +11.0% and +16.6% on sg13g2_einvn_4 and by -6.1% and +13.5% on
+sky130_fd_sc_hd__einvn_4 at their typical corners, and the charge to the input threshold
+misses the rising A edge of both (-8.6%, -14.0%). The table also shows what no single
+value can do: the charge to the input threshold matches the 50% point and the charge to
+the far threshold matches the 80% point, because the receiver's Miller charge arrives
+between them.
+
+Two choices of the measurement come from runs of the check while it was built, before
+commit 868fc1a (design review P10). An ideal ramp with the buffer's 20% to 80% time
+delivers less charge by 80% than the buffer does, since the real edge slows down while
+the Miller charge flows. With it as the written value, sky130_fd_sc_hd__einvn_4's A
+rising at tt_025C_1v80 took 7.97 fF against the buffer's 8.50 fF and missed the check by
+-8.4% (171.0 against 186.6 ps). With Z at the lightest grid load instead of a fanout of
+one, Z swings so early that the pin's rising edge is slower than a linear capacitor of
+its charge shows, and sg13g2_einvn_4's A rising at typ_1p20V_25C missed by -6.2% (112.3
+against 119.7 ps).
+
 Results
 -------
 
-The figures come from ``make paths-reports`` for both kits at commit c9d0997, which runs
-the bench through ``signoff sim`` at every corner on the committed libraries
-(``reports/paths_*.md``). The stage columns give the stage with the largest time error at
-that corner. The bench took 57 s for the three sky130_fd_sc_hd corners and 29 s for
-the three sg13g2_stdcell corners, each kit's corners side by side on the 8-core machine.
+The figures come from ``make paths-reports`` for both kits at commit dc36b22, which runs
+the bench through ``signoff sim`` at every corner on the libraries of commit 868fc1a
+(``reports/paths_*.md``). The columns before are those of commit c9d0997, whose
+libraries wrote the full-swing charge as the rise and fall capacitance. The stage columns
+give the stage with the largest time error at that corner.
 
-=================  ================  ===========  ==============  ===========  =============================  ===========
-kit                corner            worst path   worst path at   mean error   worst stage                    its error
-=================  ================  ===========  ==============  ===========  =============================  ===========
-sky130_fd_sc_hd    tt_025C_1v80      +7.93%       fan rise 0.4    +1.54%       inv_u1, einvp_2 A to Z         +11.6 ps
-sky130_fd_sc_hd    ss_100C_1v60      +6.07%       fan rise 0.4    +1.21%       ebuf_u3, ebufn_1 TE_B to Z     +15.9 ps
-sky130_fd_sc_hd    ff_n40C_1v95      +9.47%       fan rise 0.4    +1.62%       inv_u1, einvp_2 A to Z         +9.1 ps
-sg13g2_stdcell     typ_1p20V_25C     +8.70%       fan fall 0.05   +3.80%       fan_u3, ebufn_2 A to Z         -23.2 ps
-sg13g2_stdcell     slow_1p08V_125C   +8.33%       fan fall 0.05   +3.57%       fan_u3, ebufn_2 A to Z         -33.5 ps
-sg13g2_stdcell     fast_1p32V_m40C   +8.37%       inv rise 0.4    +4.05%       fan_u1, ebufn_2 A to Z         +13.5 ps
-=================  ================  ===========  ==============  ===========  =============================  ===========
+=================  ================  =============  =============  =============  =============  ====================================  ===================================
+kit                corner            worst before   worst after    mean before    mean after     worst stage before                    worst stage after
+=================  ================  =============  =============  =============  =============  ====================================  ===================================
+sky130_fd_sc_hd    tt_025C_1v80      +7.93%         -6.70%         +1.54%         -1.40%         inv_u1, einvp_2 A to Z, +11.6 ps      buf_u2, ebufn_8 A to Z, -10.5 ps
+sky130_fd_sc_hd    ss_100C_1v60      +6.07%         -8.68%         +1.21%         -2.73%         ebuf_u3, ebufn_1 TE_B to Z, +15.9 ps  buf_u2, ebufn_8 A to Z, -20.4 ps
+sky130_fd_sc_hd    ff_n40C_1v95      +9.47%         -5.05%         +1.62%         -0.97%         inv_u1, einvp_2 A to Z, +9.1 ps       inv_u1, einvp_2 A to Z, +6.1 ps
+sg13g2_stdcell     typ_1p20V_25C     +8.70%         -8.67%         +3.80%         -3.11%         fan_u3, ebufn_2 A to Z, -23.2 ps      fan_u3, ebufn_2 A to Z, -29.8 ps
+sg13g2_stdcell     slow_1p08V_125C   +8.33%         -9.63%         +3.57%         -3.84%         fan_u3, ebufn_2 A to Z, -33.5 ps      fan_u3, ebufn_2 A to Z, -47.8 ps
+sg13g2_stdcell     fast_1p32V_m40C   +8.37%         -7.57%         +4.05%         -2.65%         fan_u1, ebufn_2 A to Z, +13.5 ps      fan_u3, ebufn_2 A to Z, -17.9 ps
+=================  ================  =============  =============  =============  =============  ====================================  ===================================
 
-Every corner meets the 10% bound, with 0.5 points to spare at ff_n40C_1v95. OpenSTA is
-slow on almost every path: the most negative path error is -3.0% (sg13g2_stdcell at
-slow_1p08V_125C) and the mean is positive at every corner. The enable paths stay within
-5.5% on sky130_fd_sc_hd and 7.2% on sg13g2_stdcell.
+Every corner meets the 10% bound. The slow bias is gone, and OpenSTA is now fast on
+average at every corner. The worst path improved at four corners and grew at two, and
+the thinnest margin moved from sky130_fd_sc_hd at ff_n40C_1v95 (0.53 points) to
+sg13g2_stdcell at slow_1p08V_125C (0.37 points). The worst paths after the change are
+chains of inverting cells at the 0.05 ns ramp and the sg13g2 fanout, where the stage that
+receives a Miller-heavy net is now the fast one. We read the cause in the 50% column of
+the table above, though we have not followed it stage by stage: with the far-threshold
+value the driving stage is a little slow at its 50% point, but the real net then takes
+longer from 50% to 80% than the linear ramp that OpenSTA hands the next stage, so the
+next stage starts later in ngspice.
 
-The slow bias sits in the stages that drive einvn_4's A pin. The written A capacitance is
-the charge over the full swing while the output switches, so it counts Miller charge
-that the driving stage does not see before its own 50% point. On the sky130_fd_sc_hd
-fanout at ff_n40C_1v95 (0.4 ns rising ramp), a probe deck written by hand (not
-committed) gives the driving einvn_4 48.7 ps with the three sink gates and 57.2 ps with
-linear capacitors of their written A capacitances in their place, against OpenSTA's
-56.2 ps. The same probe finds that the gates load their driver like 0.79 times their written
-capacitance there. On sg13g2_stdcell the fanout stage drives two einvn_4 A pins (12.65 fF
-each at typ_1p20V_25C) and reads 12.5% slow. We expect the same cause there but have not
-probed it. The sg13g2 fanout also holds the largest fast stage, the ebufn_2 behind the
-44 fF fanout net (-23.2 ps at typ_1p20V_25C). Its input is the slowest edge that a cell
-drives on any path (170 ps in OpenSTA), and we have not separated that stage's error
-further.
-
-A pin capacitance taken up to the driver's 50% point would remove most of the slow bias,
-but it is not what signoff compares (charge over the swing, within a factor of 1.35), and
-the margin at ff_n40C_1v95 is thin until the definition changes.
+The ebufn_2 behind the sg13g2 fanout net was the largest fast stage before the change
+and is so after it (-47.8 ps, -20.1% at slow_1p08V_125C on the rising 0.05 ns input).
+Its net carries two einvn_4 A pins, whose outputs drive only the path ends (4 fF of
+wire), far less than the fanout of one that their capacitance is taken at, so they take
+more Miller charge than written. We have not separated that stage's error further.
 
 The Yosys mapping
 -----------------

@@ -44,7 +44,7 @@ SessionSetup ebufn_setup() {
     h.slew_derate_from_library = 1;
     setup.models = {{"/pdk/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
-    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X", "sky130_fd_sc_hd__ebufn_1"};
+    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X"};
     setup.buffer_subckt.name = setup.buffer.cell;
     setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     setup.netlist = "/pdk/sky130_fd_sc_hd.spice";

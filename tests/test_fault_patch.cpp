@@ -30,11 +30,6 @@ std::string small_cells_file() {
     const auto first = text.find(marker);
     REQUIRE(first != std::string::npos);
     std::string out = text.substr(0, first);
-    // the buffer then checks ebufn_1's pins, the only cell left
-    const std::string check = "check_cell = \"sky130_fd_sc_hd__einvn_4\"";
-    const auto at_check = out.find(check);
-    REQUIRE(at_check != std::string::npos);
-    out.replace(at_check, check.size(), "check_cell = \"sky130_fd_sc_hd__ebufn_1\"");
 
     bool found = false;
     for (auto at = first; at != std::string::npos;) {

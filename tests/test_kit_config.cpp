@@ -292,11 +292,9 @@ TEST_CASE("The committed kit configurations load", "[kit_config]") {
     CHECK(sky130.models.size() == 1);
 
     CHECK(sky130.buffer.cell == "sky130_fd_sc_hd__buf_1");
-    CHECK(sky130.buffer.check_cell == "sky130_fd_sc_hd__einvn_4");
 
     auto ihp = load_kit_config(root, "sg13g2");
     CHECK(ihp.buffer.cell == "sg13g2_buf_1");
-    CHECK(ihp.buffer.check_cell == "sg13g2_einvn_4");
     CHECK(ihp.pins.supply == "VDD");
     CHECK(ihp.pins.ground == "VSS");
     CHECK(ihp.pins.nwell.empty());
@@ -318,17 +316,13 @@ TEST_CASE("The committed kit configurations load", "[kit_config]") {
         }
 }
 
-TEST_CASE("Kit config names the timing buffer and the cell it checks", "[kit_config]") {
+TEST_CASE("Kit config names the timing buffer and its pins", "[kit_config]") {
     ScopedEnv pdk("PDK_ROOT", "/pdk");
     const auto config = parse_cases(cells_text());
     CHECK(config.buffer.cell == "sky130_fd_sc_hd__buf_1");
     CHECK(config.buffer.input == "A");
     CHECK(config.buffer.output == "X");
-    CHECK(config.buffer.check_cell == "sky130_fd_sc_hd__einvp_2");
 
-    CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "check_cell = \"sky130_fd_sc_hd__einvp_2\"",
-                                           "check_cell = \"sky130_fd_sc_hd__einvn_4\"")),
-                      ContainsSubstring("check_cell sky130_fd_sc_hd__einvn_4 is not one of the kit's cells"));
     CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "output = \"X\"", "output = \"X Y\"")),
                       ContainsSubstring("timing_buffer") && ContainsSubstring("not a plain identifier"));
     CHECK_THROWS_WITH(parse_cases(replaced(cells_text(), "output = \"X\"\n", "")),
@@ -340,11 +334,11 @@ TEST_CASE("Kit config names the timing buffer and the cell it checks", "[kit_con
 }
 
 TEST_CASE("The timing buffer's ports take their nodes in the subcircuit's order", "[kit_config]") {
-    const TimingBuffer buffer{"sg13g2_buf_1", "A", "X", "sg13g2_einvn_4"};
+    const TimingBuffer buffer{"sg13g2_buf_1", "A", "X"};
     const PowerPins ihp{"VDD", "VSS", "", ""};
     CHECK(buffer_ports({"X", "A", "VDD", "VSS"}, buffer, ihp, "in", "out", "vp", "vg") == "out in vp vg");
     const PowerPins sky130{"VPWR", "VGND", "VPB", "VNB"};
-    CHECK(buffer_ports({"A", "VGND", "VNB", "VPB", "VPWR", "X"}, {"sky130_fd_sc_hd__buf_1", "A", "X", ""}, sky130,
+    CHECK(buffer_ports({"A", "VGND", "VNB", "VPB", "VPWR", "X"}, {"sky130_fd_sc_hd__buf_1", "A", "X"}, sky130,
                        "in", "out", "vp", "vg") == "in vg vg vp vp out");
     CHECK_THROWS_WITH(buffer_ports({"X", "A", "VDD"}, buffer, ihp, "in", "out", "vp", "vg"),
                       ContainsSubstring("sg13g2_buf_1") && ContainsSubstring("no port VSS"));

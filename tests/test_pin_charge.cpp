@@ -80,18 +80,23 @@ SessionSetup check_setup() {
     setup.models = {{"/pdk/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
     setup.netlist = "/pdk/sky130_fd_sc_hd.spice";
-    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X", "sky130_fd_sc_hd__einvp_2"};
+    setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X"};
     setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     SessionCell cell;
     cell.spec = {"sky130_fd_sc_hd__einvp_2", "einvp", {0.01 * ns, 1.5 * ns}, {3.7 * fF, 60 * fF}, 10e3};
     cell.family = family_named("einvp");
     cell.subckt.ports = {"A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"};
-    setup.cells = {cell};
+    SessionCell other;
+    other.spec = {"sky130_fd_sc_hd__ebufn_1", "ebufn", {0.01 * ns, 1.5 * ns}, {2.8 * fF, 60 * fF}, 20e3};
+    other.family = family_named("ebufn");
+    other.subckt.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    setup.cells = {cell, other};
     return setup;
 }
 
 PinCheckCase a_rise() {
-    return {'a', true, 1, {{"rise_capacitance", 3.9 * fF, true}, {"capacitance (full swing)", 4.1 * fF, false}}};
+    return {0, 4.1 * fF, 'a', true, 1,
+            {{"rise_capacitance", 3.9 * fF, true}, {"capacitance (full swing)", 4.1 * fF, false}}};
 }
 
 Results check_results(double pin, double written, double full) {
@@ -152,7 +157,7 @@ TEST_CASE("a missing, garbled or short waveform file fails by name", "[pin_charg
 
 TEST_CASE("the check passes a capacitor within 5% of the pin's time and fails one just past", "[pin_charge]") {
     const SessionSetup setup = check_setup();
-    auto figures = pin_check_figures(setup, 0, {a_rise()}, check_results(100 * ps, 104.9 * ps, 112 * ps));
+    auto figures = pin_check_figures(setup, {a_rise()}, check_results(100 * ps, 104.9 * ps, 112 * ps));
     REQUIRE(figures.size() == 4);
     CHECK(figures[0].gates);
     CHECK(figures[0].passed);
@@ -164,30 +169,31 @@ TEST_CASE("the check passes a capacitor within 5% of the pin's time and fails on
     CHECK_FALSE(figures[2].gates);
     CHECK_FALSE(figures[2].passed);
 
-    figures = pin_check_figures(setup, 0, {a_rise()}, check_results(100 * ps, 105.1 * ps, 112 * ps));
+    figures = pin_check_figures(setup, {a_rise()}, check_results(100 * ps, 105.1 * ps, 112 * ps));
     CHECK_FALSE(figures[0].passed);
-    figures = pin_check_figures(setup, 0, {a_rise()}, check_results(100 * ps, 94.9 * ps, 112 * ps));
+    figures = pin_check_figures(setup, {a_rise()}, check_results(100 * ps, 94.9 * ps, 112 * ps));
     CHECK_FALSE(figures[0].passed);
 }
 
 TEST_CASE("below 40 ps the check allows 2 ps", "[pin_charge]") {
     const SessionSetup setup = check_setup();
-    CHECK(pin_check_figures(setup, 0, {a_rise()}, check_results(30 * ps, 31.9 * ps, 40 * ps))[0].passed);
-    CHECK_FALSE(pin_check_figures(setup, 0, {a_rise()}, check_results(30 * ps, 32.1 * ps, 40 * ps))[0].passed);
+    CHECK(pin_check_figures(setup, {a_rise()}, check_results(30 * ps, 31.9 * ps, 40 * ps))[0].passed);
+    CHECK_FALSE(pin_check_figures(setup, {a_rise()}, check_results(30 * ps, 32.1 * ps, 40 * ps))[0].passed);
 }
 
 TEST_CASE("a check measurement that is missing fails by name", "[pin_charge]") {
     const SessionSetup setup = check_setup();
     Results results = check_results(100 * ps, 101 * ps, 112 * ps);
     results.values.erase("pc_k0_n1_far");
-    CHECK_THROWS_WITH(pin_check_figures(setup, 0, {a_rise()}, results),
+    CHECK_THROWS_WITH(pin_check_figures(setup, {a_rise()}, results),
                       ContainsSubstring("sky130_fd_sc_hd__einvp_2") && ContainsSubstring("pc_k0_n1_far"));
 }
 
 TEST_CASE("the check deck drives the pin and each capacitor from one buffered ramp", "[pin_charge]") {
     const SessionSetup setup = check_setup();
-    const PinCheckCase te_fall{'e', false, 0, {{"fall_capacitance", 2.9 * fF, true}}};
-    const std::string deck = pin_check_deck(root, setup, 0, 4.1 * fF, {a_rise(), te_fall});
+    const PinCheckCase te_fall{0, 4.1 * fF, 'e', false, 0, {{"fall_capacitance", 2.9 * fF, true}}};
+    const PinCheckCase ebufn_a{1, 1.3 * fF, 'a', true, 1, {{"rise_capacitance", 1.2 * fF, true}}};
+    const std::string deck = pin_check_deck(root, setup, {a_rise(), te_fall, ebufn_a});
 
     // A rises with TE high (state 1 of an active-high enable), TE falls with A low
     CHECK_THAT(deck, ContainsSubstring("vk0side k0_side 0 1.8\n"));
@@ -198,6 +204,10 @@ TEST_CASE("the check deck drives the pin and each capacitor from one buffered ra
     CHECK_THAT(deck, ContainsSubstring("ck0n2 k0_n2 0 4.1e-15\n"));
     CHECK_THAT(deck, ContainsSubstring("vk1side k1_side 0 0\n"));
     CHECK_THAT(deck, ContainsSubstring("xk1cell k1_side k1_n0 vg vg vp vp k1_z sky130_fd_sc_hd__einvp_2\n"));
+    // the other cell in the same deck; ebufn's TE_B is active low, so state 1 holds it at 0 V
+    CHECK_THAT(deck, ContainsSubstring("vk2side k2_side 0 0\n"));
+    CHECK_THAT(deck, ContainsSubstring("xk2cell k2_n0 k2_side vg vg vp vp k2_z sky130_fd_sc_hd__ebufn_1\n"));
+    CHECK_THAT(deck, ContainsSubstring("ck2z k2_z 0 1.3e-15\n"));
     // the first grid slew of 10 ps is a 16.7 ps ramp between the rails
     CHECK_THAT(deck, ContainsSubstring("vk1in k1_in 0 pwl(0 1.8 1e-10 1.8 1.16666667e-10 0)\n"));
     // from the buffer's input threshold to the far slew threshold of each edge
@@ -205,9 +215,26 @@ TEST_CASE("the check deck drives the pin and each capacitor from one buffered ra
     CHECK_THAT(deck, ContainsSubstring("meas tran pc_k1_n0_far trig v(k1_in) val=0.9 fall=1 targ v(k1_n0) val=0.36 fall=1\n"));
     CHECK_THAT(deck, ContainsSubstring("meas tran pc_k1_n1_half trig v(k1_in) val=0.9 fall=1 targ v(k1_n1) val=0.9 fall=1\n"));
 
-    CHECK_THROWS_WITH(pin_check_deck(root, setup, 0, 0, {a_rise()}), ContainsSubstring("fanout"));
-    const PinCheckCase empty{'a', true, 1, {{"rise_capacitance", 0, true}}};
-    CHECK_THROWS_WITH(pin_check_deck(root, setup, 0, 4 * fF, {empty}), ContainsSubstring("rise_capacitance"));
+    PinCheckCase no_fanout = a_rise();
+    no_fanout.fanout = 0;
+    CHECK_THROWS_WITH(pin_check_deck(root, setup, {no_fanout}), ContainsSubstring("fanout"));
+    const PinCheckCase empty{0, 4 * fF, 'a', true, 1, {{"rise_capacitance", 0, true}}};
+    CHECK_THROWS_WITH(pin_check_deck(root, setup, {empty}), ContainsSubstring("rise_capacitance"));
+    CHECK_THROWS_AS(pin_check_deck(root, setup, {}), Error);
+}
+
+TEST_CASE("check figures name the cell of each case", "[pin_charge]") {
+    const SessionSetup setup = check_setup();
+    PinCheckCase ebufn_a = a_rise();
+    ebufn_a.cell = 1;
+    Results results = check_results(100 * ps, 101 * ps, 112 * ps);
+    for (const char* key : {"pc_k1_n0_far", "pc_k1_n0_half", "pc_k1_n1_far", "pc_k1_n1_half", "pc_k1_n2_far",
+                            "pc_k1_n2_half"})
+        results.values[key] = 100 * ps;
+    const auto figures = pin_check_figures(setup, {a_rise(), ebufn_a}, results);
+    REQUIRE(figures.size() == 8);
+    CHECK(figures[0].cell == "sky130_fd_sc_hd__einvp_2");
+    CHECK(figures[4].cell == "sky130_fd_sc_hd__ebufn_1");
 }
 
 // A second simulation at sg13g2 typ_1p20V_25C: the kit buffer into sg13g2_einvn_4's pins against
@@ -231,8 +258,10 @@ TEST_CASE("on sg13g2_einvn_4 the far-threshold charge holds where the full swing
     CHECK(a.rise_capacitance < a.capacitance);
     CHECK(a.fall_capacitance < a.capacitance);
 
-    const auto figures = run_pin_check(root, temp.path / "check", run.setup, config.spiceinit, 0, a.capacitance,
-                                       pin_check_cases(outcome));
+    const auto cases = pin_check_cases(0, outcome);
+    REQUIRE(cases.size() == 4);
+    CHECK(cases.front().fanout == a.capacitance);
+    const auto figures = run_pin_check(root, temp.path / "check", run.setup, config.spiceinit, cases);
     int full_misses = 0, mid_misses = 0;
     for (const auto& figure : figures) {
         CAPTURE(figure.what, figure.value, figure.reference);

@@ -460,3 +460,41 @@ TEST_CASE("energy agrees within a factor of 1.35, in both orders and for negativ
     CHECK_FALSE(within_factor(0.0, 1e-18, 1.35));
     CHECK_FALSE(within_factor(std::nan(""), 1.0, 1.35));
 }
+
+// capacitance items
+TEST_CASE("a capacitance item gives the pin, the written value and signoff's charge", "[recheck]") {
+    const json entry{{"name", "sg13g2_ebufn_2/typ_1p20V_25C/capacitance/A"},
+                     {"text", "fall_capacitance is 2.327 fF; charge over swing in ngspice is 3.298 to 3.299 fF"}};
+    const RecheckItem r = parse_recheck_item(entry);
+    CHECK(r.kind == "capacitance");
+    CHECK(r.cell == "sg13g2_ebufn_2");
+    CHECK(r.corner == "typ_1p20V_25C");
+    CHECK(r.from_pin == "A");
+    REQUIRE(r.table);
+    CHECK(*r.table == Approx(2.327 * fF));
+    CHECK(r.ngspice == Approx(3.299 * fF));
+
+    const json garbled{{"name", "sg13g2_ebufn_2/typ_1p20V_25C/capacitance/A"},
+                       {"text", "fall_capacitance is 2.327 fF; charge over swing unknown"}};
+    CHECK_THROWS_WITH(parse_recheck_item(garbled), ContainsSubstring("charge over swing not found"));
+    const json no_value{{"name", "sg13g2_ebufn_2/typ_1p20V_25C/capacitance/A"},
+                        {"text", "charge over swing in ngspice is 3.298 to 3.299 fF"}};
+    CHECK_THROWS_WITH(parse_recheck_item(no_value), ContainsSubstring("written capacitance not found"));
+}
+
+TEST_CASE("a held-start row on a capacitance item fails that item", "[recheck]") {
+    const json report = report_of({json{{"name", "made_up_ebufn/tt/capacitance/A"},
+                                        {"text", "rise_capacitance is 1 fF; charge over swing in ngspice is 1.5 to 1.6 fF"}}});
+    const auto rows = parse_pending("sky130hd:arcs:made_up_ebufn/tt/capacitance/A   " + held_row_reason + "\n", "rows");
+    const auto picked = select_recheck_items(report, rows, "sky130hd");
+    REQUIRE(picked.size() == 1);
+    CHECK_THAT(picked[0].problem, ContainsSubstring("only an enable arc"));
+}
+
+TEST_CASE("the side state with the slower pin decides a capacitance check, in either order", "[recheck]") {
+    const CheckFigure slow{"c", "state 1", 104, 100, "ps", true, true};
+    const CheckFigure fast{"c", "state 0", 90, 80, "ps", false, true};
+    CHECK(slower_side(fast, slow).what == "state 1");
+    CHECK(slower_side(slow, fast).what == "state 1");
+    CHECK(slower_side(slow, slow).what == "state 1");
+}

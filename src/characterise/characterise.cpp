@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <thread>
@@ -96,27 +97,39 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
 namespace {
 
 // The written rise and fall capacitance of every input pin against the kit buffer driving the
-// real pin; a miss refuses the cell.
-void check_pin_capacitance(const CharacteriseOptions& options, const KitConfig& config, const SessionRun& run, int c,
-                           CellOutcome& outcome) {
+// real pin, every cell in one run; a miss refuses the cell.
+void check_pin_capacitance(const CharacteriseOptions& options, const KitConfig& config, const SessionRun& run,
+                           std::vector<std::optional<CellOutcome>>& outcomes) {
     const SessionSetup& setup = run.setup;
-    const std::string& name = setup.cells[c].spec.name;
+    std::vector<PinCheckCase> cases;
+    for (std::size_t c = 0; c < outcomes.size(); ++c)
+        if (outcomes[c] && outcomes[c]->cell) {
+            const auto more = pin_check_cases(static_cast<int>(c), *outcomes[c]);
+            cases.insert(cases.end(), more.begin(), more.end());
+        }
+    if (cases.empty()) return;
+
     const auto folder = options.build / "runs" / config.kit / setup.corner.name / "pin_check";
     try {
-        const auto data = std::find_if(outcome.cell->pins.begin(), outcome.cell->pins.end(),
-                                       [&](const Pin& pin) { return pin.name == setup.cells[c].family.data_pin; });
-        if (data == outcome.cell->pins.end()) throw Error(fmt::format("{}: no data pin", name));
-        for (const auto& figure : run_pin_check(options.root, folder, setup, config.spiceinit, c, data->capacitance,
-                                                pin_check_cases(outcome))) {
-            outcome.checks.push_back(figure);
-            if (figure.gates && !figure.passed)
-                outcome.errors.push_back(fmt::format("{}: {} is {:.3f} {}, against {:.3f} {}", figure.cell, figure.what,
-                                                     figure.value, figure.unit, figure.reference, figure.unit));
+        const auto figures = run_pin_check(options.root, folder, setup, config.spiceinit, cases);
+        for (auto& outcome : outcomes) {
+            if (!outcome || !outcome->cell) continue;
+            for (const auto& figure : figures) {
+                if (figure.cell != outcome->cell->name) continue;
+                outcome->checks.push_back(figure);
+                if (figure.gates && !figure.passed)
+                    outcome->errors.push_back(fmt::format("{}: {} is {:.3f} {}, against {:.3f} {}", figure.cell,
+                                                          figure.what, figure.value, figure.unit, figure.reference,
+                                                          figure.unit));
+            }
         }
     } catch (const Error& e) {
-        outcome.errors.push_back(fmt::format("{}: timing capacitance check: {}", name, e.what()));
+        for (auto& outcome : outcomes)
+            if (outcome && outcome->cell)
+                outcome->errors.push_back(fmt::format("{}: timing capacitance check: {}", outcome->cell->name, e.what()));
     }
-    if (!outcome.errors.empty()) outcome.cell.reset();
+    for (auto& outcome : outcomes)
+        if (outcome && !outcome->errors.empty()) outcome->cell.reset();
 }
 
 // One corner: session, results, tables, file. Returns true when every cell passed.
@@ -138,9 +151,6 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     const auto folder = options.build / "runs" / config.kit / corner_name;
     const bool study = options.arcs == ArcSet::all;
-    if (study && std::find(names.begin(), names.end(), config.buffer.check_cell) == names.end())
-        say(fmt::format("{} {}: {} is not in this session, so no input pin is checked against the kit buffer\n",
-                        config.kit, corner_name, config.buffer.check_cell));
     const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
     const SessionSetup& setup = run.setup;
     const Results& results = run.results;
@@ -171,6 +181,11 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     std::ostringstream report;
     report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);
+    std::vector<std::optional<CellOutcome>> outcomes(names.size());
+    for (int c = 0; c < static_cast<int>(names.size()); ++c)
+        if (!failed.count(c)) outcomes[c] = assemble_cell(setup, c, results, areas[c]);
+    check_pin_capacitance(options, config, run, outcomes);
+
     for (int c = 0; c < static_cast<int>(names.size()); ++c) {
         if (auto found = failed.find(c); found != failed.end()) {
             const auto states = enable_state_refusals(setup, c, results);
@@ -182,8 +197,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
             all_passed = false;
             continue;
         }
-        CellOutcome outcome = assemble_cell(setup, c, results, areas[c]);
-        if (outcome.cell && names[c] == config.buffer.check_cell) check_pin_capacitance(options, config, run, c, outcome);
+        const CellOutcome& outcome = *outcomes[c];
         for (const auto& check : outcome.checks)
             report << fmt::format("{} | {} | {:.3f} {} | against {:.3f} {} | {}\n", check.cell, check.what,
                                   check.value, check.unit, check.reference, check.unit,

@@ -72,11 +72,13 @@ SideValue larger_side(double state0, double state1) {
     return state1 > state0 ? SideValue{1, state1} : SideValue{0, state0};
 }
 
-std::vector<PinCheckCase> pin_check_cases(const CellOutcome& outcome) {
+std::vector<PinCheckCase> pin_check_cases(int cell, const CellOutcome& outcome) {
     std::vector<PinCheckCase> cases;
+    if (outcome.pin_timing.empty()) return cases;
+    const PinTiming& data = outcome.pin_timing.front();
     for (const PinTiming& timing : outcome.pin_timing) {
         const std::string edge = edge_name(timing.rising);
-        cases.push_back({timing.pin, timing.rising, timing.state,
+        cases.push_back({cell, data.full_swing, timing.pin, timing.rising, timing.state,
                          {{edge + "_capacitance", timing.written, true},
                           {"capacitance (full swing)", timing.full_swing, false},
                           {"charge to the input threshold", timing.mid, false}}});
@@ -84,15 +86,12 @@ std::vector<PinCheckCase> pin_check_cases(const CellOutcome& outcome) {
     return cases;
 }
 
-std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup& setup, int cell, double fanout,
+std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup& setup,
                            const std::vector<PinCheckCase>& cases) {
-    const SessionCell& sc = setup.cells.at(cell);
-    const Family& family = sc.family;
+    if (cases.empty()) throw Error("a timing capacitance check without cases");
     const double vdd = setup.corner.vdd;
     const deck::Levels lv = deck::levels_of(setup.header, vdd);
-    const double first_slew = sc.spec.slews.front();
-    if (!(fanout > 0) || !std::isfinite(fanout))
-        throw Error(fmt::format("{}: the fanout on Z is {} F", sc.spec.name, fanout));
+    const double first_slew = setup.cells.front().spec.slews.front();
     const auto number = [](double value) { return deck::number(value); };
     const auto buffer = [&](const std::string& input, const std::string& output) {
         return buffer_ports(setup.buffer_subckt.ports, setup.buffer, setup.pins, input, output, "vp", "vg");
@@ -101,7 +100,11 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
     std::string text, measures;
     for (std::size_t k = 0; k < cases.size(); ++k) {
         const PinCheckCase& pc = cases[k];
+        const SessionCell& sc = setup.cells.at(pc.cell);
+        const Family& family = sc.family;
         if (pc.loads.empty()) throw Error(fmt::format("{}: a check case without capacitors", sc.spec.name));
+        if (!(pc.fanout > 0) || !std::isfinite(pc.fanout))
+            throw Error(fmt::format("{}: the fanout on Z is {} F", sc.spec.name, pc.fanout));
         const std::string p = fmt::format("k{}", k);
         const double ramp = ramp_full_time(setup.header, first_slew, pc.rising);
         const double from = pc.rising ? 0 : vdd, to = pc.rising ? vdd : 0;
@@ -113,7 +116,8 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
         else
             side = pc.state * vdd;
 
-        text += fmt::format("* {} {}, side state {}\n", pin_name(family, pc.pin), edge_name(pc.rising), pc.state);
+        text += fmt::format("* {} {} {}, side state {}\n", sc.spec.name, pin_name(family, pc.pin), edge_name(pc.rising),
+                            pc.state);
         text += fmt::format("v{0}in {0}_in 0 pwl(0 {1} {2} {1} {3} {4})\n", p, number(from), number(check_start),
                             number(check_start + ramp), number(to));
         text += fmt::format("v{0}side {0}_side 0 {1}\n", p, number(side));
@@ -124,7 +128,7 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
                             instance_ports(sc.subckt.ports, sc.spec.name, family, setup.pins,
                                            {data, enable, p + "_z", "vp", "vg"}),
                             sc.spec.name);
-        text += fmt::format("c{0}z {0}_z 0 {1}\n", p, number(fanout));
+        text += fmt::format("c{0}z {0}_z 0 {1}\n", p, number(pc.fanout));
         for (std::size_t j = 0; j < pc.loads.size(); ++j) {
             const std::string node = fmt::format("{}_n{}", p, j + 1);
             if (!(pc.loads[j].capacitance > 0) || !std::isfinite(pc.loads[j].capacitance))
@@ -152,7 +156,7 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
     const std::string source = "decks/pin_check.sp";
     return render_template(
         read_text(root / source),
-        {{"cell", sc.spec.name}, {"kit", setup.kit}, {"corner", setup.corner.name},
+        {{"kit", setup.kit}, {"corner", setup.corner.name},
          {"models", join_lines(model_lines(setup.models, setup.model_includes, setup.corner.process))},
          {"netlist", setup.netlist.string()}, {"temp", number(setup.corner.temp)}, {"vdd", number(vdd)},
          {"cases", text}, {"step", number(check_step)},
@@ -160,12 +164,12 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
         source);
 }
 
-std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, int cell,
-                                           const std::vector<PinCheckCase>& cases, const Results& results) {
-    const SessionCell& sc = setup.cells.at(cell);
+std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, const std::vector<PinCheckCase>& cases,
+                                           const Results& results) {
     std::vector<CheckFigure> figures;
     for (std::size_t k = 0; k < cases.size(); ++k) {
         const PinCheckCase& pc = cases[k];
+        const SessionCell& sc = setup.cells.at(pc.cell);
         const std::string pin = pin_name(sc.family, pc.pin);
         const auto time = [&](std::size_t j, const char* what) {
             const std::string name = measure_name(static_cast<int>(k), j, what);
@@ -196,10 +200,10 @@ std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, int cell,
 
 std::vector<CheckFigure> run_pin_check(const std::filesystem::path& root, const std::filesystem::path& folder,
                                        const SessionSetup& setup, const std::vector<std::string>& spiceinit,
-                                       int cell, double fanout, const std::vector<PinCheckCase>& cases) {
-    const std::string deck = pin_check_deck(root, setup, cell, fanout, cases);
-    const std::string what = fmt::format("{} {} timing capacitance check (run folder {})", setup.cells.at(cell).spec.name,
-                                         setup.corner.name, folder.string());
+                                       const std::vector<PinCheckCase>& cases) {
+    const std::string deck = pin_check_deck(root, setup, cases);
+    const std::string what =
+        fmt::format("{} {} timing capacitance check (run folder {})", setup.kit, setup.corner.name, folder.string());
     const RunOutcome outcome = run_ngspice(folder, deck, spiceinit);
     const LogReport log = scan_log(outcome.log);
     if (outcome.exit_code != 0)
@@ -210,7 +214,7 @@ std::vector<CheckFigure> run_pin_check(const std::filesystem::path& root, const 
                                 log_excerpt(outcome.log, log.other_errors.empty() ? *log.failed_measures.begin()
                                                                                   : log.other_errors.front())));
     if (!std::filesystem::exists(folder / "results.txt")) throw Error(fmt::format("{}: ngspice wrote no results", what));
-    return pin_check_figures(setup, cell, cases,
+    return pin_check_figures(setup, cases,
                              parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string()));
 }
 

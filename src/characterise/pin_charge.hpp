@@ -28,7 +28,8 @@ struct SideValue {
 SideValue larger_side(double state0, double state1);
 
 // The kit buffer, from a ramp at the first grid slew, drives the real pin (other pin at its
-// side level, Z loaded by fanout, the data pin's capacitance) and, beside it, linear capacitors. The written value's
+// side level, Z loaded by a fanout of one, the data pin's capacitance) and, beside it, linear
+// capacitors. The written value's
 // time from the buffer's input threshold to the far slew threshold must match the pin's within
 // 5% or 2 ps; the other capacitors and the 50% delays are reported.
 constexpr double pin_check_pct = 5;
@@ -41,26 +42,31 @@ struct PinCheckLoad {
 };
 
 struct PinCheckCase {
+    int cell = 0;
+    double fanout = 0;       // F on Z
     char pin = 'a';
     bool rising = true;
     int state = 0;
     std::vector<PinCheckLoad> loads;
 };
 
-std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup& setup, int cell, double fanout,
+// One deck for the cases of every cell.
+std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup& setup,
                            const std::vector<PinCheckCase>& cases);
 
-// Runs the check in folder and returns its figures, each capacitor against the pin.
+// Runs the check in folder and returns its figures, each capacitor against the pin, in the
+// order of the cases.
 std::vector<CheckFigure> run_pin_check(const std::filesystem::path& root, const std::filesystem::path& folder,
                                        const SessionSetup& setup, const std::vector<std::string>& spiceinit,
-                                       int cell, double fanout, const std::vector<PinCheckCase>& cases);
+                                       const std::vector<PinCheckCase>& cases);
 
 // The figures of a finished check from its results.
-std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, int cell,
-                                           const std::vector<PinCheckCase>& cases, const Results& results);
+std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, const std::vector<PinCheckCase>& cases,
+                                           const Results& results);
 
-// The cases of a cell: every input pin and edge in the side state of its written value, with
-// the written value gating and the full-swing and input-threshold values reported.
-std::vector<PinCheckCase> pin_check_cases(const CellOutcome& outcome);
+// The cases of one assembled cell: every input pin and edge in the side state of its written
+// value, with the written value gating and the full-swing and input-threshold values reported.
+// Z carries the data pin's capacitance.
+std::vector<PinCheckCase> pin_check_cases(int cell, const CellOutcome& outcome);
 
 }  // namespace uxtri

@@ -390,18 +390,13 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
     // Timing buffer
     Reader buffer = cells.table("timing_buffer");
     buffer.rename(fmt::format("{}: timing_buffer", source));
-    buffer.allow_only({"cell", "input", "output", "check_cell"});
+    buffer.allow_only({"cell", "input", "output"});
     config.buffer.cell = buffer.text("cell");
     config.buffer.input = buffer.text("input");
     config.buffer.output = buffer.text("output");
-    config.buffer.check_cell = buffer.text("check_cell");
     for (const std::string& name : {config.buffer.cell, config.buffer.input, config.buffer.output})
         if (!is_plain_identifier(name))
             throw InputError(fmt::format("{}: '{}' is not a plain identifier", buffer.where(), name));
-    if (std::none_of(config.cells.begin(), config.cells.end(),
-                     [&](const KitCell& cell) { return cell.name == config.buffer.check_cell; }))
-        throw InputError(fmt::format("{}: check_cell {} is not one of the kit's cells", buffer.where(),
-                                     config.buffer.check_cell));
 
     return config;
 }

@@ -60,12 +60,10 @@ struct PowerPins {
     std::string supply, ground, nwell, pwell;
 };
 
-// The kit's smallest buffer, which drives each input pin for its timing capacitance, and the
-// cell whose pins are checked with it against a linear capacitor
+// The kit's smallest buffer, which drives each input pin for its timing capacitance
 struct TimingBuffer {
     std::string cell;                         // sky130_fd_sc_hd__buf_1
     std::string input, output;                // A, X
-    std::string check_cell;                   // sky130_fd_sc_hd__einvn_4
 };
 
 struct KitConfig {

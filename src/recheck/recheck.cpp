@@ -18,6 +18,8 @@
 #include "kit/kit_config.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
+#include "characterise/characterise.hpp"
+#include "characterise/pin_charge.hpp"
 #include "recheck/held_start.hpp"
 #include "spice/checks.hpp"
 #include "util/text.hpp"
@@ -105,6 +107,22 @@ RecheckItem parse_recheck_item(const nlohmann::json& item) {
     r.corner = parts[1];
     r.kind = parts[2];
 
+    if (r.kind == "capacitance") {
+        static const std::regex written(R"(^(capacitance|rise_capacitance|fall_capacitance) is ([0-9.eE+-]+) fF)");
+        static const std::regex charge(R"(charge over swing in ngspice is ([0-9.eE+-]+) to ([0-9.eE+-]+) fF)");
+        std::smatch m;
+        r.from_pin = parts[3];
+        r.arc = "pin";
+        r.edge = "both";
+        if (!std::regex_search(text, m, written))
+            throw Error(fmt::format("arcs item {}: written capacitance not found in '{}'", r.name, text));
+        r.table = number(m[2], "written capacitance", r.name) * 1e-15;
+        if (!std::regex_search(text, m, charge))
+            throw Error(fmt::format("arcs item {}: charge over swing not found in '{}'", r.name, text));
+        r.ngspice = number(m[2], "charge over swing", r.name) * 1e-15;
+        return r;
+    }
+
     static const std::regex point(R"(at slew ([0-9.eE+-]+) ps(?: \(a straight ramp\))?, load ([0-9.eE+-]+) fF)");
     std::smatch m;
     if (!std::regex_search(text, m, point))
@@ -183,7 +201,8 @@ std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, cons
             if (held_row && plain_row)
                 throw Error(fmt::format("arcs item {}: pending line {} asks for a held start and line {} does not",
                                         name, held_row->line, plain_row->line));
-            if (held_row && (picked_item.kind == "energy" || picked_item.arc != "enable"))
+            if (held_row && (picked_item.kind == "energy" || picked_item.kind == "capacitance" ||
+                             picked_item.arc != "enable"))
                 throw Error(fmt::format("arcs item {}: pending line {} asks for a held start, which only an enable "
                                         "arc has", name, held_row->line));
             picked_item.held_start = held_row != nullptr;
@@ -246,6 +265,54 @@ RecheckJudgement judge_held_start(const RecheckItem& item, double figure, const 
     return judge_recheck_item(ours, library);
 }
 
+const CheckFigure& slower_side(const CheckFigure& state0, const CheckFigure& state1) {
+    return state1.reference > state0.reference ? state1 : state0;
+}
+
+namespace {
+
+// The buffer check of one pin with its written rise and fall capacitance, both edges in both
+// side states. Returns a line for the report and whether both edges hold.
+std::pair<std::string, bool> check_capacitance_item(const RecheckOptions& options, const KitConfig& config,
+                                                    const RecheckItem& item, const Library& library,
+                                                    const std::filesystem::path& folder) {
+    const Cell& cell = cell_named(library, item.cell);
+    const CellSpec spec = config.cell(item.cell, item.corner);
+    const Family& family = family_named(spec.family);
+    const char which = item.from_pin == family.data_pin ? 'a' : item.from_pin == family.enable_pin ? 'e' : '?';
+    if (which == '?') throw Error(fmt::format("{}: {} is neither its data nor its enable pin", item.cell, item.from_pin));
+    const auto pin_of = [&](const std::string& name) -> const Pin& {
+        for (const auto& pin : cell.pins)
+            if (pin.name == name) return pin;
+        throw Error(fmt::format("{}: no pin {} in library {}", item.cell, name, library.name));
+    };
+    const Pin& pin = pin_of(item.from_pin);
+    const double fanout = pin_of(family.data_pin).capacitance;
+
+    const SessionRun prepared = prepare_session(config, item.corner, {spec}, ArcSet::all);
+    std::vector<PinCheckCase> cases;
+    for (const bool rising : {true, false})
+        for (const int state : {0, 1})
+            cases.push_back({0, fanout, which, rising, state,
+                             {{rising ? "rise_capacitance" : "fall_capacitance",
+                               rising ? pin.rise_capacitance : pin.fall_capacitance, true}}});
+    const auto figures = run_pin_check(options.root, folder, prepared.setup, config.spiceinit, cases);
+
+    // two figures a case, the far slew threshold first
+    std::string line;
+    bool holds = true;
+    for (const int edge : {0, 1}) {
+        const CheckFigure& judged = slower_side(figures.at(4 * edge), figures.at(4 * edge + 2));
+        holds = holds && judged.passed;
+        line += fmt::format("{}{} {:.3f} fF: {:.2f} ps against the pin's {:.2f} ps ({:+.2f}%)", edge ? "; " : "",
+                            edge ? "fall" : "rise", (edge ? pin.fall_capacitance : pin.rise_capacitance) * 1e15,
+                            judged.value, judged.reference, 100 * (judged.value / judged.reference - 1));
+    }
+    return {line, holds};
+}
+
+}  // namespace
+
 int recheck(const RecheckOptions& options) {
     const KitConfig config = load_kit_config(options.root, options.kit);
     const auto report_path = options.report.empty()
@@ -306,6 +373,27 @@ int recheck(const RecheckOptions& options) {
         });
     }
 
+    // capacitance items, each pin's own buffer check
+    std::map<std::size_t, std::pair<std::string, bool>> capacitance;
+    std::map<std::size_t, std::string> capacitance_errors;
+    for (std::size_t i = 0; i < items.size(); ++i) {
+        const RecheckItem& item = items[i];
+        if (!item.problem.empty() || item.kind != "capacitance" || !libraries.at(item.corner)) continue;
+        const auto folder = options.build / "recheck" / config.kit / item.corner / item.cell /
+                            fmt::format("capacitance_{}", item.from_pin);
+        jobs.push_back([&, i, folder] {
+            const RecheckItem& job = items[i];
+            try {
+                auto judged = check_capacitance_item(options, config, job, *libraries.at(job.corner), folder);
+                std::lock_guard<std::mutex> guard(lock);
+                capacitance[i] = judged;
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> guard(lock);
+                capacitance_errors[i] = e.what();
+            }
+        });
+    }
+
     std::atomic<std::size_t> next{0};
     auto worker = [&] {
         for (std::size_t i; (i = next++) < jobs.size();) jobs[i]();
@@ -327,6 +415,21 @@ int recheck(const RecheckOptions& options) {
         RecheckJudgement judged;
         std::string problem = item.problem;
         if (problem.empty() && !libraries.at(item.corner)) problem = library_errors.at(item.corner);
+
+        // The buffer check stands in, and signoff's charge over swing is only shown.
+        if (problem.empty() && item.kind == "capacitance") {
+            if (!capacitance.count(i)) {
+                std::cout << fmt::format("{:<68} FAIL: buffer check: {}\n", item.name, capacitance_errors[i]);
+                ++failed;
+                continue;
+            }
+            const auto& [line, holds] = capacitance.at(i);
+            std::cout << fmt::format("{:<68} {:<7} kit buffer to the far slew threshold, {}; signoff's charge over "
+                                     "swing {:.3f} fF (reported only)\n",
+                                     item.name, holds ? "pass" : "FAIL", line, item.ngspice * 1e15);
+            if (!holds) ++failed;
+            continue;
+        }
         if (problem.empty() && item.held_start && !held.count(i)) problem = "held start: " + held_errors[i];
         if (problem.empty()) {
             try {

@@ -7,6 +7,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "characterise/assemble.hpp"
 #include "liberty/model.hpp"
 #include "recheck/pending.hpp"
 
@@ -20,14 +21,15 @@ constexpr const char* held_start_reason = "tool: signoff's enable stimulus";
 struct RecheckItem {
     std::string name;             // CELL/CORNER/KIND/ARC/EDGE[/between], or the row's key
     std::string cell, corner;
-    std::string kind;             // delay, slew, energy
+    std::string kind;             // delay, slew, energy, capacitance
     std::string arc;              // data, enable
-    std::string from_pin;         // A, TE_B, TE (energy: the related pin)
+    std::string from_pin;         // A, TE_B, TE (energy: the related pin; capacitance: the pin)
     std::string edge;             // rise, fall (energy: both)
     double slew = 0;              // s
     double load = 0;              // F, the capacitor signoff put on Z
-    double ngspice = 0;           // s, of the slowest side state; energy: J beyond leakage and load x VDD^2
-    std::optional<double> table;  // signoff's reading of the table at its own load, s or J
+    double ngspice = 0;           // s, of the slowest side state; energy: J beyond leakage and load x VDD^2;
+                                  // capacitance: F, the top of signoff's charge over swing
+    std::optional<double> table;  // signoff's reading of the table at its own load, s or J; capacitance: F
     bool held_start = false;      // its row gives held_start_reason
     std::string problem;          // why the item cannot be judged; it then fails
 };
@@ -56,6 +58,11 @@ RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& libr
 // Our held-start figure of an enable item (delay or slew, s) against the same table, load and
 // bound. Throws Error as judge_recheck_item does, and for a data arc or an energy item.
 RecheckJudgement judge_held_start(const RecheckItem& item, double figure, const Library& library);
+
+// A capacitance item is judged by the kit buffer driving the real pin beside a linear capacitor of
+// the written rise (fall) capacitance, in both side states. The written value stands for the side
+// state whose pin is the slower to reach the far slew threshold, so that state's figure decides.
+const CheckFigure& slower_side(const CheckFigure& state0, const CheckFigure& state1);
 
 struct RecheckOptions {
     std::filesystem::path root = ".";

@@ -52,10 +52,9 @@ drive_kohm = 3.0
 slews_ns = [0.01, 0.5, 1.5]
 loads_pf = [0.003, 0.02, 0.18]
 
-# The kit's smallest buffer drives every input pin to set the ramp of its rise and fall
-# capacitance, and drives the pins of check_cell against linear capacitors of the written values.
+# The kit's smallest buffer drives every input pin for its rise and fall capacitance, and
+# drives it again beside a linear capacitor of the written value as the check.
 [timing_buffer]
 cell = "sky130_fd_sc_hd__buf_1"
 input = "A"
 output = "X"
-check_cell = "sky130_fd_sc_hd__einvp_2"
