@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <optional>
@@ -61,5 +62,20 @@ private:
     std::string name_;
     std::optional<std::string> old_;
 };
+
+// Runs a shell command and returns what it prints, stdout and stderr together; status is its
+// exit status as pclose gives it, or -1 when the pipe could not be opened.
+inline std::string command_output(const std::string& command, int& status) {
+    std::string output;
+    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+    if (!pipe) {
+        status = -1;
+        return output;
+    }
+    char buffer[4096];
+    while (const auto count = std::fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
+    status = ::pclose(pipe);
+    return output;
+}
 
 }  // namespace uxtri::testing

@@ -10,8 +10,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "liberty/reader.hpp"
+#include "support.hpp"
 
 using namespace uxtri;
+using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
 
@@ -97,15 +99,12 @@ TEST_CASE("OpenSTA reads every committed library without complaint", "[committed
     REQUIRE(files.size() >= 6);
     for (const auto& file : files) {
         CAPTURE(file.string());
-        const std::string command =
+        int status = 0;
+        const std::string output = command_output(
             "echo 'read_liberty " + file.string() + "\nputs \"cells [llength [get_lib_cells */*]]\"' | "
-            "sta -no_init -no_splash -exit 2>&1";
-        FILE* pipe = ::popen(command.c_str(), "r");
-        REQUIRE(pipe != nullptr);
-        std::string output;
-        char buffer[4096];
-        while (const auto count = std::fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
-        CHECK(::pclose(pipe) == 0);
+            "sta -no_init -no_splash -exit",
+            status);
+        CHECK(status == 0);
         INFO(output);
         CHECK(output.find("Warning") == std::string::npos);
         CHECK(output.find("Error") == std::string::npos);

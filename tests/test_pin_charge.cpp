@@ -274,3 +274,12 @@ TEST_CASE("on sg13g2_einvn_4 the far-threshold charge holds where the full swing
     CHECK(full_misses >= 1);
     CHECK(mid_misses >= 1);
 }
+
+TEST_CASE("a charge of the wrong sign fails its cell", "[pin_charge]") {
+    // the current of a falling pin on a rising ramp: every charge comes out negative
+    TempFolder temp;
+    write(temp.path / "w.txt", "time v(c0_qa) i(vc0qa)\n0 0 1e-6\n4e-9 1.8 1e-6\n");
+    Results results;
+    const auto failed = integrate_charges(temp.path, {rising_edge(0, "w.txt")}, 1.8, {"cell0"}, results);
+    CHECK_THAT(failed.at(0), ContainsSubstring("cell0") && ContainsSubstring("not positive"));
+}

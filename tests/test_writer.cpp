@@ -216,13 +216,9 @@ TEST_CASE("OpenSTA reads the small library without complaint", "[writer][sta]") 
     write_file_atomic(script, "read_liberty " + library.string() + "\n" +
                                   "puts \"cells [llength [get_lib_cells */*]]\"\n");
 
-    const auto command = "sta -no_init -exit " + script.string() + " 2>&1";
-    FILE* pipe = ::popen(command.c_str(), "r");
-    REQUIRE(pipe != nullptr);
-    std::string output;
-    char buffer[4096];
-    while (const auto count = std::fread(buffer, 1, sizeof buffer, pipe)) output.append(buffer, count);
-    CHECK(::pclose(pipe) == 0);
+    int status = 0;
+    const std::string output = command_output("sta -no_init -exit " + script.string(), status);
+    CHECK(status == 0);
 
     INFO(output);
     CHECK(output.find("Warning") == std::string::npos);

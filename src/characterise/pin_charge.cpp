@@ -53,11 +53,11 @@ std::map<int, std::string> integrate_charges(const std::filesystem::path& folder
                                                    vdd, what);
             const double mid = charge_to_threshold(time, voltage, current, {edge.from, edge.to, edge.start_level, edge.mid},
                                                    vdd, what);
-            const double full = std::abs(charge_over(time, current, edge.from, edge.to, what));
+            // signed as charge_to_threshold signs it: a rising pin draws current out of the source
+            const double full = (edge.rising ? -1 : 1) * charge_over(time, current, edge.from, edge.to, what);
             for (const auto& [kind, charge] : {std::pair{"far", far}, std::pair{"mid", mid}, std::pair{"full", full}}) {
                 if (!(charge > 0))
-                    throw Error(fmt::format("{}: the charge to the {} threshold is {:.4g} fC, not positive", what, kind,
-                                            charge * 1e15));
+                    throw Error(fmt::format("{}: the {} charge is {:.4g} fC, not positive", what, kind, charge * 1e15));
                 results.values[charge_key(edge.cell, edge.pin, edge.state, kind, edge.rising, edge.pass)] = charge;
             }
         } catch (const Error& e) {
