@@ -1025,8 +1025,9 @@ Input capacitance for timing
 The review of the plan for the timing capacitance, the CI sample, hdll and the extracted
 netlists gave P8, P9, X3 and X7 (*Design review of the architecture*, last section), and
 building the measurement added P10 to P12. Unless a row names another run, the figures
-come from the characterise sessions of commit 868fc1a at all six corners (``checks.txt``
-of their run folders) and from ``make paths-reports`` at commit dc36b22.
+come from the characterise sessions of commit 3433bbb at all six corners (``checks.txt``
+of their run folders), whose libraries came out byte for byte as those of commit 868fc1a,
+and from ``make paths-reports`` at commit dc36b22.
 
 .. list-table::
    :header-rows: 1

@@ -117,10 +117,11 @@ buffer's slew and at the grid's first and last slew, and for the charge up to th
 threshold, in ``checks.txt`` of the run folder.
 
 One stage worked through, sg13g2_einvn_4's A pin at typ_1p20V_25C with TE_B low (the
-characterise session of commit 868fc1a, ``checks.txt`` of its run folder). ``sg13g2_buf_1`` from an 18.6 ps
-ramp drives the pin up with a 53.6 ps slew. Up to 80% of 1.2 V it delivers 9.63 fC,
-so the written ``rise_capacitance`` is 9.63 fC / 0.96 V = 10.03 fF. The second
-simulation drives the real pin and, beside it, linear capacitors from the same buffer:
+characterise sessions of commits 868fc1a and 3433bbb, ``checks.txt`` of the run folder).
+``sg13g2_buf_1`` from an 18.6 ps ramp drives the pin up with a 53.6 ps slew. Up to 80% of
+1.2 V it delivers 9.63 fC, so the written ``rise_capacitance`` is 9.63 fC / 0.96 V = 10.03
+fF. The second simulation drives the real pin and, beside it, linear capacitors from the
+same buffer:
 
 ==================================  ========  ==========================  =======================
 load on the buffer                  value     time to 80% (from the       time to 50%
@@ -133,15 +134,15 @@ charge to the input threshold       8.72 fF   93.8 ps (-8.6%)             69.0 p
 ==================================  ========  ==========================  =======================
 
 The check holds the written value to the pin's time to 80% within 5% or 2 ps, for every
-input pin and edge of every cell, and it holds for all 72 pin edges at the six corners,
--3.7% at worst (sky130_fd_sc_hd__einvn_4 A rising at tt_025C_1v80, 179.7 against
-186.6 ps) and +2.8% at most (sky130_fd_sc_hd__ebufn_8 TE_B rising at ff_n40C_1v95). The full-swing value misses on at least one edge of each A pin,
-by +11.0% and +16.6% on sg13g2_einvn_4 and by -6.1% and +13.5% on
-sky130_fd_sc_hd__einvn_4 at their typical corners, and the charge to the input threshold
-misses the rising A edge of both (-8.6%, -14.0%). The table also shows what no single
-value can do: the charge to the input threshold matches the 50% point and the charge to
-the far threshold matches the 80% point, because the receiver's Miller charge arrives
-between them.
+input pin and edge of every cell, and in the sessions of commit 3433bbb it held for all 72
+pin edges at the six corners, -3.7% at worst (sky130_fd_sc_hd__einvn_4 A rising at
+tt_025C_1v80, 179.7 against 186.6 ps) and +2.8% at most (sky130_fd_sc_hd__ebufn_8 TE_B
+rising at ff_n40C_1v95). The full-swing value misses on at least one edge of each A pin,
+by +11.0% and +16.6% on sg13g2_einvn_4 and by -6.1% and +13.5% on sky130_fd_sc_hd__einvn_4
+at their typical corners, and the charge to the input threshold misses the rising A edge
+of both (-8.6%, -14.0%). The table also shows what no single value can do: the charge to
+the input threshold matches the 50% point and the charge to the far threshold matches the
+80% point, because the receiver's Miller charge arrives between them.
 
 Two choices of the measurement come from runs of the check while it was built, before
 commit 868fc1a (design review P10). An ideal ramp with the buffer's 20% to 80% time
