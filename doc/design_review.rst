@@ -1043,7 +1043,8 @@ and from ``make paths-reports`` at commit dc36b22.
      - Timed paths outside the bench on the sg13g2_stdcell library at fast_1p32V_m40C
        came out 10.6% slow, and the bench reached 9.47% at sky130_fd_sc_hd ff_n40C_1v95,
        because the written A capacitance of einvn_4 was the full-swing charge (12.65 fF
-       at typ_1p20V_25C) and signoff reads only ``capacitance``.
+       at typ_1p20V_25C). The review held that signoff reads only ``capacitance``, which
+       P12 shows to be wrong.
      - ``capacitance`` stays the full-swing charge, now the larger edge of the larger
        side state. ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses,
        carry the charge for timing.

@@ -150,8 +150,9 @@ Input pin capacitance
 Both kits write ``rise_capacitance`` and ``fall_capacitance`` beside ``capacitance`` on
 every input pin. Ours are the charge that the kit's smallest buffer delivers up to the far
 slew threshold with the cell's Z at a fanout of one (``doc/paths.rst``, "Input capacitance
-for timing"), and the full swing is our ``capacitance``. signoff holds only
-``capacitance`` to the kit's, within a factor of 1.35. The tables are the output of
+for timing"), and the full swing is our ``capacitance``. signoff holds all three to its own
+charge over the whole swing within a factor of 1.35 (design review P12), and its reference
+check compares only the delay and slew tables with the kit's. The tables are the output of
 ``tools/pin_capacitance`` on the libraries of commit 868fc1a, in fF.
 
 sky130_fd_sc_hd (fF)

@@ -100,7 +100,7 @@ Input capacitance for timing
 OpenSTA loads a driver with the ``rise_capacitance`` or ``fall_capacitance`` of every
 sink pin on the net, by the net's edge, and falls back to ``capacitance`` where they are
 missing. Our ``capacitance`` is the charge over a slow rail-to-rail ramp divided by the
-swing, which signoff compares and switching power counts. It holds the whole Miller
+swing, which switching power counts and signoff holds to its own charge over the swing. It holds the whole Miller
 charge of the receiving gate, most of which flows after the driver's own transition is
 over, so a timer that uses it makes the driving stage slow. The rise and fall
 capacitances are therefore the charge that a real driver delivers into the pin up to the
