@@ -50,9 +50,9 @@ Pin input_pin(Assembly& assembly, const std::string& name, char which) {
         const std::string state = fmt::format("{}{}", which, side.state);
         const double buffer_slew =
             table_transition(setup.header, r.at(assembly.key("buf", state, fmt::format("slew{}", edge), 0, 0)));
-        const auto report = [&](const std::string& what, double value) {
+        const auto report = [&](const std::string& what, double figure) {
             assembly.out.checks.push_back({spec.name, fmt::format("{} {}_capacitance, {}", name, edge, what),
-                                           value * 1e15, side.value * 1e15, "fF", true, false});
+                                           figure * 1e15, side.value * 1e15, "fF", true, false});
         };
         report(fmt::format("kit buffer at a slew of {:.1f} ps, side state {}, to the input threshold", buffer_slew * 1e12,
                            side.state),

@@ -39,6 +39,13 @@ double at_time(const std::vector<double>& time, const std::vector<double>& value
     return values[k] + share * (values[k + 1] - values[k]);
 }
 
+// the sample interval that holds t
+std::size_t interval_of(const std::vector<double>& time, double t) {
+    std::size_t k = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+    k = k == 0 ? 0 : k - 1;
+    return std::min(k, time.size() - 2);
+}
+
 }  // namespace
 
 const std::vector<double>& Waveforms::at(const std::string& name) const {
@@ -103,46 +110,31 @@ Waveforms read_waveforms(const std::filesystem::path& path) {
 double charge_to_threshold(const std::vector<double>& time, const std::vector<double>& voltage,
                            const std::vector<double>& current, const ChargeWindow& window, double vdd,
                            const std::string& what) {
-    if (voltage.size() != time.size() || current.size() != time.size())
-        throw Error(fmt::format("{}: the voltage and current columns are not as long as the time", what));
+    if (voltage.size() != time.size())
+        throw Error(fmt::format("{}: the voltage column is not as long as the time", what));
     if (time.size() < 2 || window.from < time.front() || window.to > time.back() || !(window.to > window.from))
         throw Error(fmt::format("{}: the window {:.4g} to {:.4g} ns lies outside the samples", what,
                                 window.from * 1e9, window.to * 1e9));
     const bool rising = window.threshold > window.start_level;
 
-    // first sample interval that holds from
-    std::size_t k = std::upper_bound(time.begin(), time.end(), window.from) - time.begin();
-    k = k == 0 ? 0 : k - 1;
-    if (k + 1 >= time.size()) k = time.size() - 2;
+    std::size_t k = interval_of(time, window.from);
     const double v_from = at_time(time, voltage, k, window.from);
     if (std::abs(v_from - window.start_level) > charge_start_pct / 100 * vdd)
         throw Error(fmt::format("{}: the pin is at {:.4f} V when its ramp starts, not at {:.4f} V", what, v_from,
                                 window.start_level));
 
-    double t = window.from;
-    double i = at_time(time, current, k, t);
-    double charge = 0;
+    // first crossing after from, then the charge up to it
     for (; k + 1 < time.size() && time[k] < window.to; ++k) {
         const double v0 = voltage[k], v1 = voltage[k + 1];
         const bool crosses = rising ? (v0 < window.threshold && v1 >= window.threshold)
                                     : (v0 > window.threshold && v1 <= window.threshold);
-        if (crosses && time[k + 1] > t) {
-            const double share = (window.threshold - v0) / (v1 - v0);
-            const double t_cross = time[k] + share * (time[k + 1] - time[k]);
-            if (t_cross > window.to) break;
-            if (t_cross >= t) {
-                const double i_cross = current[k] + share * (current[k + 1] - current[k]);
-                charge += 0.5 * (i + i_cross) * (t_cross - t);
-                // a rising pin draws current out of the source's plus node
-                return rising ? -charge : charge;
-            }
-        }
-        if (time[k + 1] <= t) continue;
-        const double t_next = std::min(time[k + 1], window.to);
-        const double i_next = at_time(time, current, k, t_next);
-        charge += 0.5 * (i + i_next) * (t_next - t);
-        t = t_next;
-        i = i_next;
+        if (!crosses) continue;
+        const double t_cross = time[k] + (window.threshold - v0) / (v1 - v0) * (time[k + 1] - time[k]);
+        if (t_cross > window.to) break;
+        if (t_cross <= window.from) continue;
+        // a rising pin draws current out of the source's plus node
+        const double charge = charge_over(time, current, window.from, t_cross, what);
+        return rising ? -charge : charge;
     }
     throw Error(fmt::format("{}: the pin does not reach {:.4f} V between {:.4g} and {:.4g} ns", what,
                             window.threshold, window.from * 1e9, window.to * 1e9));
@@ -155,10 +147,8 @@ double charge_over(const std::vector<double>& time, const std::vector<double>& c
     if (time.size() < 2 || from < time.front() || to > time.back() || !(to > from))
         throw Error(fmt::format("{}: the window {:.4g} to {:.4g} ns lies outside the samples", what, from * 1e9,
                                 to * 1e9));
-    std::size_t k = std::upper_bound(time.begin(), time.end(), from) - time.begin();
-    k = k == 0 ? 0 : k - 1;
-    if (k + 1 >= time.size()) k = time.size() - 2;
     double t = from;
+    std::size_t k = interval_of(time, from);
     double i = at_time(time, current, k, t);
     double charge = 0;
     for (; k + 1 < time.size() && t < to; ++k) {
