@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
 
-.PHONY: all setup build characterise between study reports paths-reports install-liberty unit signoff recheck pending check check-kit clean
+.PHONY: all setup build characterise between centres study reports paths-reports install-liberty unit signoff recheck pending check check-kit clean
 
 all: build
 
@@ -31,6 +31,10 @@ characterise: build
 
 between: build
 	$(UXTRI) between --kit $(KIT) --corner $(CORNER) -j $(JOBS)
+
+# The centre of every grid cell at every corner of a kit with a library in build/liberty, outside CI
+centres: build
+	$(UXTRI) between --every-cell --kit $(KIT) -j $(JOBS)
 
 # The study reads the characterise session's study.json and the library it wrote.
 study: build

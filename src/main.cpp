@@ -49,6 +49,8 @@ int main(int argc, char** argv) {
     between->add_option("--corner", between_options.corners,
                         "corner (repeatable; default every corner with a library in the folder)");
     between->add_option("--lib-dir", between_options.lib_dir, "folder of the written libraries (default BUILD/liberty/KIT)");
+    between->add_flag("--every-cell", between_options.every_cell,
+                      "the centre of every grid cell instead of the fixed points (outside CI)");
     between->add_option("-j,--jobs", between_options.jobs, "parallel ngspice sessions");
     between->add_option("--build", between_options.build, "build folder");
     between->add_option("--root", between_options.root, "project root, where cells/, decks/ and signoff/ lie");

@@ -370,3 +370,33 @@ TEST_CASE("Three-state families", "[kit_config]") {
 
     CHECK_THROWS_AS(family_named("ebufp"), InputError);
 }
+
+TEST_CASE("Kit config between cases lie inside their cell's grid at their corner", "[kit_config][between]") {
+    const std::string one = "\n[[between_case]]\ncell = \"sky130_fd_sc_hd__einvp_2\"\ncorner = \"tt_025C_1v80\"\n"
+                            "slew_ns = 0.176\nload_pf = 0.018698\n";
+    const KitConfig config = parse_cases(cells_text() + one);
+    REQUIRE(config.between_cases.size() == 1);
+    CHECK(config.between_cases[0].cell == "sky130_fd_sc_hd__einvp_2");
+    CHECK(config.between_cases[0].corner == "tt_025C_1v80");
+    CHECK_THAT(config.between_cases[0].slew, WithinRel(176e-12, 1e-12));
+    CHECK_THAT(config.between_cases[0].load, WithinRel(18.698e-15, 1e-12));
+    CHECK(parse_cases(cells_text()).between_cases.empty());
+
+    // the grid runs from 0.01 to 1.5 ns and from 0.0027 to 0.1 pF
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "0.176", "1.5")),
+                      ContainsSubstring("between_case 1") && ContainsSubstring("outside the grid"));
+    CHECK_NOTHROW(parse_cases(cells_text() + replaced(one, "0.176", "1.49")));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "0.018698", "0.0027")),
+                      ContainsSubstring("outside the grid"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "0.018698", "0.1001")),
+                      ContainsSubstring("outside the grid"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "einvp_2", "einvn_4")),
+                      ContainsSubstring("between_case 1") && ContainsSubstring("no cell"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "tt_025C_1v80", "nokit_corner")),
+                      ContainsSubstring("no grid at corner nokit_corner"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "0.176", "\"fast\"")),
+                      ContainsSubstring("'slew_ns' must be a number"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + replaced(one, "load_pf = 0.018698\n", "")),
+                      ContainsSubstring("missing key 'load_pf'"));
+    CHECK_THROWS_WITH(parse_cases(cells_text() + one + "edge = \"rise\"\n"), ContainsSubstring("unknown key 'edge'"));
+}

@@ -69,9 +69,6 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
                        ArcSet arcs, bool gate_checks, bool study) {
     SessionRun run = prepare_session(config, corner_name, cells, arcs, gate_checks, study);
     const SessionSetup& setup = run.setup;
-    std::vector<std::string> names;
-    for (const auto& spec : cells) names.push_back(spec.name);
-
     const SessionPlan plan = build_session(root, setup);
     // an earlier session's waveforms must not stand in for a missing one
     for (const auto& edge : plan.charges) std::filesystem::remove(folder / edge.file);
@@ -87,11 +84,17 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
                                 config.kit, corner_name, folder.string(),
                                 log_excerpt(outcome.log, log.other_errors.front())));
 
+    read_session(folder, plan, log, run);
+    return run;
+}
+
+void read_session(const std::filesystem::path& folder, const SessionPlan& plan, const LogReport& log, SessionRun& run) {
+    std::vector<std::string> names;
+    for (const auto& cell : run.setup.cells) names.push_back(cell.spec.name);
     run.results = parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string());
     run.failed = failed_cells(run.results, log, plan.required, names);
-    for (const auto& [c, message] : integrate_charges(folder, plan.charges, setup.corner.vdd, names, run.results))
+    for (const auto& [c, message] : integrate_charges(folder, plan.charges, run.setup.corner.vdd, names, run.results))
         run.failed.emplace(c, message);
-    return run;
 }
 
 namespace {

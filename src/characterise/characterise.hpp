@@ -41,6 +41,12 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
                        const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
                        ArcSet arcs, bool gate_checks = true, bool study = false);
 
+// Reads the run folder of a finished session of run.setup: its results, the cells whose
+// measurements are missing or failed in the log, and the pin charges. A results line that does
+// not parse throws Error naming the file and line.
+void read_session(const std::filesystem::path& folder, const SessionPlan& plan, const LogReport& log,
+                  SessionRun& run);
+
 // Runs one ngspice session per corner and writes build/liberty/KIT/KIT__CORNER.lib for each
 // corner when every arc was asked for. Returns 0 when every cell of every corner passed.
 int characterise(const CharacteriseOptions& options);

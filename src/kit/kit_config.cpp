@@ -258,7 +258,8 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
                 const std::string& limits_source) {
     Reader cells(cells_table, source);
     cells.allow_only({"kit", "limits_kit", "limits", "seed", "liberty", "netlist", "lef", "model", "model_include",
-                      "spiceinit", "supply", "ground", "nwell", "pwell", "timing_buffer", "cell"});
+                      "spiceinit", "supply", "ground", "nwell", "pwell", "timing_buffer", "cell",
+                      "between_case"});
 
     KitConfig config;
     config.kit = cells.text("kit");
@@ -397,6 +398,35 @@ KitConfig build(const toml::table& cells_table, const std::string& source, const
     for (const std::string& name : {config.buffer.cell, config.buffer.input, config.buffer.output})
         if (!is_plain_identifier(name))
             throw InputError(fmt::format("{}: '{}' is not a plain identifier", buffer.where(), name));
+
+    // Fixed between points, each inside its cell's grid at its corner
+    if (cells.has("between_case"))
+        for (Reader entry : cells.tables("between_case", "between_case")) {
+            entry.allow_only({"cell", "corner", "slew_ns", "load_pf"});
+            BetweenCase point;
+            point.cell = entry.text("cell");
+            point.corner = entry.text("corner");
+            point.slew = entry.number("slew_ns") * 1e-9;
+            point.load = entry.number("load_pf") * 1e-12;
+            const KitCell* kit_cell = nullptr;
+            try {
+                kit_cell = &config.cell(point.cell);
+            } catch (const InputError& error) {
+                throw InputError(fmt::format("{}: {}", entry.where(), error.what()));
+            }
+            const auto grid = kit_cell->grids.find(point.corner);
+            if (grid == kit_cell->grids.end())
+                throw InputError(fmt::format("{}: {} has no grid at corner {}", entry.where(), point.cell,
+                                             point.corner));
+            const auto inside = [](double value, const std::vector<double>& axis) {
+                return value > axis.front() && value < axis.back();
+            };
+            if (!inside(point.slew, grid->second.slews) || !inside(point.load, grid->second.loads))
+                throw InputError(fmt::format("{}: {:g} ns and {:g} pF lie outside the grid of {} at {}",
+                                             entry.where(), point.slew * 1e9, point.load * 1e12, point.cell,
+                                             point.corner));
+            config.between_cases.push_back(point);
+        }
 
     return config;
 }

@@ -66,6 +66,14 @@ struct TimingBuffer {
     std::string input, output;                // A, X
 };
 
+// A fixed point of the between-points run, where a table once missed between grid points
+struct BetweenCase {
+    std::string cell;
+    std::string corner;
+    double slew = 0;                          // s
+    double load = 0;                          // F, total_output_net_capacitance
+};
+
 struct KitConfig {
     std::string kit;                          // sky130hd
     std::filesystem::path liberty_pattern;    // "{corner}" stands for the corner name
@@ -79,6 +87,7 @@ struct KitConfig {
     unsigned seed = 0;
     std::vector<Corner> corners;              // from the locked limits file
     std::vector<KitCell> cells;
+    std::vector<BetweenCase> between_cases;
 
     const Corner& corner(const std::string& name) const;      // throws InputError
     const KitCell& cell(const std::string& name) const;       // throws InputError

@@ -4,9 +4,11 @@
 #include <atomic>
 #include <cmath>
 #include <iostream>
-#include <mutex>
+#include <limits>
+#include <map>
 #include <optional>
 #include <thread>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -15,38 +17,20 @@
 #include "error.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
-#include "spice/checks.hpp"
+#include "liberty/writer.hpp"
 
 namespace uxtri {
 
 namespace {
 
-constexpr double bound_pct = 5;
-constexpr double bound_s = 2e-12;
-
 // between points per cell
 constexpr std::size_t slew_intervals = 3;   // slowest, each at its midpoint and upper end
 constexpr std::size_t load_intervals = 2;   // lowest, each at its midpoint
-constexpr std::size_t points_per_table = 2 * slew_intervals * load_intervals;
 
 // two arcs, delay and slew, both edges
 constexpr std::size_t tables_per_cell = 8;
 
-struct PointRow {
-    std::string cell, arc, quantity, edge;
-    double slew = 0, load = 0;
-    double table = 0, direct = 0;
-    bool pass = false;
-    std::string problem;
-};
-
-struct CornerResult {
-    std::vector<PointRow> rows;
-    std::vector<std::string> refusals;
-    std::vector<std::string> notes;
-    std::size_t points = 0;   // all the points the corner should have judged
-    std::size_t passed = 0;
-};
+std::size_t rows_of(const CellSpec& spec) { return tables_per_cell * spec.slews.size() * spec.loads.size(); }
 
 bool same_grid(const std::vector<double>& written, const std::vector<double>& grid) {
     if (written.size() != grid.size()) return false;
@@ -55,8 +39,87 @@ bool same_grid(const std::vector<double>& written, const std::vector<double>& gr
     return true;
 }
 
-// Every delay and slew of the data and enable arcs at the session's points.
-void compare_cell(const Cell& direct, const Cell& written, const CellSpec& points, CornerResult& out) {
+void check_axis(const CellSpec& spec, const std::vector<double>& grid, const char* what, std::size_t least,
+                const char* needed) {
+    if (grid.size() < least)
+        throw Error(fmt::format("{}: the grid has {} {}, and the between run needs {}", spec.name, grid.size(), what,
+                                needed));
+    for (std::size_t i = 1; i < grid.size(); ++i)
+        if (!(grid[i] > grid[i - 1])) throw Error(fmt::format("{}: the {} of the grid do not increase", spec.name, what));
+}
+
+bool before(const BetweenRow& a, const BetweenRow& b) {
+    const double share_a = a.problem.empty() ? a.share : std::numeric_limits<double>::infinity();
+    const double share_b = b.problem.empty() ? b.share : std::numeric_limits<double>::infinity();
+    if (share_a != share_b) return share_a > share_b;
+    return std::tie(a.cell, a.arc, a.quantity, a.edge, a.slew_index, a.load_index) <
+           std::tie(b.cell, b.arc, b.quantity, b.edge, b.slew_index, b.load_index);
+}
+
+}  // namespace
+
+BetweenPoints between_points(const CellSpec& spec) {
+    check_axis(spec, spec.slews, "slews", slew_intervals + 1, "four");
+    check_axis(spec, spec.loads, "loads", load_intervals + 1, "three");
+
+    BetweenPoints points;
+    for (std::size_t i = spec.slews.size() - slew_intervals; i < spec.slews.size(); ++i) {
+        points.slews.push_back(0.5 * (spec.slews[i - 1] + spec.slews[i]));
+        points.slews.push_back(spec.slews[i]);
+    }
+    for (std::size_t i = 1; i <= load_intervals; ++i) points.loads.push_back(0.5 * (spec.loads[i - 1] + spec.loads[i]));
+    return points;
+}
+
+BetweenPoints grid_centres(const CellSpec& spec) {
+    check_axis(spec, spec.slews, "slews", 2, "two");
+    check_axis(spec, spec.loads, "loads", 2, "two");
+
+    BetweenPoints centres;
+    for (std::size_t i = 1; i < spec.slews.size(); ++i) centres.slews.push_back(std::sqrt(spec.slews[i - 1] * spec.slews[i]));
+    for (std::size_t j = 1; j < spec.loads.size(); ++j) centres.loads.push_back(std::sqrt(spec.loads[j - 1] * spec.loads[j]));
+    return centres;
+}
+
+AxisErrors axis_errors(const Table& table, std::size_t i, std::size_t j, double slew, double load) {
+    const auto& slews = table.index_1;
+    const auto& loads = table.index_2;
+    if (i + 1 >= slews.size() || j + 1 >= loads.size() || table.values.size() != slews.size())
+        throw Error(fmt::format("grid cell ({}, {}) is not inside a table of {} by {}", i, j, slews.size(),
+                                loads.size()));
+
+    // the second derivative over interval k, the mean of the triples that hold it
+    const auto second = [](const std::vector<double>& x, const auto& y, std::size_t k) {
+        double sum = 0;
+        int count = 0;
+        for (std::size_t a = k == 0 ? 0 : k - 1; a <= k && a + 2 < x.size(); ++a) {
+            const double left = (y(a + 1) - y(a)) / (x[a + 1] - x[a]);
+            const double right = (y(a + 2) - y(a + 1)) / (x[a + 2] - x[a + 1]);
+            sum += 2 * (right - left) / (x[a + 2] - x[a]);
+            ++count;
+        }
+        return count ? sum / count : std::numeric_limits<double>::quiet_NaN();
+    };
+
+    double along_slew = 0, along_load = 0;
+    for (std::size_t c : {j, j + 1}) along_slew += second(slews, [&](std::size_t a) { return table.values[a].at(c); }, i) / 2;
+    for (std::size_t r : {i, i + 1})
+        along_load += second(loads, [&](std::size_t b) { return table.values[r].at(b); }, j) / 2;
+
+    // a chord less a curve with second derivative f'' is f'' (x - a) (b - x) / 2
+    AxisErrors errors;
+    errors.slew = along_slew * (slew - slews[i]) * (slews[i + 1] - slew) / 2;
+    errors.load = along_load * (load - loads[j]) * (loads[j + 1] - load) / 2;
+    return errors;
+}
+
+double bound_share(double table, double direct) {
+    const double allowed = std::max(between_bound_pct / 100 * std::abs(direct), between_bound_s);
+    return std::abs(table - direct) / allowed;
+}
+
+std::vector<BetweenRow> compare_tables(const Cell& direct, const Cell& written, const BetweenPoints& points) {
+    std::vector<BetweenRow> rows;
     const Pin& direct_z = output_pin(direct);
     const Pin& written_z = output_pin(written);
     for (const std::string type : {"combinational", "three_state_enable"}) {
@@ -76,45 +139,106 @@ void compare_cell(const Cell& direct, const Cell& written, const CellSpec& point
             for (const std::string edge : {"rise", "fall"})
                 for (std::size_t i = 0; i < points.slews.size(); ++i)
                     for (std::size_t j = 0; j < points.loads.size(); ++j) {
-                        PointRow row;
+                        BetweenRow row;
                         row.cell = direct.name;
                         row.arc = label;
                         row.quantity = quantity;
                         row.edge = edge;
+                        row.timing_type = type;
+                        row.slew_index = i;
+                        row.load_index = j;
                         row.slew = points.slews[i];
                         row.load = points.loads[j];
-                        ++out.points;
                         try {
                             if (missing) throw Error(*missing);
                             row.direct = timing_table(direct_arc, quantity, edge).values.at(i).at(j);
                             row.table = lookup(timing_table(*written_arc, quantity, edge), row.slew, row.load);
-                            row.pass = within(row.table, row.direct, bound_pct, bound_s);
+                            row.share = bound_share(row.table, row.direct);
                         } catch (const std::exception& e) {
                             row.problem = e.what();
                         }
-                        if (row.pass) ++out.passed;
-                        out.rows.push_back(row);
+                        rows.push_back(row);
                     }
+    }
+    return rows;
+}
+
+std::vector<BetweenRow> rows_past(const std::vector<BetweenRow>& rows, double mark) {
+    std::vector<BetweenRow> past;
+    for (const auto& row : rows)
+        if (!row.problem.empty() || row.share > mark) past.push_back(row);
+    std::sort(past.begin(), past.end(), before);
+    return past;
+}
+
+std::size_t BetweenResult::passed() const {
+    return static_cast<std::size_t>(std::count_if(rows.begin(), rows.end(), [](const BetweenRow& row) { return row.pass(); }));
+}
+
+void judge_session(const SessionRun& run, const std::vector<const Cell*>& written, BetweenResult& out,
+                   bool fixed_case) {
+    const auto& cells = run.setup.cells;
+    if (written.size() != cells.size())
+        throw Error(fmt::format("{} written cells for a session of {}", written.size(), cells.size()));
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const CellSpec& spec = cells[c].spec;
+        out.points += rows_of(spec);
+        if (auto found = run.failed.find(static_cast<int>(c)); found != run.failed.end()) {
+            out.refusals.push_back(found->second);
+            continue;
+        }
+        CellOutcome outcome;
+        try {
+            outcome = assemble_cell(run.setup, static_cast<int>(c), run.results, run.areas.at(c));
+        } catch (const Error& e) {
+            outcome.errors.push_back(fmt::format("{}: {}", spec.name, e.what()));
+        }
+        if (!outcome.cell) {
+            out.refusals.push_back(outcome.errors.empty() ? spec.name + ": refused" : outcome.errors.front());
+            continue;
+        }
+        for (BetweenRow& row : compare_tables(*outcome.cell, *written[c], {spec.slews, spec.loads})) {
+            row.fixed_case = fixed_case;
+            out.rows.push_back(std::move(row));
+        }
     }
 }
 
-CornerResult run_corner(const BetweenOptions& options, const KitConfig& config, const std::filesystem::path& lib_dir,
-                        const std::string& corner) {
-    CornerResult out;
+namespace {
+
+// Runs one session of the specs and judges it; a session that fails refuses all its cells.
+void run_and_judge(const BetweenOptions& options, const KitConfig& config, const std::string& corner,
+                   const std::filesystem::path& folder, const std::vector<CellSpec>& specs,
+                   const std::vector<const Cell*>& written, BetweenResult& out, bool fixed_case) {
+    if (specs.empty()) return;
+    try {
+        const SessionRun run = run_session(options.root, folder, config, corner, specs, ArcSet::all, false);
+        judge_session(run, written, out, fixed_case);
+    } catch (const Error& e) {
+        for (const auto& spec : specs) {
+            out.refusals.push_back(fmt::format("{}: the session failed: {}", spec.name, e.what()));
+            out.points += rows_of(spec);
+        }
+    }
+}
+
+BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config, const std::filesystem::path& lib_dir,
+                         const std::string& corner) {
+    BetweenResult out;
     const Library library = read_liberty(lib_dir / fmt::format("{}__{}.lib", config.kit, corner));
     if (library.cells.empty()) throw Error(fmt::format("library {} holds no cell", library.name));
 
-    // Every cell of the library at its own between points, in one session.
+    // Every cell of the library at its own points, in one session
     std::vector<CellSpec> specs;
     std::vector<const Cell*> written;
     for (const auto& cell : library.cells) {
         try {
             CellSpec spec = config.cell(cell.name, corner);
-            const BetweenPoints points = between_points(spec);
+            const BetweenPoints points = options.every_cell ? grid_centres(spec) : between_points(spec);
             const Table& written_table = arc_of_type(output_pin(cell), "combinational", cell.name).cell_rise;
             if (!same_grid(written_table.index_1, spec.slews) || !same_grid(written_table.index_2, spec.loads))
                 out.notes.push_back(fmt::format("{}: the written indexes are not the grid of {}, so the points "
-                                                "need not lie halfway between its loads",
+                                                "need not lie between its grid points as planned",
                                                 cell.name, config.kit));
             spec.slews = points.slews;
             spec.loads = points.loads;
@@ -122,69 +246,120 @@ CornerResult run_corner(const BetweenOptions& options, const KitConfig& config, 
             written.push_back(&cell);
         } catch (const Error& e) {
             out.refusals.push_back(fmt::format("{}: {}", cell.name, e.what()));
-            out.points += tables_per_cell * points_per_table;
+            out.points += tables_per_cell;
         }
     }
-    if (specs.empty()) return out;
+    const std::string folder = options.every_cell ? "centres" : "between";
+    run_and_judge(options, config, corner, options.build / folder / config.kit / corner, specs, written, out, false);
 
-    std::optional<SessionRun> run;
-    try {
-        run = run_session(options.root, options.build / "between" / config.kit / corner, config, corner, specs,
-                          ArcSet::all, false);
-    } catch (const Error& e) {
-        for (const auto& spec : specs) {
-            out.refusals.push_back(fmt::format("{}: the session failed: {}", spec.name, e.what()));
-            out.points += tables_per_cell * spec.slews.size() * spec.loads.size();
+    // what each axis's curvature gives at the centres past the mark
+    if (options.every_cell) {
+        for (BetweenRow& row : out.rows) {
+            if (!row.problem.empty() || row.share <= centre_mark) continue;
+            const auto cell = std::find_if(library.cells.begin(), library.cells.end(),
+                                           [&](const Cell& item) { return item.name == row.cell; });
+            const Table& table = timing_table(arc_of_type(output_pin(*cell), row.timing_type, cell->name),
+                                              row.quantity, row.edge);
+            const CellSpec spec = config.cell(row.cell, corner);
+            if (same_grid(table.index_1, spec.slews) && same_grid(table.index_2, spec.loads))
+                row.axes = axis_errors(table, row.slew_index, row.load_index, row.slew, row.load);
         }
         return out;
     }
 
-    for (std::size_t c = 0; c < specs.size(); ++c) {
-        const std::size_t cell_points = tables_per_cell * specs[c].slews.size() * specs[c].loads.size();
-        if (auto found = run->failed.find(static_cast<int>(c)); found != run->failed.end()) {
-            out.refusals.push_back(found->second);
-            out.points += cell_points;
+    // Fixed cases, each alone in a session of its one point
+    int number = 0;
+    for (const BetweenCase& point : config.between_cases) {
+        if (point.corner != corner) continue;
+        ++number;
+        const auto cell = std::find_if(library.cells.begin(), library.cells.end(),
+                                       [&](const Cell& item) { return item.name == point.cell; });
+        if (cell == library.cells.end()) {
+            out.notes.push_back(fmt::format("{}: not in the library, so its fixed case at {:.1f} ps and {:.3f} fF "
+                                            "stands with the cell's pending row",
+                                            point.cell, point.slew * 1e12, point.load * 1e15));
             continue;
         }
-        CellOutcome outcome;
-        try {
-            outcome = assemble_cell(run->setup, static_cast<int>(c), run->results, run->areas[c]);
-        } catch (const Error& e) {
-            outcome.errors.push_back(fmt::format("{}: {}", specs[c].name, e.what()));
-        }
-        if (!outcome.cell) {
-            out.refusals.push_back(outcome.errors.empty() ? specs[c].name + ": refused" : outcome.errors.front());
-            out.points += cell_points;
-            continue;
-        }
-        compare_cell(*outcome.cell, *written[c], specs[c], out);
+        CellSpec spec = config.cell(point.cell, corner);
+        spec.slews = {point.slew};
+        spec.loads = {point.load};
+        run_and_judge(options, config, corner,
+                      options.build / folder / config.kit / corner / fmt::format("case_{}", number), {spec},
+                      {&*cell}, out, true);
     }
     return out;
 }
 
-}  // namespace
-
-BetweenPoints between_points(const CellSpec& spec) {
-    const auto check = [&](const std::vector<double>& grid, const char* what, std::size_t intervals,
-                           const char* needed) {
-        if (grid.size() < intervals + 1)
-            throw Error(fmt::format("{}: the grid has {} {}, and the between run needs {}", spec.name, grid.size(),
-                                    what, needed));
-        for (std::size_t i = 1; i < grid.size(); ++i)
-            if (!(grid[i] > grid[i - 1]))
-                throw Error(fmt::format("{}: the {} of the grid do not increase", spec.name, what));
-    };
-    check(spec.slews, "slews", slew_intervals, "four");
-    check(spec.loads, "loads", load_intervals, "three");
-
-    BetweenPoints points;
-    for (std::size_t i = spec.slews.size() - slew_intervals; i < spec.slews.size(); ++i) {
-        points.slews.push_back(0.5 * (spec.slews[i - 1] + spec.slews[i]));
-        points.slews.push_back(spec.slews[i]);
-    }
-    for (std::size_t i = 1; i <= load_intervals; ++i) points.loads.push_back(0.5 * (spec.loads[i - 1] + spec.loads[i]));
-    return points;
+std::string row_head(const BetweenRow& row) {
+    return fmt::format("{:<26} {:<28} {:<5} {:<4} {:>8.1f} {:>7.3f}", row.cell, row.arc, row.quantity, row.edge,
+                       row.slew * 1e12, row.load * 1e15);
 }
+
+std::string row_figures(const BetweenRow& row) {
+    if (!row.problem.empty()) return fmt::format("FAIL: {}", row.problem);
+    const double error = row.table - row.direct;
+    return fmt::format("{:>9.2f} {:>9.2f} {:>+8.2f} {:>+8.2f} {:>6.3f}  {}", row.table * 1e12, row.direct * 1e12,
+                       error * 1e12, 100 * error / std::abs(row.direct), row.share, row.pass() ? "pass" : "FAIL");
+}
+
+constexpr const char* row_title = "{:<26} {:<28} {:<5} {:<4} {:>8} {:>7} {:>9} {:>9} {:>8} {:>8} {:>6}  {}\n";
+
+void print_points(const BetweenResult& result) {
+    std::cout << fmt::format(row_title, "cell", "arc", "kind", "edge", "slew ps", "load fF", "table ps", "direct ps",
+                             "error ps", "error %", "share", "verdict");
+    for (const auto& row : result.rows)
+        std::cout << fmt::format("{} {}{}\n", row_head(row), row_figures(row), row.fixed_case ? "  (fixed case)" : "");
+}
+
+// The grid cells whose centres lie past the mark, with the slew and the load that split them
+void print_centres(const BetweenResult& result, const KitConfig& config, const std::string& corner,
+                   const std::filesystem::path& folder) {
+    std::string every = fmt::format(row_title, "cell", "arc", "kind", "edge", "slew ps", "load fF", "table ps",
+                                    "direct ps", "error ps", "error %", "share", "verdict");
+    for (const auto& row : result.rows) every += fmt::format("{} {}\n", row_head(row), row_figures(row));
+    std::filesystem::create_directories(folder);
+    write_file_atomic(folder / "centres.txt", every);
+
+    std::map<std::string, const BetweenRow*> worst;
+    std::map<std::string, std::size_t> judged;
+    for (const auto& row : result.rows) {
+        ++judged[row.cell];
+        const BetweenRow*& held = worst[row.cell];
+        if (!held || before(row, *held)) held = &row;
+    }
+    std::cout << fmt::format("{:<26} {:>11} {:>8}  {}\n", "cell", "grid cells", "centres", "worst centre (share of the bound)");
+    for (const auto& [cell, row] : worst) {
+        const CellSpec spec = config.cell(cell, corner);
+        std::cout << fmt::format("{:<26} {:>11} {:>8}  {:.3f}, {} {} {} at {:.1f} ps and {:.3f} fF\n", cell,
+                                 (spec.slews.size() - 1) * (spec.loads.size() - 1), judged[cell], row->share,
+                                 row->arc, row->quantity, row->edge, row->slew * 1e12, row->load * 1e15);
+    }
+
+    const auto past = rows_past(result.rows, centre_mark);
+    std::cout << fmt::format("{} centres past {:g} of the bound, worst first (all of them in {})\n", past.size(),
+                             centre_mark, (folder / "centres.txt").string());
+    for (const auto& row : past) {
+        std::cout << fmt::format("{} {}\n", row_head(row), row_figures(row));
+        const CellSpec spec = config.cell(row.cell, corner);
+        const std::size_t i = row.slew_index, j = row.load_index;
+        const std::string slews = fmt::format("slews {:.1f}..{:.1f} ps at {:.1f} ps", spec.slews[i] * 1e12,
+                                              spec.slews[i + 1] * 1e12, row.slew * 1e12);
+        const std::string loads = fmt::format("loads {:.3f}..{:.3f} fF at {:.3f} fF", spec.loads[j] * 1e15,
+                                              spec.loads[j + 1] * 1e15, row.load * 1e15);
+        if (!row.axes) {
+            std::cout << fmt::format("    split {}, or {}\n", slews, loads);
+            continue;
+        }
+        // the axis whose curvature gives the larger part of the error goes first
+        const double slew_part = row.axes->slew * 1e12, load_part = row.axes->load * 1e12;
+        const bool by_load = std::isnan(slew_part) || (!std::isnan(load_part) && std::abs(load_part) > std::abs(slew_part));
+        std::cout << fmt::format("    split {}, or {} (curvature along the slews {:+.2f} ps, along the loads "
+                                 "{:+.2f} ps)\n",
+                                 by_load ? loads : slews, by_load ? slews : loads, slew_part, load_part);
+    }
+}
+
+}  // namespace
 
 int between(const BetweenOptions& options) {
     const KitConfig config = load_kit_config(options.root, options.kit);
@@ -203,7 +378,7 @@ int between(const BetweenOptions& options) {
     }
     for (const auto& corner : corners) config.corner(corner);
 
-    std::vector<std::optional<CornerResult>> results(corners.size());
+    std::vector<std::optional<BetweenResult>> results(corners.size());
     std::vector<std::string> errors(corners.size());
     std::atomic<std::size_t> next{0};
     auto worker = [&] {
@@ -220,36 +395,30 @@ int between(const BetweenOptions& options) {
     for (auto& t : pool) t.join();
 
     std::size_t points = 0, passed = 0;
+    double worst = 0;
     bool whole = true;
     for (std::size_t k = 0; k < corners.size(); ++k) {
-        std::cout << fmt::format("{} {}, library {}\n", config.kit, corners[k], library_of(corners[k]).string());
+        std::cout << fmt::format("{} {}, library {}{}\n", config.kit, corners[k], library_of(corners[k]).string(),
+                                 options.every_cell ? ", the centre of every grid cell" : "");
         if (!results[k]) {
             std::cout << fmt::format("FAIL: {}\n", errors[k]);
             whole = false;
             continue;
         }
-        const CornerResult& result = *results[k];
-        std::cout << fmt::format("{:<26} {:<28} {:<5} {:<4} {:>8} {:>7} {:>9} {:>9} {:>8} {:>8}  {}\n", "cell", "arc",
-                                 "kind", "edge", "slew ps", "load fF", "table ps", "direct ps", "error ps", "error %",
-                                 "verdict");
-        for (const auto& row : result.rows) {
-            const std::string head = fmt::format("{:<26} {:<28} {:<5} {:<4} {:>8.1f} {:>7.3f}", row.cell, row.arc,
-                                                 row.quantity, row.edge, row.slew * 1e12, row.load * 1e15);
-            if (!row.problem.empty()) {
-                std::cout << fmt::format("{} FAIL: {}\n", head, row.problem);
-                continue;
-            }
-            const double error = row.table - row.direct;
-            std::cout << fmt::format("{} {:>9.2f} {:>9.2f} {:>+8.2f} {:>+8.2f}  {}\n", head, row.table * 1e12,
-                                     row.direct * 1e12, error * 1e12, 100 * error / std::abs(row.direct),
-                                     row.pass ? "pass" : "FAIL");
-        }
+        const BetweenResult& result = *results[k];
+        if (options.every_cell)
+            print_centres(result, config, corners[k], options.build / "centres" / config.kit / corners[k]);
+        else
+            print_points(result);
         for (const auto& note : result.notes) std::cout << fmt::format("note: {}\n", note);
         for (const auto& refusal : result.refusals) std::cout << fmt::format("refused: {}\n", refusal);
         points += result.points;
-        passed += result.passed;
+        passed += result.passed();
+        for (const auto& row : result.rows) worst = std::max(worst, row.problem.empty() ? row.share : std::numeric_limits<double>::infinity());
     }
-    std::cout << fmt::format("between: {} of {} points within 5% or 2 ps\n", passed, points);
+    std::cout << fmt::format("{}: {} of {} {} within 5% or 2 ps, worst {:.3f} of the bound\n",
+                             options.every_cell ? "every-cell" : "between", passed, points,
+                             options.every_cell ? "centres" : "points", worst);
     return whole && points > 0 && passed == points ? 0 : 1;
 }
 

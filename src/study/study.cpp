@@ -451,9 +451,15 @@ std::string study_report(const StudyResult& result, const std::string& command, 
 
     // methods
     text += "## Methods\n\nA point whose direct delay is under a tenth of its input slew is counted apart and given "
-            "in ps only. Relative errors are taken against the larger of the direct figure and 2 ps. The histogram "
-            "of each method is also drawn in `plots/`.\n\n";
-    for (const auto& method : result.methods) text += method_tables(method) + "\n";
+            "in ps only. Relative errors are taken against the larger of the direct figure and 2 ps. Each method's "
+            "histogram is drawn below its tables, in 5% bins.\n\n";
+    const std::string stem = fmt::format("study_{}_{}", data.kit, data.corner);
+    for (const auto& method : result.methods) {
+        text += method_tables(method) + "\n";
+        if (!method.slug.empty())
+            text += fmt::format("![{} histogram, {} at {}](plots/{})\n\n", method.method, data.kit, data.corner,
+                                plot_name(stem, method.slug));
+    }
 
     text += fit_tables(result);
     text += check_tables(result);
@@ -544,7 +550,10 @@ int study(const StudyOptions& options) {
         const std::string stem = fmt::format("study_{}_{}", config.kit, corner);
         const auto path = options.out / (stem + ".md");
         write_file_atomic(path, report);
-        draw_histograms(result, options.out / "plots", stem, fmt::format("`{}` at commit {}", command, commit));
+        // XML comments may not hold the options' double hyphens
+        draw_histograms(result, options.out / "plots", stem, fmt::format("`{}` at commit {}", command, commit),
+                        fmt::format("uxtri study of kit {} at corner {}, from {}.gp, at commit {}", config.kit, corner,
+                                    stem, commit));
 
         std::cout << fmt::format("{} {}: study of {} cells\n", config.kit, corner, data.cells.size());
         for (const auto& method : result.methods) {

@@ -37,7 +37,9 @@ signoff also holds `rise_capacitance` and `fall_capacitance` to its own charge o
 
 Two more benches run in each signoff configuration, on the committed libraries. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists. It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map --every-corner` maps `synth/bus.v` onto the library of every corner with Yosys (`synth/map.ys`) and reads each result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
 
-`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
+`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and the fixed cases of `cells/KIT.toml` (`[[between_case]]`, points where a table once missed), each alone in a one-point session. It fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
+
+Before a grid is committed, every grid cell is held at its centre, outside CI: `make centres KIT=sg13g2` (`build/uxtri between --every-cell`, `-j` corners at once) simulates the geometric mean of neighbouring slews and of neighbouring loads of every grid cell, cell, arc and edge, one session per corner. It prints each centre past 0.8 of the bound with the slew and the load that would split its grid cell, the axis whose curvature gives the larger part of the error first (estimated from second differences of the written table around that cell, since OpenSTA interpolates linearly in each index), writes every centre to `build/centres/KIT/CORNER/centres.txt`, and fails when a centre lies past the bound. A grid gains points where the sweep asks, and `doc/kit_reference.rst` names the sweep that holds each committed grid.
 
 ## Layout
 
