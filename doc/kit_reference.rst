@@ -13,31 +13,32 @@ The gate holds on both kits at every corner:
 ===============  ================  ========  =======  ==========================================
 kit              corner            entries   median   by cell
 ===============  ================  ========  =======  ==========================================
-sky130_fd_sc_hd  tt_025C_1v80      4608      15.0%    ebufn_1 7.9%, einvp_2 11.8%, einvn_4 14.2%, ebufn_8 29.3%
-sky130_fd_sc_hd  ff_n40C_1v95      4992      12.2%    ebufn_1 10.5%, einvp_2 10.2%, einvn_4 9.1%, ebufn_8 23.6%
-sky130_fd_sc_hd  ss_100C_1v60      8320      24.7%    ebufn_1 22.9%, einvp_2 23.1%, einvn_4 21.1%, ebufn_8 35.9%
-sg13g2_stdcell   typ_1p20V_25C     2366      5.3%     ebufn_2 3.3%, einvn_4 7.4%
+sky130_fd_sc_hd  tt_025C_1v80      4992      15.3%    ebufn_1 7.9%, einvp_2 12.2%, einvn_4 14.8%, ebufn_8 29.7%
+sky130_fd_sc_hd  ff_n40C_1v95      5760      11.9%    einvn_4 8.7%, einvp_2 10.0%, ebufn_1 10.3%, ebufn_8 23.3%
+sky130_fd_sc_hd  ss_100C_1v60      12288     24.9%    einvn_4 21.0%, ebufn_1 23.1%, einvp_2 23.8%, ebufn_8 35.7%
+sg13g2_stdcell   typ_1p20V_25C     2548      5.3%     ebufn_2 3.4%, einvn_4 7.5%
 sg13g2_stdcell   slow_1p08V_125C   2366      5.2%     ebufn_2 3.6%, einvn_4 7.1%
-sg13g2_stdcell   fast_1p32V_m40C   2912      5.4%     ebufn_2 3.2%, einvn_4 8.8%
+sg13g2_stdcell   fast_1p32V_m40C   3360      5.4%     ebufn_2 3.2%, einvn_4 8.6%
 ===============  ================  ========  =======  ==========================================
 
-The figures come from ``signoff run`` on the output of the corner runs of this change
-(commit 921498e, with the slow corner of sky130_fd_sc_hd run again on its grid of 20
-slews). The by-cell medians are computed from its
-``build/signoff/KIT/models/reference.CORNER.csv``. The grids are 12 slews by 12 loads
-(tt_025C_1v80), 12 by 13 (ff_n40C_1v95) and 20 by 13 (ss_100C_1v60) on sky130_fd_sc_hd,
-and 13 by 13 on sg13g2_stdcell except fast_1p32V_m40C with 13 by 16. On the earlier
-grids of the typical corners (10 by 10 and 11 by 13) the medians were 14.1% and 5.2%
-(commits a25b845 and 42df47a).
+The figures come from ``signoff run`` on the libraries of the corner runs of the grid-cell
+sweep, on the grids of the last section. The by-cell medians are computed from its
+``build/signoff/KIT/models/reference.CORNER.csv``. Before the sweep refined them, the grids
+were 12 slews by 12 loads (tt_025C_1v80), 12 by 13 (ff_n40C_1v95) and 20 by 13
+(ss_100C_1v60) on sky130_fd_sc_hd, and 13 by 13 on sg13g2_stdcell except fast_1p32V_m40C
+with 13 by 16, and the medians on them were 15.0%, 12.2%, 24.7%, 5.3%, 5.2% and 5.4% in
+the same order (commit 921498e). On the earlier grids of the typical corners (10 by 10 and
+11 by 13) the medians were 14.1% and 5.2% (commits a25b845 and 42df47a).
 
 sky130_fd_sc_hd at ss_100C_1v60
 -------------------------------
 
 Our ss_100C_1v60 tables are faster than the kit's on every arc of every cell, and the
 corner's median sits at the bound. It was 25.3% on the first slow grid of 18 slews,
-which missed, and it is 24.7% on the grid of 20 slews that the between run asked for
-(two slews were added between 2.85 and 4.1 ns, design review C9 and the grid comment in
-``cells/sky130hd.toml``). The offset is not ours. signoff's own ngspice figures of the
+which missed, 24.7% on the grid of 20 slews that the between run asked for (two slews
+were added between 2.85 and 4.1 ns, design review C9 and the grid comment in
+``cells/sky130hd.toml``), and 24.9% on the grid that the grid-cell sweep refined (last
+section, design review P15). The offset is not ours. signoff's own ngspice figures of the
 same cells, from its own decks and stimulus with the models that it loads, lie below the
 kit's tables by the same amount, while our tables hold to those figures within 5% or
 2 ps (``uxtri recheck``):
@@ -224,3 +225,74 @@ Miller charge flows within its first 80%, and the charge up to 80% over 80% of t
 exceeds the charge over the whole swing at a 1 ns ramp. The specification wants the
 timing values at or below the full swing, so each of these stands in ``signoff/pending``
 and as a listed miss in ``tests/test_committed_libraries.cpp``.
+
+Grids held at every cell centre
+-------------------------------
+
+OpenSTA interpolates linearly in slew and in load between our grid points, and signoff
+simulates one point per table, so the error of a table lies where no check looks unless
+we look there ourselves. Before a grid is committed, ``make centres``
+(``build/uxtri between --every-cell``) simulates the centre of every grid cell, the
+geometric mean of the neighbouring slews and of the neighbouring loads, for every cell,
+arc, quantity and edge of a corner, and compares the written table with that direct run.
+A centre past 0.8 of the bound (5% or 2 ps) asks for a grid point. The sweep estimates how
+much of the error each axis's curvature gives there, from second differences of the
+written table around the grid cell, and names that axis first.
+
+The committed grids and the sweep that holds each of them:
+
+===============  ================  =======  ===========  ===================================  ======================================  =====
+kit              corner            grid     grid cells   points added                         worst centre (share of the bound)       sweep
+===============  ================  =======  ===========  ===================================  ======================================  =====
+sky130_fd_sc_hd  tt_025C_1v80      13 x 12  4 x 132      slew 0.117 ns                        0.756, einvn_4 A to Z rise slew at      2
+                                                                                              49.0 ps and 10.153 fF
+sky130_fd_sc_hd  ss_100C_1v60      24 x 16  4 x 345      slews 0.049, 2.62, 3.57 and 4.53     0.795, einvp_2 TE to Z fall delay at    6
+                                                         ns, three loads in the third to      2190.9 ps and 4.021 fF
+                                                         fifth intervals
+sky130_fd_sc_hd  ff_n40C_1v95      12 x 15  4 x 154      two loads, in the sixth and seventh  0.735, einvp_2 A to Z rise slew at      3
+                                                         intervals                            116.6 ps and 5.608 fF
+sg13g2_stdcell   typ_1p20V_25C     14 x 13  2 x 156      slew 1.28 ns                         0.757, einvn_4 TE_B to Z rise delay at  2
+                                                                                              189.7 ps and 17.001 fF
+sg13g2_stdcell   slow_1p08V_125C   13 x 13  2 x 144      none                                 0.768, einvn_4 A to Z fall slew at      1
+                                                                                              77.5 ps and 24.547 fF
+sg13g2_stdcell   fast_1p32V_m40C   15 x 16  2 x 210      slews 0.19 and 1.28 ns               0.789, ebufn_2 TE_B to Z rise delay at  2
+                                                                                              938.1 ps and 15.884 fF
+===============  ================  =======  ===========  ===================================  ======================================  =====
+
+Sweep 1 ran on the committed libraries of commit 868fc1a, and the others on the libraries
+that the corner runs of this change wrote from each grid:
+
+1. Sweep 1 held 22874 of the 22880 centres of
+   both kits and put 28 past 0.8 of the bound, at five corners. The six misses were
+   sg13g2 einvn_4's and ebufn_2's enable rise delay at fast_1p32V_m40C between 120 and
+   300 ps (worst 1.222, 40.05 ps in the table against 42.66 ps direct at 189.7 ps and
+   17.083 fF), the grid cell of the study draw in design review R31, and
+   sky130_fd_sc_hd einvp_2's enable fall delay at ss_100C_1v60 between 4.1 and 5 ns
+   (worst 1.485, 23.71 against 26.68 ps at 4527.7 ps and 6.624 fF).
+2. Sweep 2 ran on the first refinement of five corners. tt_025C_1v80 and both sg13g2
+   corners held. At ss_100C_1v60 the added slews had left einvp_2's enable fall at
+   1.012 of the bound (4759.2 ps and 8.485 fF), and at ff_n40C_1v95 the added slew
+   1.4 ns had been of no use. The load axis was the one to split at both (design review
+   P13), so those slews were taken out again and loads added.
+3. Sweep 3 held ff_n40C_1v95, and at ss_100C_1v60 put einvn_4's A to Z rise slew at
+   0.991 of the bound (116.6 ps and 7.141 fF), a bend between the slews 80 and 170 ps
+   that second differences do not see. tt_025C_1v80 had needed the same slew.
+4. Sweep 4 held ss_100C_1v60 on a grid of 23 slews (0.049, 0.117 and 4.53 ns added) by
+   18 loads (five added in the first five intervals), worst 0.664 of the bound. signoff's
+   median against the kit's tables on that grid was 26.64%, past its 25% (design review
+   P15), because the added fast slews and light loads are where our ss_100C_1v60 tables
+   lie furthest below the kit's.
+5. Sweep 5 ran on a grid of 21 slews by 16 loads, which took only the points that cleared
+   the centres past the bound (4.53 ns, and loads in the third to fifth intervals). It
+   held every centre and put three past 0.8 of the bound: einvn_4's A to Z rise slew at
+   49.0 ps and 7.390 fF (0.899) and einvp_2's enable fall delay at 2615.3 ps and
+   4.021 fF (0.894) and at 3570.7 ps and 4.748 fF (0.828). The median was 24.81%.
+6. Sweep 6 held ss_100C_1v60 on the committed grid, which adds the slews 0.049 ns and
+   2.62 and 3.57 ns to that of sweep 5 (the last two had cleared einvp_2's two centres in
+   sweep 2), worst 0.795 of the bound. The median is 24.90%.
+
+The point that the study draw of R31 found (einvn_4's enable rise delay at
+fast_1p32V_m40C, 176.0 ps and 18.698 fF) is a fixed case of the between run in CI
+(``[[between_case]]`` in ``cells/sg13g2.toml``). On the refined grid it reads 45.59 ps in
+the table against 45.93 ps direct (0.147 of the bound) in the between run of the corner
+run of this change. The study draw had found 43.56 ps against 45.94 ps there.

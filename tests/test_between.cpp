@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <limits>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -395,4 +396,16 @@ TEST_CASE("the curvature along each axis gives its part of the error at a centre
     CHECK_FALSE(std::isnan(axis_errors(two, 0, 0, 0.2, 0.02).slew));
     CHECK_THROWS_WITH(axis_errors(table, 3, 0, 2.0, 0.02), ContainsSubstring("not inside"));
     CHECK_THROWS_AS(axis_errors(table, 0, 2, 0.2, 0.3), Error);
+}
+
+TEST_CASE("the axis with the larger part splits first, in either order and either sign", "[between][centres]") {
+    constexpr double nan = std::numeric_limits<double>::quiet_NaN();
+    CHECK(load_splits_first({-0.42 * ps, -5.54 * ps}));
+    CHECK_FALSE(load_splits_first({-5.54 * ps, -0.42 * ps}));
+    CHECK(load_splits_first({0.3 * ps, -0.9 * ps}));
+    CHECK_FALSE(load_splits_first({-0.9 * ps, 0.3 * ps}));
+    // equal parts keep the slew first, and an axis with no estimate gives way to the other
+    CHECK_FALSE(load_splits_first({1 * ps, 1 * ps}));
+    CHECK(load_splits_first({nan, 0.1 * ps}));
+    CHECK_FALSE(load_splits_first({0.1 * ps, nan}));
 }

@@ -113,6 +113,11 @@ AxisErrors axis_errors(const Table& table, std::size_t i, std::size_t j, double 
     return errors;
 }
 
+bool load_splits_first(const AxisErrors& parts) {
+    if (std::isnan(parts.slew)) return true;
+    return !std::isnan(parts.load) && std::abs(parts.load) > std::abs(parts.slew);
+}
+
 double bound_share(double table, double direct) {
     const double allowed = std::max(between_bound_pct / 100 * std::abs(direct), between_bound_s);
     return std::abs(table - direct) / allowed;
@@ -330,9 +335,10 @@ void print_centres(const BetweenResult& result, const KitConfig& config, const s
     std::cout << fmt::format("{:<26} {:>11} {:>8}  {}\n", "cell", "grid cells", "centres", "worst centre (share of the bound)");
     for (const auto& [cell, row] : worst) {
         const CellSpec spec = config.cell(cell, corner);
-        std::cout << fmt::format("{:<26} {:>11} {:>8}  {:.3f}, {} {} {} at {:.1f} ps and {:.3f} fF\n", cell,
-                                 (spec.slews.size() - 1) * (spec.loads.size() - 1), judged[cell], row->share,
-                                 row->arc, row->quantity, row->edge, row->slew * 1e12, row->load * 1e15);
+        const std::string share = row->problem.empty() ? fmt::format("{:.3f}", row->share) : "FAIL";
+        std::cout << fmt::format("{:<26} {:>11} {:>8}  {}, {} {} {} at {:.1f} ps and {:.3f} fF\n", cell,
+                                 (spec.slews.size() - 1) * (spec.loads.size() - 1), judged[cell], share, row->arc,
+                                 row->quantity, row->edge, row->slew * 1e12, row->load * 1e15);
     }
 
     const auto past = rows_past(result.rows, centre_mark);
@@ -350,12 +356,11 @@ void print_centres(const BetweenResult& result, const KitConfig& config, const s
             std::cout << fmt::format("    split {}, or {}\n", slews, loads);
             continue;
         }
-        // the axis whose curvature gives the larger part of the error goes first
-        const double slew_part = row.axes->slew * 1e12, load_part = row.axes->load * 1e12;
-        const bool by_load = std::isnan(slew_part) || (!std::isnan(load_part) && std::abs(load_part) > std::abs(slew_part));
+        const bool by_load = load_splits_first(*row.axes);
         std::cout << fmt::format("    split {}, or {} (curvature along the slews {:+.2f} ps, along the loads "
                                  "{:+.2f} ps)\n",
-                                 by_load ? loads : slews, by_load ? slews : loads, slew_part, load_part);
+                                 by_load ? loads : slews, by_load ? slews : loads, row.axes->slew * 1e12,
+                                 row.axes->load * 1e12);
     }
 }
 

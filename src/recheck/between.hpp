@@ -45,6 +45,9 @@ struct AxisErrors {
 };
 AxisErrors axis_errors(const Table& table, std::size_t i, std::size_t j, double slew, double load);
 
+// Whether the load axis gives the larger part, so that a load splits the grid cell first
+bool load_splits_first(const AxisErrors& parts);
+
 struct BetweenRow {
     std::string cell, arc, quantity, edge;
     std::string timing_type;
