@@ -291,6 +291,12 @@ that the corner runs of this change wrote from each grid:
    2.62 and 3.57 ns to that of sweep 5 (the last two had cleared einvp_2's two centres in
    sweep 2), worst 0.795 of the bound. The median is 24.90%.
 
+On the refined grids, ``make paths-reports`` at commit 773f01c puts the worst path errors
+at -6.70% (tt_025C_1v80), -8.93% (ss_100C_1v60) and -4.99% (ff_n40C_1v95) on
+sky130_fd_sc_hd, where the grids before gave -6.70%, -8.68% and -5.05% (``doc/paths.rst``).
+The sg13g2_stdcell figures did not move (-8.67%, -9.63% and -7.57% at the typical, slow
+and fast corners).
+
 The point that the study draw of R31 found (einvn_4's enable rise delay at
 fast_1p32V_m40C, 176.0 ps and 18.698 fF) is a fixed case of the between run in CI
 (``[[between_case]]`` in ``cells/sg13g2.toml``). On the refined grid it reads 45.59 ps in
