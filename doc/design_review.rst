@@ -1125,9 +1125,10 @@ and from ``make paths-reports`` at commit dc36b22.
 Every grid cell at its centre
 -----------------------------
 
-The same review gave R31 and found that no committed plot parsed as XML (*Design review of
-the architecture*, last section). Building the sweep added P13. The sweeps are numbered as
-in ``doc/kit_reference.rst`` ("Grids held at every cell centre").
+The same review gave R31 and found that no committed plot parsed as XML, which is P14 here
+(*Design review of the architecture*, last section). Building the sweep added P13 and P15.
+The sweeps are numbered as in ``doc/kit_reference.rst`` ("Grids held at every cell
+centre").
 
 .. list-table::
    :header-rows: 1
