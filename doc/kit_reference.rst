@@ -21,8 +21,8 @@ sg13g2_stdcell   slow_1p08V_125C   2366      5.2%     ebufn_2 3.6%, einvn_4 7.1%
 sg13g2_stdcell   fast_1p32V_m40C   3360      5.4%     ebufn_2 3.2%, einvn_4 8.6%
 ===============  ================  ========  =======  ==========================================
 
-The figures come from ``signoff run`` on the libraries of the corner runs of the grid-cell
-sweep, on the grids of the last section. The by-cell medians are computed from its
+The figures come from ``signoff run`` on the libraries of commit a8ffea3, written by the
+corner runs of the grid-cell sweep on the grids of the last section. The by-cell medians are computed from its
 ``build/signoff/KIT/models/reference.CORNER.csv``. Before the sweep refined them, the grids
 were 12 slews by 12 loads (tt_025C_1v80), 12 by 13 (ff_n40C_1v95) and 20 by 13
 (ss_100C_1v60) on sky130_fd_sc_hd, and 13 by 13 on sg13g2_stdcell except fast_1p32V_m40C

@@ -281,7 +281,7 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
                                        [&](const Cell& item) { return item.name == point.cell; });
         if (cell == library.cells.end()) {
             out.notes.push_back(fmt::format("{}: not in the library, so its fixed case at {:.1f} ps and {:.3f} fF "
-                                            "stands with the cell's pending row",
+                                            "was not run",
                                             point.cell, point.slew * 1e12, point.load * 1e15));
             continue;
         }
