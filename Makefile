@@ -11,11 +11,14 @@ CORNERS_sg13g2 := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
 # All six sessions, the longest first across both kits, because make starts them in this order
 SESSIONS := sky130hd@ss_100C_1v60 sky130hd@ff_n40C_1v95 sky130hd@tt_025C_1v80 \
             sg13g2@fast_1p32V_m40C sg13g2@typ_1p20V_25C sg13g2@slow_1p08V_125C
+# The CI sample: the typical corner of every configuration, the libraries that signoff's [[rebuilt]] names
+SAMPLE := $(foreach kit,$(KITS),$(kit)@$(CORNER_$(kit)))
 JOBS ?= $(shell nproc)
 BUILD := build
 UXTRI := $(BUILD)/uxtri
 
-.PHONY: all setup build characterise between centres study reports paths-reports install-liberty unit signoff recheck pending check check-kit clean
+.PHONY: all setup build characterise between centres study libraries install-libraries unit signoff recheck \
+        provenance pending check check-kit clean
 
 all: build
 
@@ -40,18 +43,17 @@ centres: build
 study: build
 	$(UXTRI) study --kit $(KIT) --corner $(CORNER) --out $(BUILD)/reports
 
-# The committed reports of every corner characterised, from a clean tree so that each names its commit alone
-reports: build
-	$(UXTRI) study --kit $(KIT) --out reports
+# Every configuration and corner with its between run, study and timed paths, into build/;
+# install-libraries copies the libraries and reports to where they are committed.
+libraries: build
+	$(MAKE) -k -j $(JOBS) --output-sync=line $(addprefix .library-,$(SESSIONS))
 
-# The committed timed-path reports of every corner, from a clean tree; signoff runs the paths bench
-paths-reports: build
-	signoff sim signoff/$(KIT).toml paths
-	cp $(BUILD)/signoff/$(KIT).sim.paths/spec/paths/*/paths_$(KIT)_*.md reports/
-
-install-liberty:
-	mkdir -p liberty/$(KIT)
-	cp $(BUILD)/liberty/$(KIT)/$(KIT)__$(CORNER).lib liberty/$(KIT)/
+install-libraries:
+	$(foreach kit,$(KITS),mkdir -p liberty/$(kit) && cp $(BUILD)/liberty/$(kit)/$(kit)__*.lib liberty/$(kit)/;)
+	mkdir -p reports/plots
+	cp $(BUILD)/reports/study_*.md $(BUILD)/reports/paths_*.md reports/
+	cp $(BUILD)/reports/plots/* reports/plots/
+	$(UXTRI) provenance
 
 unit: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
@@ -61,6 +63,9 @@ signoff:
 
 recheck: build
 	$(UXTRI) recheck --kit $(KIT) -j $(JOBS)
+
+provenance: build
+	$(UXTRI) provenance
 
 pending: build
 	$(UXTRI) pending signoff/pending
@@ -72,23 +77,31 @@ check-kit: unit
 	$(UXTRI) recheck --kit $(KIT) -j $(JOBS)
 	$(UXTRI) pending signoff/pending
 
-# Every kit and corner: each session with its study and between-points run on a core of its own,
-# as many at once as there are cores, and each kit's signoff and recheck once its own sessions
-# are done.
+# The CI sample: each typical session with its between run and study on a core of its own, each
+# kit's signoff and recheck once its own session is done, then the digest of every committed
+# library and report.
 check: unit
-	$(MAKE) -k -j $(JOBS) --output-sync=target $(addprefix .session-,$(SESSIONS)) $(addprefix .recheck-,$(KITS))
+	$(MAKE) -k -j $(JOBS) --output-sync=line $(addprefix .session-,$(SAMPLE)) $(addprefix .recheck-,$(KITS))
+	$(UXTRI) provenance
 	$(UXTRI) pending signoff/pending
 
-.signoff-sky130hd: $(addprefix .session-sky130hd@,$(CORNERS_sky130hd))
-.signoff-sg13g2: $(addprefix .session-sg13g2@,$(CORNERS_sg13g2))
+.signoff-sky130hd: .session-sky130hd@$(CORNER_sky130hd)
+.signoff-sg13g2: .session-sg13g2@$(CORNER_sg13g2)
 .signoff-%:
 	signoff run signoff/$*.toml
 
-# .session-KIT@CORNER
+# .session-KIT@CORNER. A failed between run still leaves its verdict, which the study reports and fails on.
 .session-%:
 	$(UXTRI) characterise --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
+	-$(UXTRI) between --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
 	$(UXTRI) study --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out $(BUILD)/reports
-	$(UXTRI) between --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
+
+# .library-KIT@CORNER: a session and the timed paths of its library
+.library-%: .session-%
+	$(UXTRI) paths --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --kit-models \
+	    --lib $(BUILD)/liberty/$(firstword $(subst @, ,$*))/$(firstword $(subst @, ,$*))__$(lastword $(subst @, ,$*)).lib \
+	    --run $(BUILD)/paths/$(firstword $(subst @, ,$*))/$(lastword $(subst @, ,$*)) \
+	    --report $(BUILD)/reports/paths_$(firstword $(subst @, ,$*))_$(lastword $(subst @, ,$*)).md
 
 .recheck-%: .signoff-%
 	$(UXTRI) recheck --kit $* -j 1

@@ -7,8 +7,9 @@
 #include "error.hpp"
 #include "paths/mapping.hpp"
 #include "paths/paths.hpp"
+#include "provenance/provenance.hpp"
 #include "recheck/between.hpp"
-#include "recheck/pending.hpp"
+#include "util/pending.hpp"
 #include "recheck/recheck.hpp"
 #include "study/study.hpp"
 
@@ -88,6 +89,14 @@ int main(int argc, char** argv) {
     map->add_option("--root", map_options.root, "project root, where synth/ lies");
     map->add_flag("--every-corner", map_options.every_corner, "map onto the library of every corner of the kit");
 
+    uxtri::ProvenanceOptions provenance_options;
+    auto* provenance = app.add_subcommand(
+        "provenance", "hold every committed library and study report to the digest of today's inputs");
+    provenance->add_option("--kit", provenance_options.kits, "kit (repeatable; default every cells/KIT.toml)");
+    provenance->add_option("--root", provenance_options.root, "project root");
+    provenance->add_option("--pending", provenance_options.pending, "pending list, under the root");
+    provenance->add_flag("--list", provenance_options.list, "print the files of each corner's digest, sorted");
+
     std::string pending_path;
     auto* pending = app.add_subcommand("pending", "print the pending list; fail when an accuracy gate stands on it");
     pending->add_option("file", pending_path, "pending list")->required();
@@ -104,6 +113,7 @@ int main(int argc, char** argv) {
         if (*study) return uxtri::study(study_options);
         if (*paths) return uxtri::paths(paths_options);
         if (*map) return uxtri::map_design(map_options);
+        if (*provenance) return uxtri::provenance(provenance_options);
         if (*pending) {
             std::ifstream in(pending_path);
             if (!in) throw uxtri::Error(pending_path + " is missing");

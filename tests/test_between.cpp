@@ -10,6 +10,7 @@
 #include "liberty/lookup.hpp"
 #include "liberty/writer.hpp"
 #include "recheck/between.hpp"
+#include "study/between_verdict.hpp"
 #include "util/text.hpp"
 
 #include "session_bench.hpp"
@@ -408,4 +409,73 @@ TEST_CASE("the axis with the larger part splits first, in either order and eithe
     CHECK_FALSE(load_splits_first({1 * ps, 1 * ps}));
     CHECK(load_splits_first({nan, 0.1 * ps}));
     CHECK_FALSE(load_splits_first({0.1 * ps, nan}));
+}
+
+TEST_CASE("a between verdict reads back, and a garbled or disagreeing one fails", "[between]") {
+    BetweenVerdict verdict;
+    verdict.library = "build/liberty/sky130hd/sky130hd__tt_025C_1v80.lib";
+    verdict.library_sha256 = std::string(64, 'e');
+    verdict.points = 136;
+    verdict.passed = 136;
+    verdict.worst_share = 0.612;
+    verdict.worst = "sky130_fd_sc_hd__einvn_4's data arc, rise delay at 1310.3 ps and 7.633 fF";
+    const std::string text = write_between_verdict(verdict);
+    const BetweenVerdict back = parse_between_verdict(text, "verdict.txt");
+    CHECK(back.pass());
+    CHECK(back.points == 136);
+    CHECK(back.worst_share == Approx(0.612));
+    CHECK(back.worst == verdict.worst);
+    CHECK_THAT(text, ContainsSubstring("verdict = pass\n"));
+
+    // one point short, one refusal, a failed run
+    BetweenVerdict short_one = verdict;
+    short_one.passed = 135;
+    CHECK_FALSE(parse_between_verdict(write_between_verdict(short_one), "v").pass());
+    BetweenVerdict refused = verdict;
+    refused.refusals = 1;
+    CHECK_FALSE(refused.pass());
+    BetweenVerdict failed;
+    failed.library_sha256 = "none";
+    failed.error = "library build/liberty/x.lib is missing";
+    CHECK_FALSE(parse_between_verdict(write_between_verdict(failed), "v").pass());
+    CHECK_FALSE(BetweenVerdict{}.pass());
+
+    const auto edited = [&](const std::string& from, const std::string& to) {
+        std::string copy = text;
+        const auto at = copy.find(from);
+        REQUIRE(at != std::string::npos);
+        return copy.replace(at, from.size(), to);
+    };
+    CHECK_THROWS_WITH(parse_between_verdict(edited("verdict = pass", "verdict = fail"), "v.txt"),
+                      ContainsSubstring("disagrees with its figures"));
+    CHECK_THROWS_WITH(parse_between_verdict(edited("passed = 136", "passed = 13x"), "v.txt"),
+                      ContainsSubstring("v.txt: passed = '13x' is not a count"));
+    CHECK_THROWS_WITH(parse_between_verdict(edited("passed = 136", "passed = 137"), "v.txt"),
+                      ContainsSubstring("137 passed of 136"));
+    CHECK_THROWS_WITH(parse_between_verdict(edited("points = 136\n", ""), "v.txt"), ContainsSubstring("no 'points'"));
+    CHECK_THROWS_WITH(parse_between_verdict(edited("points = 136", "points 136"), "v.txt"),
+                      ContainsSubstring("not a 'key = value' line"));
+    CHECK_THROWS_WITH(parse_between_verdict(text + "colour = red\n", "v.txt"), ContainsSubstring("unknown key 'colour'"));
+    CHECK_THROWS_WITH(parse_between_verdict(edited(std::string(64, 'e'), "none"), "v.txt"),
+                      ContainsSubstring("is not a SHA-256"));
+    CHECK_THROWS_WITH(parse_between_verdict("", "v.txt"), ContainsSubstring("no 'library' line"));
+}
+
+TEST_CASE("a between row in words names its figures and its share", "[between]") {
+    BetweenRow row;
+    row.cell = "sg13g2_einvn_4";
+    row.arc = "enable arc";
+    row.quantity = "delay";
+    row.edge = "rise";
+    row.slew = 176.0e-12;
+    row.load = 18.698e-15;
+    row.table = 45.59e-12;
+    row.direct = 45.93e-12;
+    row.share = bound_share(row.table, row.direct);
+    row.fixed_case = true;
+    // 0.34 ps against 2.2965 ps (5% of 45.93 ps)
+    CHECK(row.share == Approx(0.34 / 2.2965).epsilon(1e-3));
+    CHECK(describe_between_row(row) ==
+          "sg13g2_einvn_4's enable arc, rise delay at 176.0 ps and 18.698 fF (fixed case): 45.59 ps in the table "
+          "against 45.93 ps direct (-0.34 ps, -0.74%, 0.148 of the bound)");
 }

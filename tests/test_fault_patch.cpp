@@ -58,7 +58,8 @@ public:
         REQUIRE(mkdtemp(pattern.data()) != nullptr);
         path = pattern;
 
-        fs::copy(root / "decks", path / "decks", fs::copy_options::recursive);
+        // the session takes the digest of its sources too
+        for (const char* folder : {"decks", "src"}) fs::copy(root / folder, path / folder, fs::copy_options::recursive);
         fs::create_directories(path / "signoff");
         for (const auto& entry : fs::directory_iterator(root / "signoff")) {
             const std::string name = entry.path().filename().string();

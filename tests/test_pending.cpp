@@ -7,7 +7,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "error.hpp"
-#include "recheck/pending.hpp"
+#include "util/pending.hpp"
 #include "support.hpp"
 
 using namespace uxtri;

@@ -14,6 +14,7 @@
 
 #include "error.hpp"
 #include "util/text.hpp"
+#include "kit/inputs.hpp"
 #include "kit/kit_config.hpp"
 #include "kit/kit_range.hpp"
 #include "characterise/assemble.hpp"
@@ -152,6 +153,9 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
                                           family_named(spec.family).output_pin),
                           corner_name);
 
+    // taken before the session, so a file changed while it runs cannot pass for what made it
+    const std::string digest = inputs_digest(options.root, config, corner_name);
+
     const auto folder = options.build / "runs" / config.kit / corner_name;
     const bool study = options.arcs == ArcSet::all;
     const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
@@ -164,6 +168,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     Library library;
     library.name = fmt::format("{}__{}", config.kit, corner_name);
     library.generator = fmt::format("uxtri characterise --kit {} --corner {}", config.kit, corner_name);
+    library.inputs_digest = digest;
     library.corner = corner_name;
     library.nom_voltage = setup.corner.vdd;
     library.nom_temperature = setup.corner.temp;

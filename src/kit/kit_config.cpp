@@ -582,7 +582,10 @@ KitConfig load_kit_config(const std::filesystem::path& root, const std::string& 
     std::string limits_source = limits_path.string();
     Limits limits = read_limits(parse_toml(read_text(limits_path), limits_source), limits_source);
 
-    return build(cells, source, limits, limits_source);
+    KitConfig config = build(cells, source, limits, limits_source);
+    config.cells_file = relative;
+    config.limits_file = Reader(cells, source).text("limits");
+    return config;
 }
 
 }  // namespace uxtri

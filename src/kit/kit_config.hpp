@@ -76,6 +76,8 @@ struct BetweenCase {
 
 struct KitConfig {
     std::string kit;                          // sky130hd
+    std::filesystem::path cells_file;         // cells/sky130hd.toml, under the project root
+    std::filesystem::path limits_file;        // signoff/sky130hd.limits.toml, under the project root
     std::filesystem::path liberty_pattern;    // "{corner}" stands for the corner name
     std::filesystem::path netlist;
     std::filesystem::path lef;

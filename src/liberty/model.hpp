@@ -65,6 +65,7 @@ struct Cell {
 struct Library {
     std::string name;              // sky130hd__tt_025C_1v80
     std::string generator;         // the command line that made it, for the first line
+    std::string inputs_digest;     // sha256:..., for the second line; none when empty
     std::string corner;            // operating_conditions name
     double nom_voltage = 0, nom_temperature = 0, nom_process = 1;
     std::vector<std::pair<std::string, double>> voltage_map;

@@ -18,6 +18,8 @@
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
+#include "study/between_verdict.hpp"
+#include "util/digest.hpp"
 
 namespace uxtri {
 
@@ -364,7 +366,46 @@ void print_centres(const BetweenResult& result, const KitConfig& config, const s
     }
 }
 
+BetweenVerdict verdict_of(const std::optional<BetweenResult>& result, const std::string& error,
+                          const std::filesystem::path& library) {
+    BetweenVerdict verdict;
+    verdict.library = library.string();
+    verdict.library_sha256 = std::filesystem::exists(library) ? file_sha256(library) : "none";
+    if (!result) {
+        verdict.error = error.empty() ? "the run gave no result" : error;
+        for (char& c : verdict.error)
+            if (c == '\n') c = ' ';
+        if (verdict.library_sha256 == "none") verdict.error += " (library unread)";
+        return verdict;
+    }
+    verdict.points = result->points;
+    verdict.passed = result->passed();
+    verdict.refusals = result->refusals.size();
+    const auto ranked = rows_past(result->rows, -std::numeric_limits<double>::infinity());
+    if (!ranked.empty()) {
+        const BetweenRow& row = ranked.front();
+        verdict.worst_share = row.problem.empty() ? row.share : std::numeric_limits<double>::infinity();
+        verdict.worst = describe_between_row(row);
+    }
+    return verdict;
+}
+
+void write_verdict(const BetweenVerdict& verdict, const std::filesystem::path& path) {
+    std::filesystem::create_directories(path.parent_path());
+    write_file_atomic(path, write_between_verdict(verdict));
+}
+
 }  // namespace
+
+std::string describe_between_row(const BetweenRow& row) {
+    if (!row.problem.empty()) return fmt::format("{}: {}", row.cell, row.problem);
+    const double error = row.table - row.direct;
+    return fmt::format("{}'s {}, {} {} at {:.1f} ps and {:.3f} fF{}: {:.2f} ps in the table against {:.2f} ps direct "
+                       "({:+.2f} ps, {:+.2f}%, {:.3f} of the bound)",
+                       row.cell, row.arc, row.edge, row.quantity, row.slew * 1e12, row.load * 1e15,
+                       row.fixed_case ? " (fixed case)" : "", row.table * 1e12, row.direct * 1e12, error * 1e12,
+                       100 * error / std::abs(row.direct), row.share);
+}
 
 int between(const BetweenOptions& options) {
     const KitConfig config = load_kit_config(options.root, options.kit);
@@ -382,6 +423,10 @@ int between(const BetweenOptions& options) {
                                     lib_dir.string()));
     }
     for (const auto& corner : corners) config.corner(corner);
+
+    // a verdict left from an earlier run must not stand for this one
+    if (!options.every_cell)
+        for (const auto& corner : corners) std::filesystem::remove(between_verdict_path(options.build, config.kit, corner));
 
     std::vector<std::optional<BetweenResult>> results(corners.size());
     std::vector<std::string> errors(corners.size());
@@ -405,6 +450,9 @@ int between(const BetweenOptions& options) {
     for (std::size_t k = 0; k < corners.size(); ++k) {
         std::cout << fmt::format("{} {}, library {}{}\n", config.kit, corners[k], library_of(corners[k]).string(),
                                  options.every_cell ? ", the centre of every grid cell" : "");
+        if (!options.every_cell)
+            write_verdict(verdict_of(results[k], errors[k], library_of(corners[k])),
+                          between_verdict_path(options.build, config.kit, corners[k]));
         if (!results[k]) {
             std::cout << fmt::format("FAIL: {}\n", errors[k]);
             whole = false;

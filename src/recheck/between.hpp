@@ -71,6 +71,9 @@ std::vector<BetweenRow> compare_tables(const Cell& direct, const Cell& written, 
 // keep the order of cell, arc, quantity, edge, slew and load.
 std::vector<BetweenRow> rows_past(const std::vector<BetweenRow>& rows, double mark);
 
+// One row in words, for the study report
+std::string describe_between_row(const BetweenRow& row);
+
 struct BetweenResult {
     std::vector<BetweenRow> rows;
     std::vector<std::string> refusals;

@@ -9,7 +9,7 @@
 
 #include "characterise/assemble.hpp"
 #include "liberty/model.hpp"
-#include "recheck/pending.hpp"
+#include "util/pending.hpp"
 
 namespace uxtri {
 

@@ -5,9 +5,12 @@
 #include <string>
 #include <vector>
 
+#include <optional>
+
 #include "liberty/model.hpp"
-#include "recheck/pending.hpp"
+#include "util/pending.hpp"
 #include "study/baseline.hpp"
+#include "study/between_verdict.hpp"
 #include "study/method_fits.hpp"
 #include "study/playback.hpp"
 #include "study/statistics.hpp"
@@ -61,7 +64,15 @@ struct StudyResult {
     std::vector<DeviceCheck> checks;
     std::vector<PlaybackItem> playback;    // filled by play_back
     std::vector<std::string> listed;       // misses that stand in signoff/pending, which fail nothing
+    std::string inputs_digest;             // of the session's library
+    std::optional<BetweenVerdict> between;  // of the same library; none fails the report's gate
+
+    bool passed() const { return failures.empty() && between && between->pass(); }
 };
+
+// Section headings of the two gates in the report, each followed by a "Verdict: **pass**" line
+constexpr const char* baseline_heading = "## Baseline: the written tables at the study points";
+constexpr const char* between_heading = "## Between grid points";
 
 // The baseline rows against the written library, each method's fits and errors, the checks of
 // the device runs and the playback items. Cells the session refused, or that the library lacks,
@@ -97,8 +108,11 @@ struct StudyOptions {
     std::filesystem::path pending = "signoff/pending";
 };
 
-// Prints each method's summary and the baseline verdict and writes OUT/study_KIT_CORNER.md.
-// Returns 0 when every study point of every corner lies within the baseline bound.
+// Prints each method's summary and the baseline verdict and writes OUT/study_KIT_CORNER.md with
+// the between run's verdict (BUILD/between/KIT/CORNER/verdict.txt). Throws Error when the
+// library names other inputs than today's, or when the verdict is missing or belongs to another
+// library. Returns 0 when every study point of every corner lies within the baseline bound and
+// every between run passed.
 int study(const StudyOptions& options);
 
 // The commit of the tree under root, with " plus uncommitted changes" when it is not clean.

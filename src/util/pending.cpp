@@ -1,4 +1,4 @@
-#include "recheck/pending.hpp"
+#include "util/pending.hpp"
 
 #include <sstream>
 

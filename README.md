@@ -11,13 +11,18 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | what | command |
 |---|---|
 | the main job: characterise the default kit and corner | `make characterise` |
-| the tests: unit tests, then for every kit and corner the rebuilt sample with its study and the between-points run, then signoff and the recheck stand-in per kit, then the pending list | `make check` |
+| the tests: unit tests, then the CI sample (the typical corner of every kit, characterised afresh with its between-points run and study), signoff and the recheck stand-in per kit, the provenance of every committed library and report, then the pending list | `make check` |
 | one kit or corner alone: characterise it, study it, or run the whole check of a kit | `make characterise KIT=sg13g2 CORNER=slow_1p08V_125C`, `make study KIT=sg13g2`, `make check-kit KIT=sg13g2` |
-| the committed study reports, from a clean tree after `make characterise` | `make reports KIT=sg13g2` |
-| the committed timed-path reports of every corner, from a clean tree | `make paths-reports KIT=sg13g2` |
+| every kit and corner, with its between-points run, study and timed paths, into `build/`, from a clean tree | `make libraries` |
+| copy those libraries and reports to where they are committed, and check their provenance | `make install-libraries` |
+| the files that each corner's inputs digest covers | `build/uxtri provenance --list` |
 | one corner's timed paths or mapping alone, outside signoff | `build/uxtri paths --kit sg13g2 --corner typ_1p20V_25C --kit-models`, `build/uxtri map --kit sg13g2 --corner typ_1p20V_25C` |
 
-The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and each kit's signoff and recheck as soon as that kit's three sessions have ended. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`. A session of `make check` or `make libraries` runs the characterisation, then the between-points run, then the study, which writes the between run's verdict into its report. `make check` runs only the typical sessions, as make jobs of one core each, and each kit's signoff and recheck as soon as that kit's session has ended. `make libraries` runs all six sessions, the slowest first, as many at once as the machine has cores (`JOBS`), each followed by the timed paths of its library. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+
+### Libraries that CI does not rebuild
+
+CI characterises the typical corner of each kit afresh, and signoff's `[[rebuilt]]` compares that library with the committed one. The other corners are rebuilt by `make libraries` whenever their inputs change, and committed with their reports. Every library and study report names, in its first lines, the SHA-256 digest of the inputs that made it: the deck templates (`decks/`), the kit's cells file, its locked limits, the sources under `src/kit`, `src/deck`, `src/spice`, `src/characterise`, `src/liberty`, `src/methods`, `src/study` and `src/util` with `src/error.hpp`, the ngspice version, and the corner's kit Liberty, the kit netlist and the kit LEF. Sessions are deterministic, so equal inputs give an equal library. `build/uxtri provenance` (run by `make check`) recomputes each corner's digest and fails, naming each file, when a committed library or study report names another digest, when a study report records a failed baseline or between-points gate, or when a configured corner lacks either file without a `KIT:liberty:CORNER/present` row in `signoff/pending`. After a change to any of those inputs, commit it, run `make libraries` on the clean tree, then `make install-libraries`, and commit the libraries and reports. The device model files are not in the digest, because they include further files by section; a new PDK install calls for `make libraries` by hand.
 
 Each cell has a grid per corner in `cells/KIT.toml`. `build/uxtri characterise` refuses a grid that reaches past the range of that corner's kit tables for either output edge, before any simulation, and a `drive_kohm` (the resistance that sizes the transient windows) more than 10% from the session's own figure, the slower data edge's delay against load over ln 2 at the top loads.
 
@@ -33,11 +38,11 @@ Every input pin carries three capacitances. `capacitance` is the charge over a s
 
 signoff also holds `rise_capacitance` and `fall_capacitance` to its own charge over the whole swing within a factor of 1.35, though they are the charge up to the far slew threshold by design. Where they fall outside (sg13g2_ebufn_2's A, whose inner inverter takes its Miller charge after the pin passes 80%), the item stands under a `tool:` row, and `build/uxtri recheck` runs the buffer check of that pin again with the committed values, both edges in both side states, and holds the side state whose pin is slower to 5% or 2 ps.
 
-`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, or when gnuplot cannot draw a plot. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
+`build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, when gnuplot cannot draw a plot, when the library names another inputs digest than today's, or when the between-points run's verdict is missing, belongs to another library or is a fail. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
 
 Two more benches run in each signoff configuration, on the committed libraries. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists. It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map --every-corner` maps `synth/bus.v` onto the library of every corner with Yosys (`synth/map.ys`) and reads each result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
 
-`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and the fixed cases of `cells/KIT.toml` (`[[between_case]]`, points where a table once missed), each alone in a one-point session. It fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps.
+`build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and the fixed cases of `cells/KIT.toml` (`[[between_case]]`, points where a table once missed), each alone in a one-point session. It fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps, and leaves its verdict with the library's SHA-256 in `build/between/KIT/CORNER/verdict.txt`, which the study writes into its report.
 
 Before a grid is committed, every grid cell is held at its centre, outside CI: `make centres KIT=sg13g2` (`build/uxtri between --every-cell`, `-j` corners at once) simulates the geometric mean of neighbouring slews and of neighbouring loads of every grid cell, cell, arc and edge, one session per corner. It prints each centre past 0.8 of the bound with the slew and the load that would split its grid cell, the axis whose curvature gives the larger part of the error first (estimated from second differences of the written table around that cell, since OpenSTA interpolates linearly in each index), writes every centre to `build/centres/KIT/CORNER/centres.txt`, and fails when a centre lies past the bound. A grid gains points where the sweep asks, and `doc/kit_reference.rst` names the sweep that holds each committed grid.
 
@@ -45,7 +50,7 @@ Before a grid is committed, every grid cell is held at its centre, outside CI: `
 
 | folder | contents |
 |---|---|
-| `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, waveforms, checks), `characterise` (the flow, the assembly of each kind's results, the pin charges and their check), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run, pending list) |
+| `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, waveforms, checks), `characterise` (the flow, the assembly of each kind's results, the pin charges and their check), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run), `provenance` (committed files against today's inputs digest), `util` (text, SHA-256, the pending list) |
 | `decks/` | SPICE templates of the session, the per-cell fixture, the input pin charge runs and their check, the device sweeps and charge runs, the methods' playback and the held-start check |
 | `reports/` | the study reports, one per kit and corner, and their histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
