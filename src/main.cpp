@@ -1,5 +1,6 @@
 #include <iostream>
 #include <thread>
+#include <unistd.h>
 
 #include <CLI/CLI.hpp>
 
@@ -30,6 +31,12 @@ int main(int argc, char** argv) {
     characterise->add_option("-j,--jobs", options.jobs, "parallel ngspice sessions");
     characterise->add_option("--build", options.build, "build folder");
     characterise->add_option("--root", options.root, "project root, where cells/, decks/ and signoff/ lie");
+    std::string progress = "auto";
+    const auto progress_modes = CLI::IsMember({"auto", "lines", "none"});
+    characterise
+        ->add_option("--progress", progress,
+                     "auto (an updating line on a terminal, else lines), lines (one a tenth of the steps) or none")
+        ->check(progress_modes);
 
     uxtri::RecheckOptions recheck_options;
     recheck_options.jobs = options.jobs;
@@ -54,6 +61,7 @@ int main(int argc, char** argv) {
     between->add_option("-j,--jobs", between_options.jobs, "parallel ngspice sessions");
     between->add_option("--build", between_options.build, "build folder");
     between->add_option("--root", between_options.root, "project root, where cells/, decks/ and signoff/ lie");
+    between->add_option("--progress", progress, "auto, lines or none, as for characterise")->check(progress_modes);
 
     uxtri::StudyOptions study_options;
     auto* study = app.add_subcommand(
@@ -95,12 +103,17 @@ int main(int argc, char** argv) {
     CLI11_PARSE(app, argc, argv);
 
     try {
+        const auto mode = uxtri::progress_mode(progress, isatty(STDOUT_FILENO) != 0);
         if (*characterise) {
             options.arcs = uxtri::parse_arc_set(arcs);
+            options.progress = mode;
             return uxtri::characterise(options);
         }
         if (*recheck) return uxtri::recheck(recheck_options);
-        if (*between) return uxtri::between(between_options);
+        if (*between) {
+            between_options.progress = mode;
+            return uxtri::between(between_options);
+        }
         if (*study) return uxtri::study(study_options);
         if (*paths) return uxtri::paths(paths_options);
         if (*map) return uxtri::map_design(map_options);

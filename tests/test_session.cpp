@@ -1,4 +1,5 @@
 #include <filesystem>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -352,13 +353,31 @@ TEST_CASE("the device sweeps copy each stack with one gate swept and the other h
     CHECK_THAT(sweep, ContainsSubstring("X8_c1pue c1pue_z 0 c1pue_m uxtri_vp pfet l=150000u w=1e+06u\n"));
     CHECK_THAT(sweep, ContainsSubstring("X9_c1pue c1pue_m uxtri_gp uxtri_vp uxtri_vp pfet l=150000u w=1e+06u\n"));
 
-    CHECK_THAT(plan.deck, ContainsSubstring("source device_sweep.sp\ndc vsw 0 1.8 0.045\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("source device_sweep.sp\necho uxtri step "));
+    CHECK_THAT(plan.deck, ContainsSubstring("\ndc vsw 0 1.8 0.045\n"));
     CHECK_THAT(plan.deck, ContainsSubstring("let c1_sweep_puenable_i_s40_l0 = abs(i(vc1pue)[40])\n"));
     CHECK(has(plan.required[0], table_key(0, "sweep", "gate", "v", sweep_points - 1, 0)));
     CHECK(has(plan.required[1], table_key(1, "sweep", "pddata", "i", 0, 0)));
     // the sweeps and charge runs come last, because sourcing them changes the circuit
     CHECK(plan.deck.find("source device_sweep.sp") > plan.deck.rfind("study point"));
     CHECK(plan.deck.find("source device_sweep.sp") < plan.deck.find("charge runs of the output stacks"));
+}
+
+TEST_CASE("every analysis of a session follows a step marker of its own, numbered in order", "[session][study]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    std::istringstream deck(plan.deck);
+    int analyses = 0, marker = 0, markers = 0;
+    for (std::string line; std::getline(deck, line);) {
+        if (const auto ordinal = parse_step_marker(line.substr(line.find(' ') + 1))) {
+            marker = *ordinal;
+            ++markers;
+        }
+        const std::string word = line.substr(0, line.find(' '));
+        if (word == "tran" || word == "ac" || word == "op" || word == "dc") CHECK(marker == ++analyses);
+    }
+    CHECK(analyses > 50);
+    CHECK(plan.steps == analyses);
+    CHECK(markers == analyses);
 }
 
 TEST_CASE("the charge runs give each stack copy its own gate and Z-end sources", "[session][study]") {

@@ -4,7 +4,6 @@
 #include <atomic>
 #include <fstream>
 #include <iostream>
-#include <mutex>
 #include <optional>
 #include <set>
 #include <sstream>
@@ -28,14 +27,14 @@ namespace uxtri {
 
 namespace {
 
-std::mutex print_mutex;
-
-void say(const std::string& text) {
-    std::lock_guard<std::mutex> lock(print_mutex);
-    std::cout << text << std::flush;
-}
+void say(const std::string& text) { console().say(text); }
 
 }  // namespace
+
+ProgressBoard& console() {
+    static ProgressBoard board(std::cout, ProgressMode::none);
+    return board;
+}
 
 SessionRun prepare_session(const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
                            ArcSet arcs, bool gate_checks, bool study) {
@@ -66,19 +65,37 @@ SessionRun prepare_session(const KitConfig& config, const std::string& corner_na
 
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks, bool study) {
+                       ArcSet arcs, bool gate_checks, bool study, const std::string& label) {
     SessionRun run = prepare_session(config, corner_name, cells, arcs, gate_checks, study);
     const SessionSetup& setup = run.setup;
     const SessionPlan plan = build_session(root, setup);
     // an earlier session's waveforms must not stand in for a missing one
     for (const auto& edge : plan.charges) std::filesystem::remove(folder / edge.file);
-    say(fmt::format("{} {}: ngspice session in {}\n", config.kit, corner_name, folder.string()));
-    const RunOutcome outcome = run_ngspice(folder, plan.deck, config.spiceinit, plan.files);
+    const std::string name = label.empty() ? fmt::format("{} {}", config.kit, corner_name) : label;
+    say(fmt::format("{}: ngspice session of {} steps in {}\n", name, plan.steps, folder.string()));
+
+    using Clock = ProgressBoard::Clock;
+    const int handle = console().open(name, plan.steps, Clock::now());
+    RunOutcome outcome;
+    try {
+        outcome = run_ngspice(folder, plan.deck, config.spiceinit, plan.files,
+                              [&](int ordinal) { console().step(handle, ordinal, Clock::now()); });
+    } catch (...) {
+        console().close(handle, false, Clock::now());
+        throw;
+    }
+    console().close(handle, outcome.exit_code == 0, Clock::now());
 
     const LogReport log = scan_log(outcome.log);
-    if (outcome.exit_code != 0)
-        throw Error(fmt::format("{} {}: ngspice exited with {} (run folder {})\n{}", config.kit, corner_name,
-                                outcome.exit_code, folder.string(), log_excerpt(outcome.log, "rror")));
+    if (outcome.exit_code != 0) {
+        std::string stopped;
+        if (outcome.last_step == 0)
+            stopped = fmt::format(" before the first of {} steps", plan.steps);
+        else if (outcome.last_step < plan.steps)
+            stopped = fmt::format(" at step {} of {}", outcome.last_step, plan.steps);
+        throw Error(fmt::format("{} {}: ngspice exited with {}{} (run folder {})\n{}", config.kit, corner_name,
+                                outcome.exit_code, stopped, folder.string(), log_excerpt(outcome.log, "rror")));
+    }
     if (!log.other_errors.empty())
         throw Error(fmt::format("{} {}: ngspice reported an error no measurement explains (run folder {})\n{}",
                                 config.kit, corner_name, folder.string(),
@@ -277,6 +294,7 @@ ArcSet parse_arc_set(const std::string& name) {
 }
 
 int characterise(const CharacteriseOptions& options) {
+    console().set_mode(options.progress, terminal_width());
     const KitConfig config = load_kit_config(options.root, options.kit);
     std::vector<std::string> corners = options.corners;
     if (corners.empty())

@@ -8,6 +8,7 @@
 
 #include "deck/session.hpp"
 #include "kit/kit_config.hpp"
+#include "spice/progress.hpp"
 #include "spice/results.hpp"
 
 namespace uxtri {
@@ -20,6 +21,7 @@ struct CharacteriseOptions {
     std::vector<std::string> cells;      // empty: every cell of the kit
     ArcSet arcs = ArcSet::all;
     int jobs = 1;
+    ProgressMode progress = ProgressMode::none;
 };
 
 // One ngspice session and what it measured.
@@ -36,10 +38,15 @@ SessionRun prepare_session(const KitConfig& config, const std::string& corner, c
                            ArcSet arcs, bool gate_checks = true, bool study = false);
 
 // Runs the cells (with the grids given) at one corner in folder, with the study's points and
-// device sweeps when study is set. Throws Error when the session itself fails.
+// device sweeps when study is set. Throws Error when the session itself fails. Its messages and
+// progress are named by label, "KIT CORNER" when empty.
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks = true, bool study = false);
+                       ArcSet arcs, bool gate_checks = true, bool study = false, const std::string& label = "");
+
+// Messages and session progress of characterise and between, on standard output. It prints no
+// progress until its mode is set.
+ProgressBoard& console();
 
 // Reads the run folder of a finished session of run.setup: its results, the cells whose
 // measurements are missing or failed in the log, and the pin charges. A results line that does

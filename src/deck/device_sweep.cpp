@@ -109,6 +109,7 @@ void device_sweep(Session& session, const std::filesystem::path& root) {
 
     steps.begin("device sweeps of the output stacks, |Vds| = VDD");
     steps.line("source device_sweep.sp");
+    steps.mark();
     steps.line(fmt::format("dc vsw 0 {} {}", number(session.vdd), number(session.vdd / (sweep_points - 1))));
     for (int c = 0; c < session.n; ++c)
         for (int k = 0; k < sweep_points; ++k) {

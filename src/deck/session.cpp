@@ -105,6 +105,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                                          {"vdd", deck::number(session.vdd)}, {"fixtures", fixtures},
                                          {"steps", session.steps.str()}},
                                         "decks/session.sp");
+    session.plan.steps = session.steps.count();
     return session.plan;
 }
 

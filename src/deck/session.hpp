@@ -44,6 +44,7 @@ struct SessionPlan {
     std::vector<std::vector<std::string>> required;     // per cell
     std::map<std::string, std::string> files;           // more files for the run folder, by name
     std::vector<ChargeEdge> charges;
+    int steps = 0;                                      // analyses, each echoing its step marker
 };
 
 // Everything a session needs to know about the corner.

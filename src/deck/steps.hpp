@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "deck/session.hpp"
+#include "spice/progress.hpp"
 
 namespace uxtri::deck {
 
@@ -62,10 +63,16 @@ public:
              const std::string& options = "") {
         out_ << "reset\n";
         if (!options.empty()) out_ << "option " << options << "\n";
+        mark();
         out_ << "save";
         for (const auto& s : saves) out_ << " " << s;
         out_ << "\n" << analysis << "\n";
     }
+
+    // ngspice echoes the ordinal of each analysis as it starts it, for the progress display
+    void mark() { out_ << "echo " << step_marker(++count_) << "\n"; }
+
+    int count() const { return count_; }
 
     void line(const std::string& text) { out_ << text << "\n"; }
 
@@ -77,6 +84,7 @@ public:
 
 private:
     std::ostringstream out_;
+    int count_ = 0;
 };
 
 // pull resistor of the data-sheet disable figure, reported beside the definition

@@ -214,10 +214,12 @@ namespace {
 // Runs one session of the specs and judges it; a session that fails refuses all its cells.
 void run_and_judge(const BetweenOptions& options, const KitConfig& config, const std::string& corner,
                    const std::filesystem::path& folder, const std::vector<CellSpec>& specs,
-                   const std::vector<const Cell*>& written, BetweenResult& out, bool fixed_case) {
+                   const std::vector<const Cell*>& written, BetweenResult& out, bool fixed_case,
+                   const std::string& label) {
     if (specs.empty()) return;
     try {
-        const SessionRun run = run_session(options.root, folder, config, corner, specs, ArcSet::all, false);
+        const SessionRun run = run_session(options.root, folder, config, corner, specs, ArcSet::all, false, false,
+                                           fmt::format("{} {} {}", config.kit, corner, label));
         judge_session(run, written, out, fixed_case);
     } catch (const Error& e) {
         for (const auto& spec : specs) {
@@ -255,7 +257,8 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
         }
     }
     const std::string folder = options.every_cell ? "centres" : "between";
-    run_and_judge(options, config, corner, options.build / folder / config.kit / corner, specs, written, out, false);
+    run_and_judge(options, config, corner, options.build / folder / config.kit / corner, specs, written, out, false,
+                  folder);
 
     // what each axis's curvature gives at the centres past the mark
     if (options.every_cell) {
@@ -290,7 +293,7 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
         spec.loads = {point.load};
         run_and_judge(options, config, corner,
                       options.build / folder / config.kit / corner / fmt::format("case_{}", number), {spec},
-                      {&*cell}, out, true);
+                      {&*cell}, out, true, fmt::format("{} case {}", folder, number));
     }
     return out;
 }
@@ -367,6 +370,7 @@ void print_centres(const BetweenResult& result, const KitConfig& config, const s
 }  // namespace
 
 int between(const BetweenOptions& options) {
+    console().set_mode(options.progress, terminal_width());
     const KitConfig config = load_kit_config(options.root, options.kit);
     const auto lib_dir = options.lib_dir.empty() ? options.build / "liberty" / config.kit : options.lib_dir;
     const auto library_of = [&](const std::string& corner) {

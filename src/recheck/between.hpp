@@ -94,6 +94,7 @@ struct BetweenOptions {
     std::filesystem::path lib_dir;      // default BUILD/liberty/KIT
     bool every_cell = false;            // the centre of every grid cell instead of the fixed points
     int jobs = 1;
+    ProgressMode progress = ProgressMode::none;
 };
 
 // Simulates every cell of the written library at its between points, and the kit's fixed cases,

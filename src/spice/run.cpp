@@ -1,18 +1,31 @@
 #include "spice/run.hpp"
 
-#include <cstdlib>
+#include <cerrno>
+#include <cstdio>
 #include <fstream>
+#include <memory>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 #include <fmt/format.h>
 
 #include "error.hpp"
+#include "spice/progress.hpp"
 
 namespace uxtri {
 
+namespace {
+
+struct PipeCloser {
+    void operator()(FILE* pipe) const { pclose(pipe); }
+};
+
+}  // namespace
+
 RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& deck,
-                       const std::vector<std::string>& spiceinit, const std::map<std::string, std::string>& files) {
+                       const std::vector<std::string>& spiceinit, const std::map<std::string, std::string>& files,
+                       const StepCallback& on_step) {
     namespace fs = std::filesystem;
     fs::create_directories(folder);
     for (const char* stale : {"results.txt", "ngspice.log"}) fs::remove(folder / stale);
@@ -33,16 +46,40 @@ RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& d
         if (!out) throw Error(fmt::format("cannot write {}", (folder / ".spiceinit").string()));
     }
 
-    const std::string command = fmt::format(
-        "cd '{}' && OMP_NUM_THREADS=1 ngspice -b session.sp > ngspice.log 2>&1", folder.string());
-    const int status = std::system(command.c_str());
+    const std::string command =
+        fmt::format("cd '{}' && OMP_NUM_THREADS=1 ngspice -b session.sp 2>&1", folder.string());
+    const auto log_path = folder / "ngspice.log";
+    std::ofstream log(log_path, std::ios::binary);
+    if (!log) throw Error(fmt::format("cannot write {}", log_path.string()));
 
+    // close-on-exec, so that ngspice runs started by other threads do not hold the pipe open
+    std::unique_ptr<FILE, PipeCloser> pipe(popen(command.c_str(), "re"));
+    if (!pipe) throw Error(fmt::format("cannot start ngspice in {}", folder.string()));
+
+    // Read from the descriptor, not through stdio, which would wait to fill its buffer.
     RunOutcome outcome;
-    outcome.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128;
-    std::ifstream in(folder / "ngspice.log");
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    outcome.log = buffer.str();
+    StepScanner scanner;
+    const auto take = [&](const std::vector<int>& markers) {
+        for (const int ordinal : markers) {
+            outcome.last_step = std::max(outcome.last_step, ordinal);
+            if (on_step) on_step(ordinal);
+        }
+    };
+    char buffer[4096];
+    while (true) {
+        const ssize_t got = read(fileno(pipe.get()), buffer, sizeof buffer);
+        if (got < 0 && errno == EINTR) continue;
+        if (got <= 0) break;
+        log.write(buffer, got);
+        log.flush();
+        outcome.log.append(buffer, got);
+        take(scanner.feed({buffer, static_cast<std::size_t>(got)}));
+    }
+    take(scanner.finish());
+
+    const int status = pclose(pipe.release());
+    outcome.exit_code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : 128;
+    if (!log) throw Error(fmt::format("cannot write {}", log_path.string()));
     return outcome;
 }
 
