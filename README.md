@@ -17,7 +17,7 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | the committed timed-path reports of every corner, from a clean tree | `make paths-reports KIT=sg13g2` |
 | one corner's timed paths or mapping alone, outside signoff | `build/uxtri paths --kit sg13g2 --corner typ_1p20V_25C --kit-models`, `build/uxtri map --kit sg13g2 --corner typ_1p20V_25C` |
 
-The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and each kit's signoff and recheck as soon as that kit's three sessions have ended. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions).
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`, and `make install-liberty KIT=... CORNER=...` copies it to `liberty/KIT/`, where it is committed. `make check` runs the six sessions as make jobs, the slowest first and one core each, as many at once as the machine has cores (`JOBS`), and each kit's signoff and recheck as soon as that kit's three sessions have ended. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions). Its `--progress` option, which `between` takes too, shows each session's step, elapsed time and time left as one updating line on a terminal (`auto`, the default), as one line at every tenth of the steps (`lines`, for logs and for several runs side by side on one terminal), or not at all (`none`).
 
 Each cell has a grid per corner in `cells/KIT.toml`. `build/uxtri characterise` refuses a grid that reaches past the range of that corner's kit tables for either output edge, before any simulation, and a `drive_kohm` (the resistance that sizes the transient windows) more than 10% from the session's own figure, the slower data edge's delay against load over ln 2 at the top loads.
 
