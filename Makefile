@@ -92,8 +92,8 @@ check: unit
 
 # .session-KIT@CORNER. A failed between run still leaves its verdict, which the study reports and fails on.
 .session-%:
-	$(UXTRI) characterise --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
-	-$(UXTRI) between --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1
+	$(UXTRI) characterise --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 --progress lines
+	-$(UXTRI) between --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 --progress lines
 	$(UXTRI) study --kit $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out $(BUILD)/reports
 
 # .library-KIT@CORNER: a session and the timed paths of its library
