@@ -1147,14 +1147,15 @@ centre").
      - ``uxtri between --every-cell`` runs the centre of every grid cell, and every grid
        gained points until every centre lay within 0.8 of the bound. Sweep 1, on the
        libraries of commit 868fc1a, found that grid cell at 1.222 of the bound and five
-       more misses. The point is a fixed case of the between run in CI, at 0.147 of the
-       bound on the refined grid.
+       more misses. The point is a fixed case of the corner's between run, at 0.147 of
+       the bound on the refined grid.
      - "the centre of a grid cell is the geometric mean on both axes", "a grid of one
        point on an axis has no grid cell", "the 0.8 mark and the bound, just inside and
        just past, in both directions", "two cells with unequal misses are ranked the same
        in both orders" and "a missing or garbled result line fails the sweep by name" in
-       ``tests/test_between.cpp``; the fixed case in the between run of
-       ``make check``.
+       ``tests/test_between.cpp``; the fixed case in the corner's between run of
+       ``make libraries``, whose verdict ``uxtri provenance`` reads in ``make check``
+       (X8).
    * - P13
      - moderate
      - The first refinement split the slew axis wherever the sweep had printed a slew

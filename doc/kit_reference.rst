@@ -298,7 +298,8 @@ The sg13g2_stdcell figures did not move (-8.67%, -9.63% and -7.57% at the typica
 and fast corners).
 
 The point that the study draw of R31 found (einvn_4's enable rise delay at
-fast_1p32V_m40C, 176.0 ps and 18.698 fF) is a fixed case of the between run in CI
-(``[[between_case]]`` in ``cells/sg13g2.toml``). On the refined grid it reads 45.59 ps in
+fast_1p32V_m40C, 176.0 ps and 18.698 fF) is a fixed case of that corner's between run
+(``[[between_case]]`` in ``cells/sg13g2.toml``), which ``make libraries`` runs and whose
+verdict the corner's study report records for ``uxtri provenance`` in CI. On the refined grid it reads 45.59 ps in
 the table against 45.93 ps direct (0.147 of the bound) in the between run of the corner
 run of this change. The study draw had found 43.56 ps against 45.94 ps there.
