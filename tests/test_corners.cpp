@@ -74,8 +74,8 @@ TEST_CASE("each kit's slow and fast session loads that corner's models, voltage 
     CHECK_THAT(fast, ContainsSubstring("\n.param vdd=1.32\n"));
 
     // the slow grid's last slew and load, not the typical ones
-    CHECK_THAT(ss, ContainsSubstring("alterparam c0_idx = 1.594e-13\n"));
-    CHECK(ss.find("alterparam c0_idx = 7.82e-14\n") == std::string::npos);
+    CHECK_THAT(ss, ContainsSubstring("alter cc0l = max(1.594e-13 - $c0zcu, 1e-18)\n"));
+    CHECK(ss.find("alter cc0l = max(7.82e-14 - ") == std::string::npos);
 }
 
 TEST_CASE("a corner the kit does not ship fails before any simulation", "[corners]") {

@@ -1,4 +1,7 @@
+#include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -12,6 +15,8 @@
 #include "deck/steps.hpp"
 #include "kit/netlist.hpp"
 #include "kit/output_stack.hpp"
+#include "spice/results.hpp"
+#include "spice/run.hpp"
 #include "error.hpp"
 #include "support.hpp"
 
@@ -68,16 +73,55 @@ bool has(const std::vector<std::string>& keys, const std::string& key) {
     return false;
 }
 
-// Value of an alterparam line within the step whose title line is given.
-double step_param(const std::string& deck, const std::string& title, const std::string& name) {
+// The lines of the step whose title line is given
+std::string step_text(const std::string& deck, const std::string& title) {
     const auto start = deck.find("\n* " + title + "\n");
     REQUIRE(start != std::string::npos);
     const auto end = deck.find("destroy all", start);
-    const std::string step = deck.substr(start, end - start);
-    const std::string prefix = "alterparam " + name + " = ";
-    const auto at = step.find(prefix);
+    return deck.substr(start, end - start);
+}
+
+// What follows the first line of a step that starts with prefix, to the line's end
+std::string step_line(const std::string& deck, const std::string& title, const std::string& prefix) {
+    const std::string step = step_text(deck, title);
+    const auto at = step.find("\n" + prefix);
     REQUIRE(at != std::string::npos);
-    return std::stod(step.substr(at + prefix.size()));
+    const auto from = at + 1 + prefix.size();
+    return step.substr(from, step.find('\n', from) - from);
+}
+
+// Value of an alterparam line within the step, for the circuits of their own
+double step_param(const std::string& deck, const std::string& title, const std::string& name) {
+    return std::stod(step_line(deck, title, "alterparam " + name + " = "));
+}
+
+std::vector<double> numbers(const std::string& text) {
+    std::vector<double> values;
+    std::istringstream in(text);
+    for (std::string word; in >> word;)
+        if (word != "[" && word != "]") values.push_back(std::stod(word));
+    return values;
+}
+
+// A source's PWL vector as a step alters it
+std::vector<double> step_pwl(const std::string& deck, const std::string& title, const std::string& source) {
+    return numbers(step_line(deck, title, "alter @" + source + "[pwl] = "));
+}
+
+// An enable source's PWL vector as a step composes it: times, and the enable activity as levels
+std::vector<double> step_activity(const std::string& deck, const std::string& title, int cell) {
+    const auto values = numbers(step_line(deck, title, fmt::format("compose c{}_epwl values ", cell)));
+    REQUIRE(values.size() == 18);
+    return values;
+}
+
+// Ramp k of such a vector
+double ramp(const std::vector<double>& pwl, int k) { return pwl.at(4 * k + 4) - pwl.at(4 * k + 2); }
+
+// The index a step loads a cell with, before the written Z capacitance comes off it
+double step_load(const std::string& deck, const std::string& title, int cell) {
+    const std::string value = step_line(deck, title, fmt::format("alter cc{}l = max(", cell));
+    return std::stod(value);
 }
 
 }  // namespace
@@ -169,8 +213,8 @@ TEST_CASE("data ramp of a derated slew", "[session]") {
     // 0.75 x 0.08 ns between 20% and 80% is 60 ps, so the full ramp is 60 ps / 0.6 = 100 ps.
     // The second slew gives 0.75 x 0.17 ns / 0.6 = 212.5 ps.
     const SessionPlan plan = build_session(root, two_cell_setup(0.75));
-    CHECK_THAT(step_param(plan.deck, "data arcs, slew 0 load 0", "tra0"), WithinRel(100 * ps, 1e-9));
-    CHECK_THAT(step_param(plan.deck, "data arcs, slew 1 load 1", "tra0"), WithinRel(212.5 * ps, 1e-9));
+    CHECK_THAT(ramp(step_pwl(plan.deck, "data arcs, slew 0 load 0", "vc0a"), 0), WithinRel(100 * ps, 1e-9));
+    CHECK_THAT(ramp(step_pwl(plan.deck, "data arcs, slew 1 load 1", "vc1a"), 0), WithinRel(212.5 * ps, 1e-9));
 }
 
 TEST_CASE("session refuses cells with different slew grids", "[session]") {
@@ -235,20 +279,20 @@ TEST_CASE("a falling TE_B is ramped with the fall thresholds and a rising TE wit
 
     // turning on: TE_B falls (cell 0), TE rises (cell 1)
     const std::string on = "enable arcs, output rise, slew 0 load 0";
-    CHECK_THAT(step_param(plan.deck, on, "c0_tre0"), WithinRel(200 * ps, 1e-9));
-    CHECK_THAT(step_param(plan.deck, on, "c1_tre0"), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(ramp(step_activity(plan.deck, on, 0), 0), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(ramp(step_activity(plan.deck, on, 1), 0), WithinRel(133.333333 * ps, 1e-6));
 
     // turning off: TE_B rises, TE falls
     const std::string off = "disable arcs, 0 to Z, slew 0";
-    CHECK_THAT(step_param(plan.deck, off, "c0_tre0"), WithinRel(133.333333 * ps, 1e-6));
-    CHECK_THAT(step_param(plan.deck, off, "c1_tre0"), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(ramp(step_activity(plan.deck, off, 0), 0), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(ramp(step_activity(plan.deck, off, 1), 0), WithinRel(200 * ps, 1e-9));
 
     // the enable pin's own energy runs a full cycle, turning on first
     const std::string cycle = "enable pin energy, data pin at 0, slew 0";
-    CHECK_THAT(step_param(plan.deck, cycle, "c0_tre0"), WithinRel(200 * ps, 1e-9));
-    CHECK_THAT(step_param(plan.deck, cycle, "c0_tre1"), WithinRel(133.333333 * ps, 1e-6));
-    CHECK_THAT(step_param(plan.deck, cycle, "c1_tre2"), WithinRel(133.333333 * ps, 1e-6));
-    CHECK_THAT(step_param(plan.deck, cycle, "c1_tre3"), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(ramp(step_activity(plan.deck, cycle, 0), 0), WithinRel(200 * ps, 1e-9));
+    CHECK_THAT(ramp(step_activity(plan.deck, cycle, 0), 1), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(ramp(step_activity(plan.deck, cycle, 1), 2), WithinRel(133.333333 * ps, 1e-6));
+    CHECK_THAT(ramp(step_activity(plan.deck, cycle, 1), 3), WithinRel(200 * ps, 1e-9));
 }
 
 TEST_CASE("leakage operating points run at gmin 1e-16 and again at 1e-17", "[session]") {
@@ -258,8 +302,8 @@ TEST_CASE("leakage operating points run at gmin 1e-16 and again at 1e-17", "[ses
         REQUIRE(start != std::string::npos);
         return plan.deck.substr(start, plan.deck.find("destroy all", start) - start);
     };
-    CHECK_THAT(step_text("leakage (power), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-16\n"));
-    CHECK_THAT(step_text("leakage (check), data pin 1, enable pin 0"), ContainsSubstring("reset\noption gmin=1e-17\n"));
+    CHECK_THAT(step_text("leakage (power), data pin 1, enable pin 0"), ContainsSubstring("option gmin=1e-16\n"));
+    CHECK_THAT(step_text("leakage (check), data pin 1, enable pin 0"), ContainsSubstring("option gmin=1e-17\n"));
     CHECK(has(plan.required[1], table_key(1, "leak", "a1e0", "check", 0, 0)));
     // the transients keep ngspice's default
     CHECK(plan.deck.find("gmin") == plan.deck.find("option gmin=1e-16") + 7);
@@ -268,8 +312,16 @@ TEST_CASE("leakage operating points run at gmin 1e-16 and again at 1e-17", "[ses
 TEST_CASE("the disable check holds Z through 3% of the resistance the ideal source saw", "[session]") {
     const SessionPlan plan = build_session(root, two_cell_setup());
     CHECK_THAT(plan.deck, ContainsSubstring("set c0ihrise = $&" + table_key(0, "disable", "rise", "start", 0, 0)));
-    CHECK_THAT(plan.deck, ContainsSubstring("let c0rhv = 0.03*0.9/abs($c0ihrise)\nset c0rh = $&c0rhv\n"
-                                            "alterparam c0_rh = $c0rh\n"));
+    CHECK_THAT(plan.deck, ContainsSubstring("let c0rhv = 0.03*0.9/abs($c0ihrise)\nset c0rh = $&c0rhv\n"));
+    for (const char* edge : {"0 to Z", "1 to Z"}) {
+        const std::string title = fmt::format("dcheck arcs, {}, slew 0", edge);
+        CHECK(step_line(plan.deck, title, "alter rc0h = ") == "$c0rh");
+        CHECK(step_line(plan.deck, title, "alter rc1h = ") == "$c1rh");
+        // set before the step runs
+        const std::string step = step_text(plan.deck, title);
+        CHECK(step.find("set c1rh = $&c1rhv") < step.find("alter rc1h = $c1rh"));
+    }
+    CHECK(std::stod(step_line(plan.deck, "disable arcs, 0 to Z, slew 0", "alter rc0h = ")) == Approx(0.01));
     CHECK(has(plan.required[0], table_key(0, "dcheck", "fall", "rhold", 0, 0)));
 }
 
@@ -312,11 +364,13 @@ SessionSetup study_setup() {
 TEST_CASE("a study step measures its own edge at the drawn slew and each cell's own load", "[session][study]") {
     const SessionPlan plan = build_session(root, study_setup());
     const std::string title = "study point 0 of the data arcs, output rise";
-    CHECK_THAT(step_param(plan.deck, title, "c0_idx"), WithinRel(3.1 * fF, 1e-9));
-    CHECK_THAT(step_param(plan.deck, title, "c1_idx"), WithinRel(5.3 * fF, 1e-9));
+    CHECK_THAT(step_load(plan.deck, title, 0), WithinRel(3.1 * fF, 1e-9));
+    CHECK_THAT(step_load(plan.deck, title, 1), WithinRel(5.3 * fF, 1e-9));
+    CHECK_THAT(step_line(plan.deck, title, "alter cc1l = "), ContainsSubstring(" - $c1zcu, 1e-18)"));
     // 0.12 ns between 20% and 80% is a full ramp of 0.2 ns
-    CHECK_THAT(step_param(plan.deck, title, "tra0"), WithinRel(0.2 * ns, 1e-9));
-    CHECK_THAT(step_param(plan.deck, "study point 0 of the enable arcs, output fall", "c0_pre"), WithinRel(1.8, 1e-9));
+    CHECK_THAT(ramp(step_pwl(plan.deck, title, "vc0a"), 0), WithinRel(0.2 * ns, 1e-9));
+    CHECK(std::stod(step_line(plan.deck, "study point 0 of the enable arcs, output fall", "alter @vc0r[dc] = ")) ==
+          Approx(1.8));
 
     // the 10 to 90% transition of VDD, on the edge of the point only
     CHECK_THAT(plan.deck, ContainsSubstring("meas tran " + table_key(1, "sdata", "rise", "trans", 0, 0) +
@@ -478,4 +532,228 @@ TEST_CASE("a session on chosen points leaves the pin charges out", "[session][pi
     CHECK(plan.charges.empty());
     CHECK(plan.files.count("pin_charge.sp") == 0);
     CHECK(plan.deck.find("source pin_charge.sp") == std::string::npos);
+}
+
+// The session circuit's steps set its values with alter and run without a reset
+namespace {
+
+// The session circuit's steps, title and text, up to the first circuit of its own
+std::vector<std::pair<std::string, std::string>> session_steps(const std::string& deck) {
+    std::vector<std::pair<std::string, std::string>> steps;
+    const auto control = deck.find("\n.control\n");
+    REQUIRE(control != std::string::npos);
+    const auto end = std::min(deck.find("\nsource ", control), deck.find("\n.endc\n", control));
+    for (auto at = deck.find("\n* ", control); at < end;) {
+        const auto next = std::min(deck.find("\n* ", at + 1), end);
+        const auto title_end = deck.find('\n', at + 1);
+        steps.emplace_back(deck.substr(at + 3, title_end - at - 3), deck.substr(at, next - at));
+        at = next;
+    }
+    return steps;
+}
+
+int count(const std::string& text, const std::string& what) {
+    int n = 0;
+    for (auto at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++n;
+    return n;
+}
+
+}  // namespace
+
+TEST_CASE("no transient of the session circuit resets it", "[session]") {
+    const SessionPlan plan = build_session(root, study_setup());
+    int transients = 0;
+    for (const auto& [title, text] : session_steps(plan.deck)) {
+        CAPTURE(title);
+        if (text.find("\ntran ") == std::string::npos) continue;
+        ++transients;
+        CHECK(text.find("\nreset\n") == std::string::npos);
+        // every fixture's values, then the saves of this step alone
+        CHECK(count(text, "\nalter @vc0a[pwl] = [") == 1);
+        CHECK(count(text, "\nalter @vc1e[pwl] = ") == 1);
+        CHECK(text.find("\nalter cc1l = ") < text.find("\ndelete all\nsave "));
+    }
+    // 2 x 2 grid: 4 data, 8 enable, 4 disable with their 4 checks, 9 pin energy, 4 study, 4 capacitance
+    CHECK(transients == 37);
+    // the one reset of the session circuit ends the leakage options; the circuits of their own
+    // reset before each of their runs
+    const std::string session = plan.deck.substr(0, plan.deck.find("\nsource "));
+    CHECK(count(session, "\nreset\n") == 1);
+    CHECK(count(plan.deck.substr(session.size()), "\nreset\n") == charge_runs + 2 * charge_passes);
+}
+
+TEST_CASE("a leakage step's gmin does not carry into the next step", "[session]") {
+    deck::Steps steps(1, 1.8);
+    steps.run({"i(vc0p)"}, "op", "gmin=1e-16");
+    steps.run({"i(vc0p)"}, "op", "gmin=1e-17");
+    steps.clear_options();
+    steps.run({"i(vc0p)"}, "tran 1p 1n");
+    // a step that leaves an option in force out clears it itself
+    steps.run({"i(vc0p)"}, "op", "gmin=1e-16");
+    steps.run({"i(vc0p)"}, "tran 1p 1n");
+    steps.run({"i(vc0p)"}, "tran 1p 1n");
+    const std::string text = steps.str();
+    std::vector<std::string> runs;
+    for (std::size_t at = text.find("alter @vpc"), next; at != std::string::npos; at = next) {
+        next = text.find("alter @vpc", at + 1);
+        runs.push_back(text.substr(at, next == std::string::npos ? std::string::npos : next - at));
+    }
+    REQUIRE(runs.size() == 6);
+    CHECK(count(text.substr(0, text.find(runs[0])), "reset") == 0);
+    CHECK_THAT(runs[0], ContainsSubstring("\noption gmin=1e-16\ndelete all\n"));
+    // a new value of the same option needs no reset
+    CHECK(runs[0].find("reset") == std::string::npos);
+    CHECK_THAT(runs[1], ContainsSubstring("\noption gmin=1e-17\n"));
+    CHECK_THAT(runs[1], ContainsSubstring("\nop\nreset\n"));
+    CHECK(runs[2].find("option") == std::string::npos);
+    CHECK(runs[2].find("reset") == std::string::npos);
+    CHECK_THAT(runs[3], ContainsSubstring("\nop\nreset\n"));
+    // the reset comes before the values that it would clear too
+    CHECK(runs[4].find("option") == std::string::npos);
+    CHECK(runs[4].find("reset") == std::string::npos);
+    CHECK(runs[5].find("reset") == std::string::npos);
+
+    // in a session, once after the leakage steps
+    const std::string deck = build_session(root, study_setup()).deck;
+    CHECK(count(deck.substr(0, deck.find("\nsource ")), "\nreset\n") == 1);
+    CHECK_THAT(deck, ContainsSubstring("\n* ngspice's own gmin again\nreset\n"));
+    CHECK(deck.find("\n* ngspice's own gmin again\n") > deck.rfind("option gmin="));
+    CHECK(deck.find("\n* ngspice's own gmin again\n") < deck.find("\n* study point 0"));
+}
+
+TEST_CASE("the session circuit's values are the figures its .params gave", "[session]") {
+    // 0.1 ns and a 0.2 ns ramp: the corners of the data source
+    const std::string deck = build_session(root, two_cell_setup()).deck;
+    const auto pwl = step_pwl(deck, "data arcs, slew 0 load 0", "vc0a");
+    REQUIRE(pwl.size() == 18);
+    CHECK(pwl[2] == Approx(0.1 * ns));
+    CHECK(pwl[5] == Approx(1.8));
+    CHECK(deck::netlist_number(3.2e-9) == "3200000000000000e-24");
+    CHECK(deck::netlist_number(1.8) == "1800000000000000e-15");
+    CHECK(deck::netlist_number(1e15) == "1000000000000000e0");
+    CHECK(deck::netlist_number(0) == "0");
+    CHECK(deck::param_value(1.0 / 3) == 0.333333333);
+}
+
+namespace {
+
+// A session folder with stand-in cells: resistors from every pin to ground
+class StandIn {
+public:
+    StandIn() {
+        std::string pattern = (std::filesystem::temp_directory_path() / "uxtri_steps_XXXXXX").string();
+        REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        path = pattern;
+    }
+    ~StandIn() {
+        std::error_code ignored;
+        std::filesystem::remove_all(path, ignored);
+    }
+    std::filesystem::path path;
+};
+
+std::string stand_in_cell(const SessionCell& cell) {
+    std::string text = ".subckt " + cell.subckt.name;
+    for (const auto& port : cell.subckt.ports) text += " " + port;
+    text += "\n";
+    for (const auto& port : cell.subckt.ports)
+        if (port != "VGND") text += fmt::format("r{0} {0} VGND 1meg\n", port);
+    return text + ".ends\n";
+}
+
+}  // namespace
+
+TEST_CASE("an enable source carries its own polarity's levels at both ends of each edge", "[session][ngspice]") {
+    // TE_B of ebufn_1 (cell 0) falls in 200 ps to turn it on and rises in 133 ps to turn it off;
+    // TE of einvp_2 (cell 1) the other way round, so a swapped edge, ramp or level shows.
+    const StandIn folder;
+    SessionSetup setup = two_cell_setup();
+    setup.header.slew_lower_threshold_pct_fall = 30;
+    setup.header.slew_upper_threshold_pct_fall = 70;
+    setup.models = {};
+    setup.netlist = folder.path / "cells.spice";
+    setup.pin_charge = false;
+    {
+        std::ofstream out(setup.netlist);
+        for (const auto& cell : setup.cells) out << stand_in_cell(cell);
+    }
+    const std::string deck = build_session(root, setup).deck;
+
+    // the circuit, the control block's opening, and two steps with the enable pins read at
+    // times along their edges
+    const auto control = deck.find("\n.control\n");
+    const auto first_step = deck.find("\n* Z capacitance", control);
+    std::string text = deck.substr(0, first_step) + "\nset c0zcu = 1e-15\nset c1zcu = 1e-15\n";
+    const double t0 = 0.1 * ns;
+    struct Read {
+        std::string step;
+        double at[2];        // per cell
+        double level[2];
+    };
+    const double on_ramp[2] = {200 * ps, 133.333333 * ps}, off_ramp[2] = {133.333333 * ps, 200 * ps};
+    const std::vector<Read> reads = {
+        {"enable arcs, output rise, slew 0 load 0", {0.5 * t0, 0.5 * t0}, {1.8, 0}},
+        {"enable arcs, output rise, slew 0 load 0", {t0 + 0.75 * on_ramp[0], t0 + 0.75 * on_ramp[1]}, {0.45, 1.35}},
+        {"enable arcs, output rise, slew 0 load 0", {t0 + 1.01 * on_ramp[0], t0 + 1.01 * on_ramp[1]}, {0, 1.8}},
+        {"disable arcs, 0 to Z, slew 0", {0.5 * t0, 0.5 * t0}, {0, 1.8}},
+        {"disable arcs, 0 to Z, slew 0", {t0 + 0.25 * off_ramp[0], t0 + 0.25 * off_ramp[1]}, {0.45, 1.35}},
+        {"disable arcs, 0 to Z, slew 0", {t0 + 1.01 * off_ramp[0], t0 + 1.01 * off_ramp[1]}, {1.8, 0}},
+    };
+    for (const std::string step : {"enable arcs, output rise, slew 0 load 0", "disable arcs, 0 to Z, slew 0"}) {
+        text += step_text(deck, step);
+        for (std::size_t k = 0; k < reads.size(); ++k) {
+            if (reads[k].step != step) continue;
+            for (int c = 0; c < 2; ++c)
+                text += fmt::format("meas tran en{}_{} find v(c{}_en) at={}\nprint en{}_{} >> levels.txt\n", k, c, c,
+                                    deck::number(reads[k].at[c]), k, c);
+        }
+        text += "destroy all\n";
+    }
+    text += ".endc\n.end\n";
+
+    const RunOutcome outcome = run_ngspice(folder.path / "run", text, {});
+    INFO(outcome.log);
+    REQUIRE(outcome.exit_code == 0);
+    const Results levels = parse_results(slurp(folder.path / "run/levels.txt"), "levels.txt");
+    for (std::size_t k = 0; k < reads.size(); ++k)
+        for (int c = 0; c < 2; ++c) {
+            CAPTURE(reads[k].step, c, reads[k].at[c]);
+            CHECK(levels.at(fmt::format("en{}_{}", k, c)) == Approx(reads[k].level[c]).margin(1e-6));
+        }
+}
+
+TEST_CASE("the control block reads each figure as the netlist read it from its .param", "[session][ngspice]") {
+    // numbers as the steps write them, some of which ngspice reads one ulp off, and sums
+    const std::vector<std::pair<double, double>> figures = {
+        {3.2e-9, 0},       {6.2e-9, 1e-9},   {2.2e-10, 0},      {1.2, 0},     {1.95, 0},
+        {1.33333333e-10, 1.10293333e-9},     {0.9, 0},          {1e15, 0},    {7.82e-14, 0},
+        {2.83333333e-11, 4.5e-9},            {0.01, 0},         {1.08, 0.18}, {5e-11, 5 * 1e-12}};
+    std::string text = "* figures\n.param";
+    for (std::size_t k = 0; k < figures.size(); ++k)
+        text += fmt::format(" a{0}={1} b{0}={2}", k, deck::number(figures[k].first), deck::number(figures[k].second));
+    text += "\nv1 n 0 1\n";
+    for (std::size_t k = 0; k < figures.size(); ++k)
+        text += fmt::format("cp{0} n 0 'a{0}+b{0}'\nca{0} n 0 1\n", k);
+    text += ".control\nset numdgt=17\nop\n";
+    for (std::size_t k = 0; k < figures.size(); ++k) {
+        const double sum = deck::param_value(figures[k].first) + deck::param_value(figures[k].second);
+        text += fmt::format("alter ca{0} = {1}\nlet param{0} = @cp{0}[capacitance]\nlet alter{0} = @ca{0}[capacitance]\n"
+                            "print param{0} alter{0} >> figures.txt\n",
+                            k, deck::netlist_number(sum));
+    }
+    text += ".endc\n.end\n";
+    const StandIn folder;
+    const RunOutcome outcome = run_ngspice(folder.path, text, {});
+    INFO(outcome.log);
+    REQUIRE(outcome.exit_code == 0);
+    const std::string printed = slurp(folder.path / "figures.txt");
+    for (std::size_t k = 0; k < figures.size(); ++k) {
+        CAPTURE(figures[k].first, figures[k].second);
+        const auto value = [&](const std::string& name) {
+            const auto at = printed.find(name + " = ");
+            REQUIRE(at != std::string::npos);
+            return std::stod(printed.substr(at + name.size() + 3));
+        };
+        CHECK(value(fmt::format("alter{}", k)) == value(fmt::format("param{}", k)));
+    }
 }

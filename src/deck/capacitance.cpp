@@ -17,10 +17,10 @@ void capacitance(Session& session) {
     for (int state = 0; state < 2; ++state) {
         steps.begin(fmt::format("Z capacitance, driver off, data pin at {}", state));
         session.no_precharge();
-        steps.global("tz0", 0.2e-9);
-        steps.global("trz0", z_ramp);
-        steps.global("tz1", 4.5e-9);
-        steps.global("trz1", z_ramp);
+        steps.edges.tz[0] = 0.2e-9;
+        steps.edges.trz[0] = z_ramp;
+        steps.edges.tz[1] = 4.5e-9;
+        steps.edges.trz[1] = z_ramp;
         for (int c = 0; c < n; ++c) {
             FixtureState s;
             s.a0 = s.a1 = state;
@@ -86,20 +86,19 @@ void capacitance(Session& session) {
         }
 
     steps.begin("loads from here on are the index less the written Z capacitance");
-    for (int c = 0; c < n; ++c)
-        steps.line(fmt::format("alterparam {0}_zc = ${0}zcu", tag(c)));
+    for (int c = 0; c < n; ++c) steps.z_capacitance(c, fmt::format("${}zcu", tag(c)));
 
     // input capacitance, both side states
     const double in_ramp = 1e-9;
     for (int state = 0; state < 2; ++state) {
         steps.begin(fmt::format("input capacitance, side state {}", state));
         session.no_precharge();
-        steps.global("ta0", 0.2e-9);
-        steps.global("tra0", in_ramp);
-        steps.global("ta1", 3.2e-9);
-        steps.global("tra1", in_ramp);
-        steps.global("te0", 6.2e-9);
-        steps.global("te1", 9.2e-9);
+        steps.edges.ta[0] = 0.2e-9;
+        steps.edges.tra[0] = in_ramp;
+        steps.edges.ta[1] = 3.2e-9;
+        steps.edges.tra[1] = in_ramp;
+        steps.edges.te[0] = 6.2e-9;
+        steps.edges.te[1] = 9.2e-9;
         for (int c = 0; c < n; ++c) {
             FixtureState s;
             s.a0 = state;

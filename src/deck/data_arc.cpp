@@ -19,10 +19,10 @@ void data_step(Session& session, const std::string& title, double slew, const st
     const double stop = t1 + w2.stop;
     steps.begin(title);
     session.no_precharge();
-    steps.global("ta0", t0);
-    steps.global("tra0", ramp_r);
-    steps.global("ta1", t1);
-    steps.global("tra1", ramp_f);
+    steps.edges.ta[0] = t0;
+    steps.edges.tra[0] = ramp_r;
+    steps.edges.ta[1] = t1;
+    steps.edges.tra[1] = ramp_f;
     for (int c = 0; c < session.n; ++c) {
         FixtureState s;
         s.a0 = 0;

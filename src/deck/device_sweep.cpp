@@ -108,7 +108,7 @@ void device_sweep(Session& session, const std::filesystem::path& root) {
     }
 
     steps.begin("device sweeps of the output stacks, |Vds| = VDD");
-    steps.line("source device_sweep.sp");
+    steps.source("device_sweep.sp");
     steps.line(fmt::format("dc vsw 0 {} {}", number(session.vdd), number(session.vdd / (sweep_points - 1))));
     for (int c = 0; c < session.n; ++c)
         for (int k = 0; k < sweep_points; ++k) {
@@ -133,12 +133,12 @@ void device_sweep(Session& session, const std::filesystem::path& root) {
     for (int run = 0; run < charge_runs; ++run) {
         const double tq = charge_ramp * (run + 1);
         steps.begin(fmt::format("charge runs of the output stacks, ramps of {:g} ns", tq * 1e9));
-        steps.global("tq", tq);
+        steps.param("tq", tq);
         std::vector<std::string> saves;
         for (int c = 0; c < session.n; ++c)
             for (const char* copy : {"pdd", "pde", "pud", "pue"})
                 for (const char* source : {"z", "g"}) saves.push_back(fmt::format("i(v{}q{}{})", tag(c), copy, source));
-        steps.run(saves, tran({13 * tq, tq / 100}));
+        steps.run_reparsed(saves, tran({13 * tq, tq / 100}));
         for (int c = 0; c < session.n; ++c)
             for (const char* copy : {"pdd", "pde", "pud", "pue"}) {
                 const std::string prefix = fmt::format("v{}q{}", tag(c), copy);

@@ -22,8 +22,8 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
     const double stop = t0 + w.stop;
     steps.begin(fmt::format("{} arcs, {} to Z, slew {}", arc, out_rise ? 0 : 1, si));
     session.no_precharge();
-    steps.global("te0", t0);
-    steps.global("te1", stop + 1e-9);
+    steps.edges.te[0] = t0;
+    steps.edges.te[1] = stop + 1e-9;
     const double vhold = out_rise ? lv.out_rise : lv.out_fall;
     for (int c = 0; c < n; ++c) {
         const bool inv = setup.cells[c].family.inverting;
@@ -36,7 +36,6 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
         s.h0 = s.h1 = sheet ? (out_rise ? vdd : 0.0) : vhold;
         s.rh = sheet ? datasheet_pull : 0.01;
         s.idx = setup.cells[c].spec.loads.front();
-        steps.fixture(c, s);
         // The holding resistor is a few percent of the driver's resistance at the threshold,
         // taken from the current the ideal source held at the fastest slew.
         if (check) {
@@ -44,8 +43,9 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
             steps.line(fmt::format("let {0}rhv = {1}*{2}/abs(${0}ih{3})", t, number(hold_resistor_share),
                                    number(vhold), edge));
             steps.line(fmt::format("set {0}rh = $&{0}rhv", t));
-            steps.line(fmt::format("alterparam {0}_rh = ${0}rh", t));
+            s.rh_from = fmt::format("${}rh", t);
         }
+        steps.fixture(c, s);
     }
     steps.run(session.all_saves({"v(@_en)", "v(@_z)", "v(@_hn)", "i(v@h)", "i(v@p)", "i(v@g)"}),
               tran({stop, w.max_step}));

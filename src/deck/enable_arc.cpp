@@ -12,10 +12,10 @@ void enable_step(Session& session, const std::string& title, bool out_rise, doub
     const Window w = edge_window(session.longest_enable_ramp(slew, true), session.settle_for(loads));
     const double stop = t0 + w.stop;
     steps.begin(title);
-    steps.global("pcon", 1);
-    steps.global("tpo", t0 - 20e-12);
-    steps.global("te0", t0);
-    steps.global("te1", stop + 1e-9);
+    steps.edges.pcon = 1;
+    steps.edges.tpo = t0 - 20e-12;
+    steps.edges.te[0] = t0;
+    steps.edges.te[1] = stop + 1e-9;
     for (int c = 0; c < session.n; ++c) {
         const bool inv = setup.cells[c].family.inverting;
         FixtureState s;

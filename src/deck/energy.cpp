@@ -53,11 +53,11 @@ void energy(Session& session) {
                 double starts[4];
                 const double stop = edge_times(ramps, starts);
                 steps.begin(fmt::format("data pin energy, output disabled, slew {}{}", si, reversed ? ", fall first" : ""));
-                steps.global("pcon", 1);
-                steps.global("tpo", stop + 1e-9);
+                steps.edges.pcon = 1;
+                steps.edges.tpo = stop + 1e-9;
                 for (int k = 0; k < 4; ++k) {
-                    steps.global(fmt::format("ta{}", k), starts[k]);
-                    steps.global(fmt::format("tra{}", k), ramps[k]);
+                    steps.edges.ta[k] = starts[k];
+                    steps.edges.tra[k] = ramps[k];
                 }
                 for (int c = 0; c < n; ++c) {
                     FixtureState s;
@@ -87,9 +87,9 @@ void energy(Session& session) {
                     const double stop = edge_times(ramps, starts);
                     steps.begin(fmt::format("enable pin energy, data pin at {}, slew {}{}", a, si,
                                             reversed ? ", turned off first" : ""));
-                    steps.global("pcon", 1);
-                    steps.global("tpo", stop + 1e-9);
-                    for (int k = 0; k < 4; ++k) steps.global(fmt::format("te{}", k), starts[k]);
+                    steps.edges.pcon = 1;
+                    steps.edges.tpo = stop + 1e-9;
+                    for (int k = 0; k < 4; ++k) steps.edges.te[k] = starts[k];
                     for (int c = 0; c < n; ++c) {
                         const bool driven_high = (a == 1) != setup.cells[c].family.inverting;
                         FixtureState s;
@@ -116,8 +116,9 @@ void energy(Session& session) {
                     }
                     steps.end();
                 }
-    for (const char* late : {"ta2", "te2"}) steps.global(late, 1);
-    for (const char* late : {"ta3", "te3"}) steps.global(late, 2);
+    // the third and fourth edges out of every later window
+    steps.edges.ta[2] = steps.edges.te[2] = 1;
+    steps.edges.ta[3] = steps.edges.te[3] = 2;
 }
 
 }  // namespace uxtri::deck

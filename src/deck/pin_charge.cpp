@@ -72,13 +72,13 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
         "decks/pin_charge.sp");
 
     steps.begin("input pin charge for timing, in a circuit of its own");
-    steps.line("source pin_charge.sp");
+    steps.source("pin_charge.sp");
     steps.line("set wr_singlescale");
     steps.line("set wr_vecnames");
     // Z carries a fanout of one, the data pin's charge over swing. At the lightest grid load Z
     // swings so early that one linear capacitor cannot stand in for the pin (sg13g2_einvn_4's A
     // rise missed the buffer check by 6%, design review P10).
-    for (int c = 0; c < n; ++c) steps.line(fmt::format("alterparam {0}_cl = ${0}fo", tag(c)));
+    for (int c = 0; c < n; ++c) steps.param(tag(c) + "_cl", fmt::format("${}fo", tag(c)));
 
     const double settle = session.settle_for(std::vector<double>(n, fanout_settle_load));
     const double first_slew = session.slews.front();
@@ -95,7 +95,7 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
         const auto times = [&](double window) {
             std::vector<double> tp = {first_edge};
             for (int k = 0; k < 4; ++k) tp.push_back(tp.back() + window);
-            for (int k = 0; k < 4; ++k) steps.global(fmt::format("tp{}", k + 1), tp[k]);
+            for (int k = 0; k < 4; ++k) steps.param(fmt::format("tp{}", k + 1), tp[k]);
             return tp;
         };
         // every edge of one transient, integrated from the columns named by copy (b or q)
@@ -147,11 +147,11 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
         for (int c = 0; c < n; ++c)
             for (const char pin : {'a', 'e'}) {
                 const PinEdges e = edges_of(c, pin);
-                steps.line(fmt::format("alterparam {}_{}0 = {}", tag(c), pin, number(e.level)));
-                steps.global(fmt::format("{}_b{}1", tag(c), pin), ramp_full_time(setup.header, first_slew, e.first_rises));
-                steps.global(fmt::format("{}_b{}2", tag(c), pin), ramp_full_time(setup.header, first_slew, !e.first_rises));
+                steps.param(fmt::format("{}_{}0", tag(c), pin), e.level);
+                steps.param(fmt::format("{}_b{}1", tag(c), pin), ramp_full_time(setup.header, first_slew, e.first_rises));
+                steps.param(fmt::format("{}_b{}2", tag(c), pin), ramp_full_time(setup.header, first_slew, !e.first_rises));
             }
-        steps.run(columns("b"), tran({tb.back() + stop_margin, session.pin_step(buffer_ramp)}));
+        steps.run_reparsed(columns("b"), tran({tb.back() + stop_margin, session.pin_step(buffer_ramp)}));
         record(tb, 0, "b");
         for (int c = 0; c < n; ++c)
             for (const char pin : {'a', 'e'})
@@ -188,15 +188,15 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
                     for (const int k : {1, 2}) {
                         const bool rising = (k == 1) == e.first_rises;
                         if (pass == 3)
-                            steps.line(fmt::format("alterparam {}_r{}{} = ${}r{}{}{}", t, pin, k, t, pin, state,
-                                                   edge_name(rising)));
+                            steps.param(fmt::format("{}_r{}{}", t, pin, k),
+                                        fmt::format("${}r{}{}{}", t, pin, state, edge_name(rising)));
                         else
-                            steps.global(fmt::format("{}_r{}{}", t, pin, k), ramp_full_time(setup.header, slew, rising));
+                            steps.param(fmt::format("{}_r{}{}", t, pin, k), ramp_full_time(setup.header, slew, rising));
                     }
                 }
             const double shortest = std::min(ramp_full_time(setup.header, slew, true),
                                              ramp_full_time(setup.header, slew, false));
-            steps.run(columns("q"), tran({tp.back() + stop_margin, session.pin_step(shortest)}));
+            steps.run_reparsed(columns("q"), tran({tp.back() + stop_margin, session.pin_step(shortest)}));
             record(tp, pass, "q");
             steps.end();
         }

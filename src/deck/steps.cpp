@@ -1,9 +1,12 @@
 #include "deck/steps.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <limits>
 
 #include <fmt/format.h>
+
+#include "error.hpp"
 
 namespace uxtri::deck {
 
@@ -19,6 +22,143 @@ Levels levels_of(const LibertyHeader& h, double vdd) {
             vdd * h.slew_lower_threshold_pct_fall / 100, vdd * h.slew_upper_threshold_pct_fall / 100};
 }
 
+// Before alter, each figure of the session circuit came from a .param: numparam read the text
+// of number() as strtod does, did the expression's arithmetic, printed the result as "% 23.15e"
+// and the netlist parser read that print back as its 16 digits times a power of ten, which is
+// not always the double printed. The steps give the circuit those same doubles: a PWL corner
+// one ulp to the other side of a measure window's start changes the charge integrated over the
+// window in the fourth digit.
+double param_value(double value) { return std::strtod(number(value).c_str(), nullptr); }
+
+// Both of ngspice's parsers build a number as its digits, accumulated as a whole number, times a
+// power of ten, so the 16 digits of numparam's print, without the point, and the exponent less
+// 15 read as the same double in the control block as the print did in the netlist.
+std::string netlist_number(double value) {
+    if (value == 0) return "0";
+    const std::string printed = fmt::format("{:.15e}", value);    // [-]d.ddddddddddddddde[+-]xx
+    const auto e = printed.find('e');
+    std::string digits = printed.substr(0, e);
+    digits.erase(digits.find('.'), 1);
+    return fmt::format("{}e{}", digits, std::stoi(printed.substr(e + 1)) - 15);
+}
+
+namespace {
+
+std::string bracketed(const std::vector<double>& values) {
+    std::string text = "[";
+    for (const double v : values) text += " " + netlist_number(v);
+    return text + " ]";
+}
+
+// The nine corners of a data or enable PWL, as times and levels: first from 0, and at edge k a
+// ramp to the other level, times as numparam's sums of the edge and its ramp
+std::vector<double> four_edges(const double (&t)[4], const double (&ramp)[4], double first, double second) {
+    std::vector<double> corners = {0, first};
+    for (int k = 0; k < 4; ++k) {
+        const bool to_second = k % 2 == 0;
+        const double at = param_value(t[k]);
+        corners.insert(corners.end(), {at, to_second ? first : second, at + param_value(ramp[k]),
+                                       to_second ? second : first});
+    }
+    return corners;
+}
+
+}  // namespace
+
+Steps::Steps(int cells, double vdd) : vdd_(vdd), fixtures_(cells), z_capacitance_(cells) {
+    out_ << "\n* the places of the levels in an enable source's PWL vector, after its times\n";
+    out_ << "compose uxtri_level values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1\n";
+    out_ << "* each enable source's two levels, driver off and on, as it read them from session.sp\n";
+    for (int c = 0; c < cells; ++c) {
+        const std::string t = tag(c);
+        out_ << fmt::format("let {0}_en = @v{0}e[pwl]\nlet {0}_en_off = {0}_en[1]\nlet {0}_en_on = {0}_en[3]\n", t);
+    }
+}
+
+// Every value of one fixture. The enable source's PWL vector is composed with the enable
+// activity (1 on) at its levels' places, which the control block turns into the source's own
+// levels; 0 and 1 select them exactly.
+void Steps::write_fixture(int c) {
+    const FixtureState& s = fixtures_.at(c);
+    const std::string t = tag(c);
+
+    const double vdd = param_value(vdd_);
+    out_ << fmt::format("alter @v{}a[pwl] = {}\n", t,
+                        bracketed(four_edges(edges.ta, edges.tra, vdd * param_value(s.a0), vdd * param_value(s.a1))));
+
+    const double tre[4] = {s.tre0, s.tre1, s.tre2, s.tre3};
+    const std::vector<double> enable = four_edges(edges.te, tre, s.e0, s.e1);
+    std::string activity = fmt::format("compose {}_epwl values", t);
+    for (std::size_t k = 0; k < enable.size(); ++k) {
+        const double v = enable[k];
+        if (k % 2 == 1 && v != 0 && v != 1) throw Error(fmt::format("{}: enable activity {} is neither 0 nor 1", t, v));
+        if (v < 0) throw Error(fmt::format("{}: a PWL time below zero", t));    // compose reads -x as a difference
+        activity += " " + (k % 2 == 1 ? number(v) : netlist_number(v));
+    }
+    out_ << activity << "\n";
+    out_ << fmt::format("alter @v{0}e[pwl] = (1-uxtri_level)*{0}_epwl + "
+                        "uxtri_level*({0}_en_on*{0}_epwl + {0}_en_off*(1-{0}_epwl))\n",
+                        t);
+
+    const double h0 = param_value(s.h0), h1 = param_value(s.h1);
+    const double tz0 = param_value(edges.tz[0]), tz1 = param_value(edges.tz[1]);
+    out_ << fmt::format("alter @v{}h[pwl] = {}\n", t,
+                        bracketed({0, h0, tz0, h0, tz0 + param_value(edges.trz[0]), h1, tz1, h1,
+                                   tz1 + param_value(edges.trz[1]), h0}));
+    out_ << fmt::format("alter @v{}h[dc] = {}\n", t, netlist_number(h0));
+    out_ << fmt::format("alter @v{}h[acmag] = {}\n", t, netlist_number(param_value(s.hac)));
+    out_ << fmt::format("alter @v{}r[dc] = {}\n", t, netlist_number(param_value(s.pre)));
+    out_ << fmt::format("alter r{}h = {}\n", t, s.rh_from.empty() ? netlist_number(param_value(s.rh)) : s.rh_from);
+    // with the floor of decks/fixture.sp
+    const std::string& zc = z_capacitance_.at(c);
+    if (zc.empty())
+        out_ << fmt::format("alter c{}l = {}\n", t, netlist_number(std::max(param_value(s.idx), 1e-18)));
+    else
+        out_ << fmt::format("alter c{}l = max({} - {}, 1e-18)\n", t, number(s.idx), zc);
+}
+
+void Steps::write_saves(const std::vector<std::string>& saves) {
+    out_ << "save";
+    for (const auto& s : saves) out_ << " " << s;
+    out_ << "\n";
+}
+
+void Steps::run(const std::vector<std::string>& saves, const std::string& analysis, const std::string& options) {
+    if (sourced_) throw Error("a step of the session circuit after a circuit of its own was sourced");
+    // every option in force must be set again, or cleared
+    std::istringstream in_force(options_);
+    for (std::string option; in_force >> option;)
+        if ((" " + options).find(" " + option.substr(0, option.find('=') + 1)) == std::string::npos) clear_options();
+    options_ = options;
+    // 5 ps as numparam reads 5p
+    const double tpo = param_value(edges.tpo), pcon = param_value(edges.pcon);
+    out_ << "alter @vpc[pwl] = " << bracketed({0, pcon, tpo, pcon, tpo + 5 * 1e-12, 0}) << "\n";
+    for (int c = 0; c < static_cast<int>(fixtures_.size()); ++c) write_fixture(c);
+    if (!options.empty()) out_ << "option " << options << "\n";
+    // the saves of the steps before would add to these
+    out_ << "delete all\n";
+    write_saves(saves);
+    out_ << analysis << "\n";
+}
+
+void Steps::clear_options() {
+    if (options_.empty()) return;
+    out_ << "reset\n";
+    options_.clear();
+}
+
+void Steps::source(const std::string& file) {
+    out_ << "source " << file << "\n";
+    sourced_ = true;
+}
+
+void Steps::run_reparsed(const std::vector<std::string>& saves, const std::string& analysis) {
+    if (!sourced_) throw Error("the session circuit's steps run without a reset");
+    out_ << "reset\n";
+    write_saves(saves);
+    out_ << analysis << "\n";
+}
+
 std::string tran(const Window& w) {
     return fmt::format("tran {} {} 0 {}", number(w.max_step), number(w.stop), number(w.max_step));
 }
@@ -28,7 +168,8 @@ Session::Session(const SessionSetup& setup)
       n(static_cast<int>(setup.cells.size())),
       vdd(setup.corner.vdd),
       lv(levels_of(setup.header, vdd)),
-      slews(setup.cells.front().spec.slews) {
+      slews(setup.cells.front().spec.slews),
+      steps(n, vdd) {
     plan.required.resize(n);
 }
 
@@ -56,7 +197,10 @@ void Session::measure_slew(const std::string& key, const std::string& t, bool ou
                                number(lv.high_fall), t, number(lv.low_fall)));
 }
 
-void Session::no_precharge() { steps.global("pcon", 0); steps.global("tpo", 50e-12); }
+void Session::no_precharge() {
+    steps.edges.pcon = 0;
+    steps.edges.tpo = 50e-12;
+}
 
 std::vector<double> Session::grid_loads(int load) const {
     std::vector<double> loads;

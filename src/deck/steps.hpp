@@ -15,6 +15,13 @@ std::string number(double value);
 
 std::string tag(int cell);
 
+// numparam's value of a .param written with number()
+double param_value(double value);
+
+// The text that the control block reads as the same double that the netlist parser read for a
+// .param expression of this value
+std::string netlist_number(double value);
+
 // Threshold voltages of the corner
 struct Levels {
     double vdd;
@@ -31,41 +38,70 @@ struct FixtureState {
     double h0 = 0, h1 = 0;      // hold source, volts
     double hac = 0;
     double rh = 1e15;
+    std::string rh_from;        // a control-block figure that sets rh instead, such as $c0rh
     double pre = 0;
     double idx = 0;
     double tre0 = 10e-12, tre1 = 10e-12, tre2 = 10e-12, tre3 = 10e-12;    // enable ramps, rail to rail
 };
 
+// Edge times of the session circuit, the same for every fixture, and its precharge of Z
+struct EdgeTimes {
+    double ta[4] = {100e-12, 1e-9, 1, 2};                 // data pin edges
+    double tra[4] = {10e-12, 10e-12, 10e-12, 10e-12};     // and their ramps
+    double te[4] = {100e-12, 1e-9, 1, 2};                 // enable pin edges, each fixture with its own ramps
+    double tz[2] = {100e-12, 1e-9};                       // hold source edges
+    double trz[2] = {10e-12, 10e-12};
+    double pcon = 0;                                      // precharge on (1) until tpo, released over 5 ps
+    double tpo = 50e-12;
+};
+
+// The control block of a session. The session circuit's steps set its sources, resistors and
+// capacitors with alter, which needs no reset: run writes every fixture's values before the
+// analysis, as the same doubles that the .params of decks/fixture.sp gave them before. A
+// figure the control block computes, such as the written Z capacitance, is given by its
+// control-block expression and evaluated there. The circuits that steps source later keep
+// their .params, set with alterparam and a reset before each run.
 class Steps {
 public:
+    // the session circuit, one fixture per cell, at vdd
+    Steps(int cells, double vdd);
 
     void begin(const std::string& title) {
         out_ << "\n* " << title << "\n";
     }
 
-    void global(const std::string& name, double value) {
+    // edge times of the session circuit's next runs
+    EdgeTimes edges;
+
+    // a cell's fixture in the session circuit's next runs
+    void fixture(int cell, const FixtureState& s) { fixtures_.at(cell) = s; }
+
+    // From here on the cell's load capacitor is its index less this control-block figure.
+    void z_capacitance(int cell, const std::string& figure) { z_capacitance_.at(cell) = figure; }
+
+    // An analysis of the session circuit, after every fixture's values, with options such as
+    // "gmin=1e-16". Options stay in force until a reset clears them, the one way back to
+    // ngspice's own: a step may set new values of the options in force, and a step that leaves
+    // one of them out starts with that reset.
+    void run(const std::vector<std::string>& saves, const std::string& analysis,
+             const std::string& options = "");
+
+    // The reset that clears the options in force, when the steps that set them are done
+    void clear_options();
+
+    // A circuit of its own replaces the session circuit, which no step may run after it.
+    void source(const std::string& file);
+
+    // A .param of the sourced circuit, which its next run_reparsed takes up
+    void param(const std::string& name, double value) {
         out_ << "alterparam " << name << " = " << number(value) << "\n";
     }
-
-    void fixture(int cell, const FixtureState& s) {
-        const std::string t = tag(cell);
-        const std::pair<const char*, double> values[] = {
-            {"a0", s.a0}, {"a1", s.a1}, {"e0", s.e0}, {"e1", s.e1}, {"h0", s.h0}, {"h1", s.h1},
-            {"hac", s.hac}, {"rh", s.rh}, {"pre", s.pre}, {"idx", s.idx}, {"tre0", s.tre0},
-            {"tre1", s.tre1}, {"tre2", s.tre2}, {"tre3", s.tre3}};
-        for (const auto& [name, value] : values)
-            out_ << "alterparam " << t << "_" << name << " = " << number(value) << "\n";
+    void param(const std::string& name, const std::string& figure) {
+        out_ << "alterparam " << name << " = " << figure << "\n";
     }
 
-    // reset clears options, so they follow it
-    void run(const std::vector<std::string>& saves, const std::string& analysis,
-             const std::string& options = "") {
-        out_ << "reset\n";
-        if (!options.empty()) out_ << "option " << options << "\n";
-        out_ << "save";
-        for (const auto& s : saves) out_ << " " << s;
-        out_ << "\n" << analysis << "\n";
-    }
+    // An analysis of the sourced circuit, reset so that its .params take effect
+    void run_reparsed(const std::vector<std::string>& saves, const std::string& analysis);
 
     void line(const std::string& text) { out_ << text << "\n"; }
 
@@ -76,7 +112,15 @@ public:
     std::string str() const { return out_.str(); }
 
 private:
+    void write_fixture(int cell);
+    void write_saves(const std::vector<std::string>& saves);
+
     std::ostringstream out_;
+    double vdd_;
+    std::vector<FixtureState> fixtures_;
+    std::vector<std::string> z_capacitance_;    // empty before it is measured
+    std::string options_;                       // in force in the session circuit
+    bool sourced_ = false;
 };
 
 // pull resistor of the data-sheet disable figure, reported beside the definition
