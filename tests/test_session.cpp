@@ -711,15 +711,19 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
     }
     text += ".endc\n.end\n";
 
-    const RunOutcome outcome = run_ngspice(folder.path / "run", text, {});
-    INFO(outcome.log);
-    REQUIRE(outcome.exit_code == 0);
-    const Results levels = parse_results(slurp(folder.path / "run/levels.txt"), "levels.txt");
-    for (std::size_t k = 0; k < reads.size(); ++k)
-        for (int c = 0; c < 2; ++c) {
-            CAPTURE(reads[k].step, c, reads[k].at[c]);
-            CHECK(levels.at(fmt::format("en{}_{}", k, c)) == Approx(reads[k].level[c]).margin(1e-6));
-        }
+    for (const std::vector<std::string>& spiceinit : {std::vector<std::string>{}, {"set ngbehavior=hsa"}}) {
+        CAPTURE(spiceinit);
+        const RunOutcome outcome = run_ngspice(folder.path / "run", text, spiceinit);
+        INFO(outcome.log);
+        REQUIRE(outcome.exit_code == 0);
+        const Results levels = parse_results(slurp(folder.path / "run/levels.txt"), "levels.txt");
+        std::filesystem::remove(folder.path / "run/levels.txt");
+        for (std::size_t k = 0; k < reads.size(); ++k)
+            for (int c = 0; c < 2; ++c) {
+                CAPTURE(reads[k].step, c, reads[k].at[c]);
+                CHECK(levels.at(fmt::format("en{}_{}", k, c)) == Approx(reads[k].level[c]).margin(1e-6));
+            }
+    }
 }
 
 TEST_CASE("the control block reads each figure as the netlist read it from its .param", "[session][ngspice]") {
@@ -742,18 +746,22 @@ TEST_CASE("the control block reads each figure as the netlist read it from its .
                             k, deck::netlist_number(sum));
     }
     text += ".endc\n.end\n";
-    const StandIn folder;
-    const RunOutcome outcome = run_ngspice(folder.path, text, {});
-    INFO(outcome.log);
-    REQUIRE(outcome.exit_code == 0);
-    const std::string printed = slurp(folder.path / "figures.txt");
-    for (std::size_t k = 0; k < figures.size(); ++k) {
-        CAPTURE(figures[k].first, figures[k].second);
-        const auto value = [&](const std::string& name) {
-            const auto at = printed.find(name + " = ");
-            REQUIRE(at != std::string::npos);
-            return std::stod(printed.substr(at + name.size() + 3));
-        };
-        CHECK(value(fmt::format("alter{}", k)) == value(fmt::format("param{}", k)));
+    // as sg13g2 runs it, and in the HSPICE compatibility of sky130's .spiceinit
+    for (const std::vector<std::string>& spiceinit : {std::vector<std::string>{}, {"set ngbehavior=hsa"}}) {
+        CAPTURE(spiceinit);
+        const StandIn folder;
+        const RunOutcome outcome = run_ngspice(folder.path, text, spiceinit);
+        INFO(outcome.log);
+        REQUIRE(outcome.exit_code == 0);
+        const std::string printed = slurp(folder.path / "figures.txt");
+        for (std::size_t k = 0; k < figures.size(); ++k) {
+            CAPTURE(figures[k].first, figures[k].second);
+            const auto value = [&](const std::string& name) {
+                const auto at = printed.find(name + " = ");
+                REQUIRE(at != std::string::npos);
+                return std::stod(printed.substr(at + name.size() + 3));
+            };
+            CHECK(value(fmt::format("alter{}", k)) == value(fmt::format("param{}", k)));
+        }
     }
 }
