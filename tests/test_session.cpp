@@ -604,11 +604,12 @@ TEST_CASE("a leakage step's gmin does not carry into the next step", "[session]"
     // a new value of the same option needs no reset
     CHECK(runs[0].find("reset") == std::string::npos);
     CHECK_THAT(runs[1], ContainsSubstring("\noption gmin=1e-17\n"));
+    // cleared after the last step that sets it, before the next step's values, which a reset
+    // would clear too
     CHECK_THAT(runs[1], ContainsSubstring("\nop\nreset\n"));
     CHECK(runs[2].find("option") == std::string::npos);
     CHECK(runs[2].find("reset") == std::string::npos);
     CHECK_THAT(runs[3], ContainsSubstring("\nop\nreset\n"));
-    // the reset comes before the values that it would clear too
     CHECK(runs[4].find("option") == std::string::npos);
     CHECK(runs[4].find("reset") == std::string::npos);
     CHECK(runs[5].find("reset") == std::string::npos);
@@ -621,8 +622,8 @@ TEST_CASE("a leakage step's gmin does not carry into the next step", "[session]"
     CHECK(deck.find("\n* ngspice's own gmin again\n") < deck.find("\n* study point 0"));
 }
 
-TEST_CASE("the session circuit's values are the figures its .params gave", "[session]") {
-    // 0.1 ns and a 0.2 ns ramp: the corners of the data source
+TEST_CASE("the session circuit's values are written as ngspice read numparam's figures", "[session]") {
+    // the data source's first edge at 0.1 ns, to 1.8 V
     const std::string deck = build_session(root, two_cell_setup()).deck;
     const auto pwl = step_pwl(deck, "data arcs, slew 0 load 0", "vc0a");
     REQUIRE(pwl.size() == 18);
