@@ -118,10 +118,19 @@ std::vector<double> step_activity(const std::string& deck, const std::string& ti
 // Ramp k of such a vector
 double ramp(const std::vector<double>& pwl, int k) { return pwl.at(4 * k + 4) - pwl.at(4 * k + 2); }
 
-// The index a step loads a cell with, before the written Z capacitance comes off it
-double step_load(const std::string& deck, const std::string& title, int cell) {
-    const std::string value = step_line(deck, title, fmt::format("alter cc{}l = max(", cell));
-    return std::stod(value);
+// The index a step loads a cell with, before the written Z capacitance comes off it in the
+// cell's loads of figures.sp
+double step_load(const SessionPlan& plan, const std::string& title, int cell) {
+    const std::string held = step_line(plan.deck, title, fmt::format("alter cc{0}l = c{0}_loads[", cell));
+    const int place = std::stoi(held);
+    REQUIRE(place % 2 == 1);
+    REQUIRE(plan.files.count("figures.sp") == 1);
+    const std::string& figures = plan.files.at("figures.sp");
+    const auto holder = figures.find(fmt::format("vc{0}loads uxtri_loads 0 pwl(", cell));
+    REQUIRE(holder != std::string::npos);
+    const auto at = figures.find(fmt::format(" {} 'max(", (place - 1) / 2), holder);
+    REQUIRE(at < figures.find('\n', holder));
+    return std::stod(figures.substr(figures.find("max(", at) + 4));
 }
 
 }  // namespace
@@ -315,11 +324,14 @@ TEST_CASE("the disable check holds Z through 3% of the resistance the ideal sour
     CHECK_THAT(plan.deck, ContainsSubstring("let c0rhv = 0.03*0.9/abs($c0ihrise)\nset c0rh = $&c0rhv\n"));
     for (const char* edge : {"0 to Z", "1 to Z"}) {
         const std::string title = fmt::format("dcheck arcs, {}, slew 0", edge);
-        CHECK(step_line(plan.deck, title, "alter rc0h = ") == "$c0rh");
-        CHECK(step_line(plan.deck, title, "alter rc1h = ") == "$c1rh");
-        // set before the step runs
+        CHECK(step_line(plan.deck, title, "alter rc0h = ") == "c0_rh");
+        CHECK(step_line(plan.deck, title, "alter rc1h = ") == "c1_rh");
+        // read as the netlist reads the .param of figures.sp, before the step runs
         const std::string step = step_text(plan.deck, title);
-        CHECK(step.find("set c1rh = $&c1rhv") < step.find("alter rc1h = $c1rh"));
+        CHECK_THAT(step, ContainsSubstring("set c1rh = $&c1rhv\nsetcirc 1\nalterparam c0_rh = $c0rh\n"
+                                           "alterparam c1_rh = $c1rh\nreset\nlet c0_rh = @rc0hold[resistance]\n"
+                                           "let c1_rh = @rc1hold[resistance]\nsetcirc 2\n"));
+        CHECK(step.find("setcirc 2") < step.find("alter rc1h = c1_rh"));
     }
     CHECK(std::stod(step_line(plan.deck, "disable arcs, 0 to Z, slew 0", "alter rc0h = ")) == Approx(0.01));
     CHECK(has(plan.required[0], table_key(0, "dcheck", "fall", "rhold", 0, 0)));
@@ -364,9 +376,8 @@ SessionSetup study_setup() {
 TEST_CASE("a study step measures its own edge at the drawn slew and each cell's own load", "[session][study]") {
     const SessionPlan plan = build_session(root, study_setup());
     const std::string title = "study point 0 of the data arcs, output rise";
-    CHECK_THAT(step_load(plan.deck, title, 0), WithinRel(3.1 * fF, 1e-9));
-    CHECK_THAT(step_load(plan.deck, title, 1), WithinRel(5.3 * fF, 1e-9));
-    CHECK_THAT(step_line(plan.deck, title, "alter cc1l = "), ContainsSubstring(" - $c1zcu, 1e-18)"));
+    CHECK_THAT(step_load(plan, title, 0), WithinRel(3.1 * fF, 1e-9));
+    CHECK_THAT(step_load(plan, title, 1), WithinRel(5.3 * fF, 1e-9));
     // 0.12 ns between 20% and 80% is a full ramp of 0.2 ns
     CHECK_THAT(ramp(step_pwl(plan.deck, title, "vc0a"), 0), WithinRel(0.2 * ns, 1e-9));
     CHECK(std::stod(step_line(plan.deck, "study point 0 of the enable arcs, output fall", "alter @vc0r[dc] = ")) ==
@@ -456,8 +467,9 @@ TEST_CASE("every grid step measures the 10 to 90% transition beside the delay", 
 
 TEST_CASE("a session without study steps sources no sweep circuit", "[session][study]") {
     const SessionPlan plan = build_session(root, two_cell_setup());
-    CHECK(plan.files.size() == 1);
+    CHECK(plan.files.size() == 2);
     CHECK(plan.files.count("pin_charge.sp") == 1);
+    CHECK(plan.files.count("figures.sp") == 1);
     CHECK(plan.deck.find("source device_sweep.sp") == std::string::npos);
     CHECK(plan.deck.find("study point") == std::string::npos);
 }
@@ -537,12 +549,25 @@ TEST_CASE("a session on chosen points leaves the pin charges out", "[session][pi
 // The session circuit's steps set its values with alter and run without a reset
 namespace {
 
+// Where the device sweeps or the pin charge runs load their circuits
+std::size_t own_circuits(const std::string& deck) {
+    return std::min(deck.find("\nsource device_sweep.sp"), deck.find("\nsource pin_charge.sp"));
+}
+
+// The text less the visits to figures.sp
+std::string without_figures(std::string text) {
+    for (const char* visit : {"\nsource figures.sp\n", "\nsetcirc 1\n"})
+        for (std::size_t at; (at = text.find(visit)) != std::string::npos;)
+            text.erase(at, text.find("\nsetcirc 2\n", at) + 10 - at);
+    return text;
+}
+
 // The session circuit's steps, title and text, up to the first circuit of its own
 std::vector<std::pair<std::string, std::string>> session_steps(const std::string& deck) {
     std::vector<std::pair<std::string, std::string>> steps;
     const auto control = deck.find("\n.control\n");
     REQUIRE(control != std::string::npos);
-    const auto end = std::min(deck.find("\nsource ", control), deck.find("\n.endc\n", control));
+    const auto end = std::min(own_circuits(deck), deck.find("\n.endc\n", control));
     for (auto at = deck.find("\n* ", control); at < end;) {
         const auto next = std::min(deck.find("\n* ", at + 1), end);
         const auto title_end = deck.find('\n', at + 1);
@@ -567,7 +592,7 @@ TEST_CASE("no transient of the session circuit resets it", "[session]") {
         CAPTURE(title);
         if (text.find("\ntran ") == std::string::npos) continue;
         ++transients;
-        CHECK(text.find("\nreset\n") == std::string::npos);
+        CHECK(without_figures(text).find("\nreset\n") == std::string::npos);
         // every fixture's values, then the saves of this step alone
         CHECK(count(text, "\nalter @vc0a[pwl] = [") == 1);
         CHECK(count(text, "\nalter @vc1e[pwl] = ") == 1);
@@ -575,10 +600,11 @@ TEST_CASE("no transient of the session circuit resets it", "[session]") {
     }
     // 2 x 2 grid: 4 data, 8 enable, 4 disable with their 4 checks, 9 pin energy, 4 study, 4 capacitance
     CHECK(transients == 37);
-    // the one reset of the session circuit ends the leakage options; the circuits of their own
-    // reset before each of their runs
-    const std::string session = plan.deck.substr(0, plan.deck.find("\nsource "));
-    CHECK(count(session, "\nreset\n") == 1);
+    // the one reset of the session circuit ends the leakage options; figures.sp is reset for the
+    // Z capacitance and the two disable checks, and the circuits of their own before each run
+    const std::string session = plan.deck.substr(0, own_circuits(plan.deck));
+    CHECK(count(without_figures(session), "\nreset\n") == 1);
+    CHECK(count(session, "\nreset\n") == 1 + 3);
     CHECK(count(plan.deck.substr(session.size()), "\nreset\n") == charge_runs + 2 * charge_passes);
 }
 
@@ -616,7 +642,7 @@ TEST_CASE("a leakage step's gmin does not carry into the next step", "[session]"
 
     // in a session, once after the leakage steps
     const std::string deck = build_session(root, study_setup()).deck;
-    CHECK(count(deck.substr(0, deck.find("\nsource ")), "\nreset\n") == 1);
+    CHECK(count(without_figures(deck.substr(0, own_circuits(deck))), "\nreset\n") == 1);
     CHECK_THAT(deck, ContainsSubstring("\n* ngspice's own gmin again\nreset\n"));
     CHECK(deck.find("\n* ngspice's own gmin again\n") > deck.rfind("option gmin="));
     CHECK(deck.find("\n* ngspice's own gmin again\n") < deck.find("\n* study point 0"));
@@ -629,6 +655,17 @@ TEST_CASE("the session circuit's values are written as ngspice read numparam's f
     REQUIRE(pwl.size() == 18);
     CHECK(pwl[2] == Approx(0.1 * ns));
     CHECK(pwl[5] == Approx(1.8));
+    // the loads less the written Z capacitance, from figures.sp
+    CHECK_THAT(deck, ContainsSubstring("\n* loads from here on are the index less the written Z capacitance\n"
+                                       "source figures.sp\nalterparam c0_zc = $c0zcu\nalterparam c1_zc = $c1zcu\n"
+                                       "reset\nlet c0_loads = @vc0loads[pwl]\nlet c1_loads = @vc1loads[pwl]\n"
+                                       "setcirc 2\n"));
+    CHECK(deck.find("\nsource figures.sp\n") < deck.find("\n* input capacitance, side state 0\n"));
+    CHECK(deck.find("\nsetcirc 1\n") > deck.find("\nsource figures.sp\n"));
+    CHECK(deck.find("\nsetcirc 1\n") > deck.find("\n* dcheck arcs"));
+    const std::string figures = build_session(root, two_cell_setup()).files.at("figures.sp");
+    CHECK_THAT(figures, ContainsSubstring(".param c1_zc=0 c1_rh=1e15\nvc1loads uxtri_loads 0 pwl(0 'max(3.7e-15-c1_zc, "
+                                          "1e-18)' 1 'max(6.8e-15-c1_zc, 1e-18)')\nrc1hold uxtri_hold 0 'c1_rh'\n"));
     CHECK(deck::netlist_number(3.2e-9) == "3200000000000000e-24");
     CHECK(deck::netlist_number(1.8) == "1800000000000000e-15");
     CHECK(deck::netlist_number(1e15) == "1000000000000000e0");
@@ -678,13 +715,16 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
         std::ofstream out(setup.netlist);
         for (const auto& cell : setup.cells) out << stand_in_cell(cell);
     }
-    const std::string deck = build_session(root, setup).deck;
+    const SessionPlan plan = build_session(root, setup);
+    const std::string& deck = plan.deck;
 
-    // the circuit, the control block's opening, and two steps with the enable pins read at
-    // times along their edges
+    // the circuit, the control block's opening, the loads less a Z capacitance of 1 fF, and two
+    // steps up to their transients, with the enable pins read at times along their edges
     const auto control = deck.find("\n.control\n");
     const auto first_step = deck.find("\n* Z capacitance", control);
-    std::string text = deck.substr(0, first_step) + "\nset c0zcu = 1e-15\nset c1zcu = 1e-15\n";
+    const auto loads = deck.find("\n* loads from here on", control);
+    std::string text = deck.substr(0, first_step) + "\nset c0zcu = 1e-15\nset c1zcu = 1e-15\n" +
+                       deck.substr(loads, deck.find("\n* input capacitance", loads) - loads);
     const double t0 = 0.1 * ns;
     struct Read {
         std::string step;
@@ -701,7 +741,8 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
         {"disable arcs, 0 to Z, slew 0", {t0 + 1.01 * off_ramp[0], t0 + 1.01 * off_ramp[1]}, {1.8, 0}},
     };
     for (const std::string step : {"enable arcs, output rise, slew 0 load 0", "disable arcs, 0 to Z, slew 0"}) {
-        text += step_text(deck, step);
+        const std::string whole = step_text(deck, step);
+        text += whole.substr(0, whole.find('\n', whole.find("\ntran ") + 1) + 1);
         for (std::size_t k = 0; k < reads.size(); ++k) {
             if (reads[k].step != step) continue;
             for (int c = 0; c < 2; ++c)
@@ -714,9 +755,11 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
 
     for (const std::vector<std::string>& spiceinit : {std::vector<std::string>{}, {"set ngbehavior=hsa"}}) {
         CAPTURE(spiceinit);
-        const RunOutcome outcome = run_ngspice(folder.path / "run", text, spiceinit);
+        const RunOutcome outcome =
+            run_ngspice(folder.path / "run", text, spiceinit, {{"figures.sp", plan.files.at("figures.sp")}});
         INFO(outcome.log);
         REQUIRE(outcome.exit_code == 0);
+        CHECK(outcome.log.find("rror") == std::string::npos);
         const Results levels = parse_results(slurp(folder.path / "run/levels.txt"), "levels.txt");
         std::filesystem::remove(folder.path / "run/levels.txt");
         for (std::size_t k = 0; k < reads.size(); ++k)

@@ -86,7 +86,9 @@ void capacitance(Session& session) {
         }
 
     steps.begin("loads from here on are the index less the written Z capacitance");
-    for (int c = 0; c < n; ++c) steps.z_capacitance(c, fmt::format("${}zcu", tag(c)));
+    std::vector<std::string> written;
+    for (int c = 0; c < n; ++c) written.push_back(fmt::format("${}zcu", tag(c)));
+    steps.z_capacitance(written);
 
     // input capacitance, both side states
     const double in_ramp = 1e-9;

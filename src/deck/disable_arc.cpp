@@ -25,6 +25,7 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
     steps.edges.te[0] = t0;
     steps.edges.te[1] = stop + 1e-9;
     const double vhold = out_rise ? lv.out_rise : lv.out_fall;
+    std::vector<std::string> held;
     for (int c = 0; c < n; ++c) {
         const bool inv = setup.cells[c].family.inverting;
         FixtureState s;
@@ -43,10 +44,12 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
             steps.line(fmt::format("let {0}rhv = {1}*{2}/abs(${0}ih{3})", t, number(hold_resistor_share),
                                    number(vhold), edge));
             steps.line(fmt::format("set {0}rh = $&{0}rhv", t));
-            s.rh_from = fmt::format("${}rh", t);
+            held.push_back(fmt::format("${}rh", t));
+            s.rh_held = true;
         }
         steps.fixture(c, s);
     }
+    if (check) steps.holding_resistors(held);
     steps.run(session.all_saves({"v(@_en)", "v(@_z)", "v(@_hn)", "i(v@h)", "i(v@p)", "i(v@g)"}),
               tran({stop, w.max_step}));
     for (int c = 0; c < n; ++c) {

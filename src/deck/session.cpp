@@ -95,6 +95,11 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
     deck::device_sweep(session, root);
     deck::pin_charge(session, root);
 
+    session.plan.files["figures.sp"] = render_template(
+        read_text(root / "decks/figures.sp"),
+        {{"kit", setup.kit}, {"corner", setup.corner.name}, {"figures", session.steps.figures()}},
+        "decks/figures.sp");
+
     std::string session_text = read_text(root / "decks/session.sp");
     session.plan.deck = render_template(session_text,
                                         {{"kit", setup.kit}, {"corner", setup.corner.name},

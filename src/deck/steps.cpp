@@ -65,7 +65,11 @@ std::vector<double> four_edges(const double (&t)[4], const double (&ramp)[4], do
 
 }  // namespace
 
-Steps::Steps(int cells, double vdd) : vdd_(vdd), fixtures_(cells), z_capacitance_(cells) {
+// ngspice numbers its circuits newest first: figures.sp is sourced after the session circuit
+// and before any other.
+constexpr int figures_circuit = 1, session_circuit = 2;
+
+Steps::Steps(int cells, double vdd) : vdd_(vdd), fixtures_(cells), loads_(cells) {
     out_ << "\n* the places of the levels in an enable source's PWL vector, after its times\n";
     out_ << "compose uxtri_level values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1\n";
     out_ << "* each enable source's two levels, driver off and on, as it read them from session.sp\n";
@@ -108,13 +112,62 @@ void Steps::write_fixture(int c) {
     out_ << fmt::format("alter @v{}h[dc] = {}\n", t, netlist_number(h0));
     out_ << fmt::format("alter @v{}h[acmag] = {}\n", t, netlist_number(param_value(s.hac)));
     out_ << fmt::format("alter @v{}r[dc] = {}\n", t, netlist_number(param_value(s.pre)));
-    out_ << fmt::format("alter r{}h = {}\n", t, s.rh_from.empty() ? netlist_number(param_value(s.rh)) : s.rh_from);
-    // with the floor of decks/fixture.sp
-    const std::string& zc = z_capacitance_.at(c);
-    if (zc.empty())
+    if (s.rh_held && !figures_loaded_) throw Error(fmt::format("{}: no holding resistor yet", t));
+    out_ << fmt::format("alter r{0}h = {1}\n", t, s.rh_held ? t + "_rh" : netlist_number(param_value(s.rh)));
+    // with the floor of decks/fixture.sp; the Z capacitance is 0 before it is measured
+    if (!z_capacitance_) {
         out_ << fmt::format("alter c{}l = {}\n", t, netlist_number(std::max(param_value(s.idx), 1e-18)));
+        return;
+    }
+    auto& loads = loads_.at(c);
+    const std::string index = number(s.idx);
+    const auto k = std::find(loads.begin(), loads.end(), index) - loads.begin();
+    if (k == static_cast<long>(loads.size())) loads.push_back(index);
+    // times and values alternate in the holder's PWL vector
+    out_ << fmt::format("alter c{0}l = {0}_loads[{1}]\n", t, 2 * k + 1);
+}
+
+// The control block sets the .params of figures.sp and reads its values back
+void Steps::set_figures(const std::string& name, const std::vector<std::string>& figures) {
+    if (sourced_) throw Error("figures after a circuit of its own was sourced");
+    if (figures.size() != fixtures_.size()) throw Error("one figure per cell");
+    if (figures_loaded_)
+        out_ << "setcirc " << figures_circuit << "\n";
     else
-        out_ << fmt::format("alter c{}l = max({} - {}, 1e-18)\n", t, number(s.idx), zc);
+        out_ << "source figures.sp\n";
+    figures_loaded_ = true;
+    for (std::size_t c = 0; c < figures.size(); ++c)
+        out_ << fmt::format("alterparam {}_{} = {}\n", tag(static_cast<int>(c)), name, figures[c]);
+    out_ << "reset\n";
+}
+
+void Steps::z_capacitance(const std::vector<std::string>& figures) {
+    set_figures("zc", figures);
+    for (std::size_t c = 0; c < figures.size(); ++c)
+        out_ << fmt::format("let {0}_loads = @v{0}loads[pwl]\n", tag(static_cast<int>(c)));
+    out_ << "setcirc " << session_circuit << "\n";
+    z_capacitance_ = true;
+}
+
+void Steps::holding_resistors(const std::vector<std::string>& figures) {
+    set_figures("rh", figures);
+    for (std::size_t c = 0; c < figures.size(); ++c)
+        out_ << fmt::format("let {0}_rh = @r{0}hold[resistance]\n", tag(static_cast<int>(c)));
+    out_ << "setcirc " << session_circuit << "\n";
+}
+
+std::string Steps::figures() const {
+    std::string text;
+    for (std::size_t c = 0; c < fixtures_.size(); ++c) {
+        const std::string t = tag(static_cast<int>(c));
+        text += fmt::format(".param {0}_zc=0 {0}_rh=1e15\nv{0}loads uxtri_loads 0 pwl(", t);
+        const auto& loads = loads_.at(c);
+        for (std::size_t k = 0; k < loads.size(); ++k)
+            text += fmt::format("{}{} 'max({}-{}_zc, 1e-18)'", k ? " " : "", k, loads[k], t);
+        if (loads.empty()) text += "0 0";
+        text += fmt::format(")\nr{0}hold uxtri_hold 0 '{0}_rh'\n", t);
+    }
+    return text;
 }
 
 void Steps::write_saves(const std::vector<std::string>& saves) {

@@ -38,7 +38,7 @@ struct FixtureState {
     double h0 = 0, h1 = 0;      // hold source, volts
     double hac = 0;
     double rh = 1e15;
-    std::string rh_from;        // a control-block figure that sets rh instead, such as $c0rh
+    bool rh_held = false;       // rh is the cell's figure of the last holding_resistors instead
     double pre = 0;
     double idx = 0;
     double tre0 = 10e-12, tre1 = 10e-12, tre2 = 10e-12, tre3 = 10e-12;    // enable ramps, rail to rail
@@ -57,10 +57,11 @@ struct EdgeTimes {
 
 // The control block of a session. The session circuit's steps set its sources, resistors and
 // capacitors with alter, which needs no reset: run writes every fixture's values before the
-// analysis, as the same doubles that the .params of decks/fixture.sp gave them before. A
-// figure the control block computes, such as the written Z capacitance, is given by its
-// control-block expression and evaluated there. The circuits that steps source later keep
-// their .params, set with alterparam and a reset before each run.
+// analysis, as the same doubles that the .params of decks/fixture.sp gave them before. Figures
+// the control block measures, the written Z capacitance and the disable check's holding
+// resistors, reach the circuit through the .params of a circuit of their own, figures.sp, which
+// the netlist reads as it read them before. The circuits that steps source later keep their
+// .params, set with alterparam and a reset before each run.
 class Steps {
 public:
     // the session circuit, one fixture per cell, at vdd
@@ -76,8 +77,16 @@ public:
     // a cell's fixture in the session circuit's next runs
     void fixture(int cell, const FixtureState& s) { fixtures_.at(cell) = s; }
 
-    // From here on the cell's load capacitor is its index less this control-block figure.
-    void z_capacitance(int cell, const std::string& figure) { z_capacitance_.at(cell) = figure; }
+    // From here on each cell's load capacitor is its index less its Z capacitance, a figure of
+    // the control block such as $c0zcu.
+    void z_capacitance(const std::vector<std::string>& figures);
+
+    // Each cell's holding resistor, a figure of the control block such as $c0rh, for the
+    // fixtures that are given rh_held
+    void holding_resistors(const std::vector<std::string>& figures);
+
+    // The .params and elements of figures.sp that hold the figures
+    std::string figures() const;
 
     // An analysis of the session circuit, after every fixture's values, with options such as
     // "gmin=1e-16". Options stay in force until a reset clears them, the one way back to
@@ -114,11 +123,14 @@ public:
 private:
     void write_fixture(int cell);
     void write_saves(const std::vector<std::string>& saves);
+    void set_figures(const std::string& name, const std::vector<std::string>& figures);
 
     std::ostringstream out_;
     double vdd_;
     std::vector<FixtureState> fixtures_;
-    std::vector<std::string> z_capacitance_;    // empty before it is measured
+    bool z_capacitance_ = false;                // loads less the Z capacitance from here on
+    std::vector<std::vector<std::string>> loads_;    // per cell, held in figures.sp, as number() wrote them
+    bool figures_loaded_ = false;
     std::string options_;                       // in force in the session circuit
     bool sourced_ = false;
 };
