@@ -25,10 +25,12 @@ namespace {
 const std::filesystem::path root = UXTRI_ROOT;
 constexpr double fF = 1e-15, ns = 1e-9;
 
-std::string corner_deck(const KitConfig& config, const std::string& corner) {
+SessionPlan corner_plan(const KitConfig& config, const std::string& corner) {
     const SessionRun run = prepare_session(config, corner, config.cells_at(corner), ArcSet::data, true, false);
-    return build_session(root, run.setup).deck;
+    return build_session(root, run.setup);
 }
+
+std::string corner_deck(const KitConfig& config, const std::string& corner) { return corner_plan(config, corner).deck; }
 
 // A data arc whose delays rise by the given slopes (s/F) over the top two loads
 TimingArc sloped_arc(const CellSpec& spec, double rise_slope, double fall_slope) {
@@ -73,9 +75,10 @@ TEST_CASE("each kit's slow and fast session loads that corner's models, voltage 
     CHECK_THAT(fast, ContainsSubstring("\n.temp -40\n"));
     CHECK_THAT(fast, ContainsSubstring("\n.param vdd=1.32\n"));
 
-    // the slow grid's last slew and load, not the typical ones
-    CHECK_THAT(ss, ContainsSubstring("alter cc0l = max(1.594e-13 - $c0zcu, 1e-18)\n"));
-    CHECK(ss.find("alter cc0l = max(7.82e-14 - ") == std::string::npos);
+    // the slow grid's last slew and load, not the typical ones: the loads that figures.sp holds
+    const std::string ss_figures = corner_plan(sky130, "ss_100C_1v60").files.at("figures.sp");
+    CHECK_THAT(ss_figures, ContainsSubstring(" 'max(1.594e-13-c0_zc, 1e-18)'"));
+    CHECK(ss_figures.find("'max(7.82e-14-c0_zc") == std::string::npos);
 }
 
 TEST_CASE("a corner the kit does not ship fails before any simulation", "[corners]") {

@@ -112,7 +112,7 @@ void Steps::write_fixture(int c) {
     out_ << fmt::format("alter @v{}h[dc] = {}\n", t, netlist_number(h0));
     out_ << fmt::format("alter @v{}h[acmag] = {}\n", t, netlist_number(param_value(s.hac)));
     out_ << fmt::format("alter @v{}r[dc] = {}\n", t, netlist_number(param_value(s.pre)));
-    if (s.rh_held && !figures_loaded_) throw Error(fmt::format("{}: no holding resistor yet", t));
+    if (s.rh_held && !resistors_held_) throw Error(fmt::format("{}: no holding resistor yet", t));
     out_ << fmt::format("alter r{0}h = {1}\n", t, s.rh_held ? t + "_rh" : netlist_number(param_value(s.rh)));
     // with the floor of decks/fixture.sp; the Z capacitance is 0 before it is measured
     if (!z_capacitance_) {
@@ -154,6 +154,7 @@ void Steps::holding_resistors(const std::vector<std::string>& figures) {
     for (std::size_t c = 0; c < figures.size(); ++c)
         out_ << fmt::format("let {0}_rh = @r{0}hold[resistance]\n", tag(static_cast<int>(c)));
     out_ << "setcirc " << session_circuit << "\n";
+    resistors_held_ = true;
 }
 
 std::string Steps::figures() const {

@@ -131,6 +131,7 @@ private:
     bool z_capacitance_ = false;                // loads less the Z capacitance from here on
     std::vector<std::vector<std::string>> loads_;    // per cell, held in figures.sp, as number() wrote them
     bool figures_loaded_ = false;
+    bool resistors_held_ = false;
     std::string options_;                       // in force in the session circuit
     bool sourced_ = false;
 };
