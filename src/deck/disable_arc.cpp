@@ -22,9 +22,10 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
     const double stop = t0 + w.stop;
     steps.begin(fmt::format("{} arcs, {} to Z, slew {}", arc, out_rise ? 0 : 1, si));
     session.no_precharge();
-    steps.global("te0", t0);
-    steps.global("te1", stop + 1e-9);
+    steps.edges.te[0] = t0;
+    steps.edges.te[1] = stop + 1e-9;
     const double vhold = out_rise ? lv.out_rise : lv.out_fall;
+    std::vector<std::string> held;
     for (int c = 0; c < n; ++c) {
         const bool inv = setup.cells[c].family.inverting;
         FixtureState s;
@@ -36,7 +37,6 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
         s.h0 = s.h1 = sheet ? (out_rise ? vdd : 0.0) : vhold;
         s.rh = sheet ? datasheet_pull : 0.01;
         s.idx = setup.cells[c].spec.loads.front();
-        steps.fixture(c, s);
         // The holding resistor is a few percent of the driver's resistance at the threshold,
         // taken from the current the ideal source held at the fastest slew.
         if (check) {
@@ -44,9 +44,12 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
             steps.line(fmt::format("let {0}rhv = {1}*{2}/abs(${0}ih{3})", t, number(hold_resistor_share),
                                    number(vhold), edge));
             steps.line(fmt::format("set {0}rh = $&{0}rhv", t));
-            steps.line(fmt::format("alterparam {0}_rh = ${0}rh", t));
+            held.push_back(fmt::format("${}rh", t));
+            s.rh_held = true;
         }
+        steps.fixture(c, s);
     }
+    if (check) steps.holding_resistors(held);
     steps.run(session.all_saves({"v(@_en)", "v(@_z)", "v(@_hn)", "i(v@h)", "i(v@p)", "i(v@g)"}),
               tran({stop, w.max_step}));
     for (int c = 0; c < n; ++c) {
