@@ -44,9 +44,11 @@ study: build
 	$(UXTRI) study --kit $(KIT) --corner $(CORNER) --out $(BUILD)/reports
 
 # Every configuration and corner with its between run, study and timed paths, into build/;
-# install-libraries copies the libraries and reports to where they are committed.
+# install-libraries copies the libraries and reports to where they are committed. Neither this
+# nor check syncs the jobs' output, because make would hold each session's progress lines until
+# the session ends.
 libraries: build
-	$(MAKE) -k -j $(JOBS) --output-sync=line $(addprefix .library-,$(SESSIONS))
+	$(MAKE) -k -j $(JOBS) $(addprefix .library-,$(SESSIONS))
 
 install-libraries:
 	$(foreach kit,$(KITS),mkdir -p liberty/$(kit) && cp $(BUILD)/liberty/$(kit)/$(kit)__*.lib liberty/$(kit)/;)
@@ -81,7 +83,7 @@ check-kit: unit
 # kit's signoff and recheck once its own session is done, then the digest of every committed
 # library and report.
 check: unit
-	$(MAKE) -k -j $(JOBS) --output-sync=line $(addprefix .session-,$(SAMPLE)) $(addprefix .recheck-,$(KITS))
+	$(MAKE) -k -j $(JOBS) $(addprefix .session-,$(SAMPLE)) $(addprefix .recheck-,$(KITS))
 	$(UXTRI) provenance
 	$(UXTRI) pending signoff/pending
 
