@@ -161,7 +161,7 @@ TEST_CASE("provenance passes on the committed tree and fails on each stale copy 
         CHECK(copy.failures("sky130hd:liberty:tt_025C_1v80/present  another corner\n").size() == 2);
     }
     SECTION("a cells file changed makes every corner of its kit stale") {
-        copy.edit("cells/sg13g2.toml", "seed", "# one more line\nseed");
+        std::ofstream(copy.path / "cells/sg13g2.toml", std::ios::app) << "# one more line\n";
         const auto failed = copy.failures();
         CHECK(failed.size() == 6);
         for (const auto& item : failed) CHECK_THAT(item.file, ContainsSubstring("sg13g2"));
