@@ -74,9 +74,10 @@ pending: build
 
 # One kit at every corner, its sessions side by side
 check-kit: unit
-	$(MAKE) -j $(JOBS) --output-sync=target $(addprefix .session-$(KIT)@,$(CORNERS_$(KIT)))
+	$(MAKE) -j $(JOBS) $(addprefix .session-$(KIT)@,$(CORNERS_$(KIT)))
 	signoff run signoff/$(KIT).toml
 	$(UXTRI) recheck --kit $(KIT) -j $(JOBS)
+	$(UXTRI) provenance --kit $(KIT)
 	$(UXTRI) pending signoff/pending
 
 # The CI sample: each typical session with its between run and study on a core of its own, each
