@@ -322,9 +322,10 @@ run* is ``build/uxtri recheck --kit sky130hd`` on that report, and the *between 
      - Leakage was written at ngspice's default gmin of 1e-12 S, which carried most of
        it (ebufn_1 ``!A&!TE_B`` 12.59 pW against 2.88 pW at 1e-15 S).
      - The leakage operating points run at gmin 1e-15 S and again at 1e-16 S, and every
-       state must agree within 5%. The option is set after each ``reset``, because
-       ngspice's ``reset`` clears options given in the control block (a probe kept
-       7.0 pA with the option set before the reset and gave 1.6 pA after it).
+       state must agree within 5%. The option is given in each leakage step and cleared
+       by one ``reset`` after the last, because ngspice's ``reset`` clears options given
+       in the control block (a probe kept 7.0 pA with the option set before the reset
+       and gave 1.6 pA after it).
      - "leakage operating points run at gmin 1e-15 and again at 1e-16" in
        ``tests/test_session.cpp`` and "leakage that moves past 5% when gmin falls
        tenfold is refused" in ``tests/test_assemble.cpp``. Four-cell characterise run:
@@ -1203,3 +1204,143 @@ centre").
        25.11%). The committed grid gives 24.90% and holds every centre within 0.8 of the
        bound (sweep 6). The median stays 0.1 point from the specification's 25%.
      - signoff's ``reference`` check in ``make check``, and sweep 6 outside CI.
+
+The CI sample and the inputs digest
+-----------------------------------
+
+The review of the plan for the timing capacitance, the CI sample, hdll and the extracted
+netlists gave C14, X5 and X8 (*Design review of the architecture*, last section), and
+building the sample added P16 to P18. Unless a row names another run, the figures come
+from the *libraries run* of this change, ``make libraries`` at commit e88a8f8 on the
+8-core machine, and the *sample CI run*, ``.ci/run`` on a fresh clone of commit 38f5560
+on two cores with an empty HOME and a read-only copy of the shared folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - C14
+     - serious
+     - Three kits on two netlists at three corners are 18 sessions, about 200 CPU
+       minutes. A fresh clone of commit 2c26941 with six corners took 39 min 38 s on two
+       cores, so CI could not rebuild every corner of 18 libraries within the hour.
+     - CI characterises the typical corner of every configuration afresh, and signoff's
+       ``[[rebuilt]]`` names exactly those libraries. Every library and study report
+       names the SHA-256 digest of the inputs that made it in its first lines (105 files
+       per corner today, and the ngspice version), and ``uxtri provenance`` in
+       ``make check`` fails on a committed file that names another digest, on a report
+       that records a failed gate, and on a configured corner without its files.
+     - "one byte of a listed file changes the digest, a file outside the list does not"
+       in ``tests/test_inputs.cpp``, and "provenance passes on the committed tree and
+       fails on each stale copy by name" in ``tests/test_provenance.cpp``. The libraries run wrote all six
+       corners, and ``uxtri provenance`` holds their 12 files.
+   * - X5
+     - serious
+     - The sample's budget had counted six sessions but not the signoff runs of four more
+       configurations, and an extracted transient costs 1.19 times a plain one, so CI
+       would land at 51 to 59 minutes on two cores.
+     - The template faults stay planted once per kit. The sample CI run was measured step
+       by step (below), and the sessions were made faster first (P16).
+     - The sample CI run: 11 min 10 s in all (below), against 25 min 25 s for the six
+       corners at commit 0a5d5e7.
+   * - X8
+     - minor
+     - With ss and ff out of CI, the fixed between points at those corners would run
+       nowhere in CI, and provenance would read only the study verdicts.
+     - ``uxtri between`` leaves its verdict, with the SHA-256 of the library it judged,
+       in its run folder, and the study writes it under "Between grid points" in its
+       report. The study refuses a verdict that is missing or belongs to another
+       library, and fails on a failed one. ``uxtri provenance`` reads both gates of
+       every committed report.
+     - "a between verdict reads back, and a garbled or disagreeing one fails" in
+       ``tests/test_between.cpp`` and "a study report records its between verdict where
+       provenance reads it" in ``tests/test_provenance.cpp``. In the libraries run, every between run passed: 384 of 384 points at each
+       sky130_fd_sc_hd corner (worst 0.633 of the bound, at ss_100C_1v60) and 192, 192
+       and 200 at sg13g2_stdcell's typical, slow and fast corners (the last with R31's
+       fixed case at 0.147).
+   * - P16
+     - moderate
+     - Every step of a session set its fixture's ``.param`` values with ``alterparam`` and
+       began with a ``reset``, which builds the whole circuit again. Alone on one core,
+       the sky130_fd_sc_hd typical session spent 61.7 s of its 359.6 s of ngspice time
+       in 666 resets (each step's reset and analysis timed with ngspice's ``rusage``).
+     - The steps set the sources' PWL vectors, DC and AC values, the holding resistors
+       and the loads with ``alter``, which needs no reset. The enable sources still take
+       their two levels from the enable levels of ``decks/session.sp``, so the enable
+       polarity fault still acts. Figures that the control block measures (the written
+       Z capacitance, the disable check's holding resistor) reach the circuit through
+       the ``.params`` of a small circuit of their own, ``decks/figures.sp``. Fourteen
+       resets are left, 2.2 s, and the session's wall time fell from 6 min 8 s to
+       5 min 2 s beside the old binary on the same machine.
+     - "no transient of the session circuit resets it" and the ngspice run of the
+       enable levels in ``tests/test_session.cpp``. The libraries run wrote
+       tables byte for byte those of commit 0a5d5e7 at all six corners, with only the
+       digest line added, and the study reports' figures did not move.
+   * - P17
+     - minor
+     - The first form of P16 wrote each value as a plain decimal, and ngspice's netlist
+       parser reads numparam's 16-digit print of a ``.param`` one unit in the last place
+       away from it. A PWL corner then sat on the other side of a measurement window's
+       start, which moved input pin charges by 0.07% and energies by up to 0.7%.
+     - Each value is written as the 16 digits that numparam prints, as a whole number
+       with its exponent (``3200000000000000e-24``), so the parser reads the same double
+       as before.
+     - Two ``[ngspice]`` tests in ``tests/test_session.cpp``, with and without sky130's
+       HSPICE compatibility. Those measurements still start exactly at a stimulus corner,
+       so an ngspice whose parser rounds otherwise would move them. The tests would fail
+       first.
+   * - P18
+     - minor
+     - A session prints nothing until it ends, 5 to 19 minutes. With make's
+       ``--output-sync``, even the progress lines that each session now prints were
+       held until its command ended.
+     - Each analysis echoes its step marker, ``uxtri characterise`` and ``uxtri between``
+       print the step, the elapsed time and an estimate of the time left (one updating
+       line on a terminal, a line at every tenth of the steps otherwise), and
+       ``make check`` and ``make libraries`` run their jobs without output sync.
+     - The tenths, the estimate and the time format in ``tests/test_progress.cpp``. The
+       estimate is linear in steps, and the pin charge runs at the end of a session are
+       slower than the average step, so it reads short in the last tenth.
+
+The libraries run took 16 min 23 s on the 8-core machine, all six sessions at once, each
+followed by its between run, study and timed paths (times from the files each step wrote;
+the six corners took 21 min 34 s in the corner runs above). The sessions' steps count every
+analysis of the session deck. The largest ngspice process peaked at 423 MB (GNU time over
+the whole run).
+
+================  =================  ======  ============  ===========  =====  =====
+kit               corner             steps   characterise  between run  study  paths
+================  =================  ======  ============  ===========  =====  =====
+sky130_fd_sc_hd   tt_025C_1v80       667     366 s         49 s         13 s   27 s
+sky130_fd_sc_hd   ss_100C_1v60       1406    870 s         83 s         8 s    23 s
+sky130_fd_sc_hd   ff_n40C_1v95       734     419 s         53 s         10 s   26 s
+sg13g2_stdcell    typ_1p20V_25C      750     148 s         32 s         7 s    12 s
+sg13g2_stdcell    slow_1p08V_125C    706     126 s         26 s         5 s    13 s
+sg13g2_stdcell    fast_1p32V_m40C    929     213 s         36 s         6 s    10 s
+================  =================  ======  ============  ===========  =====  =====
+
+The sample CI run took 11 min 10 s on two cores, green, both kits SIGNOFF OPEN with only
+``tool:`` items open. Its steps, from the time stamps of its log:
+
+===========================================================  =======================
+step                                                         time
+===========================================================  =======================
+Debian packages and the build                                2 min 20 s
+unit tests (393)                                             48 s
+sg13g2_stdcell typ_1p20V_25C: characterise, between, study   2 min 10 s, 25 s, 5 s
+signoff of sg13g2_stdcell, then its recheck                  1 min 39 s, 4 s
+sky130_fd_sc_hd tt_025C_1v80: characterise, between, study   5 min 19 s, 41 s, 10 s
+signoff of sky130_fd_sc_hd, then its recheck                 1 min 41 s, 9 s
+provenance and the pending list                              under 1 s
+===========================================================  =======================
+
+The two sessions start together after the unit tests, each on a core, and each kit's
+signoff starts when its session ends, so the sky130_fd_sc_hd session and its signoff set
+the run's length. With the extracted configurations each typical session will have a
+twin that costs about 1.19 times as much (X5).
+

@@ -75,6 +75,13 @@ good library whose worst path is 4% fast (design review P1). The worst stage of 
 the one whose own delay misses by the most time, and ``reports/paths_KIT_CORNER.md``
 lists it for every path and edge.
 
+``make libraries`` writes those reports for the libraries it has just built, with
+``uxtri paths --kit-models``, which loads the kit's models and netlist as the session did.
+On the libraries committed at commit 0a5d5e7 this gave the same report, figure for figure,
+as the bench run through ``signoff sim`` with signoff's own header and netlists
+(sg13g2_stdcell at typ_1p20V_25C, compared with ``diff`` below the first line), and the libraries run of commit e88a8f8 rewrote all six
+reports with the figures unchanged.
+
 SPEF and SDF
 ------------
 
