@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <memory>
 #include <sstream>
@@ -66,9 +67,11 @@ RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& d
         }
     };
     char buffer[4096];
+    int read_error = 0;
     while (true) {
         const ssize_t got = read(fileno(pipe.get()), buffer, sizeof buffer);
         if (got < 0 && errno == EINTR) continue;
+        if (got < 0) read_error = errno;
         if (got <= 0) break;
         log.write(buffer, got);
         log.flush();
@@ -80,6 +83,9 @@ RunOutcome run_ngspice(const std::filesystem::path& folder, const std::string& d
     const int status = pclose(pipe.release());
     outcome.exit_code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : 128;
     if (!log) throw Error(fmt::format("cannot write {}", log_path.string()));
+    // a log cut short would hide the errors that the log scan looks for
+    if (read_error != 0)
+        throw Error(fmt::format("reading ngspice's output in {} failed: {}", folder.string(), std::strerror(read_error)));
     return outcome;
 }
 
