@@ -1267,8 +1267,9 @@ on two cores with an empty HOME and a read-only copy of the shared folder.
      - moderate
      - Every step of a session set its fixture's ``.param`` values with ``alterparam`` and
        began with a ``reset``, which builds the whole circuit again. Alone on one core,
-       the sky130_fd_sc_hd typical session spent 61.7 s of its 359.6 s of ngspice time
-       in 666 resets (each step's reset and analysis timed with ngspice's ``rusage``).
+       the sky130_fd_sc_hd typical session of commit 0a5d5e7 spent 61.7 s of its 359.6 s
+       of ngspice time in 666 resets (each step's reset and analysis timed with ngspice's
+       ``rusage``).
      - The steps set the sources' PWL vectors, DC and AC values, the holding resistors
        and the loads with ``alter``, which needs no reset. The enable sources still take
        their two levels from the enable levels of ``decks/session.sp``, so the enable
@@ -1276,7 +1277,8 @@ on two cores with an empty HOME and a read-only copy of the shared folder.
        Z capacitance, the disable check's holding resistor) reach the circuit through
        the ``.params`` of a small circuit of their own, ``decks/figures.sp``. Fourteen
        resets are left, 2.2 s, and the session's wall time fell from 6 min 8 s to
-       5 min 2 s beside the old binary on the same machine.
+       5 min 2 s (commit 9f06951 on its branch, run beside the binary of commit 0a5d5e7
+       on the same machine, each on one core).
      - "no transient of the session circuit resets it" and the ngspice run of the
        enable levels in ``tests/test_session.cpp``. The libraries run wrote
        tables byte for byte those of commit 0a5d5e7 at all six corners, with only the
@@ -1306,6 +1308,10 @@ on two cores with an empty HOME and a read-only copy of the shared folder.
      - The tenths, the estimate and the time format in ``tests/test_progress.cpp``. The
        estimate is linear in steps, and the pin charge runs at the end of a session are
        slower than the average step, so it reads short in the last tenth.
+
+The committed libraries and reports come from a second ``make libraries`` at commit
+c55dc28, after a change to the ngspice runner alone (15 min 26 s). Its tables are byte for
+byte those of the libraries run, and only the commit and digest lines moved.
 
 The libraries run took 16 min 23 s on the 8-core machine, all six sessions at once, each
 followed by its between run, study and timed paths (times from the files each step wrote;
