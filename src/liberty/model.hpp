@@ -40,6 +40,7 @@ struct Pin {
     std::string three_state;
     std::vector<TimingArc> timing;
     std::vector<EnergyArc> internal_power;
+    std::string driver_waveform_rise, driver_waveform_fall;    // inputs, names of the library's groups
 };
 
 struct PgPin {
@@ -62,6 +63,16 @@ struct Cell {
     double cell_leakage_power = 0; // W, the mean of the states
 };
 
+// One normalized_driver_waveform group: each row the times, from share 0, at which an edge of
+// the row's slew has made each share of its swing. A falling edge's shares count its swing
+// from VDD down, as signoff reads them.
+struct DriverWaveform {
+    std::string name;                          // driver_waveform_name, sky130hd_buffer_rise
+    std::vector<double> slews;                 // index_1, s
+    std::vector<double> shares;                // index_2, 0 to 1
+    std::vector<std::vector<double>> times;    // [slew][share], s
+};
+
 struct Library {
     std::string name;              // sky130hd__tt_025C_1v80
     std::string generator;         // the command line that made it, for the first line
@@ -69,6 +80,7 @@ struct Library {
     std::string corner;            // operating_conditions name
     double nom_voltage = 0, nom_temperature = 0, nom_process = 1;
     std::vector<std::pair<std::string, double>> voltage_map;
+    std::vector<DriverWaveform> driver_waveforms;
     std::vector<Cell> cells;
 };
 
