@@ -17,6 +17,7 @@
 #include "kit/kit_config.hpp"
 #include "kit/kit_range.hpp"
 #include "characterise/assemble.hpp"
+#include "characterise/driver_waveform_run.hpp"
 #include "characterise/pin_charge.hpp"
 #include "liberty/writer.hpp"
 #include "spice/results.hpp"
@@ -175,6 +176,14 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     const auto folder = options.build / "runs" / config.kit / corner_name;
     const bool study = options.arcs == ArcSet::all;
+
+    // the kit buffer's edges first, which every input edge of the session takes
+    const SessionRun prepared = prepare_session(config, corner_name, specs, options.arcs, true, false);
+    const MeasuredWaveforms measured = measure_driver_waveforms(options.root, folder / "waveform", prepared.setup,
+                                                                config.spiceinit, waveform_slews(prepared.setup.cells));
+    say(fmt::format("{} {}: driver waveform of {} at {} slews\n{}", config.kit, corner_name, config.buffer.cell,
+                    measured.waveforms.rise.slews.size(), describe_waveform_rows(measured.rows)));
+
     const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
     const SessionSetup& setup = run.setup;
     const Results& results = run.results;
@@ -206,6 +215,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     std::ostringstream report;
     report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);
+    report << describe_waveform_rows(measured.rows);
     std::vector<std::optional<CellOutcome>> outcomes(names.size());
     for (int c = 0; c < static_cast<int>(names.size()); ++c)
         if (!failed.count(c)) outcomes[c] = assemble_cell(setup, c, results, areas[c]);
