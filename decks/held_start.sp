@@ -9,8 +9,8 @@ vsupply vp 0 {vdd}
 vground vg 0 0
 vdata a 0 {data_level}
 
-* enable, disabled to enabled
-venable en 0 pwl(0 {enable_off} {ramp_start} {enable_off} {ramp_end} {enable_on})
+* enable, disabled to enabled, in the shape of the library's driver waveform
+venable en 0 pwl(0 {enable_off} {enable_edge})
 
 xcell {ports} {cell}
 cload z 0 {load}

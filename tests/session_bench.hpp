@@ -9,6 +9,7 @@
 #include "characterise/pin_charge.hpp"
 #include "deck/session.hpp"
 #include "spice/results.hpp"
+#include "support.hpp"
 
 // A session of one sky130 buffer on a 2 x 2 grid whose every measurement has a believable figure,
 // for tests of what is built from a session's results.
@@ -35,6 +36,7 @@ inline SessionSetup ebufn_setup() {
     setup.models = {{"/pdk/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
     setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X"};
+    setup.waveforms = testing::straight_waveforms();
     setup.buffer_subckt.name = setup.buffer.cell;
     setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     setup.netlist = "/pdk/sky130_fd_sc_hd.spice";

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "kit/liberty_header.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "util/text.hpp"
 
 namespace uxtri::testing {
@@ -39,6 +40,9 @@ inline LibertyHeader plain_header(double derate = 1) {
     h.slew_derate_from_library = derate;
     return h;
 }
+
+// Straight ramps as a library's driver waveforms, which give every input edge today's ramp
+inline DriverWaveforms straight_waveforms() { return {straight_ramp("ramp_rise"), straight_ramp("ramp_fall")}; }
 
 // Sets or clears an environment variable for one test and puts it back after.
 class ScopedEnv {

@@ -26,7 +26,8 @@ const std::filesystem::path root = UXTRI_ROOT;
 constexpr double fF = 1e-15, ns = 1e-9;
 
 SessionPlan corner_plan(const KitConfig& config, const std::string& corner) {
-    const SessionRun run = prepare_session(config, corner, config.cells_at(corner), ArcSet::data, true, false);
+    SessionRun run = prepare_session(config, corner, config.cells_at(corner), ArcSet::data, true, false);
+    run.setup.waveforms = testing::straight_waveforms();
     return build_session(root, run.setup);
 }
 

@@ -52,7 +52,7 @@ KitConfig made_up_kit() {
 std::string deck_for(const std::string& cell, bool z_rises, const KitConfig& config = made_up_kit(),
                      const LibertyHeader& header = plain_header()) {
     return held_start_deck(root, config, config.corners.front(), header, config.cell(cell, "typ_1p20V_25C"),
-                           read_subckt(config.netlist, cell), {1.5 * ns, 22.4 * fF, z_rises});
+                           read_subckt(config.netlist, cell), {1.5 * ns, 22.4 * fF, z_rises}, testing::straight_waveforms());
 }
 
 std::string line_starting(const std::string& deck, const std::string& start) {
@@ -211,12 +211,12 @@ TEST_CASE("a held-start edge without a positive slew or load is refused", "[held
     const Subckt subckt = read_subckt(config.netlist, "held_start_ebufn");
     const CellSpec spec = config.cell("held_start_ebufn", "typ_1p20V_25C");
     const Corner& corner = config.corners.front();
-    CHECK_THROWS_AS(held_start_deck(root, config, corner, plain_header(), spec, subckt, {0, 22.4 * fF, true}),
+    CHECK_THROWS_AS(held_start_deck(root, config, corner, plain_header(), spec, subckt, {0, 22.4 * fF, true}, testing::straight_waveforms()),
                     InputError);
-    CHECK_THROWS_AS(held_start_deck(root, config, corner, plain_header(), spec, subckt, {1.5 * ns, 0, true}),
+    CHECK_THROWS_AS(held_start_deck(root, config, corner, plain_header(), spec, subckt, {1.5 * ns, 0, true}, testing::straight_waveforms()),
                     InputError);
     CHECK_THROWS_AS(
-        held_start_deck(root, config, corner, plain_header(), spec, subckt, {1.5 * ns, std::nan(""), true}),
+        held_start_deck(root, config, corner, plain_header(), spec, subckt, {1.5 * ns, std::nan(""), true}, testing::straight_waveforms()),
         InputError);
 }
 
@@ -263,7 +263,8 @@ TEST_CASE("the held start of sg13g2_einvn_4 is slower than signoff's floating st
     const fs::path folder = pattern;
     HeldStartFigures figures;
     try {
-        figures = run_held_start(root, folder, config, "typ_1p20V_25C", "sg13g2_einvn_4", {1.5 * ns, 22.4 * fF, true});
+        figures = run_held_start(root, folder, config, "typ_1p20V_25C", "sg13g2_einvn_4", {1.5 * ns, 22.4 * fF, true},
+                                 testing::straight_waveforms());
     } catch (const std::exception& e) {
         fs::remove_all(folder);
         FAIL(e.what());

@@ -248,7 +248,7 @@ TEST_CASE("on sg13g2_einvn_4 the far-threshold charge holds where the full swing
     TempFolder temp;
 
     SessionRun run = run_session(root, temp.path / "session", config, corner, {config.cell("sg13g2_einvn_4", corner)},
-                                 ArcSet::disable, true, false);
+                                 testing::straight_waveforms(), ArcSet::disable, true, false);
     REQUIRE(run.failed.empty());
     const CellOutcome outcome = assemble_cell(run.setup, 0, run.results, run.areas[0]);
     REQUIRE(outcome.cell);

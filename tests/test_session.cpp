@@ -24,6 +24,7 @@ using namespace uxtri;
 using namespace uxtri::testing;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Approx;
+using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
 namespace {
@@ -60,6 +61,7 @@ SessionSetup two_cell_setup(double derate = 1) {
     setup.models = {{"/pdk/sky130A/libs.tech/combined/sky130.lib.spice", "{process}"}};
     setup.pins = {"VPWR", "VGND", "VPB", "VNB"};
     setup.buffer = {"sky130_fd_sc_hd__buf_1", "A", "X"};
+    setup.waveforms = testing::straight_waveforms();
     setup.buffer_subckt.name = setup.buffer.cell;
     setup.buffer_subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
     setup.netlist = "/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
@@ -101,6 +103,23 @@ std::vector<double> numbers(const std::string& text) {
     for (std::string word; in >> word;)
         if (word != "[" && word != "]") values.push_back(std::stod(word));
     return values;
+}
+
+// A buffer-like rise and fall group of one row, slow in its last part, so that a level read
+// between its stored shares shows a wrong share or a swapped edge
+DriverWaveforms shaped_waveforms() {
+    DriverWaveform rise{"kit_buffer_rise", {1 * ns}, {0, 0.1, 0.5, 0.9, 1}, {{0, 30 * ps, 60 * ps, 80 * ps, 140 * ps}}};
+    DriverWaveform fall{"kit_buffer_fall", {1 * ns}, {0, 0.1, 0.5, 0.9, 1}, {{0, 10 * ps, 50 * ps, 100 * ps, 120 * ps}}};
+    return {rise, fall};
+}
+
+// Time at which an edge has made share of its swing
+double time_at_share(const EdgeShape& edge, double share) {
+    for (std::size_t k = 1; k < edge.shares.size(); ++k)
+        if (edge.shares[k] >= share)
+            return edge.times[k - 1] + (share - edge.shares[k - 1]) / (edge.shares[k] - edge.shares[k - 1]) *
+                                           (edge.times[k] - edge.times[k - 1]);
+    return edge.times.back();
 }
 
 // A source's PWL vector as a step alters it
@@ -226,6 +245,38 @@ TEST_CASE("data ramp of a derated slew", "[session]") {
     CHECK_THAT(ramp(step_pwl(plan.deck, "data arcs, slew 1 load 1", "vc1a"), 0), WithinRel(212.5 * ps, 1e-9));
 }
 
+TEST_CASE("a data pin takes the driver waveform's rise and fall rows, each scaled to the slew", "[session]") {
+    SessionSetup setup = two_cell_setup();
+    setup.waveforms = shaped_waveforms();
+    const SessionPlan plan = build_session(root, setup);
+    const auto pwl = step_pwl(plan.deck, "data arcs, slew 0 load 0", "vc0a");
+    // the start, five points for each of the two edges, and the two idle edges' straight ramps
+    REQUIRE(pwl.size() == 2 * (1 + 5 + 5 + 2 + 2));
+    const double t0 = pwl[2];
+    CHECK_THAT(t0, WithinRel(0.1 * ns, 1e-9));
+
+    // rise: 20% and 80% fall between the stored shares; 0.08 ns between them scales the row
+    // of 50 ps from 20% (37.5 ps) to 80% (75 ps) by 80 / 37.5
+    const double scale = 0.08 * ns / (75 * ps - 37.5 * ps);
+    for (int j = 0; j < 5; ++j) {
+        CAPTURE(j);
+        CHECK_THAT(pwl[2 + 2 * j] - t0, WithinAbs(setup.waveforms.rise.times[0][j] * scale, 1e-17));
+        CHECK_THAT(pwl[3 + 2 * j], WithinAbs(1.8 * setup.waveforms.rise.shares[j], 1e-12));
+    }
+
+    // fall: 80% to 20% of VDD, shares 0.2 and 0.8 at 20 ps and 87.5 ps
+    const double fall_scale = 0.08 * ns / (87.5 * ps - 20 * ps);
+    const double t1 = pwl[12];
+    CHECK(pwl[13] == Approx(1.8));
+    CHECK_THAT(pwl[14] - t1, WithinAbs(10 * ps * fall_scale, 1e-17));
+    CHECK_THAT(pwl[15], WithinAbs(1.8 * 0.9, 1e-12));
+    CHECK_THAT(pwl[20] - t1, WithinAbs(120 * ps * fall_scale, 1e-17));
+    CHECK(pwl[21] == 0);
+
+    // the fall starts once the rise's window is over: its span and the settling after it
+    CHECK(t1 - t0 > 140 * ps * scale);
+}
+
 TEST_CASE("session refuses cells with different slew grids", "[session]") {
     SessionSetup setup = two_cell_setup();
     setup.cells[1].spec.slews = {0.08 * ns, 0.3 * ns};
@@ -235,15 +286,22 @@ TEST_CASE("session refuses cells with different slew grids", "[session]") {
 
 // edge_window
 TEST_CASE("edge window step follows the ramp between its limits", "[session]") {
-    const Window middle = edge_window(100 * ps, 300 * ps);
+    const Window middle = edge_window(100 * ps, 300 * ps, 100 * ps);
     CHECK_THAT(middle.stop, WithinRel(400 * ps, 1e-12));
     CHECK_THAT(middle.max_step, WithinRel(2 * ps, 1e-12));
 
-    CHECK_THAT(edge_window(5 * ps, 0).max_step, WithinRel(0.1 * ps, 1e-12));
-    CHECK_THAT(edge_window(4.9 * ps, 0).max_step, WithinRel(0.1 * ps, 1e-12));
+    CHECK_THAT(edge_window(5 * ps, 0, 5 * ps).max_step, WithinRel(0.1 * ps, 1e-12));
+    CHECK_THAT(edge_window(4.9 * ps, 0, 4.9 * ps).max_step, WithinRel(0.1 * ps, 1e-12));
 
-    CHECK_THAT(edge_window(250 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
-    CHECK_THAT(edge_window(260 * ps, 0).max_step, WithinRel(5 * ps, 1e-12));
+    CHECK_THAT(edge_window(250 * ps, 0, 250 * ps).max_step, WithinRel(5 * ps, 1e-12));
+    CHECK_THAT(edge_window(260 * ps, 0, 260 * ps).max_step, WithinRel(5 * ps, 1e-12));
+}
+
+TEST_CASE("edge window lasts the edge's span and steps at its ramp", "[session]") {
+    // a buffer edge of 3.6 slews, against the ramp's 1.67
+    const Window shaped = edge_window(360 * ps, 300 * ps, 167 * ps);
+    CHECK_THAT(shaped.stop, WithinRel(660 * ps, 1e-12));
+    CHECK_THAT(shaped.max_step, WithinRel(3.34 * ps, 1e-12));
 }
 
 // time step of the data and enable steps
@@ -720,12 +778,16 @@ std::string stand_in_cell(const SessionCell& cell) {
 }  // namespace
 
 TEST_CASE("an enable source carries its own polarity's levels at both ends of each edge", "[session][ngspice]") {
-    // TE_B of ebufn_1 (cell 0) falls in 200 ps to turn it on and rises in 133 ps to turn it off;
-    // TE of einvp_2 (cell 1) the other way round, so a swapped edge, ramp or level shows.
+    // TE_B of ebufn_1 (cell 0) falls to turn it on and rises to turn it off, with the fall and
+    // the rise thresholds; TE of einvp_2 (cell 1) the other way round, so a swapped edge, shape
+    // or level shows. Straight ramps and a shaped waveform alike.
+  for (const bool shaped : {false, true}) {
+    CAPTURE(shaped);
     const StandIn folder;
     SessionSetup setup = two_cell_setup();
     setup.header.slew_lower_threshold_pct_fall = 30;
     setup.header.slew_upper_threshold_pct_fall = 70;
+    if (shaped) setup.waveforms = shaped_waveforms();
     setup.models = {};
     setup.netlist = folder.path / "cells.spice";
     setup.pin_charge = false;
@@ -749,14 +811,21 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
         double at[2];        // per cell
         double level[2];
     };
-    const double on_ramp[2] = {200 * ps, 133.333333 * ps}, off_ramp[2] = {133.333333 * ps, 200 * ps};
+    // turning on, TE_B falls and TE rises; turning off the other way round
+    const double slew = setup.cells[0].spec.slews[0];
+    const EdgeShape on[2] = {shaped_edge(setup.waveforms.fall, setup.header, slew, false),
+                             shaped_edge(setup.waveforms.rise, setup.header, slew, true)};
+    const EdgeShape off[2] = {on[1], on[0]};
+    if (!shaped) CHECK_THAT(on[0].span(), WithinRel(200 * ps, 1e-9));
     const std::vector<Read> reads = {
         {"enable arcs, output rise, slew 0 load 0", {0.5 * t0, 0.5 * t0}, {1.8, 0}},
-        {"enable arcs, output rise, slew 0 load 0", {t0 + 0.75 * on_ramp[0], t0 + 0.75 * on_ramp[1]}, {0.45, 1.35}},
-        {"enable arcs, output rise, slew 0 load 0", {t0 + 1.01 * on_ramp[0], t0 + 1.01 * on_ramp[1]}, {0, 1.8}},
+        {"enable arcs, output rise, slew 0 load 0", {t0 + time_at_share(on[0], 0.75), t0 + time_at_share(on[1], 0.75)},
+         {0.45, 1.35}},
+        {"enable arcs, output rise, slew 0 load 0", {t0 + 1.01 * on[0].span(), t0 + 1.01 * on[1].span()}, {0, 1.8}},
         {"disable arcs, 0 to Z, slew 0", {0.5 * t0, 0.5 * t0}, {0, 1.8}},
-        {"disable arcs, 0 to Z, slew 0", {t0 + 0.25 * off_ramp[0], t0 + 0.25 * off_ramp[1]}, {0.45, 1.35}},
-        {"disable arcs, 0 to Z, slew 0", {t0 + 1.01 * off_ramp[0], t0 + 1.01 * off_ramp[1]}, {1.8, 0}},
+        {"disable arcs, 0 to Z, slew 0", {t0 + time_at_share(off[0], 0.25), t0 + time_at_share(off[1], 0.25)},
+         {0.45, 1.35}},
+        {"disable arcs, 0 to Z, slew 0", {t0 + 1.01 * off[0].span(), t0 + 1.01 * off[1].span()}, {1.8, 0}},
     };
     for (const std::string step : {"enable arcs, output rise, slew 0 load 0", "disable arcs, 0 to Z, slew 0"}) {
         const std::string whole = step_text(deck, step);
@@ -786,6 +855,7 @@ TEST_CASE("an enable source carries its own polarity's levels at both ends of ea
                 CHECK(levels.at(fmt::format("en{}_{}", k, c)) == Approx(reads[k].level[c]).margin(1e-6));
             }
     }
+  }
 }
 
 TEST_CASE("the control block reads each figure as the netlist read it from its .param", "[session][ngspice]") {

@@ -67,8 +67,10 @@ SessionRun prepare_session(const KitConfig& config, const std::string& corner_na
 
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner_name, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks, bool study, const std::string& label) {
+                       const DriverWaveforms& waveforms, ArcSet arcs, bool gate_checks, bool study,
+                       const std::string& label) {
     SessionRun run = prepare_session(config, corner_name, cells, arcs, gate_checks, study);
+    run.setup.waveforms = waveforms;
     const SessionSetup& setup = run.setup;
     const SessionPlan plan = build_session(root, setup);
     // an earlier session's waveforms must not stand in for a missing one
@@ -184,7 +186,8 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     say(fmt::format("{} {}: driver waveform of {} at {} slews\n{}", config.kit, corner_name, config.buffer.cell,
                     measured.waveforms.rise.slews.size(), describe_waveform_rows(measured.rows)));
 
-    const SessionRun run = run_session(options.root, folder, config, corner_name, specs, options.arcs, true, study);
+    const SessionRun run =
+        run_session(options.root, folder, config, corner_name, specs, measured.waveforms, options.arcs, true, study);
     const SessionSetup& setup = run.setup;
     const Results& results = run.results;
     const auto& failed = run.failed;
@@ -292,6 +295,13 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
         say(fmt::format("{} {}: no cell passed, nothing written\n", config.kit, corner_name));
         return false;
     }
+    library.driver_waveforms = {measured.waveforms.rise, measured.waveforms.fall};
+    for (auto& cell : library.cells)
+        for (auto& pin : cell.pins)
+            if (pin.direction == "input") {
+                pin.driver_waveform_rise = measured.waveforms.rise.name;
+                pin.driver_waveform_fall = measured.waveforms.fall.name;
+            }
     const auto path = options.build / "liberty" / config.kit / fmt::format("{}__{}.lib", config.kit, corner_name);
     write_file_atomic(path, write_liberty(library, setup.header));
     say(fmt::format("{} {}: wrote {} ({} cells)\n", config.kit, corner_name, path.string(), library.cells.size()));

@@ -37,12 +37,13 @@ struct SessionRun {
 SessionRun prepare_session(const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
                            ArcSet arcs, bool gate_checks = true, bool study = false);
 
-// Runs the cells (with the grids given) at one corner in folder, with the study's points and
-// device sweeps when study is set. Throws Error when the session itself fails. Its messages and
-// progress are named by label, "KIT CORNER" when empty.
+// Runs the cells (with the grids given) at one corner in folder, every input edge in the shape of
+// waveforms, with the study's points and device sweeps when study is set. Throws Error when the
+// session itself fails. Its messages and progress are named by label, "KIT CORNER" when empty.
 SessionRun run_session(const std::filesystem::path& root, const std::filesystem::path& folder,
                        const KitConfig& config, const std::string& corner, const std::vector<CellSpec>& cells,
-                       ArcSet arcs, bool gate_checks = true, bool study = false, const std::string& label = "");
+                       const DriverWaveforms& waveforms, ArcSet arcs, bool gate_checks = true, bool study = false,
+                       const std::string& label = "");
 
 // Messages and session progress of characterise and between, on standard output. It prints no
 // progress until its mode is set.

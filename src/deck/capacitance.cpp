@@ -96,9 +96,9 @@ void capacitance(Session& session) {
         steps.begin(fmt::format("input capacitance, side state {}", state));
         session.no_precharge();
         steps.edges.ta[0] = 0.2e-9;
-        steps.edges.tra[0] = in_ramp;
+        steps.edges.sa[0] = straight(in_ramp);
         steps.edges.ta[1] = 3.2e-9;
-        steps.edges.tra[1] = in_ramp;
+        steps.edges.sa[1] = straight(in_ramp);
         steps.edges.te[0] = 6.2e-9;
         steps.edges.te[1] = 9.2e-9;
         for (int c = 0; c < n; ++c) {
@@ -107,7 +107,7 @@ void capacitance(Session& session) {
             s.a1 = 1 - state;
             s.e0 = state;
             s.e1 = 1 - state;
-            s.tre0 = s.tre1 = in_ramp;
+            s.enable[0] = s.enable[1] = straight(in_ramp);
             s.idx = setup.cells[c].spec.loads.front();
             steps.fixture(c, s);
         }

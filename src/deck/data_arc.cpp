@@ -10,19 +10,18 @@ void data_step(Session& session, const std::string& title, double slew, const st
                const EdgeMeasure& measure) {
     const SessionSetup& setup = session.setup;
     Steps& steps = session.steps;
-    const double ramp_r = ramp_full_time(setup.header, slew, true);
-    const double ramp_f = ramp_full_time(setup.header, slew, false);
+    const EdgeShape up = session.edge(slew, true), down = session.edge(slew, false);
     const double t0 = 0.1e-9;
-    const Window w1 = edge_window(ramp_r, session.settle_for(loads));
-    const Window w2 = edge_window(ramp_f, session.settle_for(loads));
+    const Window w1 = edge_window(up.span(), session.settle_for(loads), ramp_full_time(setup.header, slew, true));
+    const Window w2 = edge_window(down.span(), session.settle_for(loads), ramp_full_time(setup.header, slew, false));
     const double t1 = t0 + w1.stop;
     const double stop = t1 + w2.stop;
     steps.begin(title);
     session.no_precharge();
     steps.edges.ta[0] = t0;
-    steps.edges.tra[0] = ramp_r;
+    steps.edges.sa[0] = up;
     steps.edges.ta[1] = t1;
-    steps.edges.tra[1] = ramp_f;
+    steps.edges.sa[1] = down;
     for (int c = 0; c < session.n; ++c) {
         FixtureState s;
         s.a0 = 0;

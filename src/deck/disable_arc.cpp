@@ -18,7 +18,7 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
 
     const std::string edge = out_rise ? "rise" : "fall";
     const double t0 = 0.1e-9;
-    const Window w = edge_window(session.longest_enable_ramp(slews[si], false), 1e-9);
+    const Window w = edge_window(session.longest_enable_span(slews[si], false), 1e-9, session.shortest_ramp(slews[si]));
     const double stop = t0 + w.stop;
     steps.begin(fmt::format("{} arcs, {} to Z, slew {}", arc, out_rise ? 0 : 1, si));
     session.no_precharge();
@@ -33,7 +33,7 @@ void disable_step(Session& session, const std::string& arc, int si, int out_rise
         s.a0 = s.a1 = (out_rise ? inv : !inv) ? 1 : 0;
         s.e0 = 1;
         s.e1 = 0;
-        s.tre0 = session.enable_ramp(c, slews[si], false);
+        s.enable[0] = session.enable_edge(c, slews[si], false);
         s.h0 = s.h1 = sheet ? (out_rise ? vdd : 0.0) : vhold;
         s.rh = sheet ? datasheet_pull : 0.01;
         s.idx = setup.cells[c].spec.loads.front();

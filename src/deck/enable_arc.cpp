@@ -9,7 +9,8 @@ void enable_step(Session& session, const std::string& title, bool out_rise, doub
     const SessionSetup& setup = session.setup;
     Steps& steps = session.steps;
     const double t0 = 0.1e-9;
-    const Window w = edge_window(session.longest_enable_ramp(slew, true), session.settle_for(loads));
+    const Window w = edge_window(session.longest_enable_span(slew, true), session.settle_for(loads),
+                                 session.shortest_ramp(slew));
     const double stop = t0 + w.stop;
     steps.begin(title);
     steps.edges.pcon = 1;
@@ -22,7 +23,7 @@ void enable_step(Session& session, const std::string& title, bool out_rise, doub
         s.a0 = s.a1 = (out_rise != inv) ? 1 : 0;
         s.e0 = 0;
         s.e1 = 1;
-        s.tre0 = session.enable_ramp(c, slew, true);
+        s.enable[0] = session.enable_edge(c, slew, true);
         s.pre = out_rise ? 0 : session.vdd;
         s.idx = loads[c];
         steps.fixture(c, s);

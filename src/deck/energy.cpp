@@ -20,10 +20,10 @@ void pin_energy(Session& session, int c, const std::string& arc, const std::stri
     }
 }
 
-double edge_times(const double (&ramps)[4], double (&starts)[4]) {
+double edge_times(const double (&spans)[4], double (&starts)[4]) {
     starts[0] = 0.1e-9;
-    for (int k = 1; k < 4; ++k) starts[k] = starts[k - 1] + ramps[k - 1] + inner_settle;
-    return starts[3] + ramps[3] + inner_settle;
+    for (int k = 1; k < 4; ++k) starts[k] = starts[k - 1] + spans[k - 1] + inner_settle;
+    return starts[3] + spans[3] + inner_settle;
 }
 
 }  // namespace
@@ -46,18 +46,18 @@ void energy(Session& session) {
             for (std::size_t i = 0; i < (reversed ? 1 : slews.size()); ++i) {
                 const int si = static_cast<int>(i);
                 // A rises first, or falls first when reversed, and the last two edges are measured
-                const double up = ramp_full_time(h, slews[i], true);
-                const double down = ramp_full_time(h, slews[i], false);
-                const double ramps[4] = {reversed ? down : up, reversed ? up : down, reversed ? down : up,
-                                         reversed ? up : down};
+                const EdgeShape up = session.edge(slews[i], true), down = session.edge(slews[i], false);
+                const EdgeShape shapes[4] = {reversed ? down : up, reversed ? up : down, reversed ? down : up,
+                                             reversed ? up : down};
+                const double spans[4] = {shapes[0].span(), shapes[1].span(), shapes[2].span(), shapes[3].span()};
                 double starts[4];
-                const double stop = edge_times(ramps, starts);
+                const double stop = edge_times(spans, starts);
                 steps.begin(fmt::format("data pin energy, output disabled, slew {}{}", si, reversed ? ", fall first" : ""));
                 steps.edges.pcon = 1;
                 steps.edges.tpo = stop + 1e-9;
                 for (int k = 0; k < 4; ++k) {
                     steps.edges.ta[k] = starts[k];
-                    steps.edges.tra[k] = ramps[k];
+                    steps.edges.sa[k] = shapes[k];
                 }
                 for (int c = 0; c < n; ++c) {
                     FixtureState s;
@@ -67,7 +67,7 @@ void energy(Session& session) {
                     s.idx = setup.cells[c].spec.loads.front();
                     steps.fixture(c, s);
                 }
-                steps.run(session.all_saves({"i(v@p)", "i(v@g)"}), tran({stop, session.pin_step(std::min(up, down))}));
+                steps.run(session.all_saves({"i(v@p)", "i(v@g)"}), tran({stop, session.pin_step(session.shortest_ramp(slews[i]))}));
                 for (int c = 0; c < n; ++c) {
                     const std::string arc = reversed ? "pinb" : "pina";
                     pin_energy(session, c, arc, reversed ? "fall" : "rise", si, starts[2], starts[3]);
@@ -82,9 +82,9 @@ void energy(Session& session) {
                     const int si = static_cast<int>(i);
                     // the driver turns on first, or off first when reversed
                     const bool turning_on[4] = {!reversed, reversed, !reversed, reversed};
-                    double ramps[4], starts[4];
-                    for (int k = 0; k < 4; ++k) ramps[k] = session.longest_enable_ramp(slews[i], turning_on[k]);
-                    const double stop = edge_times(ramps, starts);
+                    double spans[4], starts[4];
+                    for (int k = 0; k < 4; ++k) spans[k] = session.longest_enable_span(slews[i], turning_on[k]);
+                    const double stop = edge_times(spans, starts);
                     steps.begin(fmt::format("enable pin energy, data pin at {}, slew {}{}", a, si,
                                             reversed ? ", turned off first" : ""));
                     steps.edges.pcon = 1;
@@ -96,16 +96,13 @@ void energy(Session& session) {
                         s.a0 = s.a1 = a;
                         s.e0 = reversed ? 1 : 0;
                         s.e1 = reversed ? 0 : 1;
-                        s.tre0 = session.enable_ramp(c, slews[i], turning_on[0]);
-                        s.tre1 = session.enable_ramp(c, slews[i], turning_on[1]);
-                        s.tre2 = session.enable_ramp(c, slews[i], turning_on[2]);
-                        s.tre3 = session.enable_ramp(c, slews[i], turning_on[3]);
+                        for (int k = 0; k < 4; ++k) s.enable[k] = session.enable_edge(c, slews[i], turning_on[k]);
                         s.pre = driven_high ? vdd : 0;
                         s.idx = setup.cells[c].spec.loads.front();
                         steps.fixture(c, s);
                     }
                     steps.run(session.all_saves({"i(v@p)", "i(v@g)"}),
-                              tran({stop, session.pin_step(*std::min_element(ramps, ramps + 4))}));
+                              tran({stop, session.pin_step(session.shortest_ramp(slews[i]))}));
                     for (int c = 0; c < n; ++c) {
                         // turning on is a rising TE and a falling TE_B
                         const bool high = setup.cells[c].family.enable_active_high;

@@ -23,9 +23,9 @@ std::vector<double> zcap_bias_points(double vdd, int count) {
     return points;
 }
 
-Window edge_window(double full_ramp, double settle) {
+Window edge_window(double span, double settle, double full_ramp) {
     Window w;
-    w.stop = full_ramp + settle;
+    w.stop = span + settle;
     // Once the ramp is over ngspice's own error control sets the step, so a long window is
     // not walked at the ramp's pace. That made heavy loads at the fastest slew cost 15000 steps.
     w.max_step = std::clamp(std::max(full_ramp / 50, w.stop / deck::steps_per_window), 0.1e-12, 5e-12);

@@ -10,6 +10,7 @@
 #include "kit/liberty_header.hpp"
 #include "kit/netlist.hpp"
 #include "kit/output_stack.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "study/points.hpp"
 
 namespace uxtri {
@@ -59,6 +60,7 @@ struct SessionSetup {
     TimingBuffer buffer;
     Subckt buffer_subckt;
     std::vector<SessionCell> cells;
+    DriverWaveforms waveforms;    // the shape of every input edge, the kit buffer's
     ArcSet arcs = ArcSet::all;
     int ac_points = 11;
     // The cross-checks hold only on a cell's own grid (the energy one needs its heaviest
@@ -106,6 +108,8 @@ struct Window {
     double max_step = 0;
 };
 
-Window edge_window(double full_ramp, double settle);
+// The window lasts the edge's span and then settle; the step follows the straight ramp of the
+// same slew, the edge's steep part.
+Window edge_window(double span, double settle, double ramp);
 
 }  // namespace uxtri

@@ -14,6 +14,8 @@ std::string number(double value) { return fmt::format("{:.9g}", value); }
 
 std::string tag(int cell) { return fmt::format("c{}", cell); }
 
+EdgeShape straight(double full) { return {{0, full}, {0, 1}}; }
+
 Levels levels_of(const LibertyHeader& h, double vdd) {
     return {vdd,
             vdd * h.input_threshold_pct_rise / 100, vdd * h.input_threshold_pct_fall / 100,
@@ -50,15 +52,23 @@ std::string bracketed(const std::vector<double>& values) {
     return text + " ]";
 }
 
-// The nine corners of a data or enable PWL, as times and levels: first from 0, and at edge k a
-// ramp to the other level, times as numparam's sums of the edge and its ramp
-std::vector<double> four_edges(const double (&t)[4], const double (&ramp)[4], double first, double second) {
+// The corners of a data or enable PWL, as times and levels: first from 0, and at edge k the
+// edge's shape to the other level
+std::vector<double> four_edges(const double (&t)[4], const EdgeShape (&shapes)[4], double first, double second) {
     std::vector<double> corners = {0, first};
     for (int k = 0; k < 4; ++k) {
         const bool to_second = k % 2 == 0;
+        const double from = to_second ? first : second, to = to_second ? second : first;
         const double at = param_value(t[k]);
-        corners.insert(corners.end(), {at, to_second ? first : second, at + param_value(ramp[k]),
-                                       to_second ? second : first});
+        const EdgeShape& shape = shapes[k];
+        if (shape.times.size() != shape.shares.size() || shape.times.size() < 2)
+            throw Error(fmt::format("edge {} has {} times for {} shares", k, shape.times.size(), shape.shares.size()));
+        for (std::size_t j = 0; j < shape.times.size(); ++j) {
+            const double time = at + shape.times[j];
+            if (!(time > corners[corners.size() - 2]) && corners.size() > 2)
+                throw Error(fmt::format("edge {} starts at {:.6g} ns, before the edge ahead of it has ended", k, at * 1e9));
+            corners.insert(corners.end(), {time, from + (to - from) * shape.shares[j]});
+        }
     }
     return corners;
 }
@@ -70,9 +80,7 @@ std::vector<double> four_edges(const double (&t)[4], const double (&ramp)[4], do
 constexpr int figures_circuit = 1, session_circuit = 2;
 
 Steps::Steps(int cells, double vdd) : vdd_(vdd), fixtures_(cells), loads_(cells) {
-    out_ << "\n* the places of the levels in an enable source's PWL vector, after its times\n";
-    out_ << "compose uxtri_level values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1\n";
-    out_ << "* each enable source's two levels, driver off and on, as it read them from session.sp\n";
+    out_ << "\n* each enable source's two levels, driver off and on, as it read them from session.sp\n";
     for (int c = 0; c < cells; ++c) {
         const std::string t = tag(c);
         out_ << fmt::format("let {0}_en = @v{0}e[pwl]\nlet {0}_en_off = {0}_en[1]\nlet {0}_en_on = {0}_en[3]\n", t);
@@ -80,28 +88,29 @@ Steps::Steps(int cells, double vdd) : vdd_(vdd), fixtures_(cells), loads_(cells)
 }
 
 // Every value of one fixture. The enable source's PWL vector is composed with the enable
-// activity (1 on) at its levels' places, which the control block turns into the source's own
-// levels; 0 and 1 select them exactly.
+// activity (0 off, 1 on, and the shares of an edge between them) at its levels' places, which
+// the control block turns into the source's own levels.
 void Steps::write_fixture(int c) {
     const FixtureState& s = fixtures_.at(c);
     const std::string t = tag(c);
 
     const double vdd = param_value(vdd_);
     out_ << fmt::format("alter @v{}a[pwl] = {}\n", t,
-                        bracketed(four_edges(edges.ta, edges.tra, vdd * param_value(s.a0), vdd * param_value(s.a1))));
+                        bracketed(four_edges(edges.ta, edges.sa, vdd * param_value(s.a0), vdd * param_value(s.a1))));
 
-    const double tre[4] = {s.tre0, s.tre1, s.tre2, s.tre3};
-    const std::vector<double> enable = four_edges(edges.te, tre, s.e0, s.e1);
+    const std::vector<double> enable = four_edges(edges.te, s.enable, s.e0, s.e1);
     std::string activity = fmt::format("compose {}_epwl values", t);
+    std::string places = fmt::format("compose {}_level values", t);
     for (std::size_t k = 0; k < enable.size(); ++k) {
         const double v = enable[k];
-        if (k % 2 == 1 && v != 0 && v != 1) throw Error(fmt::format("{}: enable activity {} is neither 0 nor 1", t, v));
+        if (k % 2 == 1 && !(v >= 0 && v <= 1)) throw Error(fmt::format("{}: enable activity {} lies outside 0 to 1", t, v));
         if (v < 0) throw Error(fmt::format("{}: a PWL time below zero", t));    // compose reads -x as a difference
         activity += " " + (k % 2 == 1 ? number(v) : netlist_number(v));
+        places += k % 2 == 1 ? " 1" : " 0";
     }
-    out_ << activity << "\n";
-    out_ << fmt::format("alter @v{0}e[pwl] = (1-uxtri_level)*{0}_epwl + "
-                        "uxtri_level*({0}_en_on*{0}_epwl + {0}_en_off*(1-{0}_epwl))\n",
+    out_ << activity << "\n" << places << "\n";
+    out_ << fmt::format("alter @v{0}e[pwl] = (1-{0}_level)*{0}_epwl + "
+                        "{0}_level*({0}_en_on*{0}_epwl + {0}_en_off*(1-{0}_epwl))\n",
                         t);
 
     const double h0 = param_value(s.h0), h1 = param_value(s.h1);
@@ -296,15 +305,23 @@ void Session::measure_transition(const std::string& key, const std::string& t, b
                            number(out_rise ? low : high), number(out_rise ? high : low), out_rise ? "rise" : "fall"));
 }
 
-// A falling active-low enable is ramped with the fall thresholds, so each fixture has its own ramp.
-double Session::enable_ramp(int c, double slew, bool turning_on) const {
-    return ramp_full_time(setup.header, slew, turning_on == setup.cells[c].family.enable_active_high);
+EdgeShape Session::edge(double slew, bool rising) const {
+    return shaped_edge(setup.waveforms.of(rising), setup.header, slew, rising);
 }
 
-double Session::longest_enable_ramp(double slew, bool turning_on) const {
+// A falling active-low enable takes the fall group and thresholds, so each fixture has its own edge.
+EdgeShape Session::enable_edge(int c, double slew, bool turning_on) const {
+    return edge(slew, turning_on == setup.cells[c].family.enable_active_high);
+}
+
+double Session::longest_enable_span(double slew, bool turning_on) const {
     double longest = 0;
-    for (int c = 0; c < n; ++c) longest = std::max(longest, enable_ramp(c, slew, turning_on));
+    for (int c = 0; c < n; ++c) longest = std::max(longest, enable_edge(c, slew, turning_on).span());
     return longest;
+}
+
+double Session::shortest_ramp(double slew) const {
+    return std::min(ramp_full_time(setup.header, slew, true), ramp_full_time(setup.header, slew, false));
 }
 
 void Session::measure_z_at(const std::string& key, const std::string& t, double at) {

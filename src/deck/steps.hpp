@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "deck/session.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "spice/progress.hpp"
 
 namespace uxtri::deck {
@@ -32,6 +33,9 @@ struct Levels {
 
 Levels levels_of(const LibertyHeader& h, double vdd);
 
+// A straight ramp over full seconds, rail to rail
+EdgeShape straight(double full);
+
 // Per-cell fixture settings of one step
 struct FixtureState {
     double a0 = 0, a1 = 0;      // data pin, share of vdd
@@ -42,14 +46,14 @@ struct FixtureState {
     bool rh_held = false;       // rh is the cell's figure of the last holding_resistors instead
     double pre = 0;
     double idx = 0;
-    double tre0 = 10e-12, tre1 = 10e-12, tre2 = 10e-12, tre3 = 10e-12;    // enable ramps, rail to rail
+    EdgeShape enable[4] = {straight(10e-12), straight(10e-12), straight(10e-12), straight(10e-12)};
 };
 
 // Edge times of the session circuit, the same for every fixture, and its precharge of Z
 struct EdgeTimes {
     double ta[4] = {100e-12, 1e-9, 1, 2};                 // data pin edges
-    double tra[4] = {10e-12, 10e-12, 10e-12, 10e-12};     // and their ramps
-    double te[4] = {100e-12, 1e-9, 1, 2};                 // enable pin edges, each fixture with its own ramps
+    EdgeShape sa[4] = {straight(10e-12), straight(10e-12), straight(10e-12), straight(10e-12)};    // and their shapes
+    double te[4] = {100e-12, 1e-9, 1, 2};                 // enable pin edges, each fixture with its own shapes
     double tz[2] = {100e-12, 1e-9};                       // hold source edges
     double trz[2] = {10e-12, 10e-12};
     double pcon = 0;                                      // precharge on (1) until tpo, released over 5 ps
@@ -188,8 +192,10 @@ struct Session {
     double step_for(const std::vector<double>& loads) const;       // largest time step of an edge step
     double pin_step(double shortest_ramp) const;                   // of a step that holds Z still
     void measure_transition(const std::string& key, const std::string& t, bool out_rise);   // 10 to 90% of VDD
-    double enable_ramp(int c, double slew, bool turning_on) const;
-    double longest_enable_ramp(double slew, bool turning_on) const;
+    EdgeShape edge(double slew, bool rising) const;                 // the driver waveform's input edge
+    EdgeShape enable_edge(int c, double slew, bool turning_on) const;
+    double longest_enable_span(double slew, bool turning_on) const;
+    double shortest_ramp(double slew) const;                         // the straight ramp of that slew, for the time step
     void measure_z_at(const std::string& key, const std::string& t, double at);
 };
 

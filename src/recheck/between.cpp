@@ -216,12 +216,12 @@ namespace {
 // Runs one session of the specs and judges it; a session that fails refuses all its cells.
 void run_and_judge(const BetweenOptions& options, const KitConfig& config, const std::string& corner,
                    const std::filesystem::path& folder, const std::vector<CellSpec>& specs,
-                   const std::vector<const Cell*>& written, BetweenResult& out, bool fixed_case,
-                   const std::string& label) {
+                   const std::vector<const Cell*>& written, const DriverWaveforms& waveforms, BetweenResult& out,
+                   bool fixed_case, const std::string& label) {
     if (specs.empty()) return;
     try {
-        const SessionRun run = run_session(options.root, folder, config, corner, specs, ArcSet::all, false, false,
-                                           fmt::format("{} {} {}", config.kit, corner, label));
+        const SessionRun run = run_session(options.root, folder, config, corner, specs, waveforms, ArcSet::all, false,
+                                           false, fmt::format("{} {} {}", config.kit, corner, label));
         judge_session(run, written, out, fixed_case);
     } catch (const Error& e) {
         for (const auto& spec : specs) {
@@ -236,6 +236,7 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
     BetweenResult out;
     const Library library = read_liberty(lib_dir / fmt::format("{}__{}.lib", config.kit, corner));
     if (library.cells.empty()) throw Error(fmt::format("library {} holds no cell", library.name));
+    const DriverWaveforms waveforms = library_waveforms(library);
 
     // Every cell of the library at its own points, in one session
     std::vector<CellSpec> specs;
@@ -259,8 +260,8 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
         }
     }
     const std::string folder = options.every_cell ? "centres" : "between";
-    run_and_judge(options, config, corner, options.build / folder / config.kit / corner, specs, written, out, false,
-                  folder);
+    run_and_judge(options, config, corner, options.build / folder / config.kit / corner, specs, written, waveforms, out,
+                  false, folder);
 
     // what each axis's curvature gives at the centres past the mark
     if (options.every_cell) {
@@ -295,7 +296,7 @@ BetweenResult run_corner(const BetweenOptions& options, const KitConfig& config,
         spec.loads = {point.load};
         run_and_judge(options, config, corner,
                       options.build / folder / config.kit / corner / fmt::format("case_{}", number), {spec},
-                      {&*cell}, out, true, fmt::format("{} case {}", folder, number));
+                      {&*cell}, waveforms, out, true, fmt::format("{} case {}", folder, number));
     }
     return out;
 }

@@ -56,7 +56,7 @@ HeldStartFigures figures_of(const Results& results, const LogReport* log, const 
 
 std::string held_start_deck(const std::filesystem::path& root, const KitConfig& config, const Corner& corner,
                             const LibertyHeader& header, const CellSpec& spec, const Subckt& subckt,
-                            const HeldStartEdge& edge) {
+                            const HeldStartEdge& edge, const DriverWaveforms& waveforms) {
     if (!(edge.slew > 0) || !std::isfinite(edge.slew))
         throw InputError(fmt::format("{}: held-start slew {} is not positive", spec.name, edge.slew));
     if (!(edge.load > 0) || !std::isfinite(edge.load))
@@ -81,11 +81,15 @@ std::string held_start_deck(const std::filesystem::path& root, const KitConfig& 
                                              : header.slew_upper_threshold_pct_fall) / 100;
 
     // times
-    const double ramp = ramp_full_time(header, edge.slew, high);
+    const EdgeShape shape = shaped_edge(waveforms.of(high), header, edge.slew, high);
     const double settle =
         settle_time_constants * spec.drive_resistance * (edge.load + settle_extra_load) + settle_floor;
-    const Window window = edge_window(ramp, settle);
+    const Window window = edge_window(shape.span(), settle, ramp_full_time(header, edge.slew, high));
     const double stop = ramp_start + window.stop;
+    std::string enable_edge;
+    for (std::size_t k = 0; k < shape.times.size(); ++k)
+        enable_edge += fmt::format("{}{} {}", k ? " " : "", number(ramp_start + shape.times[k]),
+                                   number(enable_off + (enable_on - enable_off) * shape.shares[k]));
 
     const std::string source = "decks/held_start.sp";
     return render_template(
@@ -100,9 +104,8 @@ std::string held_start_deck(const std::filesystem::path& root, const KitConfig& 
          {"vdd", number(vdd)},
          {"data_level", number(data_high ? vdd : 0)},
          {"enable_off", number(enable_off)},
-         {"enable_on", number(enable_on)},
          {"ramp_start", number(ramp_start)},
-         {"ramp_end", number(ramp_start + ramp)},
+         {"enable_edge", enable_edge},
          {"ports", instance_ports(subckt.ports, spec.name, family, config.pins, {"a", "en", "z", "vp", "vg"})},
          {"load", number(edge.load)},
          {"release_start", number(ramp_start - release_lead - release_time)},
@@ -127,12 +130,12 @@ HeldStartFigures read_held_start(const Results& results, const LibertyHeader& he
 
 HeldStartFigures run_held_start(const std::filesystem::path& root, const std::filesystem::path& folder,
                                 const KitConfig& config, const std::string& corner_name, const std::string& cell,
-                                const HeldStartEdge& edge) {
+                                const HeldStartEdge& edge, const DriverWaveforms& waveforms) {
     const Corner& corner = config.corner(corner_name);
     const LibertyHeader header = read_liberty_header(config.liberty_for(corner_name));
     const CellSpec spec = config.cell(cell, corner_name);
     const Subckt subckt = read_subckt(config.netlist, cell);
-    const std::string deck = held_start_deck(root, config, corner, header, spec, subckt, edge);
+    const std::string deck = held_start_deck(root, config, corner, header, spec, subckt, edge, waveforms);
 
     const std::string what = fmt::format("{} {} held start (run folder {})", cell, corner_name, folder.string());
     const RunOutcome outcome = run_ngspice(folder, deck, config.spiceinit);

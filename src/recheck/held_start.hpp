@@ -5,6 +5,7 @@
 
 #include "kit/kit_config.hpp"
 #include "kit/liberty_header.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "kit/netlist.hpp"
 #include "spice/results.hpp"
 
@@ -34,7 +35,7 @@ struct HeldStartFigures {
 // no place in the deck or a pin of the family or kit is not a port.
 std::string held_start_deck(const std::filesystem::path& root, const KitConfig& config, const Corner& corner,
                             const LibertyHeader& header, const CellSpec& spec, const Subckt& subckt,
-                            const HeldStartEdge& edge);
+                            const HeldStartEdge& edge, const DriverWaveforms& waveforms);
 
 // The figures of one run. Throws Error for a missing measurement, or when Z does not start or
 // end within held_start_rail_pct of VDD of its rails.
@@ -44,6 +45,6 @@ HeldStartFigures read_held_start(const Results& results, const LibertyHeader& he
 // Renders, runs ngspice in folder and reads the figures. Throws Error on any ngspice error.
 HeldStartFigures run_held_start(const std::filesystem::path& root, const std::filesystem::path& folder,
                                 const KitConfig& config, const std::string& corner, const std::string& cell,
-                                const HeldStartEdge& edge);
+                                const HeldStartEdge& edge, const DriverWaveforms& waveforms);
 
 }  // namespace uxtri

@@ -362,8 +362,11 @@ int recheck(const RecheckOptions& options) {
         jobs.push_back([&, i, folder] {
             const RecheckItem& job = items[i];
             try {
+                const auto& library = libraries.at(job.corner);
+                if (!library) throw Error(library_errors.at(job.corner));
                 const HeldStartFigures figures = run_held_start(options.root, folder, config, job.corner, job.cell,
-                                                                {job.slew, job.load, job.edge == "rise"});
+                                                                {job.slew, job.load, job.edge == "rise"},
+                                                                library_waveforms(*library));
                 std::lock_guard<std::mutex> guard(lock);
                 held[i] = figures;
             } catch (const std::exception& e) {
