@@ -215,6 +215,7 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
     study_data.vdd = setup.corner.vdd;
     study_data.seed = config.seed;
     study_data.study_transients = static_cast<int>(setup.study_steps.size());
+    study_data.driver_waveform = waveform_table(measured.rows);
 
     std::ostringstream report;
     report << fmt::format("# cross-checks, {} {}\n", config.kit, corner_name);

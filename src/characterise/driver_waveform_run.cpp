@@ -142,6 +142,17 @@ std::string describe_waveform_rows(const std::vector<WaveformRow>& rows) {
     return text;
 }
 
+std::string waveform_table(const std::vector<WaveformRow>& rows) {
+    std::string text = "| Edge | Slew (ps) | Capacitor (fF) | Buffer's slew (ps) | Span (slews) | Replay (% of slew) |\n"
+                       "|---|---:|---:|---:|---:|---:|\n";
+    for (const auto& row : rows)
+        text += fmt::format("| {} | {:.1f} | {} | {:.2f} | {:.3f} | {:.3f} |\n", row.rising ? "rise" : "fall",
+                            row.slew * 1e12,
+                            row.capacitor > 0 ? fmt::format("{:.3f}", row.capacitor * 1e15) : std::string("none, lightest load"),
+                            row.buffer_slew * 1e12, row.span / row.slew, row.replay * 100);
+    return text;
+}
+
 namespace {
 
 constexpr double first_edge = 0.1e-9;

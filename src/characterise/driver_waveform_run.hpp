@@ -78,8 +78,9 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
                                            const SessionSetup& setup, const std::vector<std::string>& spiceinit,
                                            const std::vector<double>& slews);
 
-// The rows as lines of text, for checks.txt
+// The rows as lines of text, for checks.txt, and as a Markdown table, for the study report
 std::string describe_waveform_rows(const std::vector<WaveformRow>& rows);
+std::string waveform_table(const std::vector<WaveformRow>& rows);
 
 // Union of the grid slews of the session's cells, rising
 std::vector<double> waveform_slews(const std::vector<SessionCell>& cells);

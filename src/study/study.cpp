@@ -462,6 +462,15 @@ std::string study_report(const StudyResult& result, const std::string& command, 
     }
     text += fmt::format("Verdict: **{}**\n\n", result.between && result.between->pass() ? "pass" : "FAIL");
 
+    // driver waveform
+    text += fmt::format("## Driver waveform\n\nEvery input edge of the session takes the shape of the output of the "
+                        "kit's timing buffer, "
+                        "measured first at every grid slew into the capacitor that gives it that slew, and written as "
+                        "the library's driver waveform. Where the buffer is slower than a slew even unloaded, its "
+                        "unloaded edge is scaled to the slew (\"none, lightest load\"). The replay is the largest gap "
+                        "between the buffer and a source that replays the written row, over the stored shares.\n\n{}\n",
+                        result.data.driver_waveform);
+
     // summary
     text += "## Summary\n\nPredicted less direct, relative to the larger of the direct figure and 2 ps, over the points "
             "that are not apart. The answer is the input slew below which at least 90% of a row's points lie within "

@@ -132,7 +132,8 @@ std::string study_data_json(const StudyData& data) {
     const json root = {{"kit", data.kit},       {"corner", data.corner},
                        {"session", data.session}, {"vdd", data.vdd},
                        {"seed", data.seed},     {"study_transients", data.study_transients},
-                       {"cells", cells},        {"refused", data.refused}};
+                       {"cells", cells},        {"refused", data.refused},
+                       {"driver_waveform", data.driver_waveform}};
     return root.dump(1) + "\n";
 }
 
@@ -157,6 +158,7 @@ StudyData parse_study_data(const std::string& text, const std::string& source) {
     if (!seed.is_number_unsigned()) throw Error(fmt::format("{}: study.seed is not a count", source));
     data.seed = seed.get<std::uint64_t>();
     data.study_transients = static_cast<int>(r.number(root, "study_transients", "study"));
+    data.driver_waveform = r.text(root, "driver_waveform", "study");
     for (const auto& refused : r.list(root, "refused", "study")) {
         if (!refused.is_string()) throw Error(fmt::format("{}: study.refused holds a value that is not text", source));
         data.refused.push_back(refused.get<std::string>());

@@ -77,6 +77,7 @@ struct StudyData {
     int study_transients = 0;
     std::vector<CellStudy> cells;
     std::vector<std::string> refused;   // cells left out, with the reason
+    std::string driver_waveform;        // the waveform run's rows as a Markdown table
 };
 
 std::string study_data_json(const StudyData& data);
