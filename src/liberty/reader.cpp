@@ -5,6 +5,7 @@
 #include <cmath>
 #include <map>
 #include <optional>
+#include <set>
 #include <utility>
 #include <vector>
 
@@ -168,6 +169,7 @@ private:
     const std::string& source_;
     Units units_;
     std::map<std::string, Template> templates_;
+    std::set<std::string> waveform_names_;
 
     [[noreturn]] void fail(int line, const std::string& what) const {
         throw InputError(fmt::format("{}:{}: {}", source_, line, what));
@@ -243,6 +245,7 @@ private:
     double unit(const Group& library, const std::string& name, char base) const;
     void read_units(const Group& library);
     void read_template(const Group& group);
+    DriverWaveform driver_waveform(const Group& group) const;
     Cell cell(const Group& group) const;
     Pin pin(const Group& group) const;
     TimingArc timing(const Group& group) const;
@@ -333,8 +336,58 @@ Library Interpreter::library(const Group& file) {
     // templates ahead of the cells that use them
     for (const auto& group : top->groups)
         if (group.name == "lu_table_template" || group.name == "power_lut_template") read_template(group);
+
+    // driver waveforms ahead of the pins that name them
+    for (const auto& group : top->groups) {
+        if (group.name != "normalized_driver_waveform") continue;
+        DriverWaveform waveform = driver_waveform(group);
+        if (!waveform_names_.insert(waveform.name).second)
+            fail(group.line, fmt::format("driver waveform {} is defined a second time", waveform.name));
+        out.driver_waveforms.push_back(std::move(waveform));
+    }
+
     for (const auto& group : top->groups)
         if (group.name == "cell") out.cells.push_back(cell(group));
+    return out;
+}
+
+DriverWaveform Interpreter::driver_waveform(const Group& group) const {
+    DriverWaveform out;
+    const std::string template_name = only_name(group);
+    out.name = text_of(group, "driver_waveform_name");
+    if (out.name.empty()) fail(group.line, "normalized_driver_waveform has no driver_waveform_name");
+    const std::string what = fmt::format("driver waveform {}", out.name);
+
+    const auto shape = templates_.find(template_name);
+    if (shape == templates_.end())
+        fail(group.line, fmt::format("{} uses template {}, which is not defined", what, template_name));
+    if (shape->second.variable_1 != "input_net_transition" || shape->second.variable_2 != "normalized_voltage")
+        fail(group.line, fmt::format("template {} of {} is not over input_net_transition and normalized_voltage",
+                                     template_name, what));
+
+    const auto list = [&](const std::string& name) -> const Attribute& {
+        const Attribute* found = find(group, name, true);
+        if (!found) fail(group.line, fmt::format("{} has no {}", what, name));
+        if (name != "values" && found->values.size() != 1)
+            fail(found->line, fmt::format("{} of {} must be one quoted list", name, what));
+        if (found->values.empty()) fail(found->line, fmt::format("{} has no values", what));
+        return *found;
+    };
+    out.slews = numbers(list("index_1").values.front(), units_.time, what + " index_1");
+    out.shares = numbers(list("index_2").values.front(), 1, what + " index_2");
+
+    // one row of times per slew, one time per share
+    const Attribute& values = list("values");
+    if (values.values.size() != out.slews.size())
+        fail(values.line, fmt::format("{} has {} rows for {} index_1 entries", what, values.values.size(),
+                                      out.slews.size()));
+    for (const auto& row_text : values.values) {
+        auto row = numbers(row_text, units_.time, what);
+        if (row.size() != out.shares.size())
+            fail(row_text.line, fmt::format("{} has a row of {} values for {} index_2 entries", what, row.size(),
+                                            out.shares.size()));
+        out.times.push_back(std::move(row));
+    }
     return out;
 }
 
@@ -371,6 +424,15 @@ Pin Interpreter::pin(const Group& group) const {
     out.max_capacitance = number_of(group, "max_capacitance", farad).value_or(0);
     out.function = text_of(group, "function");
     out.three_state = text_of(group, "three_state");
+    for (auto [name, field] : {std::pair{"driver_waveform_rise", &out.driver_waveform_rise},
+                               std::pair{"driver_waveform_fall", &out.driver_waveform_fall}}) {
+        const Attribute* found = find(group, name, false);
+        if (!found) continue;
+        *field = found->values.front().text;
+        if (!waveform_names_.contains(*field))
+            fail(found->line,
+                 fmt::format("pin {} names driver waveform {}, which is not defined", out.name, *field));
+    }
     for (const auto& child : group.groups) {
         if (child.name == "timing") out.timing.push_back(timing(child));
         if (child.name == "internal_power") out.internal_power.push_back(power(child));

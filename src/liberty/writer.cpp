@@ -1,5 +1,6 @@
 #include "liberty/writer.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -100,8 +101,47 @@ private:
         return out;
     }
 
+    // Fixed notation with 12 significant digits, and no fewer than the 10 decimals of a table.
+    // The first times of a driver waveform in ns lie far below those 10 decimals.
+    std::string precise(double value, std::string_view what) const {
+        if (!std::isfinite(value)) fail(fmt::format("{} is {}", what, value));
+        if (value == 0) return "0.0000000000";
+        const int magnitude = static_cast<int>(std::floor(std::log10(std::abs(value))));
+        const int decimals = std::max(10, 11 - magnitude);
+        auto text = fmt::format("{:.{}f}", value, decimals);
+        const auto point = text.find('.');
+        while (text.size() > point + 11 && text.back() == '0') text.pop_back();
+        return text;
+    }
+
+    std::string precise_list(const std::vector<double>& values, double scale, std::string_view what) const {
+        std::string out;
+        for (std::size_t i = 0; i < values.size(); ++i) {
+            if (i != 0) out += ", ";
+            out += precise(values[i] / scale, what);
+        }
+        return out;
+    }
+
+    // one quoted row per index_1 entry, continued with a backslash
+    void values(const std::vector<std::string>& rows) {
+        for (std::size_t row = 0; row < rows.size(); ++row) {
+            const auto quoted = in_quotes(rows[row]);
+            const auto end = row + 1 == rows.size() ? ");" : ", \\";
+            if (row == 0) {
+                line(fmt::format("values ({}{}", quoted, end));
+            } else {
+                ++depth_;
+                line(fmt::format("{}{}", quoted, end));
+                --depth_;
+            }
+        }
+    }
+
     void header_group(const Library& library);
     void templates(const Library& library);
+    void driver_waveforms(const Library& library);
+    void driver_waveform(const DriverWaveform& waveform);
     void cell(const Cell& cell);
     void pin(const Pin& pin, const Cell& cell);
     void timing(const TimingArc& arc);
@@ -116,6 +156,7 @@ std::string LibertyText::write(const Library& library) {
     open(fmt::format("library ({})", in_quotes(library.name)));
     header_group(library);
     templates(library);
+    driver_waveforms(library);
     for (const auto& each : library.cells) cell(each);
     close();
     return std::move(text_);
@@ -199,6 +240,55 @@ void LibertyText::templates(const Library& library) {
         write_template("power_lut_template", "energy", "input_transition_time", shape);
 }
 
+void LibertyText::driver_waveforms(const Library& library) {
+    std::set<std::string> names;
+    for (const auto& waveform : library.driver_waveforms)
+        if (!names.insert(waveform.name).second)
+            fail(fmt::format("driver waveform {} is defined twice", waveform.name));
+    for (const auto& each_cell : library.cells)
+        for (const auto& each_pin : each_cell.pins)
+            for (const auto* name : {&each_pin.driver_waveform_rise, &each_pin.driver_waveform_fall})
+                if (!name->empty() && !names.contains(*name))
+                    fail(fmt::format("pin {} of cell {} names driver waveform {}, which is not defined",
+                                     each_pin.name, each_cell.name, *name));
+    if (library.driver_waveforms.empty()) return;
+
+    // OpenSTA finds this template only as an lu_table_template, as the kit's own library has it
+    open(fmt::format("lu_table_template ({})", in_quotes("driver_waveform_template")));
+    attribute("variable_1", in_quotes("input_net_transition"));
+    attribute("variable_2", in_quotes("normalized_voltage"));
+    line("index_1 (\"1, 2\");");
+    line("index_2 (\"1, 2\");");
+    close();
+
+    for (const auto& waveform : library.driver_waveforms) driver_waveform(waveform);
+}
+
+void LibertyText::driver_waveform(const DriverWaveform& waveform) {
+    const auto what = fmt::format("driver waveform {}", waveform.name);
+    if (waveform.name.empty()) fail("a driver waveform has no name");
+    if (waveform.slews.empty() || waveform.shares.empty())
+        fail(fmt::format("{} has {} slews and {} shares", what, waveform.slews.size(), waveform.shares.size()));
+    if (waveform.times.size() != waveform.slews.size())
+        fail(fmt::format("{} has {} rows for {} slews", what, waveform.times.size(), waveform.slews.size()));
+    for (std::size_t row = 0; row < waveform.times.size(); ++row)
+        if (waveform.times[row].size() != waveform.shares.size())
+            fail(fmt::format("{} has {} times in row {} for {} shares", what, waveform.times[row].size(), row,
+                             waveform.shares.size()));
+
+    const double scale = header_.time_scale;
+    open(fmt::format("normalized_driver_waveform ({})", in_quotes("driver_waveform_template")));
+    attribute("driver_waveform_name", in_quotes(waveform.name));
+    line(fmt::format("index_1 (\"{}\");", precise_list(waveform.slews, scale, what + " index_1")));
+    line(fmt::format("index_2 (\"{}\");", precise_list(waveform.shares, 1, what + " index_2")));
+
+    std::vector<std::string> rows;
+    for (std::size_t row = 0; row < waveform.times.size(); ++row)
+        rows.push_back(precise_list(waveform.times[row], scale, fmt::format("{} row {}", what, row)));
+    values(rows);
+    close();
+}
+
 void LibertyText::cell(const Cell& cell) {
     cell_ = cell.name;
     pin_.clear();
@@ -252,6 +342,8 @@ void LibertyText::pin(const Pin& pin, const Cell& cell) {
         attribute("max_transition", number(pin.max_transition / header_.time_scale, "max_transition"));
     if (pin.max_capacitance > 0)
         attribute("max_capacitance", number(pin.max_capacitance / scale, "max_capacitance"));
+    if (!pin.driver_waveform_rise.empty()) attribute("driver_waveform_rise", in_quotes(pin.driver_waveform_rise));
+    if (!pin.driver_waveform_fall.empty()) attribute("driver_waveform_fall", in_quotes(pin.driver_waveform_fall));
     if (!pin.function.empty()) attribute("function", in_quotes(pin.function));
     if (!pin.three_state.empty()) attribute("three_state", in_quotes(pin.three_state));
 
@@ -320,20 +412,10 @@ void LibertyText::table(std::string_view group, std::string_view kind, const Tab
         line(fmt::format("index_2 (\"{}\");", list(table.index_2, header_.capacitance_scale,
                                                   what + " index_2")));
 
-    // one quoted row per index_1 entry, continued with a backslash
-    const auto rows = table.values.size();
-    for (std::size_t row = 0; row < rows; ++row) {
-        const auto values = fmt::format("\"{}\"", list(table.values[row], scale,
-                                                       fmt::format("{} row {}", what, row)));
-        const bool last = row + 1 == rows;
-        if (row == 0) {
-            line(fmt::format("values ({}{}", values, last ? ");" : ", \\"));
-        } else {
-            ++depth_;
-            line(fmt::format("{}{}", values, last ? ");" : ", \\"));
-            --depth_;
-        }
-    }
+    std::vector<std::string> rows;
+    for (std::size_t row = 0; row < table.values.size(); ++row)
+        rows.push_back(list(table.values[row], scale, fmt::format("{} row {}", what, row)));
+    values(rows);
     close();
 }
 
