@@ -10,6 +10,7 @@
 #include "error.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "recheck/recheck.hpp"
 #include "spice/checks.hpp"
 #include "support.hpp"
@@ -497,4 +498,30 @@ TEST_CASE("the side state with the slower pin decides a capacitance check, in ei
     CHECK(slower_side(fast, slow).what == "state 1");
     CHECK(slower_side(slow, fast).what == "state 1");
     CHECK(slower_side(slow, slow).what == "state 1");
+}
+
+TEST_CASE("a library with a driver waveform is judged only on signoff's figure of that edge", "[recheck]") {
+    Library shaped = made_up_library();
+    shaped.driver_waveforms = {straight_ramp("made_up_buffer_rise"), straight_ramp("made_up_buffer_fall")};
+    json waveform = item("A-Z", "delay", "rise", 30, 4, {95.3});
+    waveform["text"] = "the table gives 1 ps at slew 30 ps (the library's driver waveform), load 4 fF; ngspice 1 ps";
+    const RecheckItem read = parse_recheck_item(waveform);
+    CHECK(read.stimulus == "the library's driver waveform");
+    CHECK(read.slew == Approx(30 * ps));
+    CHECK(read.load == Approx(4 * fF));
+    CHECK(judge_recheck_item(read, shaped).pass);
+
+    // a straight ramp, or an edge that signoff does not name, against a shaped table
+    const RecheckItem ramp = parse_recheck_item(item("A-Z", "delay", "rise", 30, 4, {95.3}));
+    CHECK(ramp.stimulus == "a straight ramp");
+    CHECK_THROWS_WITH(judge_recheck_item(ramp, shaped), ContainsSubstring("not the library's driver waveform"));
+    json unnamed = waveform;
+    unnamed["text"] = "the table gives 1 ps at slew 30 ps, load 4 fF; ngspice 1 ps";
+    CHECK_THROWS_WITH(judge_recheck_item(parse_recheck_item(unnamed), shaped),
+                      ContainsSubstring("an edge it does not name"));
+
+    // a library of straight ramps takes either, and an energy item names no edge
+    CHECK(judge_recheck_item(ramp, made_up_library()).pass);
+    CHECK(parse_recheck_item(energy_at(10)).stimulus.empty());
+    CHECK_NOTHROW(judge_recheck_item(parse_recheck_item(energy_at(10)), shaped));
 }

@@ -123,12 +123,14 @@ RecheckItem parse_recheck_item(const nlohmann::json& item) {
         return r;
     }
 
-    static const std::regex point(R"(at slew ([0-9.eE+-]+) ps(?: \(a straight ramp\))?, load ([0-9.eE+-]+) fF)");
+    static const std::regex point(
+        R"(at slew ([0-9.eE+-]+) ps(?: \((a straight ramp|the library's driver waveform)\))?, load ([0-9.eE+-]+) fF)");
     std::smatch m;
     if (!std::regex_search(text, m, point))
         throw Error(fmt::format("arcs item {}: no slew and load in '{}'", r.name, text));
     r.slew = number(m[1], "slew", r.name) * 1e-12;
-    r.load = number(m[2], "load", r.name) * 1e-15;
+    r.stimulus = m[2];
+    r.load = number(m[3], "load", r.name) * 1e-15;
 
     if (r.kind == "energy") {
         static const std::regex sum(R"(rise_power plus fall_power from ([A-Za-z_0-9]+), when [01], is ([0-9.eE+-]+) fJ)");
@@ -226,8 +228,18 @@ std::vector<RecheckItem> select_recheck_items(const nlohmann::json& report, cons
     return picked;
 }
 
+// A table taken with the driver waveform is judged only on signoff's figure of the same edge.
+// signoff's energy items name no edge, though its rig builds theirs as it builds the others.
+void check_stimulus(const RecheckItem& item, const Library& library) {
+    if (item.kind == "energy") return;
+    if (!library.driver_waveforms.empty() && item.stimulus != "the library's driver waveform")
+        throw Error(fmt::format("arcs item {}: signoff drove it with {}, not the library's driver waveform", item.name,
+                                item.stimulus.empty() ? "an edge it does not name" : item.stimulus));
+}
+
 RecheckJudgement judge_recheck_item(const RecheckItem& item, const Library& library) {
     if (!item.problem.empty()) throw Error(item.problem);
+    if (item.kind != "capacitance") check_stimulus(item, library);
     const Cell& cell = cell_named(library, item.cell);
     const Pin& z = output_pin(cell);
     if (!(z.capacitance > 0)) throw Error(fmt::format("{}: pin {} has no capacitance", cell.name, z.name));

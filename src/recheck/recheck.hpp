@@ -27,6 +27,7 @@ struct RecheckItem {
     std::string edge;             // rise, fall (energy: both)
     double slew = 0;              // s
     double load = 0;              // F, the capacitor signoff put on Z
+    std::string stimulus;         // signoff's input edge: "a straight ramp" or "the library's driver waveform"
     double ngspice = 0;           // s, of the slowest side state; energy: J beyond leakage and load x VDD^2;
                                   // capacitance: F, the top of signoff's charge over swing
     std::optional<double> table;  // signoff's reading of the table at its own load, s or J; capacitance: F
