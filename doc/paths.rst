@@ -32,7 +32,7 @@ The fanout group gives three paths, one to each sink's output. The two enable gr
 drive the enable pin of two cells, one with A tied high and one with A tied low, so each
 enable path is timed for both output edges. A data path is timed for a rising and a
 falling input, and an enable path for its enabling edge only (TE_B falling, TE rising).
-Every path is timed at each input ramp of ``paths/KIT.toml``, 0.05 ns and 0.4 ns in the
+Every path is timed at each input slew of ``paths/KIT.toml``, 0.05 ns and 0.4 ns in the
 library's 20% to 80% slew for both kits, so 32 edges a corner.
 
 Wires are lumped. A net driven by a cell carries a fixed capacitance at the driver and
@@ -58,10 +58,10 @@ Every stage's input slew and load must lie inside its table, so no figure rests 
 extrapolation.
 
 The ngspice deck (``decks/paths.sp``) loads the models and cell netlists that signoff
-gives the bench (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``), drives each input with a
-straight ramp of the same slew, and measures every net along every path at its 50%
-point. Constants are tied to the rails. The three-state net of each enable path is held
-at the other rail until 0.2 ns before the edge by the same behavioural switch as in
+gives the bench (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``), drives each input with the
+library's driver waveform at the same slew, and measures every net along every path at
+its 50% point. Constants are tied to the rails. The three-state net of each enable path is
+held at the other rail until 0.2 ns before the edge by the same behavioural switch as in
 characterisation, because a disabled output drifts to no defined level. The deck checks
 that the net still stands within 10% of VDD of that rail at the edge. The largest time
 step is 2.5 ps. Rerun with a 1 ps step, the deck of sky130_fd_sc_hd at ff_n40C_1v95
@@ -82,10 +82,38 @@ as the bench run through ``signoff sim`` with signoff's own header and netlists
 (sg13g2_stdcell at typ_1p20V_25C, compared with ``diff`` below the first line), and the libraries run of commit e88a8f8 rewrote all six
 reports with the figures unchanged.
 
+The input edges
+---------------
+
+Every input pin of a written library names a rising and a falling
+``normalized_driver_waveform`` group, the shape of the kit's smallest buffer, and the
+bench drives the primary inputs with that shape. For an edge at slew s we take the
+row of the group whose slew lies nearest s and scale its times so that the edge takes s
+(times ``slew_derate_from_library``) between the slew thresholds. Each point of the row
+becomes a PWL corner, at the edge's start plus its time, at its share of the swing. A
+falling edge's share k stands for VDD times 1 - k, as signoff reads the group. The enable
+inputs go from their off level to their on level along the same shape, written with the
+deck's ``en_*_on`` and ``en_*_off`` parameters, so the planted enable-level fault still
+acts on every point of the edge.
+
+As an example, take a rising group whose first row (0.05 ns) reaches 20% at 35 ps and
+80% at 75 ps, and ends at 144 ps. At a 0.06 ns slew the row is scaled by 60/40, so the
+edge reaches 50% at 82.5 ps after its start and ends at 216 ps, 3.6 slews. A straight
+ramp of the same slew ends at 1.67 slews (100 ps). The deck places the second edge of
+each input and the end of the run from the longer of the rising and falling edge, not
+from the ramp. The start of each path is still measured where the input itself crosses
+its threshold, so the slow foot of the edge adds nothing to the path delay.
+
+OpenSTA is not told about the shape. It times the primary inputs with its own ramp of
+the same slew (``set_input_transition`` in ``sta/paths.tcl``). A library without driver
+waveforms, written before the groups were added, is refused with its file and name before
+anything is timed. We do not fall back to a ramp, because the committed figures would then
+rest on another input than the one the library describes.
+
 SPEF and SDF
 ------------
 
-OpenSTA writes SDF of each input ramp, and a second OpenSTA run (``sta/sdf.tcl``) reads it
+OpenSTA writes SDF of each input slew, and a second OpenSTA run (``sta/sdf.tcl``) reads it
 back with the library and netlist but no SPEF and times the same paths. Every path delay
 must come back within 0.1% or 0.1 ps of the first run, and any error or warning in
 either run fails the bench.
@@ -164,7 +192,8 @@ against 119.7 ps).
 Results
 -------
 
-The figures come from ``make paths-reports`` for both kits at commit dc36b22, which runs
+These runs drove the inputs with straight ramps, before the bench took the library's
+driver waveform. The figures come from ``make paths-reports`` for both kits at commit dc36b22, which runs
 the bench through ``signoff sim`` at every corner on the libraries of commit 868fc1a
 (``reports/paths_*.md``). The columns before are those of commit c9d0997, whose
 libraries wrote the full-swing charge as the rise and fall capacitance. The stage columns
@@ -244,6 +273,10 @@ SDF against OpenSTA                            "the SDF's IOPATH of a stage equa
 worst path error                               "the worst path error is the largest magnitude, whichever sign comes
                                                first"
 stage range                                    "a stage outside its table's range is refused"
+input edges                                    "the paths deck holds the enable paths' nets at the other rail and
+                                               drives every input with the library's waveform" (a two-row group,
+                                               PWL corners by hand), "a library without driver waveforms cannot
+                                               drive the paths"
 enable start state                             "the enable-level fault fails the enable paths at their start state",
                                                and the ``paths_enable_level`` fault of both signoff configurations
 mapping                                        the ``[mapping]`` cases: counts, leftover gates, foreign cells, empty

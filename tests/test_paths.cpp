@@ -3,8 +3,10 @@
 #include <unistd.h>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
 #include <map>
 #include <regex>
+#include <sstream>
 #include <string>
 
 #include <catch2/catch_approx.hpp>
@@ -14,10 +16,12 @@
 #include "deck/steps.hpp"
 #include "error.hpp"
 #include "kit/kit_config.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "paths/bench.hpp"
 #include "paths/path_netlist.hpp"
+#include "paths/paths.hpp"
 #include "paths/sta.hpp"
 #include "paths/verilog.hpp"
 #include "spice/results.hpp"
@@ -47,6 +51,42 @@ const Library& tt_library() {
 }
 
 const WireModel wires{2e-15, 1e-15};
+
+constexpr double ns = 1e-9, ps = 1e-12;
+
+// Two rows a group, shaped like a buffer's edge: slow to leave the rail and slower to reach the
+// other one. At the first row each edge takes 40 ps from 20% to 80%, and the rising one 3.6
+// times that in all.
+DriverWaveforms buffer_waveforms() {
+    const std::vector<double> shares = {0, 0.1, 0.2, 0.5, 0.8, 0.9, 1};
+    DriverWaveform rise{"test_buffer_rise", {0.05 * ns, 0.4 * ns}, shares,
+                        {{0, 25 * ps, 35 * ps, 55 * ps, 75 * ps, 88 * ps, 144 * ps},
+                         {0, 150 * ps, 220 * ps, 380 * ps, 540 * ps, 640 * ps, 1100 * ps}}};
+    DriverWaveform fall{"test_buffer_fall", {0.05 * ns, 0.4 * ns}, shares,
+                        {{0, 20 * ps, 30 * ps, 50 * ps, 70 * ps, 80 * ps, 120 * ps},
+                         {0, 140 * ps, 200 * ps, 360 * ps, 520 * ps, 600 * ps, 1000 * ps}}};
+    return {rise, fall};
+}
+
+// The library with both groups, named by every input pin
+Library with_waveforms(Library library, const DriverWaveforms& waveforms) {
+    library.driver_waveforms = {waveforms.rise, waveforms.fall};
+    for (auto& cell : library.cells)
+        for (auto& pin : cell.pins)
+            if (pin.direction == "input") {
+                pin.driver_waveform_rise = waveforms.rise.name;
+                pin.driver_waveform_fall = waveforms.fall.name;
+            }
+    return library;
+}
+
+// The library as written before the groups: none defined and none named
+Library without_waveforms(Library library) {
+    library.driver_waveforms.clear();
+    for (auto& cell : library.cells)
+        for (auto& pin : cell.pins) pin.driver_waveform_rise.clear(), pin.driver_waveform_fall.clear();
+    return library;
+}
 
 PathNetlist sky130hd_paths() { return build_path_netlist(read_structural_verilog(root / "paths/sky130hd.v"), sky130hd(), tt_library(), wires); }
 
@@ -287,28 +327,71 @@ TEST_CASE("enable IOPATHs are written in six-value form and read by edge", "[pat
     CHECK_THROWS_WITH(expand_enable_iopaths(missing, netlist, "sdf"), ContainsSubstring("no instance u2"));
 }
 
-TEST_CASE("the paths deck holds the enable paths' nets at the other rail and ramps the enables on", "[paths]") {
+TEST_CASE("the paths deck holds the enable paths' nets at the other rail and drives every input with the library's waveform", "[paths]") {
     const PathNetlist netlist = sky130hd_paths();
-    const EdgeTimes times = edge_times(1e-9, 0.5e-9);
+    const DriverWaveforms waveforms = buffer_waveforms();
+    // at 60 ps the first rows scale by 60/40, so the rising edge takes 144 x 1.5 = 216 ps and the falling 180 ps
+    CHECK(longest_edge(waveforms, plain_header(), 0.06 * ns) == Approx(216 * ps));
+    const EdgeTimes times = edge_times(1e-9, longest_edge(waveforms, plain_header(), 0.06 * ns));
     CHECK(times.first > times.release + 5e-12);
-    CHECK(times.second == Approx(times.first + 0.5e-9 + 4e-9 + 0.5e-9));
-    const std::string deck = paths_deck(slurp(root / "decks/paths.sp"), netlist, plain_header(), 1.8, 0.06e-9, times,
-                                        "* instances\n",
-                                        {{"top", "paths_sky130hd"}, {"kit", "sky130hd"}, {"corner", "tt_025C_1v80"},
-                                         {"header", "h.spice"}, {"netlist", "c.spice"}});
-    // 60 ps of 20 to 80% is a 100 ps ramp
-    CHECK_THAT(deck, ContainsSubstring("vin_ebuf_en n_ebuf_en 0 pwl(0 'en_low_off' 3e-10 'en_low_off' 4e-10 'en_low_on')"));
-    CHECK_THAT(deck, ContainsSubstring("vin_einv_en n_einv_en 0 pwl(0 'en_high_off' 3e-10 'en_high_off' 4e-10 'en_high_on')"));
+    CHECK(times.second == Approx(times.first + 0.216e-9 + 4e-9 + 0.5e-9));
+    const std::map<std::string, std::string> labels = {{"top", "paths_sky130hd"}, {"kit", "sky130hd"},
+                                                       {"corner", "tt_025C_1v80"}, {"header", "h.spice"},
+                                                       {"netlist", "c.spice"}};
+    const std::string deck = paths_deck(slurp(root / "decks/paths.sp"), netlist, plain_header(), waveforms, 1.8,
+                                        0.06 * ns, times, "* instances\n", labels);
+
+    // a data input rises at 0.3 ns on the rise group's times and falls at 5.016 ns on the fall group's
+    CHECK_THAT(deck, ContainsSubstring(
+                         "vin_buf_in n_buf_in 0 pwl(0 0 3e-10 0 3.375e-10 'vdd*0.1' 3.525e-10 'vdd*0.2' "
+                         "3.825e-10 'vdd*0.5' 4.125e-10 'vdd*0.8' 4.32e-10 'vdd*0.9' 5.16e-10 'vdd' "
+                         "5.016e-09 'vdd' 5.046e-09 'vdd*0.9' 5.061e-09 'vdd*0.8' 5.091e-09 'vdd*0.5' "
+                         "5.121e-09 'vdd*0.2' 5.136e-09 'vdd*0.1' 5.196e-09 0)\n"));
+
+    // TE_B of ebufn falls from its off level on the fall group, TE of einvp rises on the rise group
+    CHECK_THAT(deck, ContainsSubstring("vin_ebuf_en n_ebuf_en 0 pwl(0 'en_low_off' 3e-10 'en_low_off' "
+                                       "3.3e-10 'en_low_off+(en_low_on-en_low_off)*0.1' "));
+    CHECK_THAT(deck, ContainsSubstring(" 3.75e-10 'en_low_off+(en_low_on-en_low_off)*0.5' "));
+    CHECK_THAT(deck, ContainsSubstring(" 4.8e-10 'en_low_on')\n"));
+    CHECK_THAT(deck, ContainsSubstring("vin_einv_en n_einv_en 0 pwl(0 'en_high_off' 3e-10 'en_high_off' "
+                                       "3.375e-10 'en_high_off+(en_high_on-en_high_off)*0.1' "));
+    CHECK_THAT(deck, ContainsSubstring(" 5.16e-10 'en_high_on')\n"));
+    CHECK_THAT(deck, !ContainsSubstring("'vdd*0'"));
+
     CHECK_THAT(deck, ContainsSubstring("bhold_ebuf_z_high n_ebuf_z_high 0 i='(v(n_ebuf_z_high)-0)*v(hold)*0.1'"));
     CHECK_THAT(deck, ContainsSubstring("bhold_ebuf_z_low n_ebuf_z_low 0 i='(v(n_ebuf_z_low)-vdd)*v(hold)*0.1'"));
     CHECK_THAT(deck, ContainsSubstring("bhold_einv_z_high n_einv_z_high 0 i='(v(n_einv_z_high)-vdd)*v(hold)*0.1'"));
-    CHECK_THAT(deck, ContainsSubstring("vin_buf_in n_buf_in 0 pwl(0 0 3e-10 0 4e-10 'vdd'"));
     CHECK_THAT(deck, ContainsSubstring("when v(n_inv_n1)=0.9 fall=1 td=3e-10"));
+
+    // the second row from 0.4 ns on: 320 ps from 20% to 80%, so 0.4 ns scales it by 1.25
+    const std::string slow = paths_deck(slurp(root / "decks/paths.sp"), netlist, plain_header(), waveforms, 1.8,
+                                        0.4 * ns, edge_times(1e-9, longest_edge(waveforms, plain_header(), 0.4 * ns)),
+                                        "", labels);
+    CHECK_THAT(slow, ContainsSubstring("vin_buf_in n_buf_in 0 pwl(0 0 3e-10 0 4.875e-10 'vdd*0.1' "));
+
+    // windows sized for a 100 ps ramp leave the 216 ps edge no room
+    CHECK_THROWS_WITH(paths_deck(slurp(root / "decks/paths.sp"), netlist, plain_header(), waveforms, 1.8, 0.06 * ns,
+                                 EdgeTimes{0.1e-9, 0.3e-9, 0.45e-9, 0.6e-9, 2.5e-12}, "", {}),
+                      ContainsSubstring("runs into the second edge"));
 
     LibertyHeader skewed = plain_header();
     skewed.output_threshold_pct_rise = 45;
-    CHECK_THROWS_WITH(paths_deck(slurp(root / "decks/paths.sp"), netlist, skewed, 1.8, 0.06e-9, times, "", {}),
+    CHECK_THROWS_WITH(paths_deck(slurp(root / "decks/paths.sp"), netlist, skewed, waveforms, 1.8, 0.06 * ns, times, "", {}),
                       ContainsSubstring("thresholds must agree"));
+}
+
+TEST_CASE("a library without driver waveforms cannot drive the paths", "[paths]") {
+    const Library older = without_waveforms(tt_library());
+    CHECK_THROWS_AS(input_waveforms(older, "old.lib"), InputError);
+    CHECK_THROWS_WITH(input_waveforms(older, "old.lib"),
+                      ContainsSubstring("old.lib: sky130hd__tt_025C_1v80: input pin A of sky130_fd_sc_hd__ebufn_1 "
+                                        "names no driver waveform"));
+
+    const Library newer = with_waveforms(tt_library(), buffer_waveforms());
+    CHECK(input_waveforms(newer, "new.lib").fall.name == "test_buffer_fall");
+    Library undefined = newer;
+    undefined.driver_waveforms.pop_back();
+    CHECK_THROWS_WITH(input_waveforms(undefined, "new.lib"), ContainsSubstring("test_buffer_fall is named but not defined"));
 }
 
 TEST_CASE("a path's OpenSTA delay is the sum of its stages looked up in the written tables", "[paths]") {
@@ -396,7 +479,8 @@ TEST_CASE("OpenSTA's complaints are found in a log", "[paths]") {
 
 namespace {
 
-// A copy of the project's paths inputs with one input slew
+// A copy of the project's paths inputs with one input slew. The bench runs here on the copy's
+// library with buffer_waveforms() set by hand.
 class PathsRoot {
 public:
     PathsRoot() {
@@ -413,7 +497,6 @@ public:
         fs::copy_file(root / "paths/sky130hd.v", path / "paths/sky130hd.v");
         std::ofstream(path / "paths/sky130hd.toml")
             << std::regex_replace(slurp(root / "paths/sky130hd.toml"), std::regex(R"(\[0.05, 0.4\])"), "[0.05]");
-
     }
 
     ~PathsRoot() {
@@ -426,20 +509,49 @@ public:
         REQUIRE(std::system(command.c_str()) == 0);
     }
 
+    PathsOptions options() const {
+        PathsOptions options;
+        options.root = path;
+        options.kit = "sky130hd";
+        options.corner = "tt_025C_1v80";
+        options.kit_models = true;
+        options.run = path / "run";
+        return options;
+    }
+
+    // What uxtri paths would print and exit with
     int run(std::string& output) const {
-        const fs::path log = path / "paths.txt";
-        const std::string command = fmt::format(
-            "cd '{}' && '{}' paths --kit sky130hd --corner tt_025C_1v80 --kit-models --run run > '{}' 2>&1",
-            path.string(), (root / "build/uxtri").string(), log.string());
-        const int status = std::system(command.c_str());
-        output = slurp(log);
-        return WIFEXITED(status) ? WEXITSTATUS(status) : 128;
+        const Library library = with_waveforms(read_liberty(path / "liberty/sky130hd" / tt_lib.filename()), buffer_waveforms());
+        std::ostringstream printed;
+        std::streambuf* const console = std::cout.rdbuf(printed.rdbuf());
+        int code = 0;
+        try {
+            code = paths(options(), library);
+        } catch (const Error& e) {
+            printed << "error: " << e.what() << "\n";
+            code = e.code;
+        } catch (...) {
+            std::cout.rdbuf(console);
+            throw;
+        }
+        std::cout.rdbuf(console);
+        output = printed.str();
+        return code;
     }
 
     fs::path path;
 };
 
 }  // namespace
+
+TEST_CASE("the paths bench refuses a library without driver waveforms before it times anything", "[paths]") {
+    const PathsRoot copy;
+    const Library older = without_waveforms(read_liberty(copy.path / "liberty/sky130hd" / tt_lib.filename()));
+    CHECK_THROWS_WITH(paths(copy.options(), older),
+                      ContainsSubstring("sky130hd__tt_025C_1v80.lib: sky130hd__tt_025C_1v80: input pin") &&
+                          ContainsSubstring("names no driver waveform"));
+    CHECK_FALSE(fs::exists(copy.path / "run/sta.log"));
+}
 
 TEST_CASE("the enable-level fault fails the enable paths at their start state", "[paths][ngspice]") {
     const PathsRoot faulty;
@@ -463,12 +575,13 @@ TEST_CASE("the paths bench without the fault prints its figures", "[paths][ngspi
     CHECK(fs::exists(clean.path / "run/paths_sky130hd_tt_025C_1v80.md"));
 
     // The first stage of the buffer chain again, in a deck written here with the chain and its
-    // wires by hand, a 1 ps step and the 0.05 ns slew as a 83.3 ps ramp from 0 to 1.8 V.
+    // wires by hand, a 1 ps step and the rising edge of the 0.05 ns slew worked out by hand: the
+    // first row of the rise group takes 40 ps from 20% to 80%, so every time is scaled by 1.25.
     const Results bench = parse_results(slurp(clean.path / "run/spice_s0/results.txt"), "bench results");
     const double stage = bench.at("p0_e0_n1") - bench.at("p0_e0_n0");
     const std::string deck = fmt::format(
         "* second simulation of buf_u1\n.include \"{}\"\n.include \"{}\"\nvsupply vdd 0 1.8\n"
-        "vin a 0 pwl(0 0 0.3n 0 0.38333n 1.8)\n"
+        "vin a 0 pwl(0 0 0.3n 0 0.33125n 0.18 0.34375n 0.36 0.36875n 0.9 0.39375n 1.44 0.41n 1.62 0.48n 1.8)\n"
         "x1 a 0 0 0 vdd vdd n1 sky130_fd_sc_hd__ebufn_1\nx2 n1 0 0 0 vdd vdd n2 sky130_fd_sc_hd__ebufn_8\n"
         "x3 n2 0 0 0 vdd vdd out sky130_fd_sc_hd__ebufn_1\nc1 n1 0 3f\nc2 n2 0 3f\nc3 out 0 3f\n"
         ".control\nset num_threads=1\ntran 1p 2n 0 1p\n"

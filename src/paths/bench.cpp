@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <set>
 
 #include <fmt/format.h>
@@ -114,11 +115,26 @@ void check_stage_range(const Library& library, const Stage& stage, const std::st
     }
 }
 
-EdgeTimes edge_times(double longest_arrival, double longest_ramp) {
+DriverWaveforms input_waveforms(const Library& library, const std::string& source) {
+    try {
+        return library_waveforms(library);
+    } catch (const Error& e) {
+        throw InputError(fmt::format("{}: {}. The paths bench drives every input with the library's driver "
+                                     "waveform, so a library written without one must be characterised again",
+                                     source, e.what()));
+    }
+}
+
+double longest_edge(const DriverWaveforms& waveforms, const LibertyHeader& header, double slew) {
+    return std::max(shaped_edge(waveforms.rise, header, slew, true).span(),
+                    shaped_edge(waveforms.fall, header, slew, false).span());
+}
+
+EdgeTimes edge_times(double longest_arrival, double longest_edge) {
     EdgeTimes times;
     times.release = 0.1e-9;
     times.first = 0.3e-9;
-    const double settle = longest_ramp + 4 * longest_arrival + 0.5e-9;
+    const double settle = longest_edge + 4 * longest_arrival + 0.5e-9;
     times.second = times.first + settle;
     times.stop = times.second + settle;
     times.step = 2.5e-12;
@@ -127,14 +143,37 @@ EdgeTimes edge_times(double longest_arrival, double longest_ramp) {
 
 std::string measure_name(int path, int edge, int node) { return fmt::format("p{}_e{}_n{}", path, edge, node); }
 
+namespace {
+
+// PWL corners of one edge from its start, each level written for its share of the swing
+std::string edge_points(const EdgeShape& edge, double start, const std::function<std::string(double)>& level) {
+    std::string points;
+    for (std::size_t k = 0; k < edge.times.size(); ++k)
+        points += fmt::format(" {} {}", deck::number(start + edge.times[k]), level(edge.shares[k]));
+    return points;
+}
+
+// A data input's level at a fraction of VDD
+std::string supply_level(double fraction) {
+    if (fraction <= 0) return "0";
+    if (fraction >= 1) return "'vdd'";
+    return fmt::format("'vdd*{}'", deck::number(fraction));
+}
+
+}  // namespace
+
 std::string paths_deck(const std::string& deck_template, const PathNetlist& netlist, const LibertyHeader& header,
-                       double vdd, double slew, const EdgeTimes& times, const std::string& instances,
-                       const std::map<std::string, std::string>& labels) {
+                       const DriverWaveforms& waveforms, double vdd, double slew, const EdgeTimes& times,
+                       const std::string& instances, const std::map<std::string, std::string>& labels) {
     using deck::number;
     const deck::Levels levels = deck::levels_of(header, vdd);
     if (levels.in_rise != levels.out_rise || levels.in_fall != levels.out_fall)
         throw InputError("the paths deck measures each net once, so the library's input and output thresholds must agree");
-    const double rise = ramp_full_time(header, slew, true), fall = ramp_full_time(header, slew, false);
+    const EdgeShape rise = shaped_edge(waveforms.rise, header, slew, true);
+    const EdgeShape fall = shaped_edge(waveforms.fall, header, slew, false);
+    if (times.first + std::max(rise.span(), fall.span()) >= times.second)
+        throw Error(fmt::format("an input edge of {:.4g} ns runs into the second edge, {:.4g} ns after the first",
+                                std::max(rise.span(), fall.span()) * 1e9, (times.second - times.first) * 1e9));
 
     // input ports
     std::string sources;
@@ -145,16 +184,24 @@ std::string paths_deck(const std::string& deck_template, const PathNetlist& netl
         if (!path) throw InputError(fmt::format("input port {} starts no path", port));
         const std::string node = spice_node(port);
         if (!path->enable) {
-            sources += fmt::format("vin_{} {} 0 pwl(0 0 {} 0 {} 'vdd' {} 'vdd' {} 0)\n", port, node, number(times.first),
-                                   number(times.first + rise), number(times.second), number(times.second + fall));
+            sources += fmt::format("vin_{} {} 0 pwl(0 0{}{})\n", port, node,
+                                   edge_points(rise, times.first, supply_level),
+                                   edge_points(fall, times.second, [](double share) { return supply_level(1 - share); }));
             continue;
         }
+
+        // Enable levels are written as the deck's .params, so the planted enable-level fault
+        // still acts on every point of the edge.
         const Family& family = netlist.families.at(path->stages.front().cell);
         const std::string on = family.enable_active_high ? "en_high_on" : "en_low_on";
         const std::string off = family.enable_active_high ? "en_high_off" : "en_low_off";
-        const double ramp = family.enable_active_high ? rise : fall;
-        sources += fmt::format("vin_{} {} 0 pwl(0 '{}' {} '{}' {} '{}')\n", port, node, off, number(times.first), off,
-                               number(times.first + ramp), on);
+        const auto enable_level = [&](double share) {
+            if (share <= 0) return fmt::format("'{}'", off);
+            if (share >= 1) return fmt::format("'{}'", on);
+            return fmt::format("'{}+({}-{})*{}'", off, on, off, number(share));
+        };
+        sources += fmt::format("vin_{} {} 0 pwl(0 '{}'{})\n", port, node, off,
+                               edge_points(family.enable_active_high ? rise : fall, times.first, enable_level));
     }
 
     // ties and measurements
@@ -204,7 +251,8 @@ std::string paths_report(const PathNetlist& netlist, const PathsConfig& config, 
     std::string slews;
     for (double slew : config.slews) slews += fmt::format("{}{:g} ns", slews.empty() ? "" : " and ", slew * 1e9);
     text += fmt::format("Paths of `{}`, with {:g} fF of wire on each net and {:g} fF more for each sink, driven by "
-                        "input ramps of {} (the library's slew). The worst path error is {:.2f}% over {} timed edges.\n\n",
+                        "the library's driver waveform at input slews of {}. The worst path error is {:.2f}% over {} "
+                        "timed edges.\n\n",
                         config.netlist.string(), config.wires.per_net * 1e15, config.wires.per_sink * 1e15, slews,
                         worst_path_error_pct(timings), timings.size());
     text += "| path | input edge | input slew (ns) | OpenSTA (ps) | ngspice (ps) | error | worst stage | stage OpenSTA (ps) | stage ngspice (ps) | stage error (ps) | stage error |\n";

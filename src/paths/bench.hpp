@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "kit/liberty_header.hpp"
+#include "liberty/driver_waveform.hpp"
 #include "paths/path_netlist.hpp"
 #include "paths/sta.hpp"
 
@@ -76,19 +77,27 @@ void check_stage_range(const Library& library, const Stage& stage, const std::st
 const Table& stage_table(const Library& library, const Stage& stage, const std::string& quantity,
                          const std::string& out_edge);
 
+// The driver waveforms of the library under test, which every primary input takes. A library
+// without them throws InputError naming the library and its file.
+DriverWaveforms input_waveforms(const Library& library, const std::string& source);
+
+// The longer of the rising and the falling input edge at a slew
+double longest_edge(const DriverWaveforms& waveforms, const LibertyHeader& header, double slew);
+
 // Time at which each of the deck's edges starts, and the end of the run
 struct EdgeTimes {
     double release = 0;              // the enable paths' ties start to fade
     double first = 0, second = 0, stop = 0, step = 0;
 };
-EdgeTimes edge_times(double longest_arrival, double longest_ramp);
+EdgeTimes edge_times(double longest_arrival, double longest_edge);
 
-// The deck of one input slew, from decks/paths.sp. Measurement p<path>_e<edge>_n<node> is the
-// time of the node's 50% crossing after its edge starts, p<path>_hold the three-state net
-// of an enable path at that start.
+// The deck of one input slew, from decks/paths.sp. Every input edge takes the shape of the
+// library's driver waveform at that slew. Measurement p<path>_e<edge>_n<node> is the time of
+// the node's 50% crossing after its edge starts, p<path>_hold the three-state net of an enable
+// path at that start.
 std::string paths_deck(const std::string& deck_template, const PathNetlist& netlist, const LibertyHeader& header,
-                       double vdd, double slew, const EdgeTimes& times, const std::string& instances,
-                       const std::map<std::string, std::string>& labels);
+                       const DriverWaveforms& waveforms, double vdd, double slew, const EdgeTimes& times,
+                       const std::string& instances, const std::map<std::string, std::string>& labels);
 
 std::string measure_name(int path, int edge, int node);
 

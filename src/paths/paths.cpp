@@ -70,6 +70,11 @@ StaPath read_sta_path(const fs::path& file, const TimedPath& path) {
 
 std::string path_key(int path, const std::string& edge) { return fmt::format("p{}_{}", path, edge); }
 
+fs::path library_file(const PathsOptions& options, const KitConfig& kit, const std::string& corner) {
+    if (!options.lib.empty()) return options.lib;
+    return options.root / "liberty" / kit.kit / fmt::format("{}__{}.lib", kit.kit, corner);
+}
+
 }  // namespace
 
 StaTiming time_in_sta(const fs::path& root, const fs::path& run, const fs::path& lib, const Library& library,
@@ -149,13 +154,17 @@ StaTiming time_in_sta(const fs::path& root, const fs::path& run, const fs::path&
 }
 
 int paths(const PathsOptions& options) {
+    const KitConfig kit = load_kit_config(options.root, options.kit);
+    const std::string corner = from_environment(options.corner, "SIGNOFF_CORNER", "corner");
+    return paths(options, read_liberty(library_file(options, kit, kit.corner(corner).name)));
+}
+
+int paths(const PathsOptions& options, const Library& library) {
     const fs::path root = options.root;
     const KitConfig kit = load_kit_config(root, options.kit);
     const std::string corner_name = from_environment(options.corner, "SIGNOFF_CORNER", "corner");
     const Corner& corner = kit.corner(corner_name);
-    const fs::path lib = options.lib.empty()
-                             ? root / "liberty" / kit.kit / fmt::format("{}__{}.lib", kit.kit, corner.name)
-                             : options.lib;
+    const fs::path lib = library_file(options, kit, corner.name);
     const char* signoff_dir = std::getenv("SIGNOFF_DIR");
     const fs::path run = !options.run.empty() ? options.run
                          : signoff_dir && *signoff_dir
@@ -182,10 +191,10 @@ int paths(const PathsOptions& options) {
     const fs::path config_file = root / "paths" / (kit.kit + ".toml");
     if (!fs::exists(config_file)) throw InputError(fmt::format("{} is missing", config_file.string()));
     const PathsConfig config = parse_paths_config(read_text(config_file), config_file.string());
-    const Library library = read_liberty(lib);
     if (library.corner != corner.name)
         throw InputError(fmt::format("{} is written for {}, not {}", lib.string(), library.corner, corner.name));
     const LibertyHeader header = read_liberty_header(lib);
+    const DriverWaveforms waveforms = input_waveforms(library, lib.string());
     const Module module = read_structural_verilog(root / config.netlist);
     if (module.name != config.top)
         throw InputError(fmt::format("{} holds module {}, not {}", config.netlist.string(), module.name, config.top));
@@ -201,12 +210,12 @@ int paths(const PathsOptions& options) {
     const std::string instances = spice_instances(netlist, subckts, kit.pins);
     std::vector<EdgeTiming> timings;
     for (std::size_t s = 0; s < config.slews.size(); ++s) {
-        const double ramp = std::max(ramp_full_time(header, config.slews[s], true), ramp_full_time(header, config.slews[s], false));
-        const EdgeTimes times = edge_times(longest, ramp);
-        const std::string deck = paths_deck(deck_template, netlist, header, corner.vdd, config.slews[s], times, instances,
-                                            {{"top", config.top}, {"kit", kit.kit}, {"corner", corner.name},
-                                             {"header", fs::absolute(header_file).string()},
-                                             {"netlist", fs::absolute(netlist_file).string()}});
+        const EdgeTimes times = edge_times(longest, longest_edge(waveforms, header, config.slews[s]));
+        const std::string deck =
+            paths_deck(deck_template, netlist, header, waveforms, corner.vdd, config.slews[s], times, instances,
+                       {{"top", config.top}, {"kit", kit.kit}, {"corner", corner.name},
+                        {"header", fs::absolute(header_file).string()},
+                        {"netlist", fs::absolute(netlist_file).string()}});
         const fs::path folder = run / fmt::format("spice_s{}", s);
         const RunOutcome outcome = run_ngspice(folder, deck, kit.spiceinit);
         const LogReport log = scan_log(outcome.log);

@@ -3,6 +3,8 @@
 #include <filesystem>
 #include <string>
 
+#include "liberty/model.hpp"
+
 namespace uxtri {
 
 struct PathsOptions {
@@ -20,5 +22,8 @@ struct PathsOptions {
 // Times every path of paths/KIT.v in OpenSTA and in ngspice and prints the figures of
 // signoff's paths bench. Returns 0 when every run ended cleanly.
 int paths(const PathsOptions& options);
+
+// The same bench on a library already read from its file, which OpenSTA reads again
+int paths(const PathsOptions& options, const Library& library);
 
 }  // namespace uxtri

@@ -40,7 +40,7 @@ signoff also holds `rise_capacitance` and `fall_capacitance` to its own charge o
 
 `build/uxtri study` reads `study.json`, which the characterise session leaves in its run folder, and the library it wrote. It fits the methods on grid points of the session, prints each method's error histogram and its slew answer, and writes `reports/study_KIT_CORNER.md` with one SVG histogram per method in `reports/plots/`, drawn by gnuplot (`build/reports/` in `make check`). It fails when a delay or slew of the written table misses a study point's direct run by more than 5% or 2 ps (the characterise session has then already left that cell out of the library), when a method cannot be fitted, when a method's playback in ngspice differs from its formula by more than 1%, when a device run misses its second simulation, when gnuplot cannot draw a plot, when the library names another inputs digest than today's, or when the between-points run's verdict is missing, belongs to another library or is a fail. A method's own error is the study's result and gates nothing. A miss of three checks may stand in `signoff/pending` instead of failing, under a row `uxtri:CHECK:KIT/CORNER/CELL/ITEM` with the measured figure: the level-1 device of a closed-form fit against its stack's own current (`level1-current`, 20%), the charge runs' Z-end charge against the Z capacitance (`charge-zcap`, 5%), and the switching charge of ramps twice as long (`charge-ramp`, 1%). A row of these kinds under which nothing fails makes the study fail.
 
-Two more benches run in each signoff configuration, on the committed libraries. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists. It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map --every-corner` maps `synth/bus.v` onto the library of every corner with Yosys (`synth/map.ys`) and reads each result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
+Two more benches run in each signoff configuration, on the committed libraries. `build/uxtri paths` reads `paths/KIT.v` and `paths/KIT.toml`, writes the wire capacitors as SPEF, times every path and edge in OpenSTA (`sta/paths.tcl`), writes SDF and reads it back in a second OpenSTA run (`sta/sdf.tcl`), and simulates the same netlist and capacitors in ngspice with signoff's models and cell netlists, every input edge in the shape of the library's driver waveform (a library without one is refused). It prints `worst_error_pct`, the largest magnitude of the path errors, which a `[[spec]]` row holds to 10% at every corner. This is an accuracy gate and never stands on the pending list. Any error or warning from OpenSTA, a stage outside its table's range, an SDF whose delays differ from the first run, or an ngspice measurement that fails makes the bench fail. `build/uxtri map --every-corner` maps `synth/bus.v` onto the library of every corner with Yosys (`synth/map.ys`) and reads each result in OpenSTA, and its `foreign_cells` row must be 0. A planted fault, `tests/faults/paths_enable_level.patch`, swaps the enable levels of the path deck and must make the paths bench fail at the enable paths' start state.
 
 `build/uxtri between` checks the tables between grid points, where signoff samples only one point per table. For every cell it simulates the three slowest slews and the midpoints of the three slowest slew intervals at the midpoints of the two lowest load intervals, where the inverting cells bend, and the fixed cases of `cells/KIT.toml` (`[[between_case]]`, points where a table once missed), each alone in a one-point session. It fails when a delay or slew of the written table misses the direct run by more than 5% or 2 ps, and leaves its verdict with the library's SHA-256 in `build/between/KIT/CORNER/verdict.txt`, which the study writes into its report.
 
@@ -56,7 +56,7 @@ Before a grid is committed, every grid cell is held at its centre, outside CI: `
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
-| `paths/` | the timed paths of each kit (structural Verilog) with their wire model and input ramps |
+| `paths/` | the timed paths of each kit (structural Verilog) with their wire model and input slews |
 | `sta/` | OpenSTA scripts of the paths bench and of the mapped netlist |
 | `synth/` | the three-state bus, the Yosys script and each kit's techmap of `$_TBUF_` and `$_NOT_` |
 | `tests/` | Catch2 tests, `cases/` (inputs written here), `fixtures/` (files taken from signoff's runs), `faults/` (planted faults) |
