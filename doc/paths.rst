@@ -82,6 +82,12 @@ as the bench run through ``signoff sim`` with signoff's own header and netlists
 (sg13g2_stdcell at typ_1p20V_25C, compared with ``diff`` below the first line), and the libraries run of commit e88a8f8 rewrote all six
 reports with the figures unchanged.
 
+The second line of each report names the corner's inputs digest, taken when the bench
+runs, in the same form as the study report. ``uxtri provenance`` holds the committed path
+reports to today's digest as it holds the study reports. The digest covers the
+session's inputs and not ``src/paths``, ``paths/`` or ``sta/``, so a change to the bench
+alone leaves the committed reports standing until the next ``make libraries``.
+
 The input edges
 ---------------
 
@@ -277,6 +283,8 @@ input edges                                    "the paths deck holds the enable 
                                                drives every input with the library's waveform" (a two-row group,
                                                PWL corners by hand), "a library without driver waveforms cannot
                                                drive the paths"
+inputs digest of the report                    "a path report names its inputs digest where provenance reads it",
+                                               and "provenance fails on each stale copy by name"
 enable start state                             "the enable-level fault fails the enable paths at their start state",
                                                and the ``paths_enable_level`` fault of both signoff configurations
 mapping                                        the ``[mapping]`` cases: counts, leftover gates, foreign cells, empty

@@ -99,7 +99,7 @@ int main(int argc, char** argv) {
 
     uxtri::ProvenanceOptions provenance_options;
     auto* provenance = app.add_subcommand(
-        "provenance", "hold every committed library and study report to the digest of today's inputs");
+        "provenance", "hold every committed library, study report and path report to the digest of today's inputs");
     provenance->add_option("--kit", provenance_options.kits, "kit (repeatable; default every cells/KIT.toml)");
     provenance->add_option("--root", provenance_options.root, "project root");
     provenance->add_option("--pending", provenance_options.pending, "pending list, under the root");

@@ -108,8 +108,9 @@ std::string measure_name(int path, int edge, int node);
 // enable IOPATH of the netlist is missing or holds neither one, two nor six values.
 std::string expand_enable_iopaths(std::string_view sdf, const PathNetlist& netlist, const std::string& source);
 
-// The report of one kit and corner
+// The report of one kit and corner, naming the corner's inputs digest on its second line as
+// the study report does
 std::string paths_report(const PathNetlist& netlist, const PathsConfig& config, const std::vector<EdgeTiming>& timings,
-                         const std::string& command, const std::string& commit);
+                         const std::string& command, const std::string& commit, const std::string& inputs_digest);
 
 }  // namespace uxtri

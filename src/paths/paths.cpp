@@ -9,6 +9,7 @@
 
 #include "deck/steps.hpp"
 #include "error.hpp"
+#include "kit/inputs.hpp"
 #include "kit/kit_config.hpp"
 #include "kit/liberty_header.hpp"
 #include "kit/netlist.hpp"
@@ -195,6 +196,7 @@ int paths(const PathsOptions& options, const Library& library) {
         throw InputError(fmt::format("{} is written for {}, not {}", lib.string(), library.corner, corner.name));
     const LibertyHeader header = read_liberty_header(lib);
     const DriverWaveforms waveforms = input_waveforms(library, lib.string());
+    const std::string digest = inputs_digest(root, kit, corner.name);
     const Module module = read_structural_verilog(root / config.netlist);
     if (module.name != config.top)
         throw InputError(fmt::format("{} holds module {}, not {}", config.netlist.string(), module.name, config.top));
@@ -278,7 +280,7 @@ int paths(const PathsOptions& options, const Library& library) {
     } catch (const Error&) {
         commit = "(no git)";
     }
-    write_file(report, paths_report(netlist, config, timings, command, commit));
+    write_file(report, paths_report(netlist, config, timings, command, commit, digest));
 
     std::cout << fmt::format("timed_edges = {}\n", timings.size());
     std::cout << fmt::format("mean_error_pct = {:.3f}\n", mean);

@@ -50,8 +50,8 @@ std::vector<std::string> configured_kits(const fs::path& root) {
 
 namespace {
 
-// A generated file against the digest; the gate verdicts too for a report.
-ProvenanceItem judge_file(const fs::path& root, const fs::path& file, const std::string& digest, bool report) {
+// A generated file against the digest, and a study report's gate verdicts too
+ProvenanceItem judge_file(const fs::path& root, const fs::path& file, const std::string& digest, bool study) {
     ProvenanceItem item{file.generic_string(), false, ""};
     try {
         const std::string text = read_text(root / file);
@@ -60,7 +60,7 @@ ProvenanceItem judge_file(const fs::path& root, const fs::path& file, const std:
             item.message = fmt::format("{}: names inputs digest {}, and today's inputs give {}", item.file, named, digest);
             return item;
         }
-        if (report) {
+        if (study) {
             const ReportVerdicts verdicts = report_verdicts(text, item.file);
             if (verdicts.baseline != "pass" || verdicts.between != "pass") {
                 item.message = fmt::format("{}: records the baseline gate as {} and the between gate as {}", item.file,
@@ -73,7 +73,7 @@ ProvenanceItem judge_file(const fs::path& root, const fs::path& file, const std:
         return item;
     }
     item.passed = true;
-    item.message = fmt::format("{}: names {}{}", item.file, digest, report ? ", both gates pass" : "");
+    item.message = fmt::format("{}: names {}{}", item.file, digest, study ? ", both gates pass" : "");
     return item;
 }
 
@@ -89,12 +89,12 @@ std::vector<ProvenanceItem> check_provenance(const fs::path& root, const std::ve
             const std::string present = fmt::format("{}:liberty:{}/present", kit, corner.name);
             const auto listed = std::find_if(pending.begin(), pending.end(),
                                              [&](const PendingRow& row) { return key_matches(row.key, present); });
-            const fs::path files[] = {fs::path("liberty") / kit / fmt::format("{}__{}.lib", kit, corner.name),
-                                      fs::path("reports") / fmt::format("study_{}_{}.md", kit, corner.name)};
+            const fs::path study = fs::path("reports") / fmt::format("study_{}_{}.md", kit, corner.name);
+            const fs::path files[] = {fs::path("liberty") / kit / fmt::format("{}__{}.lib", kit, corner.name), study,
+                                      fs::path("reports") / fmt::format("paths_{}_{}.md", kit, corner.name)};
             for (const auto& file : files) {
-                const bool report = file.parent_path() == "reports";
                 if (fs::exists(root / file))
-                    items.push_back(judge_file(root, file, digest, report));
+                    items.push_back(judge_file(root, file, digest, file == study));
                 else if (listed != pending.end())
                     items.push_back({file.generic_string(), true,
                                      fmt::format("{}: absent, the corner is left out under {}", file.generic_string(),
@@ -141,7 +141,8 @@ int provenance(const ProvenanceOptions& options) {
                                  failed, items.size());
         return 1;
     }
-    std::cout << fmt::format("provenance: all {} committed libraries and study reports name today's inputs\n",
+    std::cout << fmt::format("provenance: all {} committed libraries, study reports and path reports name today's "
+                             "inputs\n",
                              items.size());
     return 0;
 }

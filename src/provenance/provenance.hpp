@@ -24,10 +24,10 @@ struct ReportVerdicts {
 };
 ReportVerdicts report_verdicts(std::string_view text, const std::string& source);
 
-// Every configured corner of each kit: the committed library liberty/KIT/KIT__CORNER.lib and the
-// study report reports/study_KIT_CORNER.md name today's inputs digest, and the report records a
-// pass of both gates. A corner that the pending list leaves out (KIT:liberty:CORNER/present)
-// may lack both files.
+// Every configured corner of each kit: the committed library liberty/KIT/KIT__CORNER.lib, the
+// study report reports/study_KIT_CORNER.md and the path report reports/paths_KIT_CORNER.md name
+// today's inputs digest, and the study report records a pass of both gates. A corner that the
+// pending list leaves out (KIT:liberty:CORNER/present) may lack all three files.
 std::vector<ProvenanceItem> check_provenance(const std::filesystem::path& root, const std::vector<std::string>& kits,
                                              const std::vector<PendingRow>& pending);
 

@@ -22,7 +22,7 @@ The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KI
 
 ### Libraries that CI does not rebuild
 
-CI characterises the typical corner of each kit afresh, and signoff's `[[rebuilt]]` compares that library with the committed one. The other corners are rebuilt by `make libraries` whenever their inputs change, and committed with their reports. Every library and study report names, in its first lines, the SHA-256 digest of the inputs that made it: the deck templates (`decks/`), the kit's cells file, its locked limits, the sources under `src/kit`, `src/deck`, `src/spice`, `src/characterise`, `src/liberty`, `src/methods`, `src/study` and `src/util` with `src/error.hpp`, the ngspice version, and the corner's kit Liberty, the kit netlist and the kit LEF. Sessions are deterministic, so equal inputs give an equal library. `build/uxtri provenance` (run by `make check`) recomputes each corner's digest and fails, naming each file, when a committed library or study report names another digest, when a study report records a failed baseline or between-points gate, or when a configured corner lacks either file without a `KIT:liberty:CORNER/present` row in `signoff/pending`. After a change to any of those inputs, commit it, run `make libraries` on the clean tree, then `make install-libraries`, and commit the libraries and reports. The device model files are not in the digest, because they include further files by section; a new PDK install calls for `make libraries` by hand.
+CI characterises the typical corner of each kit afresh, and signoff's `[[rebuilt]]` compares that library with the committed one. The other corners are rebuilt by `make libraries` whenever their inputs change, and committed with their reports. Every library, study report and path report names, in its first lines, the SHA-256 digest of the inputs that made it: the deck templates (`decks/`), the kit's cells file, its locked limits, the sources under `src/kit`, `src/deck`, `src/spice`, `src/characterise`, `src/liberty`, `src/methods`, `src/study` and `src/util` with `src/error.hpp`, the ngspice version, and the corner's kit Liberty, the kit netlist and the kit LEF. Sessions are deterministic, so equal inputs give an equal library. `build/uxtri provenance` (run by `make check`) recomputes each corner's digest and fails, naming each file, when a committed library, study report or path report names another digest, when a study report records a failed baseline or between-points gate, or when a configured corner lacks any of the three files without a `KIT:liberty:CORNER/present` row in `signoff/pending`. After a change to any of those inputs, commit it, run `make libraries` on the clean tree, then `make install-libraries`, and commit the libraries and reports. The device model files are not in the digest, because they include further files by section; a new PDK install calls for `make libraries` by hand.
 
 Each cell has a grid per corner in `cells/KIT.toml`. `build/uxtri characterise` refuses a grid that reaches past the range of that corner's kit tables for either output edge, before any simulation, and a `drive_kohm` (the resistance that sizes the transient windows) more than 10% from the session's own figure, the slower data edge's delay against load over ln 2 at the top loads.
 
@@ -52,7 +52,7 @@ Before a grid is committed, every grid cell is held at its centre, outside CI: `
 |---|---|
 | `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, waveforms, checks), `characterise` (the flow, the assembly of each kind's results, the pin charges and their check), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run), `provenance` (committed files against today's inputs digest), `util` (text, SHA-256, the pending list) |
 | `decks/` | SPICE templates of the session, the per-cell fixture, the input pin charge runs and their check, the device sweeps and charge runs, the methods' playback and the held-start check |
-| `reports/` | the study reports, one per kit and corner, and their histograms with the data and gnuplot script that drew them (`plots/`) |
+| `reports/` | the study and path reports, one of each per kit and corner, and the study's histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
 | `signoff/` | signoff configurations, locked limits, the pending list |
