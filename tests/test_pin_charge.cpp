@@ -199,7 +199,10 @@ TEST_CASE("the check deck drives the pin and each capacitor from one buffered ra
     CHECK_THAT(deck, ContainsSubstring("vk0side k0_side 0 1.8\n"));
     CHECK_THAT(deck, ContainsSubstring("xk0b0 k0_in vg vg vp vp k0_n0 sky130_fd_sc_hd__buf_1\n"));
     CHECK_THAT(deck, ContainsSubstring("xk0cell k0_n0 k0_side vg vg vp vp k0_z sky130_fd_sc_hd__einvp_2\n"));
-    CHECK_THAT(deck, ContainsSubstring("ck0z k0_z 0 4.1e-15\n"));
+    // Z drives A of a second einvp_2, enabled, whose own Z carries the data pin's capacitance
+    CHECK_THAT(deck, ContainsSubstring("xk0receiver k0_z vp vg vg vp vp k0_rz sky130_fd_sc_hd__einvp_2\n"));
+    CHECK_THAT(deck, ContainsSubstring("ck0rz k0_rz 0 4.1e-15\n"));
+    CHECK(deck.find(" k0_z 0 ") == std::string::npos);
     CHECK_THAT(deck, ContainsSubstring("ck0n1 k0_n1 0 3.9e-15\n"));
     CHECK_THAT(deck, ContainsSubstring("ck0n2 k0_n2 0 4.1e-15\n"));
     CHECK_THAT(deck, ContainsSubstring("vk1side k1_side 0 0\n"));
@@ -207,7 +210,8 @@ TEST_CASE("the check deck drives the pin and each capacitor from one buffered ra
     // the other cell in the same deck; ebufn's TE_B is active low, so state 1 holds it at 0 V
     CHECK_THAT(deck, ContainsSubstring("vk2side k2_side 0 0\n"));
     CHECK_THAT(deck, ContainsSubstring("xk2cell k2_n0 k2_side vg vg vp vp k2_z sky130_fd_sc_hd__ebufn_1\n"));
-    CHECK_THAT(deck, ContainsSubstring("ck2z k2_z 0 1.3e-15\n"));
+    CHECK_THAT(deck, ContainsSubstring("xk2receiver k2_z vg vg vg vp vp k2_rz sky130_fd_sc_hd__ebufn_1\n"));
+    CHECK_THAT(deck, ContainsSubstring("ck2rz k2_rz 0 1.3e-15\n"));
     // the first grid slew of 10 ps is a 16.7 ps ramp between the rails
     CHECK_THAT(deck, ContainsSubstring("vk1in k1_in 0 pwl(0 1.8 1e-10 1.8 1.16666667e-10 0)\n"));
     // from the buffer's input threshold to the far slew threshold of each edge

@@ -502,6 +502,24 @@ TEST_CASE("the pin charge circuit drives each pin through the kit buffer and by 
     CHECK_THAT(circuit, ContainsSubstring("xc1b c1_pa c1_pe c1_vg c1_vg c1_vp c1_vp c1_bz sky130_fd_sc_hd__einvp_2\n"));
     CHECK_THAT(circuit, ContainsSubstring("xc1q c1_qa c1_qe c1_vg c1_vg c1_vp c1_vp c1_qz sky130_fd_sc_hd__einvp_2\n"));
 
+    // Z of each copy drives A of a receiving copy, enabled (TE_B low, TE high), and only the
+    // receiver's own Z carries a capacitor
+    CHECK_THAT(circuit, ContainsSubstring("xc0br c0_bz c0_vg c0_vg c0_vg c0_vp c0_vp c0_brz sky130_fd_sc_hd__ebufn_1\n"));
+    CHECK_THAT(circuit, ContainsSubstring("xc0qr c0_qz c0_vg c0_vg c0_vg c0_vp c0_vp c0_qrz sky130_fd_sc_hd__ebufn_1\n"));
+    CHECK_THAT(circuit, ContainsSubstring("xc1br c1_bz c1_vp c1_vg c1_vg c1_vp c1_vp c1_brz sky130_fd_sc_hd__einvp_2\n"));
+    CHECK_THAT(circuit, ContainsSubstring("xc1qr c1_qz c1_vp c1_vg c1_vg c1_vp c1_vp c1_qrz sky130_fd_sc_hd__einvp_2\n"));
+    CHECK_THAT(circuit, ContainsSubstring("cc0bl c0_brz 0 'c0_cl'\n"));
+    CHECK_THAT(circuit, ContainsSubstring("cc1ql c1_qrz 0 'c1_cl'\n"));
+    std::istringstream lines(circuit);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.empty() || line[0] != 'c') continue;
+        std::istringstream element(line);
+        std::string name, plus, minus;
+        element >> name >> plus >> minus;
+        CAPTURE(line);
+        for (const std::string& node : {plus, minus}) CHECK_FALSE((node.ends_with("_bz") || node.ends_with("_qz")));
+    }
+
     // sourced after the main circuit's steps, with Z loaded by the data pin's charge over swing
     const auto source = plan.deck.find("source pin_charge.sp");
     REQUIRE(source != std::string::npos);

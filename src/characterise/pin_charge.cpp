@@ -124,11 +124,14 @@ std::string pin_check_deck(const std::filesystem::path& root, const SessionSetup
         text += fmt::format("x{0}b0 {1} {2}\n", p, buffer(p + "_in", p + "_n0"), setup.buffer.cell);
         const std::string data = pc.pin == 'a' ? p + "_n0" : p + "_side";
         const std::string enable = pc.pin == 'a' ? p + "_side" : p + "_n0";
-        text += fmt::format("x{}cell {} {}\n", p,
-                            instance_ports(sc.subckt.ports, sc.spec.name, family, setup.pins,
-                                           {data, enable, p + "_z", "vp", "vg"}),
-                            sc.spec.name);
-        text += fmt::format("c{0}z {0}_z 0 {1}\n", p, number(pc.fanout));
+        const auto ports = [&](const std::string& data_node, const std::string& enable_node, const std::string& z) {
+            return instance_ports(sc.subckt.ports, sc.spec.name, family, setup.pins,
+                                  {data_node, enable_node, z, "vp", "vg"});
+        };
+        const std::string enabled = family.enable_active_high ? "vp" : "vg";
+        text += fmt::format("x{}cell {} {}\n", p, ports(data, enable, p + "_z"), sc.spec.name);
+        text += fmt::format("x{}receiver {} {}\n", p, ports(p + "_z", enabled, p + "_rz"), sc.spec.name);
+        text += fmt::format("c{0}rz {0}_rz 0 {1}\n", p, number(pc.fanout));
         for (std::size_t j = 0; j < pc.loads.size(); ++j) {
             const std::string node = fmt::format("{}_n{}", p, j + 1);
             if (!(pc.loads[j].capacitance > 0) || !std::isfinite(pc.loads[j].capacitance))

@@ -28,10 +28,10 @@ struct SideValue {
 SideValue larger_side(double state0, double state1);
 
 // The kit buffer, from a ramp at the first grid slew, drives the real pin (other pin at its
-// side level, Z loaded by a fanout of one, the data pin's capacitance) and, beside it, linear
-// capacitors. The written value's
-// time from the buffer's input threshold to the far slew threshold must match the pin's within
-// 5% or 2 ps; the other capacitors and the 50% delays are reported.
+// side level, Z driving the data pin of a second copy of the cell) and, beside it, linear
+// capacitors. The written value's time from the buffer's input threshold to the far slew
+// threshold must match the pin's within 5% or 2 ps; the other capacitors and the 50% delays are
+// reported.
 constexpr double pin_check_pct = 5;
 constexpr double pin_check_s = 2e-12;
 
@@ -43,7 +43,7 @@ struct PinCheckLoad {
 
 struct PinCheckCase {
     int cell = 0;
-    double fanout = 0;       // F on Z
+    double fanout = 0;       // F on the second copy's Z
     char pin = 'a';
     bool rising = true;
     int state = 0;
@@ -66,7 +66,7 @@ std::vector<CheckFigure> pin_check_figures(const SessionSetup& setup, const std:
 
 // The cases of one assembled cell: every input pin and edge in the side state of its written
 // value, with the written value gating and the full-swing and input-threshold values reported.
-// Z carries the data pin's capacitance.
+// The second copy's Z carries the data pin's capacitance.
 std::vector<PinCheckCase> pin_check_cases(int cell, const CellOutcome& outcome);
 
 }  // namespace uxtri

@@ -53,14 +53,19 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
             return buffer_ports(setup.buffer_subckt.ports, setup.buffer, setup.pins, input, output, t + "_vp",
                                 t + "_vg");
         };
+        const auto ports = [&](const std::string& data, const std::string& enable, const std::string& output) {
+            return instance_ports(cell.subckt.ports, cell.spec.name, cell.family, setup.pins,
+                                  {data, enable, output, t + "_vp", t + "_vg"});
+        };
+        const std::string enabled = cell.family.enable_active_high ? t + "_vp" : t + "_vg";
         fixtures += render_template(
             fixture_text,
             {{"cell", cell.spec.name}, {"tag", t}, {"buffer", setup.buffer.cell},
              {"buffer_data", buffer(t + "_ba", t + "_oa")}, {"buffer_enable", buffer(t + "_be", t + "_oe")},
-             {"ports_buffered", instance_ports(cell.subckt.ports, cell.spec.name, cell.family, setup.pins,
-                                               {t + "_pa", t + "_pe", t + "_bz", t + "_vp", t + "_vg"})},
-             {"ports_ideal", instance_ports(cell.subckt.ports, cell.spec.name, cell.family, setup.pins,
-                                            {t + "_qa", t + "_qe", t + "_qz", t + "_vp", t + "_vg"})}},
+             {"ports_buffered", ports(t + "_pa", t + "_pe", t + "_bz")},
+             {"ports_buffered_receiver", ports(t + "_bz", enabled, t + "_brz")},
+             {"ports_ideal", ports(t + "_qa", t + "_qe", t + "_qz")},
+             {"ports_ideal_receiver", ports(t + "_qz", enabled, t + "_qrz")}},
             "decks/pin_fixture.sp") + "\n";
     }
     session.plan.files["pin_charge.sp"] = render_template(
@@ -75,9 +80,7 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
     steps.source("pin_charge.sp");
     steps.line("set wr_singlescale");
     steps.line("set wr_vecnames");
-    // Z carries a fanout of one, the data pin's charge over swing. At the lightest grid load Z
-    // swings so early that one linear capacitor cannot stand in for the pin (sg13g2_einvn_4's A
-    // rise missed the buffer check by 6%, design review P10).
+    // The receiving copy's own Z carries the data pin's charge over swing.
     for (int c = 0; c < n; ++c) steps.param(tag(c) + "_cl", fmt::format("${}fo", tag(c)));
 
     const double settle = session.settle_for(std::vector<double>(n, fanout_settle_load));

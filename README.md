@@ -34,7 +34,7 @@ Rows whose reason starts with `tool:` record a fault of signoff itself. Its arcs
 
 One sg13g2 enable item stands under a row whose reason starts with `tool: signoff's enable stimulus`, because signoff starts that edge with an inner node of the cell left higher than a cell disabled for long has it (`doc/design_review.rst`, R26). For such a row `build/uxtri recheck` does not use signoff's figure. It runs a second simulation of the edge from a cell held disabled (`decks/held_start.sp`) at signoff's load, and holds it to the table at that load plus Z.
 
-Every input pin carries three capacitances. `capacitance` is the charge over a slow rail-to-rail ramp divided by the swing, the larger edge in the side state that gives the larger value, which switching power counts. `rise_capacitance` and `fall_capacitance` are for timing: the charge that the kit's smallest buffer (`timing_buffer` in `cells/KIT.toml`) delivers into the pin from the start rail to the far slew threshold (80% of the swing rising, 20% falling), over that part of the swing, each edge in its larger side state, with the buffer driven by a ramp at the cell's first grid slew and Z loaded by the cell's own data pin. The same session reports the figure for ideal ramps at the buffer's slew and at the first and last grid slew. For every input pin and edge of every cell the buffer then drives the real pin and a linear capacitor of the written value side by side, in one ngspice run a session, and the two must reach the far slew threshold within 5% or 2 ps of each other, or the cell is left out of the library. `checks.txt` of the run folder lists these figures, and `tools/pin_capacitance` prints the committed values beside the kit's own (`doc/kit_reference.rst`).
+Every input pin carries three capacitances. `capacitance` is the charge over a slow rail-to-rail ramp divided by the swing, the larger edge in the side state that gives the larger value, which switching power counts. `rise_capacitance` and `fall_capacitance` are for timing: the charge that the kit's smallest buffer (`timing_buffer` in `cells/KIT.toml`) delivers into the pin from the start rail to the far slew threshold (80% of the swing rising, 20% falling), over that part of the swing, each edge in its larger side state, with the buffer driven by a ramp at the cell's first grid slew and Z driving the data pin of a second copy of the cell. That copy is enabled, and its own Z carries a linear capacitor of the data pin's `capacitance`. The same session reports the figure for ideal ramps at the buffer's slew and at the first and last grid slew. For every input pin and edge of every cell the buffer then drives the real pin, with Z loaded the same way, and a linear capacitor of the written value side by side, in one ngspice run a session, and the two must reach the far slew threshold within 5% or 2 ps of each other, or the cell is left out of the library. `checks.txt` of the run folder lists these figures, and `tools/pin_capacitance` prints the committed values beside the kit's own (`doc/kit_reference.rst`).
 
 signoff also holds `rise_capacitance` and `fall_capacitance` to its own charge over the whole swing within a factor of 1.35, though they are the charge up to the far slew threshold by design. Where they fall outside (sg13g2_ebufn_2's A, whose inner inverter takes its Miller charge after the pin passes 80%), the item stands under a `tool:` row, and `build/uxtri recheck` runs the buffer check of that pin again with the committed values, both edges in both side states, and holds the side state whose pin is slower to 5% or 2 ps.
 
