@@ -117,32 +117,34 @@ threshold, so a linear capacitor of that value gives it the same time to finish 
 transition that its table measures.
 
 The driver is the kit's smallest buffer (``sky130_fd_sc_hd__buf_1``, ``sg13g2_buf_1``),
-driven by a ramp at the cell's first grid slew, and Z of the receiving cell carries a
-fanout of one, its own data pin's ``capacitance``. Each edge takes the side state that
-gives it the larger value. The session also reports the figure for ideal ramps at the
+driven by a ramp at the cell's first grid slew. Z of the receiving cell drives a real
+fanout of one, the data pin of a second copy of the same cell, which is held enabled and
+whose own Z carries a linear capacitor of the data pin's ``capacitance``. Each edge takes
+the side state that gives it the larger value. The session also reports the figure for ideal ramps at the
 buffer's slew and at the grid's first and last slew, and for the charge up to the input
 threshold, in ``checks.txt`` of the run folder.
 
 One stage worked through, sg13g2_einvn_4's A pin at typ_1p20V_25C with TE_B low (the
-characterise sessions of commits 868fc1a and 3433bbb, ``checks.txt`` of the run folder).
-``sg13g2_buf_1`` from an 18.6 ps ramp drives the pin up with a 53.6 ps slew. Up to 80% of
-1.2 V it delivers 9.63 fC, so the written ``rise_capacitance`` is 9.63 fC / 0.96 V = 10.03
-fF. The second simulation drives the real pin and, beside it, linear capacitors from the
-same buffer:
+characterise session of commit 78b539b, ``checks.txt`` of the run folder).
+``sg13g2_buf_1`` from an 18.6 ps ramp drives the pin up with a 59.1 ps slew. Up to 80% of
+1.2 V it delivers 10.33 fC, so the written ``rise_capacitance`` is 10.33 fC / 0.96 V =
+10.76 fF. The second simulation drives the real pin and, beside it, linear capacitors from
+the same buffer:
 
 ==================================  ========  ==========================  =======================
 load on the buffer                  value     time to 80% (from the       time to 50%
                                               buffer's input at 50%)
 ==================================  ========  ==========================  =======================
-the pin of sg13g2_einvn_4           --        102.7 ps                    69.1 ps
-``rise_capacitance``                10.03 fF  100.6 ps (-2.1%)            72.7 ps (+5.3%)
-``capacitance`` (full swing)        12.65 fF  114.0 ps (+11.0%)           80.1 ps (+16.0%)
-charge to the input threshold       8.72 fF   93.8 ps (-8.6%)             69.0 ps (-0.1%)
+the pin of sg13g2_einvn_4           --        108.0 ps                    69.0 ps
+``rise_capacitance``                10.76 fF  104.3 ps (-3.4%)            74.8 ps (+8.4%)
+``capacitance`` (full swing)        12.65 fF  114.0 ps (+5.6%)            80.1 ps (+16.1%)
+charge to the input threshold       8.69 fF   93.7 ps (-13.2%)            68.9 ps (-0.2%)
 ==================================  ========  ==========================  =======================
 
 The check holds the written value to the pin's time to 80% within 5% or 2 ps, for every
-input pin and edge of every cell, and in the sessions of commit 3433bbb it held for all 72
-pin edges at the six corners, -3.7% at worst (sky130_fd_sc_hd__einvn_4 A rising at
+input pin and edge of every cell. In the sessions of commit 3433bbb, when Z still carried
+a linear capacitor of the data pin's ``capacitance``, it held for all 72 pin edges at the
+six corners, -3.7% at worst (sky130_fd_sc_hd__einvn_4 A rising at
 tt_025C_1v80, 179.7 against 186.6 ps) and +2.8% at most (sky130_fd_sc_hd__ebufn_8 TE_B
 rising at ff_n40C_1v95). The full-swing value misses on at least one edge of each A pin,
 by +11.0% and +16.6% on sg13g2_einvn_4 and by -6.1% and +13.5% on sky130_fd_sc_hd__einvn_4
@@ -160,6 +162,12 @@ rising at tt_025C_1v80 took 7.97 fF against the buffer's 8.50 fF and missed the 
 one, Z swings so early that the pin's rising edge is slower than a linear capacitor of
 its charge shows, and sg13g2_einvn_4's A rising at typ_1p20V_25C missed by -6.2% (112.3
 against 119.7 ps).
+
+A linear capacitor of the data pin's ``capacitance`` on Z, which the sessions used until
+commit 78b539b, still lets Z move faster than a real pin does and hides part of the
+receiver's Miller charge. Against the real fanout of one, the 10.03 fF that it gave
+sg13g2_einvn_4's A rising at typ_1p20V_25C takes 100.6 ps to 80% where the pin takes
+108.0 ps (-6.8%), past the check's 5%. The written value is now 10.76 fF (-3.4%).
 
 Results
 -------
