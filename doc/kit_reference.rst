@@ -222,9 +222,12 @@ Nine rising edges of sky130_fd_sc_hd pins (einvn_4's A and TE_B and ebufn_8's TE
 corners, ebufn_1's TE_B at ff_n40C_1v95) write a ``rise_capacitance`` 1.6% to 5.5% above
 their ``capacitance``. The buffer's rising edge is slow on these pins, the receiver's
 Miller charge flows within its first 80%, and the charge up to 80% over 80% of the swing
-exceeds the charge over the whole swing at a 1 ns ramp. The specification wants the
-timing values at or below the full swing, so each of these stands in ``signoff/pending``
-and as a listed miss in ``tests/test_committed_libraries.cpp``.
+exceeds the charge over the whole swing at a 1 ns ramp. The wish to hold the timing
+values at or below the full swing came from the plan, not from the specification, and
+design review D6 withdrew it, since the kit does the same (its own einvn_4 A writes a
+``rise_capacitance`` of 8.655 fF above its ``capacitance`` of 8.227 fF at tt_025C_1v80).
+Each of these still stands in ``signoff/pending`` and as a listed miss in
+``tests/test_committed_libraries.cpp``.
 
 Grids held at every cell centre
 -------------------------------
