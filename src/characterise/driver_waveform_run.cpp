@@ -117,10 +117,18 @@ std::vector<double> scaled_row(const std::vector<double>& crossings, const std::
     return shaped_edge(one, header, slew, rising).times;
 }
 
-double replay_miss(const std::vector<double>& buffer, const std::vector<double>& replay, double slew) {
-    if (buffer.size() != replay.size() || buffer.empty()) throw Error("a replay of another length than its buffer");
+double replay_miss(const std::vector<double>& buffer, const std::vector<double>& replay, double slew,
+                   const std::string& what) {
+    if (buffer.size() != replay.size() || buffer.empty())
+        throw Error(fmt::format("{}: a replay of {} shares against the buffer's {}", what, replay.size(), buffer.size()));
     double worst = 0;
-    for (std::size_t k = 0; k < buffer.size(); ++k) worst = std::max(worst, std::abs(buffer[k] - replay[k]) / slew);
+    std::size_t at = 0;
+    for (std::size_t k = 0; k < buffer.size(); ++k)
+        if (std::abs(buffer[k] - replay[k]) / slew > worst) worst = std::abs(buffer[k] - replay[k]) / slew, at = k;
+    if (worst > waveform_replay_share)
+        throw Error(fmt::format("{}: the source crosses share {:g} {:.3f}% of the slew away from the buffer, past {:g}%",
+                                what, stored_shares().size() == buffer.size() ? stored_shares()[at] : double(at),
+                                worst * 100, waveform_replay_share * 100));
     return worst;
 }
 
@@ -140,6 +148,28 @@ std::string describe_waveform_rows(const std::vector<WaveformRow>& rows) {
                                               : std::string("lightest load, the buffer is slower"),
                             row.buffer_slew * 1e12, row.span / row.slew, row.replay * 100, row.passes);
     return text;
+}
+
+Results pass_results(const RunOutcome& outcome, const std::filesystem::path& folder, const std::string& what) {
+    const LogReport log = scan_log(outcome.log);
+    if (outcome.exit_code != 0)
+        throw Error(fmt::format("{}: ngspice exited with {} (run folder {})\n{}", what, outcome.exit_code,
+                                folder.string(), log_excerpt(outcome.log, "rror")));
+    if (!log.failed_measures.empty())
+        throw Error(fmt::format("{}: ngspice could not measure {} (run folder {})\n{}", what,
+                                *log.failed_measures.begin(), folder.string(),
+                                log_excerpt(outcome.log, *log.failed_measures.begin())));
+    if (!log.other_errors.empty())
+        throw Error(fmt::format("{}: ngspice reported an error (run folder {})\n{}", what, folder.string(),
+                                log_excerpt(outcome.log, log.other_errors.front())));
+    return parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string());
+}
+
+std::vector<double> file_crossings(const std::filesystem::path& file, const std::string& column, double vdd,
+                                   bool rising, double from, double to, const std::string& what, double band) {
+    const Waveforms waves = read_waveforms(file);
+    return edge_crossings(waves.at("time"), waves.at(column), vdd, rising, from, to, stored_shares(),
+                          fmt::format("{} ({})", what, file.string()), band);
 }
 
 std::string waveform_table(const std::vector<WaveformRow>& rows) {
@@ -237,16 +267,7 @@ private:
 
 Results run_pass(const std::filesystem::path& folder, const std::string& deck, const std::vector<std::string>& spiceinit,
                  const std::string& what) {
-    const RunOutcome outcome = run_ngspice(folder, deck, spiceinit);
-    const LogReport log = scan_log(outcome.log);
-    if (outcome.exit_code != 0)
-        throw Error(fmt::format("{}: ngspice exited with {} (run folder {})\n{}", what, outcome.exit_code,
-                                folder.string(), log_excerpt(outcome.log, "rror")));
-    if (!log.other_errors.empty() || !log.failed_measures.empty())
-        throw Error(fmt::format("{}: ngspice reported an error (run folder {})\n{}", what, folder.string(),
-                                log_excerpt(outcome.log, log.other_errors.empty() ? *log.failed_measures.begin()
-                                                                                  : log.other_errors.front())));
-    return parse_results(read_text(folder / "results.txt"), (folder / "results.txt").string());
+    return pass_results(run_ngspice(folder, deck, spiceinit), folder, what);
 }
 
 }  // namespace
@@ -375,13 +396,12 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
         group[rising].shares = shares;
         for (std::size_t k = 0; k < slews.size(); ++k) {
             const Row& row = rows[rising][k];
-            const std::string what = fmt::format("{}, {} row at {:.4g} ps ({})", corner, rising ? "rise" : "fall",
-                                                 slews[k] * 1e12, row.file);
-            const Waveforms waves = read_waveforms(row.file);
+            const std::string what = fmt::format("{}, {} row at {:.4g} ps", corner, rising ? "rise" : "fall",
+                                                 slews[k] * 1e12);
             const double from = rising ? first_edge : row.fall_start;
             const double to = rising ? row.fall_start : row.stop;
-            crossings[rising].push_back(edge_crossings(waves.at("time"), waves.at(rising ? "v(uxtri_or)" : "v(uxtri_of)"),
-                                                       setup.corner.vdd, rising, from, to, shares, what));
+            crossings[rising].push_back(file_crossings(row.file, rising ? "v(uxtri_or)" : "v(uxtri_of)",
+                                                       setup.corner.vdd, rising, from, to, what));
             group[rising].times.push_back(scaled_row(crossings[rising].back(), shares, setup.header, rising, slews[k]));
         }
     }
@@ -412,22 +432,18 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
         }
         run_pass(folder / "replay", deck.render(root), spiceinit, corner + ", replay");
         for (std::size_t k = 0; k < slews.size(); ++k) {
-            const Waveforms waves = read_waveforms(folder / "replay" / fmt::format("replay{}.txt", k));
+            const auto file = folder / "replay" / fmt::format("replay{}.txt", k);
             for (const int rising : {0, 1}) {
                 const Row& row = rows[rising][k];
                 const std::string what = fmt::format("{}, replay of the {} row at {:.4g} ps", corner,
                                                      rising ? "rise" : "fall", slews[k] * 1e12);
                 const double from = rising ? first_edge : row.fall_start;
                 const double to = rising ? row.fall_start : row.stop;
-                const auto buffer = edge_crossings(waves.at("time"), waves.at(rising ? "v(uxtri_or)" : "v(uxtri_of)"),
-                                                   setup.corner.vdd, rising, from, to, shares, what + ", buffer");
-                const auto replay = edge_crossings(waves.at("time"), waves.at(rising ? "v(uxtri_rr)" : "v(uxtri_rf)"),
-                                                   setup.corner.vdd, rising, from, to, shares, what + ", source", 0);
-                const double miss = replay_miss(buffer, replay, buffer_slews[rising][k]);
-                if (miss > waveform_replay_share)
-                    throw Error(fmt::format("{}: the source crosses a stored share {:.3f}% of the slew away from the buffer, "
-                                            "past {:g}%",
-                                            what, miss * 100, waveform_replay_share * 100));
+                const auto buffer = file_crossings(file, rising ? "v(uxtri_or)" : "v(uxtri_of)", setup.corner.vdd,
+                                                   rising, from, to, what + ", buffer");
+                const auto replay = file_crossings(file, rising ? "v(uxtri_rr)" : "v(uxtri_rf)", setup.corner.vdd,
+                                                   rising, from, to, what + ", source", 0);
+                const double miss = replay_miss(buffer, replay, buffer_slews[rising][k], what);
                 WaveformRow report;
                 report.slew = slews[k];
                 report.rising = rising;

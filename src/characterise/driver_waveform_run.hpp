@@ -7,6 +7,8 @@
 
 #include "deck/session.hpp"
 #include "liberty/driver_waveform.hpp"
+#include "spice/results.hpp"
+#include "spice/run.hpp"
 
 namespace uxtri {
 
@@ -51,8 +53,20 @@ double next_capacitor(double capacitor, double time, double earlier_capacitor, d
 std::vector<double> scaled_row(const std::vector<double>& crossings, const std::vector<double>& shares,
                                const LibertyHeader& header, bool rising, double target);
 
-// Largest distance between the crossings of a buffer and of its replay, as a share of slew
-double replay_miss(const std::vector<double>& buffer, const std::vector<double>& replay, double slew);
+// Largest distance between the crossings of a buffer and of its replay, as a share of slew.
+// Throws Error naming what and the share when it lies past waveform_replay_share.
+double replay_miss(const std::vector<double>& buffer, const std::vector<double>& replay, double slew,
+                   const std::string& what);
+
+// The results of one waveform run. Throws Error naming what, the run folder and the
+// measurement for a run that failed, a measurement that failed or any other error ngspice gave.
+Results pass_results(const RunOutcome& outcome, const std::filesystem::path& folder, const std::string& what);
+
+// edge_crossings of one column of a wrdata file, at the stored shares. A missing or garbled file
+// throws Error naming it.
+std::vector<double> file_crossings(const std::filesystem::path& file, const std::string& column, double vdd,
+                                   bool rising, double from, double to, const std::string& what,
+                                   double band = waveform_band);
 
 // One row and edge of the measured waveform, for the run's report
 struct WaveformRow {
