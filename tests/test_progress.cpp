@@ -95,6 +95,83 @@ TEST_CASE("lines mode prints each tenth once, as the step that reaches it ends",
     }
 }
 
+// Eight ordinary steps and two pin charge runs of weight 6 each, 20 in all. After 40 s the eight
+// are done, 8 of 20 at 5 s each, which leaves 12 at 5 s: 1:00 where a count of steps gives 0:10.
+TEST_CASE("the time left follows the weight done so far", "[progress]") {
+    const std::vector<double> weights = {1, 1, 1, 1, 1, 1, 1, 1, 6, 6};
+    std::ostringstream out;
+    ProgressBoard board(out, ProgressMode::lines);
+    const auto start = Clock::now();
+    const int handle = board.open("sky130hd ss_100C_1v60", weights, start);
+    board.step(handle, 9, start + std::chrono::seconds(40));
+    CHECK_THAT(out.str(), ContainsSubstring("sky130hd ss_100C_1v60: 40% (8 of 10 steps), 0:40 elapsed, 1:00 left\n"));
+    CHECK_THAT(out.str(), !ContainsSubstring("50%"));
+
+    CHECK_THROWS_AS(board.open("s", std::vector<double>{1, 0, 1}, start), Error);
+    CHECK_THROWS_AS(board.open("s", std::vector<double>{1, -2}, start), Error);
+}
+
+TEST_CASE("lines mode prints each tenth of the weight once, as the step that reaches it ends", "[progress]") {
+    // the step that completes each tenth: 2, 4, 6 and 8 each one, the 9th 50% to 70%, the 10th the rest
+    const std::vector<double> weights = {1, 1, 1, 1, 1, 1, 1, 1, 6, 6};
+    const int reaches[10] = {2, 4, 6, 8, 9, 9, 9, 10, 10, 10};
+    std::ostringstream out;
+    ProgressBoard board(out, ProgressMode::lines);
+    const auto start = Clock::now();
+    const int handle = board.open("s", weights, start);
+    std::vector<std::string> after{out.str()};
+    for (int done = 1; done <= 10; ++done) {
+        if (done < 10)
+            board.step(handle, done + 1, start);
+        else
+            board.close(handle, true, start);
+        after.push_back(out.str());
+    }
+
+    CHECK(after[0].empty());
+    for (int tenth = 1; tenth <= 10; ++tenth) {
+        CAPTURE(tenth);
+        const int reached = reaches[tenth - 1];
+        const std::string line = "s: " + std::to_string(tenth * 10) + "% (";
+        CHECK_THAT(after[reached - 1], !ContainsSubstring(line));
+        CHECK_THAT(after[reached], ContainsSubstring(line + std::to_string(reached) + " of 10 steps)"));
+    }
+    CHECK(count(out.str(), '\n') == 10);
+}
+
+// The kit buffer's own run of two steps, 3 each, goes before a session deck of four steps of 1.
+TEST_CASE("a first run and the session deck show as one session", "[progress]") {
+    std::ostringstream out;
+    ProgressBoard board(out, ProgressMode::lines);
+    const auto start = Clock::now();
+    const int handle = board.open("sg13g2 typ_1p20V_25C", {1, 1, 1, 1}, start, {3, 3});
+    board.step(handle, 1, start);
+    board.step(handle, 2, start + std::chrono::seconds(3));
+    CHECK_THAT(out.str(), ContainsSubstring(": 30% (1 of 6 steps), 0:03 elapsed, 0:07 left\n"));
+    // a marker past the first run's steps is not the session's
+    board.step(handle, 3, start + std::chrono::seconds(4));
+    CHECK_THAT(out.str(), !ContainsSubstring("40%"));
+
+    board.first_run_done(handle, start + std::chrono::seconds(6));
+    CHECK_THAT(out.str(), ContainsSubstring(": 60% (2 of 6 steps), 0:06 elapsed, 0:04 left\n"));
+    // the deck's markers count from 1 again
+    board.step(handle, 1, start + std::chrono::seconds(6));
+    CHECK_THAT(out.str(), !ContainsSubstring("70%"));
+    board.step(handle, 2, start + std::chrono::seconds(7));
+    CHECK_THAT(out.str(), ContainsSubstring(": 70% (3 of 6 steps), 0:07 elapsed, 0:03 left\n"));
+    board.close(handle, true, start + std::chrono::seconds(10));
+    CHECK_THAT(out.str(), ContainsSubstring(": 100% (6 of 6 steps), 0:10 elapsed\n"));
+    CHECK(count(out.str(), '\n') == 10);
+
+    std::ostringstream live;
+    ProgressBoard updating(live, ProgressMode::live);
+    const int second = updating.open("s", {1, 1}, start, {2});
+    updating.step(second, 1, start);
+    updating.first_run_done(second, start + std::chrono::seconds(2));
+    updating.step(second, 1, start + std::chrono::seconds(2));
+    CHECK_THAT(live.str(), ContainsSubstring("s: step 2 of 3, 0:02 elapsed, 0:02 left"));
+}
+
 TEST_CASE("the updating line is redrawn with carriage returns and ends with the session", "[progress]") {
     std::ostringstream out;
     ProgressBoard board(out, ProgressMode::live);

@@ -444,6 +444,55 @@ TEST_CASE("every analysis of a session follows a step marker of its own, numbere
     CHECK(markers == analyses);
 }
 
+// A pin charge run weighs 5 and one more for every 200 time points at its largest step, every
+// other step 1.
+TEST_CASE("each pin charge run weighs by its time points and every other step weighs 1", "[session][pin_charge]") {
+    const SessionPlan plan = build_session(root, two_cell_setup());
+    REQUIRE(plan.weights.size() == static_cast<std::size_t>(plan.steps));
+    const auto source = plan.deck.find("source pin_charge.sp");
+    REQUIRE(source != std::string::npos);
+
+    std::istringstream deck(plan.deck);
+    int ordinal = 0, heavy = 0;
+    std::size_t at = 0;
+    for (std::string line; std::getline(deck, line); at += line.size() + 1) {
+        if (const auto marker = parse_step_marker(line.substr(line.find(' ') + 1))) ordinal = *marker;
+        const std::string word = line.substr(0, line.find(' '));
+        if (word != "tran" && word != "ac" && word != "op" && word != "dc") continue;
+        CAPTURE(ordinal, line);
+        const double weight = plan.weights.at(ordinal - 1);
+        if (at < source) {
+            CHECK(weight == 1);
+            continue;
+        }
+        // tran step stop 0 step
+        std::istringstream analysis(line);
+        std::string tran;
+        double step = 0, stop = 0;
+        analysis >> tran >> step >> stop;
+        CHECK_THAT(weight, WithinRel(5 + stop / step / 200, 1e-8));
+        ++heavy;
+    }
+    CHECK(heavy == 8);
+
+    // the buffer's run in side state 0, by hand: it stops 0.1 ns after four windows that start at
+    // 0.2 ns, each the buffer's longest ramp, 2 ns and the settling at 30 fF, and is walked at its
+    // ramp over 50, no finer than a tenth of einvp_2's edge at its lightest load
+    const std::string kit_run = step_line(plan.deck, "kit buffer into the input pins, side state 0", "tran ");
+    CAPTURE(kit_run);
+    std::istringstream fields(kit_run);
+    double step = 0, stop = 0;
+    fields >> step >> stop;
+    const double ramp = 0.08 * ns / 0.6;
+    const double settle = 3 * 20e3 * 30 * fF + 0.3 * ns;
+    CHECK_THAT(stop, WithinRel(0.2 * ns + 4 * (ramp + 2 * ns + settle) + 0.1 * ns, 1e-8));
+    CHECK_THAT(step, WithinRel(std::max(ramp / 50, (10e3 * 3.7 * fF / 3 + 10e-12) / 10), 1e-8));
+    // 17.233 ns at 2.667 ps is 6462.5 points
+    const int kit_ordinal = std::stoi(step_line(plan.deck, "kit buffer into the input pins, side state 0",
+                                                "echo uxtri step "));
+    CHECK_THAT(plan.weights.at(kit_ordinal - 1), WithinRel(5 + 6462.5 / 200, 1e-8));
+}
+
 TEST_CASE("the charge runs give each stack copy its own gate and Z-end sources", "[session][study]") {
     const SessionPlan plan = build_session(root, study_setup());
     const std::string& sweep = plan.files.at("device_sweep.sp");

@@ -76,7 +76,7 @@ SessionRun run_session(const std::filesystem::path& root, const std::filesystem:
     say(fmt::format("{}: ngspice session of {} steps in {}\n", name, plan.steps, folder.string()));
 
     using Clock = ProgressBoard::Clock;
-    const int handle = console().open(name, plan.steps, Clock::now());
+    const int handle = console().open(name, plan.weights, Clock::now());
     RunOutcome outcome;
     try {
         outcome = run_ngspice(folder, plan.deck, config.spiceinit, plan.files,

@@ -18,6 +18,11 @@ constexpr double first_edge = 0.2e-9;
 constexpr double stop_margin = 0.1e-9;
 // Windows let Z settle as if it carried this, more than any input pin of the kits' cells takes.
 constexpr double fanout_settle_load = 30e-15;
+// In the progress display a run of this circuit weighs as much as five average steps of the
+// session circuit, and one more for every 200 time points at its largest step. Both figures were
+// fitted to the step times of sessions at sky130hd ss_100C_1v60 and sg13g2 typ_1p20V_25C.
+constexpr double run_weight = 5;
+constexpr double points_per_step = 200;
 
 struct PinEdges {
     double level = 0;            // start level, share of vdd
@@ -82,6 +87,12 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
     steps.line("set wr_vecnames");
     // The receiving copy's own Z carries the data pin's charge over swing.
     for (int c = 0; c < n; ++c) steps.param(tag(c) + "_cl", fmt::format("${}fo", tag(c)));
+
+    const auto run = [&](const std::vector<std::string>& saves, const Window& window) {
+        steps.run_reparsed(saves, tran(window));
+        session.plan.weights.resize(steps.count(), 1.0);
+        session.plan.weights.back() = run_weight + window.stop / window.max_step / points_per_step;
+    };
 
     const double settle = session.settle_for(std::vector<double>(n, fanout_settle_load));
     const double first_slew = session.slews.front();
@@ -154,7 +165,7 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
                 steps.param(fmt::format("{}_b{}1", tag(c), pin), ramp_full_time(setup.header, first_slew, e.first_rises));
                 steps.param(fmt::format("{}_b{}2", tag(c), pin), ramp_full_time(setup.header, first_slew, !e.first_rises));
             }
-        steps.run_reparsed(columns("b"), tran({tb.back() + stop_margin, session.pin_step(buffer_ramp)}));
+        run(columns("b"), {tb.back() + stop_margin, session.pin_step(buffer_ramp)});
         record(tb, 0, "b");
         for (int c = 0; c < n; ++c)
             for (const char pin : {'a', 'e'})
@@ -199,7 +210,7 @@ void pin_charge(Session& session, const std::filesystem::path& root) {
                 }
             const double shortest = std::min(ramp_full_time(setup.header, slew, true),
                                              ramp_full_time(setup.header, slew, false));
-            steps.run_reparsed(columns("q"), tran({tp.back() + stop_margin, session.pin_step(shortest)}));
+            run(columns("q"), {tp.back() + stop_margin, session.pin_step(shortest)});
             record(tp, pass, "q");
             steps.end();
         }

@@ -111,6 +111,7 @@ SessionPlan build_session(const std::filesystem::path& root, const SessionSetup&
                                          {"steps", session.steps.str()}},
                                         "decks/session.sp");
     session.plan.steps = session.steps.count();
+    session.plan.weights.resize(session.plan.steps, 1.0);
     return session.plan;
 }
 

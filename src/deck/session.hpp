@@ -45,6 +45,7 @@ struct SessionPlan {
     std::map<std::string, std::string> files;           // more files for the run folder, by name
     std::vector<ChargeEdge> charges;
     int steps = 0;                                      // analyses, each echoing its step marker
+    std::vector<double> weights;                        // per step, its cost against an ordinary one
 };
 
 // Everything a session needs to know about the corner.

@@ -66,8 +66,8 @@ std::string clock_time(double seconds) {
     return fmt::format("{}:{:02}", whole / 60, whole % 60);
 }
 
-std::optional<double> time_left(double elapsed, int done, int total) {
-    if (done <= 0 || total <= 0) return std::nullopt;
+std::optional<double> time_left(double elapsed, double done, double total) {
+    if (!(done > 0) || !(total > 0)) return std::nullopt;
     return std::max(0.0, elapsed / done * (total - done));
 }
 
@@ -94,12 +94,27 @@ void ProgressBoard::set_mode(ProgressMode mode, int width) {
 }
 
 int ProgressBoard::open(const std::string& name, int total, Clock::time_point now) {
+    return open(name, std::vector<double>(std::max(total, 0), 1.0), now);
+}
+
+int ProgressBoard::open(const std::string& name, const std::vector<double>& weights, Clock::time_point now,
+                        const std::vector<double>& first_run) {
+    std::vector<double> reached = {0};
+    for (const auto* run : {&first_run, &weights})
+        for (const double weight : *run) {
+            if (!(weight > 0) || !std::isfinite(weight))
+                throw Error(fmt::format("{}: step {} weighs {}", name, reached.size(), weight));
+            reached.push_back(reached.back() + weight);
+        }
+
     std::lock_guard<std::mutex> lock(mutex_);
     const int handle = next_++;
-    if (mode_ == ProgressMode::none || total <= 0) return handle;
+    if (mode_ == ProgressMode::none || reached.size() == 1) return handle;
     Session& session = sessions_[handle];
     session.name = name;
-    session.total = total;
+    session.total = static_cast<int>(reached.size()) - 1;
+    session.reached = std::move(reached);
+    session.first_run = static_cast<int>(first_run.size());
     session.start = now;
     if (mode_ == ProgressMode::live) draw(live_text(now));
     return handle;
@@ -110,12 +125,29 @@ void ProgressBoard::step(int handle, int ordinal, Clock::time_point now) {
     const auto found = sessions_.find(handle);
     if (found == sessions_.end()) return;
     Session& session = found->second;
-    if (ordinal <= session.begun || ordinal > session.total) return;
+    const int last = session.offset < session.first_run ? session.first_run : session.total;
+    const int begun = session.offset + ordinal;
+    if (ordinal < 1 || begun <= session.begun || begun > last) return;
 
-    session.begun = ordinal;
-    session.done = ordinal - 1;
+    session.begun = begun;
+    advance(session, begun - 1, now);
+}
+
+void ProgressBoard::first_run_done(int handle, Clock::time_point now) {
+    std::lock_guard<std::mutex> lock(mutex_);
+    const auto found = sessions_.find(handle);
+    if (found == sessions_.end()) return;
+    Session& session = found->second;
+    if (session.offset >= session.first_run) return;
+
+    session.offset = session.begun = session.first_run;
+    advance(session, session.first_run, now);
+}
+
+void ProgressBoard::advance(Session& session, int done, Clock::time_point now) {
+    session.done = done;
     const double elapsed = std::chrono::duration<double>(now - session.start).count();
-    session.left = time_left(elapsed, session.done, session.total);
+    session.left = time_left(elapsed, session.reached[done], session.reached.back());
     if (mode_ == ProgressMode::lines)
         print_tenths(session, elapsed);
     else
@@ -156,10 +188,11 @@ void ProgressBoard::say(const std::string& text) {
     draw(line);
 }
 
-// A tenth is reached once done / total >= tenth / 10, so with 7 steps the third step completes
-// both 30% and 40%, and each gets its line.
+// A tenth is reached once the weight done is that share of the whole, so with 7 steps of equal
+// weight the third step completes both 30% and 40%, and each gets its line.
 void ProgressBoard::print_tenths(Session& session, double elapsed) {
-    while (session.tenths < 10 && session.done * 10 >= (session.tenths + 1) * session.total) {
+    const double total = session.reached.back();
+    while (session.tenths < 10 && session.reached[session.done] * 10 >= (session.tenths + 1) * total) {
         ++session.tenths;
         std::string left;
         if (session.left && session.done < session.total)

@@ -31,8 +31,9 @@ private:
 // m:ss, or h:mm:ss from an hour on
 std::string clock_time(double seconds);
 
-// The time left at the pace so far; none before the first step has ended
-std::optional<double> time_left(double elapsed, int done, int total);
+// The time left at the pace so far, done and total in steps or in their weights; none before
+// the first step has ended
+std::optional<double> time_left(double elapsed, double done, double total);
 
 enum class ProgressMode { none, lines, live };
 
@@ -44,7 +45,8 @@ int terminal_width();
 
 // The progress of every session of the process and the messages printed around it. In live mode
 // one line, redrawn in place, shows every running session; in lines mode each session prints one
-// complete line at each tenth of its steps.
+// complete line at each tenth of its weight. Each step counts at its weight, its cost against an
+// ordinary step, in the tenths and in the time left.
 class ProgressBoard {
 public:
     using Clock = std::chrono::steady_clock;
@@ -53,11 +55,20 @@ public:
 
     void set_mode(ProgressMode mode, int width = 0);
 
-    // A session of total steps starts; the handle names it to step and close.
+    // A session of total steps of weight 1 starts; the handle names it to step and close.
     int open(const std::string& name, int total, Clock::time_point now);
 
-    // ngspice has begun step ordinal, so the ones before it are done
+    // A session whose step k + 1 weighs weights[k]. A separate ngspice run can go before the
+    // session deck: its steps' weights are first_run, its markers go to step until
+    // first_run_done, and the deck's own markers count from 1 after that.
+    int open(const std::string& name, const std::vector<double>& weights, Clock::time_point now,
+             const std::vector<double>& first_run = {});
+
+    // ngspice has begun step ordinal of the run in progress, so the ones before it are done
     void step(int handle, int ordinal, Clock::time_point now);
+
+    // Every step of the first run is done.
+    void first_run_done(int handle, Clock::time_point now);
 
     // A finished session has done every step; one that failed says so elsewhere.
     void close(int handle, bool finished, Clock::time_point now);
@@ -69,6 +80,9 @@ private:
     struct Session {
         std::string name;
         int total = 0;
+        std::vector<double> reached;    // weight done once step k has ended, k from 0 to total
+        int first_run = 0;              // steps of the first run
+        int offset = 0;                 // steps before the run in progress
         int begun = 0;
         int done = 0;
         int tenths = 0;
@@ -76,6 +90,7 @@ private:
         std::optional<double> left;
     };
 
+    void advance(Session& session, int done, Clock::time_point now);
     void print_tenths(Session& session, double elapsed);
     std::string live_text(Clock::time_point now) const;
     void draw(const std::string& text);

@@ -18,7 +18,7 @@ On a fresh machine, each command installs what it needs (Debian packages, with `
 | the files that each corner's inputs digest covers | `build/uxtri provenance --list` |
 | one corner's timed paths or mapping alone, outside signoff | `build/uxtri paths --kit sg13g2 --corner typ_1p20V_25C --kit-models`, `build/uxtri map --kit sg13g2 --corner typ_1p20V_25C` |
 
-The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`. A session of `make check` or `make libraries` runs the characterisation, then the between-points run, then the study, which writes the between run's verdict into its report. `make check` runs only the typical sessions, as make jobs of one core each, and each kit's signoff and recheck as soon as that kit's session has ended. `make libraries` runs all six sessions, the slowest first, as many at once as the machine has cores (`JOBS`), each followed by the timed paths of its library. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions). Its `--progress` option, which `between` takes too, shows each session's step, elapsed time and time left as one updating line on a terminal (`auto`, the default), as one line at every tenth of the steps (`lines`, for logs and for several runs side by side on one terminal), or not at all (`none`). `make check` and `make libraries` pass `lines`, and make prints each line as it comes.
+The kits are `sky130hd` (the default) and `sg13g2`, listed in the Makefile's `KITS`, with their corners in `CORNERS_sky130hd` and `CORNERS_sg13g2` and the typical one as the default `CORNER`. `make characterise` writes `build/liberty/KIT/KIT__CORNER.lib`. A session of `make check` or `make libraries` runs the characterisation, then the between-points run, then the study, which writes the between run's verdict into its report. `make check` runs only the typical sessions, as make jobs of one core each, and each kit's signoff and recheck as soon as that kit's session has ended. `make libraries` runs all six sessions, the slowest first, as many at once as the machine has cores (`JOBS`), each followed by the timed paths of its library. `build/uxtri characterise --help` lists the options (cells, arc sets, parallel sessions). Its `--progress` option, which `between` takes too, shows each session's step, elapsed time and time left as one updating line on a terminal (`auto`, the default), as one line at every tenth of the steps (`lines`, for logs and for several runs side by side on one terminal), or not at all (`none`). The time left and the tenths count each step at its weight, where an ordinary step weighs 1 and a pin charge run 5 and one more for every 200 time points at its largest step, as fitted to measured step times. `make check` and `make libraries` pass `lines`, and make prints each line as it comes.
 
 ### Libraries that CI does not rebuild
 
