@@ -119,10 +119,10 @@ transition that its table measures.
 The driver is the kit's smallest buffer (``sky130_fd_sc_hd__buf_1``, ``sg13g2_buf_1``),
 driven by a ramp at the cell's first grid slew. Z of the receiving cell drives a real
 fanout of one, the data pin of a second copy of the same cell, which is held enabled and
-whose own Z carries a linear capacitor of the data pin's ``capacitance``. Each edge takes
-the side state that gives it the larger value. The session also reports the figure for ideal ramps at the
-buffer's slew and at the grid's first and last slew, and for the charge up to the input
-threshold, in ``checks.txt`` of the run folder.
+whose own Z carries a linear capacitor of the data pin's ``capacitance``. Each edge
+takes the side state that gives it the larger value. The session also reports the figure
+for ideal ramps at the buffer's slew and at the grid's first and last slew, and for the
+charge up to the input threshold, in ``checks.txt`` of the run folder.
 
 One stage worked through, sg13g2_einvn_4's A pin at typ_1p20V_25C with TE_B low (the
 characterise session of commit 78b539b, ``checks.txt`` of the run folder).
