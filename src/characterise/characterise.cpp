@@ -181,8 +181,19 @@ bool run_corner(const CharacteriseOptions& options, const KitConfig& config, con
 
     // the kit buffer's edges first, which every input edge of the session takes
     const SessionRun prepared = prepare_session(config, corner_name, specs, options.arcs, true, false);
-    const MeasuredWaveforms measured = measure_driver_waveforms(options.root, folder / "waveform", prepared.setup,
-                                                                config.spiceinit, waveform_slews(prepared.setup.cells));
+    const std::vector<double> slews = waveform_slews(prepared.setup.cells);
+    using Clock = ProgressBoard::Clock;
+    const int handle = console().open(fmt::format("{} {} driver waveform", config.kit, corner_name),
+                                      waveform_transients(slews.size()), Clock::now());
+    MeasuredWaveforms measured;
+    try {
+        measured = measure_driver_waveforms(options.root, folder / "waveform", prepared.setup, config.spiceinit, slews,
+                                            [&](int ordinal) { console().step(handle, ordinal, Clock::now()); });
+    } catch (...) {
+        console().close(handle, false, Clock::now());
+        throw;
+    }
+    console().close(handle, true, Clock::now());
     say(fmt::format("{} {}: driver waveform of {} at {} slews\n{}", config.kit, corner_name, config.buffer.cell,
                     measured.waveforms.rise.slews.size(), describe_waveform_rows(measured.rows)));
 

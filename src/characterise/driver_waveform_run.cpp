@@ -8,6 +8,7 @@
 
 #include "deck/steps.hpp"
 #include "error.hpp"
+#include "spice/progress.hpp"
 #include "spice/results.hpp"
 #include "spice/run.hpp"
 #include "spice/waveform.hpp"
@@ -206,7 +207,7 @@ public:
         using deck::number;
         const double ramp = ramp_full_time(setup_.header, setup_.cells.front().spec.slews.front(), true);
         const double vdd = setup_.corner.vdd;
-        text_ += fmt::format("\n* {}\ndestroy all\ndelete all\n", name);
+        text_ += fmt::format("\n* {}\ndestroy all\ndelete all\necho {}\n", name, step_marker(++count_));
         text_ += fmt::format("alter cfall = {}\nalter crise = {}\n", number(std::max(t.capacitor[0], least_capacitor)),
                              number(std::max(t.capacitor[1], least_capacitor)));
         text_ += fmt::format("alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]\n", number(first_edge),
@@ -263,18 +264,26 @@ private:
     const SessionSetup& setup_;
     deck::Levels lv_;
     std::string text_;
+    int count_ = 0;
 };
 
+// Each pass's transients count on from the last pass's on the progress line.
 Results run_pass(const std::filesystem::path& folder, const std::string& deck, const std::vector<std::string>& spiceinit,
-                 const std::string& what) {
-    return pass_results(run_ngspice(folder, deck, spiceinit), folder, what);
+                 const std::string& what, const StepCallback& on_step, int& done) {
+    const int before = done;
+    const RunOutcome outcome = run_ngspice(folder, deck, spiceinit, {}, [&](int ordinal) {
+        done = before + ordinal;
+        if (on_step) on_step(done);
+    });
+    return pass_results(outcome, folder, what);
 }
 
 }  // namespace
 
 MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, const std::filesystem::path& folder,
                                            const SessionSetup& setup, const std::vector<std::string>& spiceinit,
-                                           const std::vector<double>& slews) {
+                                           const std::vector<double>& slews, const StepCallback& on_step) {
+    int done = 0;
     const std::string corner = fmt::format("{} {} driver waveform", setup.kit, setup.corner.name);
     if (slews.empty()) throw Error(fmt::format("{}: no slews", corner));
     const double derate = setup.header.slew_derate_from_library;
@@ -295,7 +304,8 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
             t.step = window / 2000;
             deck.add(fmt::format("sw{}", k), t);
         }
-        const Results results = run_pass(folder / "sweep", deck.render(root), spiceinit, corner + ", capacitor sweep");
+        const Results results = run_pass(folder / "sweep", deck.render(root), spiceinit, corner + ", capacitor sweep",
+                                         on_step, done);
         for (std::size_t k = 0; k < sweep.size(); ++k)
             for (const int rising : {0, 1}) swept[rising].push_back(results.at(fmt::format("sw{}_{}", k, rising ? "rise" : "fall")));
     }
@@ -348,7 +358,8 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
                 rows[rising][k].stop = t.stop;
             }
         }
-        const Results results = run_pass(folder / name, deck.render(root), spiceinit, fmt::format("{}, rows pass {}", corner, pass));
+        const Results results = run_pass(folder / name, deck.render(root), spiceinit, fmt::format("{}, rows pass {}", corner, pass),
+                                         on_step, done);
         for (const std::size_t k : open)
             for (const int rising : {0, 1}) {
                 Row& row = rows[rising][k];
@@ -430,7 +441,7 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
             }
             deck.add(fmt::format("rp{}", k), t);
         }
-        run_pass(folder / "replay", deck.render(root), spiceinit, corner + ", replay");
+        run_pass(folder / "replay", deck.render(root), spiceinit, corner + ", replay", on_step, done);
         for (std::size_t k = 0; k < slews.size(); ++k) {
             const auto file = folder / "replay" / fmt::format("replay{}.txt", k);
             for (const int rising : {0, 1}) {

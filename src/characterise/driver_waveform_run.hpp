@@ -84,13 +84,17 @@ struct MeasuredWaveforms {
     std::vector<WaveformRow> rows;
 };
 
+// Transients of the runs when the rows take one pass, for the progress line
+inline int waveform_transients(std::size_t slews) { return static_cast<int>(waveform_sweep().size() + 2 * slews); }
+
 // The kit buffer's edges at every slew of slews, in three ngspice runs under folder: the
-// capacitor sweep, the rows (up to waveform_passes) and the replay. Throws Error naming the
+// capacitor sweep, the rows (up to waveform_passes) and the replay. on_step is called with the
+// ordinal of each transient as it starts, counted over every run. Throws Error naming the
 // corner, row and edge for a failed run or measurement, a row that does not settle at its slew,
 // an edge that is not monotonic or a replay that misses.
 MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, const std::filesystem::path& folder,
                                            const SessionSetup& setup, const std::vector<std::string>& spiceinit,
-                                           const std::vector<double>& slews);
+                                           const std::vector<double>& slews, const StepCallback& on_step = {});
 
 // The rows as lines of text, for checks.txt, and as a Markdown table, for the study report
 std::string describe_waveform_rows(const std::vector<WaveformRow>& rows);
