@@ -328,15 +328,21 @@ MeasuredWaveforms measure_driver_waveforms(const std::filesystem::path& root, co
                                           fmt::format("{}, {} row at {:.4g} ps", corner, rising ? "rise" : "fall", slew * 1e12));
             rows[rising].push_back(row);
         }
-    const auto edge_window = [&](const Row& row, int rising) {
-        const double slowest = std::max(row.target, swept[rising].front());
-        return ramp + 8 * slowest + 0.5e-9;
+    // The sweep's slew of an edge at a capacitor. Both pairs make both edges, and the pair that
+    // falls into the heavier capacitor rises slowly too, so the rising window waits for it.
+    const auto swept_at = [&](int rising, double capacitor) {
+        std::size_t j = 1;
+        while (j + 1 < sweep.size() && sweep[j] < capacitor) ++j;
+        const double f = (capacitor - sweep[j - 1]) / (sweep[j] - sweep[j - 1]);
+        return swept[rising][j - 1] + f * (swept[rising][j] - swept[rising][j - 1]);
     };
     const auto timing = [&](std::size_t k, Transient& t) {
         t.capacitor[0] = rows[0][k].capacitor.value_or(0);
         t.capacitor[1] = rows[1][k].capacitor.value_or(0);
-        t.fall_start = first_edge + edge_window(rows[1][k], 1);
-        t.stop = t.fall_start + edge_window(rows[0][k], 0);
+        const double rising = std::max({rows[1][k].target, swept_at(1, t.capacitor[0]), swept_at(1, t.capacitor[1])});
+        const double falling = std::max(rows[0][k].target, swept_at(0, t.capacitor[0]));
+        t.fall_start = first_edge + ramp + 8 * rising + 0.5e-9;
+        t.stop = t.fall_start + ramp + 8 * falling + 0.5e-9;
         const double fastest = std::min(std::max(rows[0][k].target, swept[0].front()), std::max(rows[1][k].target, swept[1].front()));
         t.step = std::max(fastest / 100, 0.05e-12);
     };
