@@ -30,12 +30,13 @@ For every cell, arc (data and enable) and output edge, 20 points are drawn
 log-uniformly inside the cell's grid, from the seed of ``cells/KIT.toml``. A point
 within 2% of a grid value on both axes is drawn again, up to 100 times, and the
 session fails when the grid leaves nothing else to draw. The fixtures of one
-transient share one input ramp, so each step draws one slew for every cell and then
+transient share one input edge, so each step draws one slew for every cell and then
 one load per cell. When that slew lies within 2% of a grid slew, only the load is
 drawn again. A kit therefore gets 80 study transients per corner: 20 for each of
 the data rise, data fall, enable rise and enable fall steps.
 
-Each point is simulated as the grid is (the same fixture, ramp and window), and
+Each point is simulated as the grid is (the same fixture, window and input edge, the
+row of the library's driver waveform nearest the drawn slew, scaled to it), and
 measures three figures of its own output edge:
 
 ===================  ==================================================
@@ -250,7 +251,10 @@ plays each of them back in ngspice as a second simulation of the figure it repor
 (``decks/playback.sp``), one transient per study point and cell. The fits are made from
 the session's results, so the playback cannot run inside the session. It runs as a
 second ngspice batch of its own (one process, one thread) in
-``build/runs/KIT/CORNER/playback/``, beside the session's run folder:
+``build/runs/KIT/CORNER/playback/``, beside the session's run folder. The playbacks
+keep their steps, where the session's edges take the kit buffer's shape, because each
+formula is defined from a step: the load line's R / ln 2 into C crosses 50% after R C
+ln 2 from a step, and much later behind a buffer edge (design review D3).
 
 * The closed form is a level-1 device with the fitted Vt0 and KP = beta at W = L, no
   channel-length modulation and TNOM at the session's temperature (level 1 scales KP

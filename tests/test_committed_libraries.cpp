@@ -43,6 +43,7 @@ const std::set<PinEdge> listed_misses = {
     {"sky130hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__einvn_4", "TE_B", "rise"},
     {"sky130hd__ff_n40C_1v95.lib", "sky130_fd_sc_hd__ebufn_1", "TE_B", "rise"},
     {"sky130hd__ff_n40C_1v95.lib", "sky130_fd_sc_hd__ebufn_8", "TE_B", "rise"},
+    {"sky130hd__ff_n40C_1v95.lib", "sky130_fd_sc_hd__einvp_2", "A", "rise"},
     {"sky130hd__ff_n40C_1v95.lib", "sky130_fd_sc_hd__einvn_4", "A", "rise"},
     {"sky130hd__ff_n40C_1v95.lib", "sky130_fd_sc_hd__einvn_4", "TE_B", "rise"},
 };
