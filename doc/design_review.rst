@@ -1350,3 +1350,142 @@ signoff starts when its session ends, so the sky130_fd_sc_hd session and its sig
 the run's length. With the extracted configurations each typical session will have a
 twin that costs about 1.19 times as much (X5).
 
+
+The driver waveform
+-------------------
+
+The review of the driver waveform plan gave D1 to D7 (*Design review of the architecture*,
+last section). Unless a row names another run, the figures come from the *libraries run*
+of this change, ``make libraries`` at commit 05f65af on the 8-core machine with five
+sessions at once and the centre sweeps beside them, and from ``signoff run`` and
+``uxtri recheck`` of both kits on its libraries. The ss_100C_1v60 corner of
+sky130_fd_sc_hd was written again after its grid gained a slew (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in this design
+     - Covered by
+   * - D1
+     - serious
+     - Held-back timed paths on the straight-ramp libraries came out fast at every
+       corner (sky130_fd_sc_hd -4.65%, -6.78% and -2.23% at tt, ss and ff, sg13g2_stdcell
+       -5.44%, -6.65% and -4.11% at typ, slow and fast), and our own path bench reached
+       -9.63% at slow_1p08V_125C. The worst stage, einvp_2 into 15 fF behind a real buffer
+       at ss_100C_1v60, took 145.6 ps in ngspice against 133.2 ps in the table.
+     - Every input edge of a session takes the shape of the kit's smallest buffer's
+       output, measured before the session into the capacitor that gives each grid slew,
+       and the library writes it as its ``normalized_driver_waveform``, which signoff's
+       arcs check reads too. The path bench drives its primary inputs with the same edge.
+     - "one stage behind the kit buffer holds to the table taken with its waveform" in
+       ``tests/test_stage.cpp``: sky130_fd_sc_hd__buf_1 drives einvp_2's A at
+       ss_100C_1v60 with a 128.7 ps rise, and Z falls 144.89 ps later in ngspice, against
+       144.92 ps in the new table and 132.76 ps in the straight-ramp table of commit
+       4461536 (Z rising: 239.78 ps, 239.68 ps and 231.29 ps). The path bench's worst path
+       error fell at every corner (table below).
+   * - D2
+     - serious
+     - A buffer's edge has no 0% or 100% point: it first kicks the wrong way (255 mV on an
+       unloaded sky130_fd_sc_hd__buf_1) and reaches its end rail only at the stop time, so
+       a measurement at the rails fails, and the edge lasts about 3.6 times its 20 to 80%
+       time.
+     - Share 0 is the last exit from a band of 0.1% of the swing around the start rail,
+       share 1 the first entry into it around the end rail, an edge that turns back by
+       more than the band refuses the corner, and every window is sized from the stored
+       span. The waveform runs solve to a reltol of 1e-4, because the band is as narrow as
+       ngspice's default reltol of 1e-3 and the first replays of the slowest rows missed
+       by up to 1.06% of the slew with it.
+     - "share 0 is the last exit from the start band, after the wrong-way kick", "an edge
+       that rests just inside the band starts, and just past it does not", "an edge that
+       settles just inside the end band ends" and "an edge that turns back by more than
+       the band is not monotonic" in ``tests/test_driver_waveform_run.cpp``. The written
+       rows span 3.0 to 3.7 slews from 50 ps up, and up to 7.1 slews at 10 ps, where the
+       buffer's own inner stage sets the shape.
+   * - D3
+     - serious
+     - The playbacks of the three methods are defined from a step, and behind a buffer
+       edge the load line's R / ln 2 into C would cross 50% 57% late at 1.5 ns.
+     - The playback decks keep their steps.
+     - The study's playback check (every method within 1% of its formula at every study
+       point) holds in all six study reports of the libraries run.
+   * - D4
+     - minor
+     - A template declared as a group of type ``driver_waveform_template`` makes OpenSTA
+       3.1.0 warn "table template not found".
+     - The template is an ``lu_table_template`` named ``driver_waveform_template``, as the
+       kit's sky130_fd_sc_hd library declares its own.
+     - "OpenSTA and Yosys read driver waveforms without complaint" in
+       ``tests/test_driver_waveform_liberty.cpp``, and signoff's liberty check on all six
+       libraries. A probe with the other form showed the warning.
+   * - D5
+     - minor
+     - On a header with ``slew_derate_from_library : 0.75`` a row whose 20 to 80% time
+       equals its index holds an edge 33% slow for that index.
+     - Each row's 20 to 80% time is its index slew times the derate.
+     - "the derate of a 0.75 header multiplies the slew" in
+       ``tests/test_driver_waveform.cpp`` and "a written row is scaled to its slew between
+       the slew thresholds" in ``tests/test_driver_waveform_run.cpp``.
+   * - D6
+     - minor
+     - The wish that ``rise_capacitance`` and ``fall_capacitance`` lie at or below
+       ``capacitance`` came from the plan, and the kit's own einvn_4 A writes 8.655 fF
+       above its 8.227 fF.
+     - The listed-miss rows name this finding as the source of the wish.
+     - The listed-miss case of ``tests/test_committed_libraries.cpp`` and its rows in
+       ``signoff/pending``, ten now, because einvp_2's A at ff_n40C_1v95 rises 0.1% above
+       its ``capacitance`` once Z drives a real pin (D7).
+   * - D7
+     - serious
+     - sg13g2_buf_1 took sg13g2_einvn_4's A to 80% in 102.5 ps with a linear 12.654 fF on
+       Z, and in 107.9 ps with the A pin of a second einvn_4 on Z, so the check passed a
+       value that a real fanout of one does not.
+     - The pin charge runs and their buffer check load Z with the data pin of a second
+       copy of the cell.
+     - "the check deck drives the pin and each capacitor from one buffered ramp" in
+       ``tests/test_pin_charge.cpp``, which reads the receiver on Z from the deck, and the
+       receiver lines of the pin charge circuit in ``tests/test_session.cpp``.
+       At typ_1p20V_25C the written A ``rise_capacitance`` moved from 10.032 fF to
+       10.763 fF, and the check gives 104.324 ps against the real pin's 107.963 ps
+       (-3.37%), where the old value would give 100.585 ps (-6.83%), from runs of
+       ``uxtri characterise --cells sg13g2_einvn_4`` at commits 78b539b and 4461536.
+
+The path bench on the committed libraries, with straight ramps at commit 4461536 and with
+the driver waveform at commit 05f65af:
+
+================  =================  ====================  ====================  ==========================================
+kit               corner             worst path, before    worst path, after     worst stage after
+================  =================  ====================  ====================  ==========================================
+sky130_fd_sc_hd   tt_025C_1v80       6.70% (mean -1.29%)   5.43% (mean +0.79%)   +11.7 ps, einvp_2 A to Z
+sky130_fd_sc_hd   ss_100C_1v60       8.93% (mean -2.80%)   3.23% (mean +0.28%)   +14.2 ps, einvp_2 A to Z
+sky130_fd_sc_hd   ff_n40C_1v95       4.99% (mean -0.83%)   4.55% (mean +0.91%)   +6.3 ps, einvp_2 A to Z
+sg13g2_stdcell    typ_1p20V_25C      8.67% (mean -3.11%)   5.43% (mean -0.39%)   -23.4 ps, ebufn_2 A to Z
+sg13g2_stdcell    slow_1p08V_125C    9.63% (mean -3.84%)   6.18% (mean -1.08%)   -36.4 ps, ebufn_2 A to Z
+sg13g2_stdcell    fast_1p32V_m40C    7.57% (mean -2.65%)   5.08% (mean -0.12%)   -14.2 ps, ebufn_2 A to Z
+================  =================  ====================  ====================  ==========================================
+
+The worst stage before was ebufn_8's A to Z on sky130_fd_sc_hd (-10.5 ps and -20.4 ps at
+tt and ss) and the same ebufn_2 stage on sg13g2_stdcell (-29.8 ps, -47.8 ps and -17.9 ps).
+The ebufn_2 stage drives a fanout of three and is still the worst, now 14 to 36 ps fast.
+
+The sessions grew, because the edges last about twice as long as the ramps did and the
+waveform runs come first. Times from the progress lines of the libraries run, five
+sessions at once on 8 cores, against the run of commit e88a8f8 with six at once:
+
+================  =================  ============  ============  ==============
+kit               corner             before        after         waveform runs
+================  =================  ============  ============  ==============
+sky130_fd_sc_hd   tt_025C_1v80       366 s         470 s         43 s
+sky130_fd_sc_hd   ss_100C_1v60       870 s         1205 s        44 s
+sky130_fd_sc_hd   ff_n40C_1v95       419 s         521 s         46 s
+sg13g2_stdcell    typ_1p20V_25C      148 s         203 s         45 s
+sg13g2_stdcell    slow_1p08V_125C    126 s         158 s         35 s
+sg13g2_stdcell    fast_1p32V_m40C    213 s         294 s         36 s
+================  =================  ============  ============  ==============
+
+The waveform runs are three ngspice runs of their own before each session (the capacitor
+sweep, the rows and the replay), because the session's deck is written from the measured
+rows. The plan had placed them in the session's first circuit.

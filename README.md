@@ -1,6 +1,6 @@
 # Uxtri
 
-Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads.
+Uxtri characterises the three-state cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes a small Liberty file per kit and corner, for a foundation IP team that sizes its own pad-side buffers. Every number in the Liberty files comes from the project's own ngspice sessions, run on the kit's SPICE netlists with the same device models that signoff loads, and every input edge has the shape of the kit's smallest buffer's output, which each library writes as its driver waveform.
 
 This release covers `sky130_fd_sc_hd__ebufn_1`, `__ebufn_8`, `__einvp_2` and `__einvn_4` at `tt_025C_1v80`, `ss_100C_1v60` and `ff_n40C_1v95`, and `sg13g2_ebufn_2` and `sg13g2_einvn_4` at `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C`, each corner on a grid of its own inside that corner's kit tables. The same sessions simulate 20 drawn points per cell, arc and output edge off the grid, and sweep and ramp the devices of each cell's output stacks. `build/uxtri study` sets three hand-calculation methods against those direct runs (the closed form for rise and fall times, a delay-against-load line and the switching-charge model, each also back-fitted), plays every method back in ngspice, and holds the written tables to the direct runs (`doc/methods.rst`, `reports/`). Each written library also times whole paths of its kit's cells in OpenSTA against ngspice, with the wires written as SPEF and the delays as SDF, and maps a small three-state bus onto its cells with Yosys (`doc/paths.rst`). What is not built yet (the hdll twins, extracted netlists) stands in `signoff/pending`, one row each with its reason.
 
@@ -53,7 +53,7 @@ Before a grid is committed, every grid cell is held at its centre, outside CI: `
 | folder | contents |
 |---|---|
 | `src/` | C++ sources: `paths` (the timed paths, SPEF, SDF and the Yosys mapping), `kit` (Liberty header, netlist, output stacks, LEF, kit configuration), `deck` (session deck, a file per measurement kind), `spice` (ngspice run, results, waveforms, checks), `characterise` (the flow, the assembly of each kind's results, the pin charges and their check), `liberty` (tables, writer, reader and lookup), `methods` (square-law fit, closed form, load lines, switching charge), `study` (points, statistics, baseline, method fits, playback, report, plots), `recheck` (recheck, between-points run), `provenance` (committed files against today's inputs digest), `util` (text, SHA-256, the pending list) |
-| `decks/` | SPICE templates of the session, the per-cell fixture, the input pin charge runs and their check, the device sweeps and charge runs, the methods' playback and the held-start check |
+| `decks/` | SPICE templates of the kit buffer's waveform runs, the session, the per-cell fixture, the input pin charge runs and their check, the device sweeps and charge runs, the methods' playback and the held-start check |
 | `reports/` | the study and path reports, one of each per kit and corner, and the study's histograms with the data and gnuplot script that drew them (`plots/`) |
 | `cells/` | grids, seed and kit files of each kit |
 | `liberty/` | committed Liberty files |
