@@ -5,6 +5,8 @@
 #include <filesystem>
 #include <optional>
 #include <string>
+#include <system_error>
+#include <unistd.h>
 
 #include "kit/liberty_header.hpp"
 #include "liberty/driver_waveform.hpp"
@@ -43,6 +45,20 @@ inline LibertyHeader plain_header(double derate = 1) {
 
 // Straight ramps as a library's driver waveforms, which give every input edge today's ramp
 inline DriverWaveforms straight_waveforms() { return {straight_ramp("ramp_rise"), straight_ramp("ramp_fall")}; }
+
+// A folder of its own under the system's temporary folder, emptied first and removed after
+struct ScratchDir {
+    std::filesystem::path path;
+    explicit ScratchDir(const std::string& name)
+        : path(std::filesystem::temp_directory_path() / ("uxtri_" + name + "_" + std::to_string(::getpid()))) {
+        std::filesystem::remove_all(path);
+        std::filesystem::create_directories(path);
+    }
+    ~ScratchDir() {
+        std::error_code ignored;
+        std::filesystem::remove_all(path, ignored);
+    }
+};
 
 // Sets or clears an environment variable for one test and puts it back after.
 class ScopedEnv {

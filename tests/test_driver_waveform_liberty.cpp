@@ -102,18 +102,6 @@ void same_waveform(const DriverWaveform& read, const DriverWaveform& written) {
     }
 }
 
-struct ScratchDir {
-    fs::path path;
-    explicit ScratchDir(const std::string& name)
-        : path(fs::temp_directory_path() / ("uxtri_" + name + "_" + std::to_string(::getpid()))) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~ScratchDir() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
 
 }  // namespace
 
@@ -183,7 +171,7 @@ TEST_CASE("OpenSTA and Yosys read driver waveforms without complaint", "[writer]
     REQUIRE(std::system("command -v sta > /dev/null 2>&1") == 0);
     REQUIRE(std::system("command -v yosys > /dev/null 2>&1") == 0);
 
-    ScratchDir scratch("waveform_tools");
+    testing::ScratchDir scratch("waveform_tools");
     const auto library = scratch.path / "waveforms.lib";
     write_file_atomic(library, write_liberty(waveform_library(), plain_header()));
 

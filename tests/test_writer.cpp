@@ -104,19 +104,6 @@ Library small_library() {
 }
 
 // A fresh folder per test case, removed on the way out.
-struct ScratchDir {
-    fs::path path;
-    explicit ScratchDir(const std::string& name)
-        : path(fs::temp_directory_path() /
-               ("uxtri_" + name + "_" + std::to_string(::getpid()))) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~ScratchDir() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
 
 }  // namespace
 
@@ -172,7 +159,7 @@ TEST_CASE("a NaN in a table stops the write", "[writer]") {
                       ContainsSubstring("sky130_fd_sc_hd__ebufn_1") && ContainsSubstring("pin Z") &&
                           ContainsSubstring("cell_fall"));
 
-    ScratchDir scratch("writer_nan");
+    testing::ScratchDir scratch("writer_nan");
     const auto path = scratch.path / "out.lib";
     CHECK_THROWS_AS(write_file_atomic(path, [&](std::ostream& out) {
                         out << write_liberty(library, plain_header());
@@ -190,7 +177,7 @@ TEST_CASE("a table whose values do not fit its indexes stops the write", "[write
 }
 
 TEST_CASE("an interrupted write leaves the old file alone", "[writer]") {
-    ScratchDir scratch("writer_atomic");
+    testing::ScratchDir scratch("writer_atomic");
     const auto path = scratch.path / "lib" / "out.lib";
     const auto interrupted = [](std::ostream& out) {
         out << "library (\"half\") {\n";
@@ -209,7 +196,7 @@ TEST_CASE("an interrupted write leaves the old file alone", "[writer]") {
 TEST_CASE("OpenSTA reads the small library without complaint", "[writer][sta]") {
     REQUIRE(std::system("command -v sta > /dev/null 2>&1") == 0);
 
-    ScratchDir scratch("writer_sta");
+    testing::ScratchDir scratch("writer_sta");
     const auto library = scratch.path / "small.lib";
     const auto script = scratch.path / "read.tcl";
     write_file_atomic(library, write_liberty(small_library(), plain_header()));
