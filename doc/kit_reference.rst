@@ -15,7 +15,7 @@ kit              corner            entries   median   by cell
 ===============  ================  ========  =======  ==========================================================
 sky130_fd_sc_hd  tt_025C_1v80      4992      13.98%   ebufn_1 8.3%, einvp_2 10.9%, einvn_4 12.9%, ebufn_8 27.7%
 sky130_fd_sc_hd  ff_n40C_1v95      5760      12.12%   einvn_4 8.2%, ebufn_1 10.6%, einvp_2 11.6%, ebufn_8 21.6%
-sky130_fd_sc_hd  ss_100C_1v60      12288     23.97%   einvn_4 19.7%, einvp_2 22.5%, ebufn_1 23.2%, ebufn_8 34.6%
+sky130_fd_sc_hd  ss_100C_1v60      12800     23.85%   einvn_4 19.6%, einvp_2 22.4%, ebufn_1 23.1%, ebufn_8 34.4%
 sg13g2_stdcell   typ_1p20V_25C     2548      2.85%    ebufn_2 2.5%, einvn_4 4.2%
 sg13g2_stdcell   slow_1p08V_125C   2366      2.86%    ebufn_2 2.7%, einvn_4 3.6%
 sg13g2_stdcell   fast_1p32V_m40C   3360      3.30%    ebufn_2 2.7%, einvn_4 6.5%
@@ -23,12 +23,14 @@ sg13g2_stdcell   fast_1p32V_m40C   3360      3.30%    ebufn_2 2.7%, einvn_4 6.5%
 
 The figures come from ``signoff run`` on the libraries that ``make libraries`` wrote at
 commit 05f65af, the first whose input edges all take the shape of the kit buffer's output
-(committed in 5f01245). The grids are those of the last section, except that ss_100C_1v60
-was still on its grid of 24 slews. The by-cell medians are the medians of each cell's
-entries in that run's ``build/signoff/KIT/models/reference.CORNER.csv``, with the error
+(committed in 5f01245), and for ss_100C_1v60 from ``signoff run`` on the library written
+again at commit dec80ec on the grid of 25 slews of the last section. The by-cell medians
+are the medians of each cell's entries in those runs'
+``build/signoff/KIT/models/reference.CORNER.csv``, with the error
 of an entry taken as ``|own - kit| / |kit|``, and the same entries give signoff's overall
-medians. Before the driver waveform, at commit a8ffea3 and on the same grids, the medians
-were 15.3%, 11.9%, 24.9%, 5.3%, 5.2% and 5.4% in the order of the table.
+medians. Before the driver waveform, at commit a8ffea3 and on the same grids (24 slews at
+ss_100C_1v60), the medians were 15.3%, 11.9%, 24.9%, 5.3%, 5.2% and 5.4% in the order of
+the table. The library of 05f65af on the 24 slews gave 23.97% at ss_100C_1v60.
 
 Our tables moved toward the kits' because the kits' tables lie above our straight-ramp
 tables at most grid points, and the buffer's edge makes ours slower. The table below
@@ -69,15 +71,16 @@ Every input edge of a session takes the shape of the output of the kit's smalles
 ``normalized_driver_waveform`` stores it. There is one row per grid slew and edge, and an
 edge at a given slew takes the nearest row, scaled to that slew between the slew
 thresholds (*Uxtri architecture*, "Stimulus and thresholds"). The rows that the run of
-``make libraries`` at commit 05f65af wrote are listed in the "Driver waveform" section
-of each corner's study report, and summarised here:
+``make libraries`` at commit 05f65af wrote (ss_100C_1v60 at commit dec80ec, with its row
+at 3.92 ns) are listed in the "Driver waveform" section of each corner's study report,
+and summarised here:
 
 ===============  ================  =============  ==============  ==============  ================
 kit              corner            rows per edge  span (slews)    from 50 ps      replay gap (%)
 ===============  ================  =============  ==============  ==============  ================
 sky130_fd_sc_hd  tt_025C_1v80      13             3.19 to 5.43    3.19 to 3.69    0.101
 sky130_fd_sc_hd  ff_n40C_1v95      12             3.12 to 4.95    3.12 to 3.63    0.116
-sky130_fd_sc_hd  ss_100C_1v60      24             3.24 to 7.10    3.24 to 3.73    0.103
+sky130_fd_sc_hd  ss_100C_1v60      25             3.24 to 7.10    3.24 to 3.73    0.103
 sg13g2_stdcell   typ_1p20V_25C     14             3.10 to 3.71    3.10 to 3.62    0.102
 sg13g2_stdcell   slow_1p08V_125C   13             3.00 to 4.21    3.00 to 3.52    0.101
 sg13g2_stdcell   fast_1p32V_m40C   15             3.32 to 3.71    3.32 to 3.70    0.053
