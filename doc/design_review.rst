@@ -1359,7 +1359,8 @@ last section). Unless a row names another run, the figures come from the *librar
 of this change, ``make libraries`` at commit 05f65af on the 8-core machine with five
 sessions at once and the centre sweeps beside them, and from ``signoff run`` and
 ``uxtri recheck`` of both kits on its libraries. The ss_100C_1v60 corner of
-sky130_fd_sc_hd was written again after its grid gained a slew (below).
+sky130_fd_sc_hd was written again at commit dec80ec, after the centre sweep of the new
+library asked for a slew at 3.92 ns (``doc/kit_reference.rst``, sweeps 7 and 8).
 
 .. list-table::
    :header-rows: 1

@@ -331,8 +331,8 @@ kit              corner            grid     grid cells   points added           
 ===============  ================  =======  ===========  ===================================  ======================================  =====
 sky130_fd_sc_hd  tt_025C_1v80      13 x 12  4 x 132      slew 0.117 ns                        0.579, einvn_4 A to Z fall delay at     7
                                                                                               1396.4 ps and 15.382 fF
-sky130_fd_sc_hd  ss_100C_1v60      25 x 16  4 x 360      slews 0.049, 2.62, 3.57, 3.92 and    figures of sweep 8 follow               8
-                                                         4.53 ns, three loads in the third
+sky130_fd_sc_hd  ss_100C_1v60      25 x 16  4 x 360      slews 0.049, 2.62, 3.57, 3.92 and    0.747, einvp_2 TE to Z fall delay at    8
+                                                         4.53 ns, three loads in the third    3246.5 ps and 4.021 fF
                                                          to fifth intervals
 sky130_fd_sc_hd  ff_n40C_1v95      12 x 15  4 x 154      two loads, in the sixth and seventh  0.653, einvp_2 TE to Z fall delay at    7
                                                          intervals                            1195.8 ps and 8.485 fF
@@ -401,8 +401,10 @@ at commit 05f65af (committed in 5f01245):
    the gate, and a slew row pulls it away. As in sweeps 5 and 6 (design review P15), the
    choice was steered by the median and not by the curvature. The ss_100C_1v60 grid is
    now 25 slews by 16 loads.
-8. Sweep 8 runs on the library of the 25 by 16 grid of ss_100C_1v60. The ss_100C_1v60
-   figures of that sweep follow here.
+8. Sweep 8 ran on the library of the 25 by 16 grid of ss_100C_1v60 (commit dec80ec) and
+   held all 11520 centres, none past 0.8 of the bound. The worst is einvp_2's enable fall
+   delay at 3246.5 ps and 4.021 fF, 0.747 of the bound. The grid cell that asked for
+   the split is now two cells, one on either side of 3.92 ns.
 
 On the refined grids, ``make paths-reports`` at commit 773f01c puts the worst path errors
 at -6.70% (tt_025C_1v80), -8.93% (ss_100C_1v60) and -4.99% (ff_n40C_1v95) on
