@@ -1398,8 +1398,9 @@ library asked for a slew at 3.92 ns (``doc/kit_reference.rst``, sweeps 7 and 8).
        share 1 the first entry into it around the end rail, an edge that turns back by
        more than the band refuses the corner, and every window is sized from the stored
        span. The waveform runs solve to a reltol of 1e-4, because the band is as narrow as
-       ngspice's default reltol of 1e-3 and the first replays of the slowest rows missed
-       by up to 1.06% of the slew with it.
+       ngspice's default reltol of 1e-3 and, with it, the replay of the 3.1 ns fall row
+       at sky130_fd_sc_hd ss_100C_1v60 missed by 1.055% of the slew (a trial run of the
+       waveform code of commit 5c9969f before its reltol was set).
      - "share 0 is the last exit from the start band, after the wrong-way kick", "an edge
        that rests just inside the band starts, and just past it does not", "an edge that
        settles just inside the end band ends" and "an edge that turns back by more than
