@@ -36,6 +36,8 @@ One sg13g2 enable item stands under a row whose reason starts with `tool: signof
 
 Every input edge of a session has the shape of a real driver's output, the kit's smallest buffer (`timing_buffer` in `cells/KIT.toml`), because no net in a timed path carries a straight ramp and a buffer's edge, slow in its last fifth, makes the stage it drives slower than a ramp of the same 20 to 80% time (einvp_2 at ss_100C_1v60: 144.9 ps behind `sky130_fd_sc_hd__buf_1`, where the straight-ramp table read 132.8 ps, `tests/test_stage.cpp`). Before each session `uxtri characterise` simulates the buffer, driven by a second one from a ramp, into the capacitor that gives its output each grid slew of the corner between the slew thresholds (times `slew_derate_from_library`), in three small ngspice runs under `build/runs/KIT/CORNER/waveform/`: a sweep of capacitors, the rows (the capacitor moved by secant until the buffer's slew lies within 0.2% of the row's, at most three passes) and a replay. Share 0 of an edge is its last exit from a band of 0.1% of the swing around its start rail and share 1 its first entry into that band around its end rail, because a buffer's edge first kicks the wrong way and only approaches its end rail. Between them each row keeps the first crossings of 1%, 5%, every 10% from 10% to 90%, 95% and 99%. A row where the buffer is slower than the slew even unloaded takes the unloaded edge. The library writes the rows as `normalized_driver_waveform` groups `KIT_buffer_rise` and `KIT_buffer_fall` on an `lu_table_template` named `driver_waveform_template`, and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. An input edge at slew s takes the row nearest s, scaled so that its time between the slew thresholds is s times the derate, as signoff builds its own edges from the library. Characterisation, the between runs, the grid-cell sweep, the study's direct runs, the held-start check and the path bench's primary inputs all use it, and every transient window is sized from the edge's span (about 3.2 to 3.7 slews, against 1.67 for a ramp). The capacitance runs keep their slow ramps and the methods' playback keeps its steps, because those are part of their definitions. A second simulation holds each written row: the buffer at the same capacitor beside a source that replays the row must cross every stored share within 1% of the buffer's slew, or the corner is refused, and so is an edge that turns back by more than the band or a measurement that fails. The study report lists the rows with their capacitors, spans and replay gaps (`## Driver waveform`).
 
+The `three_state_enable` tables start from a cell left disabled since the operating point, with its data pin already at its final level and Z held at the other rail until 20 ps before the enable edge begins. Other starts, such as a data change shortly before a slow enable edge, can move the delay past the 5% or 2 ps bound (`doc/design_review.rst`, R26), and the tables do not stand for them.
+
 Every input pin carries three capacitances. `capacitance` is the charge over a slow rail-to-rail ramp divided by the swing, the larger edge in the side state that gives the larger value, which switching power counts. `rise_capacitance` and `fall_capacitance` are for timing: the charge that the kit's smallest buffer (`timing_buffer` in `cells/KIT.toml`) delivers into the pin from the start rail to the far slew threshold (80% of the swing rising, 20% falling), over that part of the swing, each edge in its larger side state, with the buffer driven by a ramp at the cell's first grid slew and Z driving the data pin of a second copy of the cell. That copy is enabled, and its own Z carries a linear capacitor of the data pin's `capacitance`. The same session reports the figure for ideal ramps at the buffer's slew and at the first and last grid slew. For every input pin and edge of every cell the buffer then drives the real pin, with Z loaded the same way, and a linear capacitor of the written value side by side, in one ngspice run a session, and the two must reach the far slew threshold within 5% or 2 ps of each other, or the cell is left out of the library. `checks.txt` of the run folder lists these figures, and `tools/pin_capacitance` prints the committed values beside the kit's own (`doc/kit_reference.rst`).
 
 signoff also holds `rise_capacitance` and `fall_capacitance` to its own charge over the whole swing within a factor of 1.35, though they are the charge up to the far slew threshold by design. Where they fall outside (sg13g2_ebufn_2's A, whose inner inverter takes its Miller charge after the pin passes 80%), the item stands under a `tool:` row, and `build/uxtri recheck` runs the buffer check of that pin again with the committed values, both edges in both side states, and holds the side state whose pin is slower to 5% or 2 ps.
